@@ -1,0 +1,27 @@
+CARGO ?= cargo
+PYTHON ?= python3
+VENV := .venv
+SLATE := target/release/slate
+
+.PHONY: array test signoff clean
+
+array:
+	$(CARGO) build --release --locked
+	$(SLATE) netlist
+	$(SLATE) layout
+
+# The floorplan tests read the GDS, so the cell is built first
+test: array $(VENV)/installed
+	$(CARGO) test --release --locked
+	$(VENV)/bin/python -m pytest tests/python
+
+$(VENV)/installed: requirements.txt
+	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+signoff: array
+	signoff run signoff/sampler.toml
+
+clean:
+	rm -rf build target $(VENV) .cargo-home

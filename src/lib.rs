@@ -1,0 +1,5 @@
+pub mod kit;
+pub mod layout;
+pub mod netlist;
+pub mod output;
+pub mod sizing;

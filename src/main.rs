@@ -1,0 +1,118 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use clap::{Args, Parser, Subcommand};
+
+use slate_sampler::kit::{Kit, KIT_NAME};
+use slate_sampler::layout::{self, sh_cell};
+use slate_sampler::netlist;
+use slate_sampler::output::{prepare_dir, write_atomic};
+use slate_sampler::sizing::{self, Sizing};
+
+/// The cells this release can produce.
+const CELLS: [&str; 1] = [sh_cell::NAME];
+
+#[derive(Parser)]
+#[command(name = "slate", about = "Sample-and-hold array generator for IHP SG13G2", version)]
+struct Cli {
+    /// Process kit under PDK_ROOT
+    #[arg(long, global = true, default_value = KIT_NAME)]
+    kit: String,
+
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Write the SPICE netlists of the cells
+    Netlist(Outputs),
+    /// Write the GDS layouts of the cells
+    Layout(Outputs),
+}
+
+#[derive(Args)]
+struct Outputs {
+    /// Cell to write; every cell when none is given
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+    /// Sizing to read
+    #[arg(long, default_value = sizing::DEFAULT_PATH)]
+    sizing: PathBuf,
+    /// Folder to write into
+    #[arg(long)]
+    out: Option<PathBuf>,
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    match run(cli) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("slate: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(cli: Cli) -> Result<(), String> {
+    let (outputs, default_out, extension) = match &cli.command {
+        Command::Netlist(outputs) => (outputs, "build/spice", "spice"),
+        Command::Layout(outputs) => (outputs, "build/gds", "gds"),
+    };
+    let cells = chosen_cells(&outputs.cells)?;
+    let kit = Kit::from_env(&cli.kit).map_err(|e| e.to_string())?;
+    let sizing = Sizing::read(&outputs.sizing, &kit).map_err(|e| e.to_string())?;
+
+    // Everything is made before the first file is written.
+    let mut files = Vec::new();
+    for cell in &cells {
+        let bytes = match cli.command {
+            Command::Netlist(_) => netlist_of(cell, &kit, &sizing)?.into_bytes(),
+            Command::Layout(_) => layout_of(cell, &kit, &sizing)?,
+        };
+        files.push((format!("{cell}.{extension}"), bytes));
+    }
+
+    let out = outputs.out.clone().unwrap_or_else(|| PathBuf::from(default_out));
+    prepare_dir(&out)?;
+    for (name, bytes) in &files {
+        let path = out.join(name);
+        write_atomic(&path, bytes)?;
+        println!("{}", Path::new(&path).display());
+    }
+    Ok(())
+}
+
+fn chosen_cells(asked: &[String]) -> Result<Vec<&'static str>, String> {
+    if asked.is_empty() {
+        return Ok(CELLS.to_vec());
+    }
+    asked
+        .iter()
+        .map(|name| {
+            CELLS
+                .iter()
+                .find(|known| *known == name)
+                .copied()
+                .ok_or_else(|| format!("unknown cell '{name}'; the cells are {}", CELLS.join(", ")))
+        })
+        .collect()
+}
+
+fn netlist_of(cell: &str, kit: &Kit, sizing: &Sizing) -> Result<String, String> {
+    match cell {
+        sh_cell::NAME => Ok(netlist::sh_cell(kit, sizing)),
+        other => Err(format!("no netlist for cell '{other}'")),
+    }
+}
+
+fn layout_of(cell: &str, kit: &Kit, sizing: &Sizing) -> Result<Vec<u8>, String> {
+    match cell {
+        sh_cell::NAME => {
+            let (drawn, _) = sh_cell::draw(kit, sizing).map_err(|e| format!("{cell}: {e}"))?;
+            layout::gds_bytes(&layout::to_gds(kit, &[&drawn]))
+        }
+        other => Err(format!("no layout for cell '{other}'")),
+    }
+}

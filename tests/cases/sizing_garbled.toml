@@ -1,0 +1,2 @@
+[switch
+nmos_w = 0.3

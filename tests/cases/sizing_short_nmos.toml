@@ -1,0 +1,18 @@
+# Switch nmos 5 nm under the kit's least thick-oxide length
+
+[switch]
+nmos_w = 0.3
+nmos_l = 0.445
+pmos_w = 0.3
+pmos_l = 0.4
+
+[hold]
+c1_ff = 200.0
+
+[follower]
+w = 4.0
+l = 1.0
+
+[load]
+w = 3.0
+l = 4.0

@@ -1,0 +1,19 @@
+# A misspelt key must not be dropped in silence
+
+[switch]
+nmos_w = 0.3
+nmos_l = 0.45
+pmos_w = 0.3
+pmos_l = 0.4
+pmos_mult = 2
+
+[hold]
+c1_ff = 200.0
+
+[follower]
+w = 4.0
+l = 1.0
+
+[load]
+w = 3.0
+l = 4.0

@@ -1,0 +1,71 @@
+# slate-sampler
+
+slate-sampler builds the serial-to-parallel sample-and-hold array that feeds a low-power analog soft-decision decoder. Channel samples arrive one after another on a single line at 1 MS/s, and the decoder core needs all eight samples of a codeword at once, held steady while it converges. Each of the eight channels samples the input and a common 1.65 V reference in a pair of stage-1 cells, so that charge injection cancels in the differential output. On the last select of a frame a stage-2 pair in every channel takes over the whole codeword and holds it for the next 8 us, while stage 1 collects the next one. Everything is drawn for IHP SG13G2 with the 3.3 V devices `sg13_hv_nmos` and `sg13_hv_pmos` and the MIM capacitor `cap_cmim`.
+
+The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release builds the stage-1 cell `sh_cell` at its starting sizes and takes it through DRC, LVS and extraction. The stage-2 cell, the array and its benches follow in later releases.
+
+## The stage-1 cell
+
+`sh_cell` is a transmission gate onto a 200 fF hold capacitor, buffered by a PMOS source follower whose n-well is tied to its source. The follower load is a PMOS mirror output biased from `vbp`.
+
+| Port | Description |
+| --- | --- |
+| `vdd` | 3.3 V supply |
+| `vss` | ground |
+| `in` | the sampled input, `vin` in a signal cell and `vref` in a reference cell |
+| `sel` | select, gate of the NMOS switch |
+| `selb` | complement of `sel`, gate of the PMOS switch |
+| `vbp` | gate bias of the follower load |
+| `hold` | hold node, top plate of the capacitor |
+| `out` | follower output |
+
+The array will be tiled by abutment, so the cell keeps a fixed floorplan. Its outline is the prBoundary rectangle. The rails `vdd`, `vss`, `in` and `vbp` run on Metal3 across the whole width. The `sel` and `selb` tracks run on Metal2 from the bottom edge to the top edge and stay at least 0.3 um inside the side edges, so that neighbouring columns never join their selects. The Python tests check this on the built layout.
+
+## Set-up
+
+A fresh machine needs two commands, run from the repository's root.
+
+```
+make array
+make test
+```
+
+`make array` builds `slate` and writes `build/spice/sh_cell.spice` and `build/gds/sh_cell.gds`. `make test` builds the cell too, runs the Rust tests, and runs the Python tests in `.venv`, which it creates from `requirements.txt` the first time.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| Rust (stable) with cargo | building `slate` |
+| ngspice 45 | the simulations that signoff runs |
+| Magic | layout extraction for LVS and parasitics |
+| Netgen | LVS |
+| KLayout | the kit's DRC deck, and the Python tests through `klayout.db` |
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, rules and technology files |
+| `signoff` | sign-off of DRC, LVS, extraction and the specification |
+| Python 3 with `venv` | the Python tests |
+
+## Sign-off
+
+```
+make signoff
+```
+
+This runs `signoff run signoff/sampler.toml` on the built cell. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row each with its reason. CI accepts PASS or OPEN, and prints the pending list at the end. The reports and tool logs of a run are in `build/signoff/sampler/`.
+
+The specification is `signoff/sampler.limits.toml`, a byte-equal copy of the locked limits file. The lock check of `signoff` compares the two, so the copy is never edited here.
+
+## Repository
+
+| Path | Contents |
+| --- | --- |
+| `src/` | the Rust tool `slate` |
+| `data/` | the sizing that the netlister and the layout generator read |
+| `benches/` | ngspice decks and the scripts that drive them, none in this release |
+| `signoff/` | the sign-off configuration, the copied limits file and the pending list |
+| `tests/` | the Rust tests of `slate` |
+| `tests/python/` | the Python tests, among them the floorplan tests of `sh_cell` |
+| `tests/cases/` | test inputs written by the project |
+| `doc/` | design notes and the table of design review findings |
+| `.ci/run` | the CI script |
+| `Makefile` | `array`, `test`, `signoff` and `clean` |
