@@ -1,5 +1,9 @@
+pub mod corners;
+pub mod devices;
+pub mod equations;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
 pub mod output;
+pub mod paper;
 pub mod sizing;

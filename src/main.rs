@@ -3,11 +3,13 @@ use std::process::ExitCode;
 
 use clap::{Args, Parser, Subcommand};
 
+use slate_sampler::devices::characterise;
 use slate_sampler::kit::{Kit, KIT_NAME};
 use slate_sampler::layout::{self, sh_cell};
 use slate_sampler::netlist;
 use slate_sampler::output::{prepare_dir, write_atomic};
 use slate_sampler::sizing::{self, Sizing};
+use slate_sampler::{equations, paper};
 
 /// The cells this release can produce.
 const CELLS: [&str; 1] = [sh_cell::NAME];
@@ -29,6 +31,12 @@ enum Command {
     Netlist(Outputs),
     /// Write the GDS layouts of the cells
     Layout(Outputs),
+    /// Measure the device figures at every corner with ngspice
+    Devices(characterise::Options),
+    /// Print the equations' figures for a sizing at one corner
+    Equations(equations::Options),
+    /// Recompute the paper's switch criterion on this kit's figures
+    Paper(paper::Options),
 }
 
 #[derive(Args)]
@@ -59,6 +67,9 @@ fn run(cli: Cli) -> Result<(), String> {
     let (outputs, default_out, extension) = match &cli.command {
         Command::Netlist(outputs) => (outputs, "build/spice", "spice"),
         Command::Layout(outputs) => (outputs, "build/gds", "gds"),
+        Command::Devices(options) => return characterise::run(&cli.kit, options),
+        Command::Equations(options) => return equations::run(&cli.kit, options),
+        Command::Paper(options) => return paper::run(&cli.kit, options),
     };
     let cells = chosen_cells(&outputs.cells)?;
     let kit = Kit::from_env(&cli.kit).map_err(|e| e.to_string())?;
@@ -68,8 +79,8 @@ fn run(cli: Cli) -> Result<(), String> {
     let mut files = Vec::new();
     for cell in &cells {
         let bytes = match cli.command {
-            Command::Netlist(_) => netlist_of(cell, &kit, &sizing)?.into_bytes(),
             Command::Layout(_) => layout_of(cell, &kit, &sizing)?,
+            _ => netlist_of(cell, &kit, &sizing)?.into_bytes(),
         };
         files.push((format!("{cell}.{extension}"), bytes));
     }

@@ -21,6 +21,24 @@ pub struct Sizing {
     pub hold: Hold,
     pub follower: Device,
     pub load: Device,
+    pub stage2: Stage2,
+    pub bias: Bias,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Stage2 {
+    pub switch_w: f64,
+    pub switch_l: f64,
+    pub c2_ff: f64,
+    pub load_ff: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Bias {
+    pub ibias_na: f64,
+    pub mirror_ratio: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -89,6 +107,7 @@ impl Sizing {
             ("switch.pmos", self.switch.pmos_w, self.switch.pmos_l, true),
             ("follower", self.follower.w, self.follower.l, true),
             ("load", self.load.w, self.load.l, true),
+            ("stage2.switch", self.stage2.switch_w, self.stage2.switch_l, true),
         ];
         for (name, w, l, p_type) in devices {
             let min_l = kit.min_length_nm(p_type);
@@ -105,6 +124,17 @@ impl Sizing {
                     min_l as f64 / 1000.0,
                     if p_type { "Gat.a4" } else { "Gat.a3" }
                 )));
+            }
+        }
+
+        for (name, value) in [
+            ("stage2.c2_ff", self.stage2.c2_ff),
+            ("stage2.load_ff", self.stage2.load_ff),
+            ("bias.ibias_na", self.bias.ibias_na),
+            ("bias.mirror_ratio", self.bias.mirror_ratio),
+        ] {
+            if !value.is_finite() || value <= 0.0 {
+                return Err(SizingError(format!("{name} = {value} must be a positive number")));
             }
         }
 
@@ -141,6 +171,15 @@ impl Sizing {
 
     pub fn load_device(&self) -> MosSize {
         mos(self.load.w, self.load.l)
+    }
+
+    pub fn stage2_switch(&self) -> MosSize {
+        mos(self.stage2.switch_w, self.stage2.switch_l)
+    }
+
+    /// Bias current of each follower, the reference times the mirror ratio.
+    pub fn follower_current_na(&self) -> f64 {
+        self.bias.ibias_na * self.bias.mirror_ratio
     }
 
     /// The hold capacitor's drawn size: the width set by MIM_ASPECT on the grid, and the

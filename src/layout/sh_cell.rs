@@ -281,7 +281,7 @@ fn strap_between(cell: &mut Cell, left: Rect, right: Rect, top: i64, strap: i64)
 mod tests {
     use super::*;
     use crate::kit::KIT_NAME;
-    use crate::sizing::{Device, Hold, Switch};
+    use crate::sizing::{Bias, Device, Hold, Stage2, Switch};
 
     fn starting() -> Sizing {
         Sizing {
@@ -294,6 +294,16 @@ mod tests {
             hold: Hold { c1_ff: 200.0 },
             follower: Device { w: 4.0, l: 1.0 },
             load: Device { w: 3.0, l: 4.0 },
+            stage2: Stage2 {
+                switch_w: 0.3,
+                switch_l: 0.4,
+                c2_ff: 120.0,
+                load_ff: 20.0,
+            },
+            bias: Bias {
+                ibias_na: 200.0,
+                mirror_ratio: 3.0,
+            },
         }
     }
 
