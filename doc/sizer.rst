@@ -4,7 +4,8 @@ Sizer rules
 The sizer is built in the plan's step 3 ("slate-sampler architecture",
 section Sizer). It keeps the plan's method, an exhaustive search that returns
 the least supply current meeting every binding row by equation with margin,
-and adds the rule below.
+and adds the rule below. The case and the review behind it are S1 and V2 of
+``doc/design_review.rst``.
 
 Full-span transfer
 ------------------
@@ -12,12 +13,26 @@ Full-span transfer
 A channel can go from -400 mV to +400 mV between two codewords, so the
 stage-1 follower must carry its stage-2 node up by 0.8 V within the 400 ns of
 ``sel[7]``. The rising edge is slew-limited, because the follower turns off
-and only its load current charges the stage-2 capacitance (C2, the output
-load and the wiring). The sizer therefore requires, at every corner, that
-``slate equations`` gives a follower settling time for a 0.8 V rising step to
-0.2 mV shorter than 400 ns, after the follower's margin from
-``data/accuracy.toml``.
+and only its load current charges the node. The sizer therefore requires, at
+every corner, that ``slate equations`` gives a follower settling time for a
+0.8 V rising step to 0.2 mV shorter than 400 ns, after the follower's margin.
+
+Three things decide whether the rule is real.
+
+- The capacitance is the whole node: C2 at the corner's MIM (1.1 times the
+  typical at wcs), the 20 fF output load, the wiring, and the capacitance on
+  ``f1s`` itself, about 12 fF at the starting sizes.
+- The worst corner is ss at 85 C, not ss at -40 C. The slew phase is alike at
+  both, but the follower's gm falls with temperature, so the linear tail is
+  longer when hot.
+- The margin is a setting in ``data/spec.toml`` and is at least the ratio of
+  simulated to predicted settling time in ``data/accuracy.toml``, measured at
+  ss at 85 C with the wcs MIM.
+
+The starting sizes do not meet this rule. A schematic-level run gave 403 ns at
+ss at 85 C, with 0.26 mV left at the read instant (V2). The sizer will
+therefore choose more follower current than the plan's 550 nA, which leaves
+less of the 12 uA budget for a larger C2 against the pedestal row.
 
 Without this rule a least-current search drifts towards a follower that only
-just settles the smaller steps that the benches used to apply (case S1 of
-``doc/design_review.rst``).
+just settles the smaller steps that the benches used to apply.

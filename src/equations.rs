@@ -1,8 +1,17 @@
-//! First-order equations of the sample-and-hold cells.
+//! First-order equations of the sample-and-hold cells, evaluated on the device figures
+//! that `slate devices` measured at one corner and on the sizes of a sizing. Every
+//! figure comes from data/devices.toml; a figure the tables do not reach is an error,
+//! never an extrapolation.
 
-use std::path::PathBuf;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
 
 use clap::Args;
+use serde::Serialize;
+
+use crate::devices::{DeviceFigures, Devices};
+use crate::kit::Kit;
+use crate::sizing::Sizing;
 
 #[derive(Args, Debug)]
 pub struct Options {
@@ -18,8 +27,942 @@ pub struct Options {
     /// Print JSON instead of a table
     #[arg(long)]
     pub json: bool,
+    /// Follower bias current in nA, in place of the sizing's reference times its mirror ratio
+    #[arg(long)]
+    pub follower_current_na: Option<f64>,
+    /// Follower load in fF, in place of C2 plus the stage-2 load
+    #[arg(long)]
+    pub load_ff: Option<f64>,
 }
 
-pub fn run(_kit: &str, _options: &Options) -> Result<(), String> {
-    Err("slate equations is not built yet".to_string())
+/// Inputs at which the transmission gate's Ron·C is taken, the span of the acquisition row.
+pub const RON_INPUTS: [f64; 5] = [0.9, 1.25, 1.65, 2.05, 2.4];
+const STAGE1_PEDESTAL_INPUTS: [f64; 3] = [1.25, 1.65, 2.05];
+/// Stage 2 sees the stage-1 follower outputs, about 0.75 V above the hold nodes.
+const STAGE2_PEDESTAL_INPUTS: [f64; 3] = [2.0, 2.4, 2.8];
+/// Hold-node voltage at which the switch junctions are added to C1, mid-span.
+const JUNCTION_BIAS_V: f64 = 1.65;
+
+const ACQUISITION_STEP_V: f64 = 1.5;
+const ACQUISITION_ERROR_MV: f64 = 1.0;
+/// The paper's clock rule, T >= 20 Ron·C ("An Analog Decoder for (8,4) Hamming Code
+/// with Serial Input Interface", Section 4).
+pub const PAPER_CLOCK_FACTOR: f64 = 20.0;
+const HOLD_US: f64 = 16.0;
+const FOLLOWER_STEP_V: f64 = 0.8;
+const FOLLOWER_ERROR_MV: f64 = 0.2;
+
+const BOLTZMANN: f64 = 1.380649e-23;
+const ELEMENTARY_CHARGE: f64 = 1.602176634e-19;
+const ZERO_CELSIUS: f64 = 273.15;
+/// Voltages closer than this to a table's end are taken as on it, so that 3.3 - 0.9
+/// in floating point does not fall outside a table that ends at 2.4 V.
+const TABLE_SLACK_V: f64 = 1e-9;
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Figures {
+    pub corner: String,
+    pub temp_c: f64,
+    pub vdd: f64,
+    pub hold_ff: Stages,
+    pub ron_c: RonC,
+    pub acquisition: Acquisition,
+    pub pedestal: Pedestal,
+    pub droop: Droop,
+    pub ktc_uv: Stages,
+    pub follower: Follower,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Stages {
+    pub stage1: f64,
+    pub stage2: f64,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct RonC {
+    pub points: Vec<RonPoint>,
+    pub worst_ns: f64,
+    pub worst_vin: f64,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct RonPoint {
+    pub vin: f64,
+    pub ron_kohm: f64,
+    pub ron_c_ns: f64,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Acquisition {
+    pub step_v: f64,
+    pub error_mv: f64,
+    pub time_ns: f64,
+    pub paper_period_ns: f64,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Pedestal {
+    pub stage1: Vec<Step>,
+    pub stage2: Vec<Step>,
+}
+
+/// Hold step at one input, mV, positive when the hold node rises.
+#[derive(Clone, Debug, Serialize)]
+pub struct Step {
+    pub vin: f64,
+    pub charge_mv: f64,
+    pub overlap_mv: f64,
+    pub total_mv: f64,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Droop {
+    pub hold_us: f64,
+    pub points: Vec<DroopPoint>,
+    pub worst_mv: f64,
+}
+
+/// Droop of one hold voltage with the far side of the switches at another, positive
+/// when the hold node falls.
+#[derive(Clone, Debug, Serialize)]
+pub struct DroopPoint {
+    pub hold_v: f64,
+    pub far_v: f64,
+    pub leak_fa: f64,
+    pub droop_mv: f64,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Follower {
+    pub current_na: f64,
+    pub load_ff: f64,
+    pub vsg_v: f64,
+    pub gm_us: f64,
+    pub slew_v_per_us: f64,
+    pub tau_ns: f64,
+    pub step_v: f64,
+    pub error_mv: f64,
+    pub settle_ns: f64,
+}
+
+/// Follower bias and load in place of the sizing's, as the ngspice comparison sets them.
+#[derive(Clone, Copy, Debug, Default)]
+pub struct Overrides {
+    pub follower_current_na: Option<f64>,
+    pub load_ff: Option<f64>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Channel {
+    N,
+    P,
+}
+
+pub fn run(kit: &str, options: &Options) -> Result<(), String> {
+    let kit = Kit::from_env(kit).map_err(|e| e.to_string())?;
+    let sizing = Sizing::read(&options.sizing, &kit).map_err(|e| e.to_string())?;
+    let devices = read_devices(&options.devices, &kit.name)?;
+    let overrides = Overrides {
+        follower_current_na: options.follower_current_na,
+        load_ff: options.load_ff,
+    };
+    let figures = evaluate(&devices, &options.corner, &sizing, kit.mim_ff_per_um2, overrides)?;
+    if options.json {
+        let text = serde_json::to_string(&figures).map_err(|e| format!("cannot write JSON: {e}"))?;
+        println!("{text}");
+    } else {
+        print!("{}", table(&figures, &options.sizing));
+    }
+    Ok(())
+}
+
+/// The device figures at `path`, refused when they were taken on another kit.
+pub fn read_devices(path: &Path, kit: &str) -> Result<Devices, String> {
+    let devices = Devices::read(path)?;
+    if devices.kit != kit {
+        return Err(format!(
+            "{}: the device figures are of kit '{}', not '{kit}'",
+            path.display(),
+            devices.kit
+        ));
+    }
+    Ok(devices)
+}
+
+/// The equations at `corner`. The sizing's capacitances are typical values, so the
+/// MIM part of each is scaled by the corner's MIM capacitance per area over
+/// `nominal_mim_ff_per_um2`, the kit's typical figure that the layout is drawn to.
+pub fn evaluate(
+    devices: &Devices,
+    corner: &str,
+    sizing: &Sizing,
+    nominal_mim_ff_per_um2: f64,
+    overrides: Overrides,
+) -> Result<Figures, String> {
+    let figures = devices.corner(corner)?;
+    if !(nominal_mim_ff_per_um2.is_finite() && nominal_mim_ff_per_um2 > 0.0) {
+        return Err(format!("nominal MIM capacitance {nominal_mim_ff_per_um2} fF/um2"));
+    }
+    let mim_scale = figures.mim_ff_per_um2 / nominal_mim_ff_per_um2;
+    let vdd = figures.vdd;
+    let vsb = &devices.vsb;
+
+    let switch_n = figures.device("switch_n", sizing.switch.nmos_w, sizing.switch.nmos_l)?;
+    let switch_p = figures.device("switch_p", sizing.switch.pmos_w, sizing.switch.pmos_l)?;
+    let follower = figures.device("follower", sizing.follower.w, sizing.follower.l)?;
+    let stage2_switch = figures.device("stage2_switch", sizing.stage2.switch_w, sizing.stage2.switch_l)?;
+    // The load's figures enter no equation, but figures of another load size mean the
+    // file was measured for another sizing.
+    figures.device("load", sizing.load.w, sizing.load.l)?;
+
+    // Hold capacitances
+    let junctions =
+        junction_ff(switch_n, &devices.hold, JUNCTION_BIAS_V)? + junction_ff(switch_p, &devices.hold, JUNCTION_BIAS_V)?;
+    let hold_ff = Stages {
+        stage1: sizing.hold.c1_ff * mim_scale + junctions,
+        stage2: sizing.stage2.c2_ff * mim_scale + sizing.stage2.load_ff,
+    };
+
+    // Tracking
+    let ron_c = ron_c(switch_n, switch_p, vsb, vdd, hold_ff.stage1)?;
+    let acquisition = Acquisition {
+        step_v: ACQUISITION_STEP_V,
+        error_mv: ACQUISITION_ERROR_MV,
+        time_ns: ron_c.worst_ns * (ACQUISITION_STEP_V / (ACQUISITION_ERROR_MV * 1e-3)).ln(),
+        paper_period_ns: PAPER_CLOCK_FACTOR * ron_c.worst_ns,
+    };
+
+    // Hold steps
+    let mut stage1 = Vec::new();
+    for vin in STAGE1_PEDESTAL_INPUTS {
+        let (charge_n, overlap_n) = hold_step(switch_n, Channel::N, vsb, vdd, vin, hold_ff.stage1)?;
+        let (charge_p, overlap_p) = hold_step(switch_p, Channel::P, vsb, vdd, vin, hold_ff.stage1)?;
+        stage1.push(step_mv(vin, charge_n + charge_p, overlap_n + overlap_p));
+    }
+    let mut stage2 = Vec::new();
+    for vin in STAGE2_PEDESTAL_INPUTS {
+        let (charge, overlap) = hold_step(stage2_switch, Channel::P, vsb, vdd, vin, hold_ff.stage2)?;
+        stage2.push(step_mv(vin, charge, overlap));
+    }
+
+    let droop = droop(switch_n, switch_p, &devices.hold, &devices.far, hold_ff.stage1)?;
+
+    let ktc_uv = Stages {
+        stage1: ktc_uv(hold_ff.stage1, figures.temp),
+        stage2: ktc_uv(hold_ff.stage2, figures.temp),
+    };
+
+    let current_na = positive("--follower-current-na", overrides.follower_current_na)?
+        .unwrap_or_else(|| sizing.follower_current_na());
+    let load_ff = positive("--load-ff", overrides.load_ff)?.unwrap_or(hold_ff.stage2);
+    let follower = follower_figures(follower, vsb, figures.temp, current_na, load_ff)?;
+
+    Ok(Figures {
+        corner: figures.name.clone(),
+        temp_c: figures.temp,
+        vdd,
+        hold_ff,
+        ron_c,
+        acquisition,
+        pedestal: Pedestal { stage1, stage2 },
+        droop,
+        ktc_uv,
+        follower,
+    })
+}
+
+fn positive(option: &str, value: Option<f64>) -> Result<Option<f64>, String> {
+    match value {
+        Some(v) if !(v.is_finite() && v > 0.0) => Err(format!("{option} {v} must be a positive number")),
+        _ => Ok(value),
+    }
+}
+
+/// Linear interpolation of `ys` over the ascending `xs` at `x`.
+pub fn interpolate(xs: &[f64], ys: &[f64], x: f64, what: &str) -> Result<f64, String> {
+    if xs.is_empty() || xs.len() != ys.len() {
+        return Err(format!("the {what} table is empty or its columns differ in length"));
+    }
+    if xs.iter().any(|v| !v.is_finite()) || xs.windows(2).any(|pair| pair[1] <= pair[0]) {
+        return Err(format!("the voltages of the {what} table are not finite and ascending"));
+    }
+    let (first, last) = (xs[0], xs[xs.len() - 1]);
+    if !x.is_finite() || x < first - TABLE_SLACK_V || x > last + TABLE_SLACK_V {
+        return Err(format!(
+            "{x:.4} V is outside the {what} table, which spans {first} to {last} V"
+        ));
+    }
+    let x = x.clamp(first, last);
+    if xs.len() == 1 {
+        return Ok(ys[0]);
+    }
+    let upper = xs.iter().position(|&v| v >= x).unwrap_or(xs.len() - 1).max(1);
+    let (x0, x1, y0, y1) = (xs[upper - 1], xs[upper], ys[upper - 1], ys[upper]);
+    Ok(y0 + (y1 - y0) * (x - x0) / (x1 - x0))
+}
+
+/// Threshold magnitude of `device` at the source-bulk voltage magnitude `vsb`, V.
+pub fn threshold(device: &DeviceFigures, vsb_table: &[f64], vsb: f64) -> Result<f64, String> {
+    interpolate(vsb_table, &device.vt, vsb, &format!("{} threshold", device.role))
+}
+
+fn junction_ff(device: &DeviceFigures, hold_table: &[f64], v: f64) -> Result<f64, String> {
+    interpolate(hold_table, &device.cj_ff, v, &format!("{} junction", device.role))
+}
+
+/// Index of the greatest `key`, the first of equals.
+pub fn greatest<T>(items: &[T], key: impl Fn(&T) -> f64) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (index, item) in items.iter().enumerate() {
+        if best.is_none_or(|b| key(item) > key(&items[b])) {
+            best = Some(index);
+        }
+    }
+    best
+}
+
+/// Ron·C of a transmission gate with its gates at vdd and 0, at each of RON_INPUTS,
+/// onto `c_ff`. The NMOS source sits at vin over a grounded body and the PMOS source at
+/// vin under an n-well on vdd.
+pub fn ron_c(
+    switch_n: &DeviceFigures,
+    switch_p: &DeviceFigures,
+    vsb: &[f64],
+    vdd: f64,
+    c_ff: f64,
+) -> Result<RonC, String> {
+    let mut points = Vec::new();
+    for vin in RON_INPUTS {
+        let vtn = threshold(switch_n, vsb, vin)?;
+        let vtp = threshold(switch_p, vsb, vdd - vin)?;
+        let g_us = switch_n.ucox_ua_per_v2 * switch_n.w / switch_n.l * (vdd - vin - vtn).max(0.0)
+            + switch_p.ucox_ua_per_v2 * switch_p.w / switch_p.l * (vin - vtp).max(0.0);
+        if g_us <= 0.0 {
+            return Err(format!(
+                "neither {} nor {} conducts at vin = {vin} V (Vtn {vtn:.3} V, |Vtp| {vtp:.3} V, vdd {vdd} V)",
+                switch_n.role, switch_p.role
+            ));
+        }
+        let ron_kohm = 1e3 / g_us;
+        points.push(RonPoint {
+            vin,
+            ron_kohm,
+            ron_c_ns: ron_kohm * c_ff * 1e-3,
+        });
+    }
+    let worst = greatest(&points, |p| p.ron_c_ns).ok_or("no input for Ron·C")?;
+    Ok(RonC {
+        worst_ns: points[worst].ron_c_ns,
+        worst_vin: points[worst].vin,
+        points,
+    })
+}
+
+/// Hold step of one switch opening at input `vin` onto `c_ff`, as (channel charge,
+/// overlap feedthrough) in V. Half the channel charge goes to the hold node; after
+/// turn-off the gate's remaining swing couples through the overlap. The threshold is
+/// taken at the body bias the switch sees (design review, finding R5).
+pub fn hold_step(
+    device: &DeviceFigures,
+    channel: Channel,
+    vsb: &[f64],
+    vdd: f64,
+    vin: f64,
+    c_ff: f64,
+) -> Result<(f64, f64), String> {
+    let gate_ff = device.cox_ff_per_um2 * device.w * device.l;
+    let overlap_ff = device.cov_ff_per_um * device.w;
+    match channel {
+        Channel::N => {
+            let vt = threshold(device, vsb, vin)?;
+            let charge = -gate_ff * (vdd - vin - vt).max(0.0) / (2.0 * c_ff);
+            let overlap = -overlap_ff * vdd.min(vin + vt) / c_ff;
+            Ok((charge, overlap))
+        }
+        Channel::P => {
+            let vt = threshold(device, vsb, vdd - vin)?;
+            let charge = gate_ff * (vin - vt).max(0.0) / (2.0 * c_ff);
+            let overlap = overlap_ff * vdd.min(vdd - vin + vt) / c_ff;
+            Ok((charge, overlap))
+        }
+    }
+}
+
+fn step_mv(vin: f64, charge_v: f64, overlap_v: f64) -> Step {
+    Step {
+        vin,
+        charge_mv: charge_v * 1e3,
+        overlap_mv: overlap_v * 1e3,
+        total_mv: (charge_v + overlap_v) * 1e3,
+    }
+}
+
+/// Droop over HOLD_US of a hold node on `c_ff` behind both switches, for every pair of
+/// the leakage tables whose hold and far voltages differ.
+pub fn droop(
+    switch_n: &DeviceFigures,
+    switch_p: &DeviceFigures,
+    hold: &[f64],
+    far: &[f64],
+    c_ff: f64,
+) -> Result<Droop, String> {
+    let mut points = Vec::new();
+    for (row, &hold_v) in hold.iter().enumerate() {
+        for (column, &far_v) in far.iter().enumerate() {
+            if (hold_v - far_v).abs() < TABLE_SLACK_V {
+                continue;
+            }
+            let cell = |device: &DeviceFigures| {
+                device
+                    .leak_fa
+                    .get(row)
+                    .and_then(|r| r.get(column))
+                    .copied()
+                    .ok_or_else(|| {
+                        format!(
+                            "the {} leakage table has no entry at hold {hold_v} V, far {far_v} V",
+                            device.role
+                        )
+                    })
+            };
+            let leak_fa = cell(switch_n)? + cell(switch_p)?;
+            // fA over us onto fF is 1e-6 V
+            let droop_mv = leak_fa * HOLD_US / c_ff * 1e-3;
+            points.push(DroopPoint {
+                hold_v,
+                far_v,
+                leak_fa,
+                droop_mv,
+            });
+        }
+    }
+    let worst = greatest(&points, |p| p.droop_mv.abs())
+        .ok_or("the leakage tables have no pair of unequal hold and far voltages")?;
+    Ok(Droop {
+        hold_us: HOLD_US,
+        worst_mv: points[worst].droop_mv,
+        points,
+    })
+}
+
+fn thermal_voltage(temp_c: f64) -> f64 {
+    BOLTZMANN * (temp_c + ZERO_CELSIUS) / ELEMENTARY_CHARGE
+}
+
+/// Sampled noise sqrt(kT/C) of `c_ff` at `temp_c`, uV.
+pub fn ktc_uv(c_ff: f64, temp_c: f64) -> f64 {
+    (BOLTZMANN * (temp_c + ZERO_CELSIUS) / (c_ff * 1e-15)).sqrt() * 1e6
+}
+
+/// Source-gate voltage and transconductance of the follower at `current_na`, from the
+/// EKV interpolation I = 2 n uCox (W/L) Ut^2 ln^2(1 + exp((Vsg - |Vt|) / (2 n Ut))).
+/// The follower's n-well is on its source, so its threshold is taken at vsb = 0.
+pub fn follower_figures(
+    device: &DeviceFigures,
+    vsb: &[f64],
+    temp_c: f64,
+    current_na: f64,
+    load_ff: f64,
+) -> Result<Follower, String> {
+    let vt = threshold(device, vsb, 0.0)?;
+    let n = device.slope_factor;
+    let ut = thermal_voltage(temp_c);
+    let beta_ua = device.ucox_ua_per_v2 * device.w / device.l;
+    let specific_ua = 2.0 * n * beta_ua * ut * ut;
+
+    // s = ln(1 + e^x), x = ln(e^s - 1) written so that it holds for small s
+    let s = (current_na * 1e-3 / specific_ua).sqrt();
+    let x = s + (-(-s).exp_m1()).ln();
+    let vsg_v = vt + 2.0 * n * ut * x;
+    // dI/dVsg, with e^x / (1 + e^x) = 1 - e^-s
+    let gm_us = 2.0 * beta_ua * ut * s * -(-s).exp_m1();
+
+    let slew_v_per_us = current_na / load_ff;
+    let tau_ns = load_ff / gm_us;
+    let linear_v = current_na * 1e-3 / gm_us;
+    let settle_ns = settle_ns(
+        FOLLOWER_STEP_V,
+        FOLLOWER_ERROR_MV * 1e-3,
+        slew_v_per_us,
+        linear_v,
+        tau_ns,
+    );
+    Ok(Follower {
+        current_na,
+        load_ff,
+        vsg_v,
+        gm_us,
+        slew_v_per_us,
+        tau_ns,
+        step_v: FOLLOWER_STEP_V,
+        error_mv: FOLLOWER_ERROR_MV,
+        settle_ns,
+    })
+}
+
+/// Time for a rising step to settle to within `error_v`. On a rising edge the follower
+/// turns off and the load current charges C at the slew rate, until the remaining error
+/// falls to I/gm (`linear_v`), where the follower conducts again; from there the error
+/// decays with tau = C/gm. A step no larger than I/gm settles exponentially throughout.
+pub fn settle_ns(step_v: f64, error_v: f64, slew_v_per_us: f64, linear_v: f64, tau_ns: f64) -> f64 {
+    if step_v <= error_v {
+        return 0.0;
+    }
+    if step_v <= linear_v {
+        return tau_ns * (step_v / error_v).ln();
+    }
+    if linear_v <= error_v {
+        return (step_v - error_v) / slew_v_per_us * 1e3;
+    }
+    let slewing_ns = (step_v - linear_v) / slew_v_per_us * 1e3;
+    slewing_ns + tau_ns * (linear_v / error_v).ln()
+}
+
+fn table(f: &Figures, sizing: &Path) -> String {
+    let mut out = String::new();
+    let _ = writeln!(
+        out,
+        "Equations of {} at corner {} ({} C, {} V)",
+        sizing.display(),
+        f.corner,
+        f.temp_c,
+        f.vdd
+    );
+    let _ = writeln!(out);
+    let _ = writeln!(
+        out,
+        "Hold capacitance     stage 1 {:8.2} fF (C1 and switch junctions)   stage 2 {:8.2} fF (C2 and load)",
+        f.hold_ff.stage1, f.hold_ff.stage2
+    );
+    let _ = writeln!(out);
+
+    let _ = writeln!(out, "Ron·C of the transmission gate, stage 1");
+    let _ = writeln!(out, "  {:>8} {:>10} {:>10}", "vin V", "Ron kOhm", "Ron·C ns");
+    for p in &f.ron_c.points {
+        let _ = writeln!(out, "  {:8.2} {:10.2} {:10.3}", p.vin, p.ron_kohm, p.ron_c_ns);
+    }
+    let _ = writeln!(out, "  worst {:.3} ns at {} V", f.ron_c.worst_ns, f.ron_c.worst_vin);
+    let a = &f.acquisition;
+    let _ = writeln!(
+        out,
+        "Acquisition, {} V step to {} mV   {:.2} ns; paper's clock rule 20 Ron·C = {:.2} ns",
+        a.step_v, a.error_mv, a.time_ns, a.paper_period_ns
+    );
+    let _ = writeln!(out);
+
+    let _ = writeln!(out, "Pedestal, mV, positive when the hold node rises");
+    let _ = writeln!(
+        out,
+        "  {:>8} {:>8} {:>10} {:>10} {:>10}",
+        "stage", "vin V", "charge", "overlap", "total"
+    );
+    for (stage, steps) in [("1", &f.pedestal.stage1), ("2", &f.pedestal.stage2)] {
+        for s in steps {
+            let _ = writeln!(
+                out,
+                "  {:>8} {:8.2} {:10.3} {:10.3} {:10.3}",
+                stage, s.vin, s.charge_mv, s.overlap_mv, s.total_mv
+            );
+        }
+    }
+    let _ = writeln!(out);
+
+    let d = &f.droop;
+    let _ = writeln!(
+        out,
+        "Droop of stage 1 over {} us, positive when the hold node falls",
+        d.hold_us
+    );
+    let _ = writeln!(
+        out,
+        "  {:>8} {:>8} {:>10} {:>10}",
+        "hold V", "far V", "leak fA", "droop mV"
+    );
+    for p in &d.points {
+        let _ = writeln!(
+            out,
+            "  {:8.2} {:8.2} {:10.2} {:10.5}",
+            p.hold_v, p.far_v, p.leak_fa, p.droop_mv
+        );
+    }
+    let _ = writeln!(out, "  worst {:.5} mV", d.worst_mv);
+    let _ = writeln!(out);
+
+    let _ = writeln!(
+        out,
+        "kT/C noise           stage 1 {:8.1} uV   stage 2 {:8.1} uV",
+        f.ktc_uv.stage1, f.ktc_uv.stage2
+    );
+    let _ = writeln!(out);
+
+    let w = &f.follower;
+    let _ = writeln!(out, "Follower at {:.1} nA on {:.2} fF", w.current_na, w.load_ff);
+    let _ = writeln!(out, "  Vsg        {:8.3} V", w.vsg_v);
+    let _ = writeln!(out, "  gm         {:8.3} uS", w.gm_us);
+    let _ = writeln!(out, "  slew rate  {:8.3} V/us (rising)", w.slew_v_per_us);
+    let _ = writeln!(out, "  C/gm       {:8.2} ns", w.tau_ns);
+    let _ = writeln!(
+        out,
+        "  settling   {:8.1} ns ({} V rising step to {} mV)",
+        w.settle_ns, w.step_v, w.error_mv
+    );
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::fs;
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    }
+
+    fn fixture() -> Devices {
+        Devices::read(&case("devices_fixture.toml")).unwrap()
+    }
+
+    fn sizing() -> Sizing {
+        toml::from_str(&fs::read_to_string(case("equations_sizing.toml")).unwrap()).unwrap()
+    }
+
+    /// The fixture's typical MIM figure, so that capacitances at tt are the sizing's.
+    const NOMINAL_MIM: f64 = 1.5;
+
+    fn at_tt(devices: &Devices) -> Result<Figures, String> {
+        evaluate(devices, "tt", &sizing(), NOMINAL_MIM, Overrides::default())
+    }
+
+    fn role<'a>(devices: &'a mut Devices, corner: usize, name: &str) -> &'a mut DeviceFigures {
+        devices.corner[corner]
+            .device
+            .iter_mut()
+            .find(|d| d.role == name)
+            .unwrap()
+    }
+
+    fn assert_close(got: f64, want: f64) {
+        assert!(
+            (got - want).abs() <= 1e-9 * want.abs().max(1e-3),
+            "got {got}, want {want}"
+        );
+    }
+
+    // Fixture thresholds at tt, by hand from vsb = [0, 1, 2, 2.5]
+    const VTN_165: f64 = 0.80 + 0.16 * 0.65;
+    const VTP_165: f64 = 0.86 + 0.14 * 0.65;
+    const VTP_090: f64 = 0.70 + 0.16 * 0.9;
+    const C1_TT: f64 = 200.0 + (0.44 - 0.09 * 0.15 / 0.9) + (0.54 - 0.12 * 0.15 / 0.9);
+
+    #[test]
+    fn hold_capacitance_adds_the_junctions_at_mid_span() {
+        let figures = at_tt(&fixture()).unwrap();
+        assert_close(figures.hold_ff.stage1, C1_TT);
+        assert_close(figures.hold_ff.stage2, 120.0 + 20.0);
+    }
+
+    #[test]
+    fn ron_c_by_hand() {
+        let figures = at_tt(&fixture()).unwrap();
+        let at = |vin: f64| figures.ron_c.points.iter().find(|p| p.vin == vin).unwrap().clone();
+
+        let g_165 = 100.0 * 0.3 / 0.45 * (3.3 - 1.65 - VTN_165) + 40.0 * 0.3 / 0.4 * (1.65 - VTP_165);
+        assert_close(at(1.65).ron_kohm, 1000.0 / g_165);
+        assert_close(at(1.65).ron_c_ns, 1000.0 / g_165 * C1_TT * 1e-3);
+
+        // The NMOS is off at 2.4 V (Vtn 1.008 V above 0.9 V of drive)
+        let g_240 = 40.0 * 0.3 / 0.4 * (2.4 - VTP_090);
+        assert_close(at(2.4).ron_c_ns, 1000.0 / g_240 * C1_TT * 1e-3);
+        assert_eq!(figures.ron_c.worst_vin, 2.4);
+        assert_close(figures.ron_c.worst_ns, at(2.4).ron_c_ns);
+
+        let a = &figures.acquisition;
+        assert_close(a.time_ns, at(2.4).ron_c_ns * (1.5f64 / 1e-3).ln());
+        assert!((a.time_ns / figures.ron_c.worst_ns - 7.31).abs() < 0.01);
+        assert_close(a.paper_period_ns, 20.0 * at(2.4).ron_c_ns);
+    }
+
+    #[test]
+    fn worst_ron_c_is_found_at_either_end_of_the_span() {
+        let devices = fixture();
+        let tt = &devices.corner[0];
+        let (n, p) = (
+            tt.device("switch_n", 0.3, 0.45).unwrap(),
+            tt.device("switch_p", 0.3, 0.4).unwrap(),
+        );
+
+        let high = ron_c(n, p, &devices.vsb, 3.3, 200.0).unwrap();
+        assert_eq!(high.worst_vin, 2.4);
+
+        let (mut weak_n, mut strong_p) = (n.clone(), p.clone());
+        weak_n.ucox_ua_per_v2 = 10.0;
+        strong_p.ucox_ua_per_v2 = 400.0;
+        let low = ron_c(&weak_n, &strong_p, &devices.vsb, 3.3, 200.0).unwrap();
+        assert_eq!(low.worst_vin, 0.9);
+
+        for result in [high, low] {
+            let worst = result.points.iter().find(|p| p.vin == result.worst_vin).unwrap();
+            assert_eq!(result.worst_ns, worst.ron_c_ns);
+            assert!(result
+                .points
+                .iter()
+                .filter(|p| p.vin != result.worst_vin)
+                .all(|p| p.ron_c_ns < worst.ron_c_ns));
+        }
+        assert_eq!(greatest(&[3.0, 1.0, 2.0], |v| *v), Some(0));
+        assert_eq!(greatest(&[1.0, 2.0, 3.0], |v| *v), Some(2));
+    }
+
+    #[test]
+    fn a_gate_that_never_conducts_is_an_error() {
+        let mut devices = fixture();
+        role(&mut devices, 0, "switch_n").vt = vec![3.3; 4];
+        role(&mut devices, 0, "switch_p").vt = vec![3.3; 4];
+        assert!(at_tt(&devices).unwrap_err().contains("conducts"));
+    }
+
+    #[test]
+    fn stage1_pedestal_by_hand() {
+        let figures = at_tt(&fixture()).unwrap();
+        let step = figures.pedestal.stage1.iter().find(|s| s.vin == 1.65).unwrap();
+        let charge = (4.0 * 0.3 * 0.4 * (1.65 - VTP_165) - 4.0 * 0.3 * 0.45 * (3.3 - 1.65 - VTN_165)) / (2.0 * C1_TT);
+        let overlap = (0.2 * 0.3 * (3.3 - 1.65 + VTP_165) - 0.4 * 0.3 * (1.65 + VTN_165)) / C1_TT;
+        assert_close(step.charge_mv, charge * 1e3);
+        assert_close(step.overlap_mv, overlap * 1e3);
+        assert_close(step.total_mv, (charge + overlap) * 1e3);
+        assert!(step.total_mv < -0.9 && step.total_mv > -0.92, "{}", step.total_mv);
+        assert_eq!(
+            figures.pedestal.stage1.iter().map(|s| s.vin).collect::<Vec<_>>(),
+            vec![1.25, 1.65, 2.05]
+        );
+    }
+
+    #[test]
+    fn a_switch_that_is_off_at_its_input_gives_only_its_full_swing_overlap() {
+        let devices = fixture();
+        let tt = &devices.corner[0];
+        let p = tt.device("switch_p", 0.3, 0.4).unwrap();
+        let n = tt.device("switch_n", 0.3, 0.45).unwrap();
+        // |Vtp| = 1.048 V at 0.9 V in, so the PMOS never turns on and its gate swings all of vdd
+        let (charge, overlap) = hold_step(p, Channel::P, &devices.vsb, 3.3, 0.9, 200.0).unwrap();
+        assert_eq!(charge, 0.0);
+        assert_close(overlap, 0.2 * 0.3 * 3.3 / 200.0);
+        let (charge, overlap) = hold_step(n, Channel::N, &devices.vsb, 3.3, 2.4, 200.0).unwrap();
+        assert_eq!(charge, 0.0);
+        assert_close(overlap, -0.4 * 0.3 * 3.3 / 200.0);
+    }
+
+    #[test]
+    fn stage2_pedestal_by_hand() {
+        let figures = at_tt(&fixture()).unwrap();
+        let step = figures.pedestal.stage2.iter().find(|s| s.vin == 2.4).unwrap();
+        let charge = 4.0 * 0.3 * 0.4 * (2.4 - VTP_090) / (2.0 * 140.0);
+        let overlap = 0.2 * 0.3 * (3.3 - 2.4 + VTP_090) / 140.0;
+        assert_close(step.charge_mv, charge * 1e3);
+        assert_close(step.overlap_mv, overlap * 1e3);
+        assert!(step.total_mv > 0.0);
+        assert_eq!(
+            figures.pedestal.stage2.iter().map(|s| s.vin).collect::<Vec<_>>(),
+            vec![2.0, 2.4, 2.8]
+        );
+    }
+
+    #[test]
+    fn droop_by_hand_and_its_worst_of_either_sign() {
+        let mut devices = fixture();
+        let figures = at_tt(&devices).unwrap();
+        let pairs: Vec<(f64, f64)> = figures.droop.points.iter().map(|p| (p.hold_v, p.far_v)).collect();
+        assert_eq!(pairs, vec![(0.9, 2.4), (1.5, 0.9), (1.5, 2.4), (2.4, 0.9)]);
+        let falling = &figures.droop.points[3];
+        assert_close(falling.leak_fa, 3.0 + 5.0);
+        // 8 fA for 16 us on C1_TT, in mV
+        assert_close(falling.droop_mv, 8e-15 * 16e-6 / (C1_TT * 1e-15) * 1e3);
+        assert_close(figures.droop.worst_mv, falling.droop_mv);
+
+        role(&mut devices, 0, "switch_p").leak_fa[0][1] = -20.0;
+        let rising = at_tt(&devices).unwrap().droop;
+        assert_close(rising.worst_mv, -22e-15 * 16e-6 / (C1_TT * 1e-15) * 1e3);
+    }
+
+    #[test]
+    fn droop_without_an_unequal_pair_is_an_error() {
+        let devices = fixture();
+        let tt = &devices.corner[0];
+        let (n, p) = (
+            tt.device("switch_n", 0.3, 0.45).unwrap(),
+            tt.device("switch_p", 0.3, 0.4).unwrap(),
+        );
+        let error = droop(n, p, &[0.9], &[0.9], 200.0).unwrap_err();
+        assert!(error.contains("no pair"), "{error}");
+    }
+
+    #[test]
+    fn ktc_of_200_ff_at_27_c() {
+        assert!((ktc_uv(200.0, 27.0) - 143.9).abs() < 0.05, "{}", ktc_uv(200.0, 27.0));
+
+        // C2 at ff_cold is on the fixture's bcs MIM, 1.35 against a typical 1.5 fF/um2
+        let figures = evaluate(&fixture(), "ff_cold", &sizing(), NOMINAL_MIM, Overrides::default()).unwrap();
+        let c2_ff = 120.0 * 1.35 / 1.5 + 20.0;
+        assert_close(figures.hold_ff.stage2, c2_ff);
+        assert_close(figures.ktc_uv.stage2, (1.380649e-23 * 233.15 / (c2_ff * 1e-15)).sqrt() * 1e6);
+    }
+
+    #[test]
+    fn follower_by_hand() {
+        let figures = at_tt(&fixture()).unwrap();
+        let f = &figures.follower;
+        let ut = 1.380649e-23 * 300.15 / 1.602176634e-19;
+        let specific_ua = 2.0 * 1.4 * 160.0 * ut * ut;
+        let current_ua = |vsg: f64| specific_ua * (1.0 + ((vsg - 0.70) / (2.0 * 1.4 * ut)).exp()).ln().powi(2);
+
+        assert_close(f.current_na, 200.0 * 3.0);
+        assert_close(f.load_ff, 140.0);
+        assert!((current_ua(f.vsg_v) - 0.6).abs() < 1e-9);
+        let s = (0.6f64 / specific_ua).sqrt();
+        assert_close(f.vsg_v, 0.70 + 2.0 * 1.4 * ut * (s.exp() - 1.0).ln());
+        let slope_us = (current_ua(f.vsg_v + 1e-6) - current_ua(f.vsg_v - 1e-6)) / 2e-6;
+        assert!(
+            (f.gm_us - slope_us).abs() < 1e-6 * slope_us,
+            "{} against {slope_us}",
+            f.gm_us
+        );
+
+        assert_close(f.slew_v_per_us, 600.0 / 140.0);
+        assert_close(f.tau_ns, 140.0 / f.gm_us);
+        let linear_v = 0.6 / f.gm_us;
+        assert_close(
+            f.settle_ns,
+            (0.8 - linear_v) / (600.0 / 140.0) * 1e3 + f.tau_ns * (linear_v / 0.2e-3).ln(),
+        );
+    }
+
+    #[test]
+    fn follower_overrides_move_only_the_follower() {
+        let overrides = Overrides {
+            follower_current_na: Some(300.0),
+            load_ff: Some(120.0),
+        };
+        let figures = evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, overrides).unwrap();
+        assert_eq!((figures.follower.current_na, figures.follower.load_ff), (300.0, 120.0));
+        assert_close(figures.follower.slew_v_per_us, 2.5);
+        assert_close(figures.hold_ff.stage2, 140.0);
+
+        let negative = Overrides {
+            load_ff: Some(-1.0),
+            ..Overrides::default()
+        };
+        assert!(evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, negative)
+            .unwrap_err()
+            .contains("--load-ff"));
+    }
+
+    #[test]
+    fn settling_is_exponential_only_below_i_over_gm() {
+        let exponential = 10.0 * (0.05f64 / 2e-4).ln();
+        assert_close(settle_ns(0.05, 2e-4, 4.0, 0.1, 10.0), exponential);
+        let at_limit = settle_ns(0.1, 2e-4, 4.0, 0.1, 10.0);
+        let just_past = settle_ns(0.1 + 4e-3, 2e-4, 4.0, 0.1, 10.0);
+        assert_close(at_limit, 10.0 * (0.1f64 / 2e-4).ln());
+        assert_close(just_past, 4e-3 / 4.0 * 1e3 + at_limit);
+    }
+
+    #[test]
+    fn interpolation_stops_at_the_ends_of_a_table() {
+        let (xs, ys) = ([0.0, 1.0, 2.0], [0.5, 0.7, 1.1]);
+        assert_close(interpolate(&xs, &ys, 1.5, "test").unwrap(), 0.9);
+        assert_close(interpolate(&xs, &ys, 0.25, "test").unwrap(), 0.55);
+        assert_close(interpolate(&xs, &ys, 2.0, "test").unwrap(), 1.1);
+        assert_close(interpolate(&xs, &ys, 0.0, "test").unwrap(), 0.5);
+        assert!(interpolate(&xs, &ys, 2.001, "test").unwrap_err().contains("outside"));
+        assert!(interpolate(&xs, &ys, -0.001, "test").unwrap_err().contains("outside"));
+        assert!(interpolate(&[0.0, 2.0, 1.0], &ys, 0.5, "test")
+            .unwrap_err()
+            .contains("ascending"));
+    }
+
+    #[test]
+    fn a_voltage_outside_the_tables_is_refused() {
+        let mut devices = fixture();
+        devices.corner[0].vdd = 4.0;
+        let error = at_tt(&devices).unwrap_err();
+        assert!(error.contains("outside the switch_p threshold table"), "{error}");
+
+        let mut shifted = fixture();
+        shifted.vsb = vec![0.1, 1.0, 2.0, 2.5];
+        let error = at_tt(&shifted).unwrap_err();
+        assert!(error.contains("outside"), "{error}");
+    }
+
+    #[test]
+    fn figures_taken_at_other_sizes_are_refused() {
+        for (name, width) in [
+            ("switch_n", 0.35),
+            ("switch_p", 0.35),
+            ("follower", 4.5),
+            ("load", 3.5),
+            ("stage2_switch", 0.4),
+        ] {
+            let mut devices = fixture();
+            role(&mut devices, 0, name).w = width;
+            let error = at_tt(&devices).unwrap_err();
+            assert!(
+                error.contains(&format!("the figures of {name} were taken at {width}/")),
+                "{error}"
+            );
+        }
+    }
+
+    #[test]
+    fn a_missing_or_garbled_file_another_kit_or_corner_is_refused() {
+        let missing = read_devices(&case("devices_missing.toml"), "ihp-sg13g2").unwrap_err();
+        assert!(missing.contains("cannot read device figures"), "{missing}");
+        let garbled = read_devices(&case("devices_garbled.toml"), "ihp-sg13g2").unwrap_err();
+        assert!(garbled.contains("cannot parse device figures"), "{garbled}");
+        let kit = read_devices(&case("devices_fixture.toml"), "nokit").unwrap_err();
+        assert!(kit.contains("not 'nokit'"), "{kit}");
+        let corner = evaluate(&fixture(), "ss_hot", &sizing(), NOMINAL_MIM, Overrides::default()).unwrap_err();
+        assert!(corner.contains("no device figures for corner 'ss_hot'"), "{corner}");
+    }
+
+    #[test]
+    fn json_keys_follow_the_contract() {
+        let value = serde_json::to_value(at_tt(&fixture()).unwrap()).unwrap();
+        let keys = |v: &serde_json::Value| v.as_object().unwrap().keys().cloned().collect::<Vec<_>>().join(",");
+        assert_eq!(
+            keys(&value),
+            "acquisition,corner,droop,follower,hold_ff,ktc_uv,pedestal,ron_c,temp_c,vdd"
+        );
+        assert_eq!(keys(&value["hold_ff"]), "stage1,stage2");
+        assert_eq!(keys(&value["ron_c"]), "points,worst_ns,worst_vin");
+        assert_eq!(keys(&value["ron_c"]["points"][0]), "ron_c_ns,ron_kohm,vin");
+        assert_eq!(keys(&value["acquisition"]), "error_mv,paper_period_ns,step_v,time_ns");
+        assert_eq!(keys(&value["pedestal"]), "stage1,stage2");
+        assert_eq!(
+            keys(&value["pedestal"]["stage2"][0]),
+            "charge_mv,overlap_mv,total_mv,vin"
+        );
+        assert_eq!(keys(&value["droop"]), "hold_us,points,worst_mv");
+        assert_eq!(keys(&value["droop"]["points"][0]), "droop_mv,far_v,hold_v,leak_fa");
+        assert_eq!(keys(&value["ktc_uv"]), "stage1,stage2");
+        assert_eq!(
+            keys(&value["follower"]),
+            "current_na,error_mv,gm_us,load_ff,settle_ns,slew_v_per_us,step_v,tau_ns,vsg_v"
+        );
+        assert_eq!(
+            (
+                value["acquisition"]["step_v"].as_f64(),
+                value["acquisition"]["error_mv"].as_f64()
+            ),
+            (Some(1.5), Some(1.0))
+        );
+        assert_eq!(value["droop"]["hold_us"].as_f64(), Some(16.0));
+        assert_eq!(
+            (
+                value["follower"]["step_v"].as_f64(),
+                value["follower"]["error_mv"].as_f64()
+            ),
+            (Some(0.8), Some(0.2))
+        );
+    }
 }
