@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 SLATE := target/release/slate
 
-.PHONY: array test signoff clean
+.PHONY: array test accuracy signoff clean
 
 array:
 	$(CARGO) build --release --locked
@@ -19,6 +19,10 @@ $(VENV)/installed: requirements.txt
 	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# The equations against ngspice on the static cell, written to data/accuracy.toml
+accuracy: array $(VENV)/installed
+	$(VENV)/bin/python -m benches.compare
 
 signoff: array
 	signoff run signoff/sampler.toml

@@ -1,0 +1,1 @@
+"""ngspice benches of the sample-and-hold cells."""

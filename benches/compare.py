@@ -1,0 +1,494 @@
+"""Compares the equations of `slate equations` and `slate paper` with ngspice on the
+static cell, and writes the measured ratios to data/accuracy.toml.
+
+Every point of POINTS is one figure at one corner and input. Its deck runs first, then
+the equations are evaluated at the follower current the bench gave, and each point's
+ratio is the simulated value over the predicted one. The sizer's margins must be at
+least the worst ratio of each figure.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+
+from benches import decks, spice
+from benches.spice import ROOT, SpiceError
+
+SLATE = ROOT / "target" / "release" / "slate"
+ACCURACY = ROOT / "data" / "accuracy.toml"
+COMMAND = "python -m benches.compare"
+PAPER_CORNER = "tt"
+PAPER_SETTLING_MULTIPLE = 10.0
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Figure:
+    name: str
+    description: str
+    unit: str
+    tolerance: float
+    # Side of 1 on which a ratio means the equation is optimistic
+    worse: str
+
+
+FIGURES = {
+    figure.name: figure
+    for figure in (
+        Figure("ron_c", "Ron·C of the stage-1 transmission gate", "ns", 2.0, "higher"),
+        Figure("pedestal_stage1", "hold step of the stage-1 cell", "mV", 2.0, "higher"),
+        Figure("pedestal_stage2", "hold step of the stage-2 PMOS switch", "mV", 2.0, "higher"),
+        Figure("leakage", "leakage out of the stage-1 hold node", "fA", 2.0, "higher"),
+        Figure("droop", "droop of the stage-1 hold node over 16 us", "mV", 2.0, "higher"),
+        Figure("ktc_stage1", "sampled noise of the stage-1 hold node", "uV", 1.1, "higher"),
+        Figure("ktc_stage2", "sampled noise of the stage-2 hold node", "uV", 1.1, "higher"),
+        Figure("follower_vsg", "follower source-gate voltage", "V", 1.2, "higher"),
+        Figure("follower_gm", "follower transconductance", "uS", 1.5, "lower"),
+        Figure("follower_slew", "follower slew rate", "V/us", 1.25, "lower"),
+        Figure("follower_tau", "follower time constant", "ns", 1.5, "higher"),
+        Figure("follower_settle", "follower settling to 0.2 mV", "ns", 1.25, "higher"),
+        Figure("paper_ron_c", "Ron·C of the paper's cell", "ns", 2.0, "higher"),
+    )
+}
+
+FOLLOWER_FIGURES = {
+    "follower_vsg": "vsg_v",
+    "follower_gm": "gm_us",
+    "follower_slew": "slew_v_per_us",
+    "follower_tau": "tau_ns",
+    "follower_settle": "settle_ns",
+}
+
+
+@dataclass(frozen=True)
+class Point:
+    figure: str
+    corner: str
+    vin: float | None = None
+    far: float | None = None
+
+    @property
+    def key(self) -> str:
+        parts = [self.figure, self.corner]
+        parts += [decks.point_name(v) for v in (self.vin, self.far) if v is not None]
+        return "-".join(parts)
+
+    @property
+    def at(self) -> str:
+        if self.far is not None:
+            return f"hold {self.vin:g} V, in {self.far:g} V"
+        if self.vin is not None:
+            return f"vin {self.vin:g} V"
+        return ""
+
+
+# The issue's table. Stage-1 pedestal at 2.05 V sits near the equation's zero crossing
+# (finding R5), so it is simulated and shown but not compared.
+POINTS = (
+    *(Point("ron_c", "tt", v) for v in (1.25, 1.65, 2.05)),
+    *(Point("pedestal_stage1", "tt", v) for v in (1.25, 1.65)),
+    *(Point("pedestal_stage2", "ff_cold", v) for v in (2.0, 2.4, 2.8)),
+    *(Point(f, "ff_hot", h, p) for f in ("leakage", "droop") for h, p in ((1.25, 2.05), (2.05, 1.25))),
+    Point("ktc_stage1", "tt", decks.MIDSPAN_V),
+    Point("ktc_stage2", "tt", 2.4),
+    *(Point(f, c) for f in FOLLOWER_FIGURES for c in ("tt", "ss_cold", "ss_hot")),
+    Point("paper_ron_c", PAPER_CORNER),
+)
+SHOWN = (Point("pedestal_stage1", "tt", 2.05),)
+
+
+# Equations
+
+def slate_json(*arguments: str) -> dict:
+    command = [str(SLATE), *arguments, "--json"]
+    try:
+        finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    except FileNotFoundError as error:
+        raise CompareError(f"{SLATE} is missing; make array builds it") from error
+    except subprocess.TimeoutExpired as error:
+        raise CompareError(f"{' '.join(command)} did not end within 120 s") from error
+    if finished.returncode != 0:
+        raise CompareError(f"{' '.join(command)} failed: {finished.stderr.strip()}")
+    try:
+        return json.loads(finished.stdout)
+    except json.JSONDecodeError as error:
+        raise CompareError(f"{' '.join(command)} printed no JSON: {error}") from error
+
+
+def equations(corner: str, current_na: float | None = None, load_ff: float | None = None) -> dict:
+    arguments = ["equations", "--corner", corner]
+    if current_na is not None:
+        arguments += ["--follower-current-na", f"{current_na:.6g}"]
+    if load_ff is not None:
+        arguments += ["--load-ff", f"{load_ff:.6g}"]
+    figures = slate_json(*arguments)
+    check_corner(figures, corner, "slate equations")
+    return figures
+
+
+def paper(corner: str) -> dict:
+    figures = slate_json("paper", "--corner", corner)
+    check_corner(figures, corner, "slate paper")
+    return figures
+
+
+def check_corner(figures: dict, corner: str, source: str) -> None:
+    if figures.get("corner") != corner:
+        raise CompareError(f"{source} answered for corner {figures.get('corner')!r}, not {corner!r}")
+
+
+def field(data: dict, *path: str | int) -> float | dict | list:
+    """The entry at `path` in JSON, or CompareError naming what is missing."""
+    here = data
+    for step in path:
+        try:
+            here = here[step]
+        except (KeyError, IndexError, TypeError):
+            raise CompareError(f"the equations' JSON has no {'.'.join(map(str, path))}") from None
+    return here
+
+
+def number(data: dict, *path: str | int) -> float:
+    value = field(data, *path)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CompareError(f"{'.'.join(map(str, path))} = {value!r} in the equations' JSON is not a number")
+    return float(value)
+
+
+def entry_at(entries: list, what: str, **where: float) -> dict:
+    """The one entry of `entries` whose fields equal `where`."""
+    found = [
+        entry
+        for entry in entries
+        if all(isinstance(entry.get(k), (int, float)) and abs(entry[k] - v) < 1e-9 for k, v in where.items())
+    ]
+    if len(found) != 1:
+        place = ", ".join(f"{k} {v:g}" for k, v in where.items())
+        raise CompareError(f"the equations' JSON has {len(found)} {what} entries at {place}, not one")
+    return found[0]
+
+
+def predicted(point: Point, by_corner: dict[str, dict], paper_figures: dict) -> float:
+    if point.figure == "paper_ron_c":
+        return number(paper_figures, "ron_c_ns")
+    figures = by_corner[point.corner]
+    if point.figure == "ron_c":
+        return number(entry_at(field(figures, "ron_c", "points"), "ron_c", vin=point.vin), "ron_c_ns")
+    if point.figure in ("pedestal_stage1", "pedestal_stage2"):
+        stage = point.figure.removeprefix("pedestal_")
+        return number(entry_at(field(figures, "pedestal", stage), f"{stage} pedestal", vin=point.vin), "total_mv")
+    if point.figure in ("leakage", "droop"):
+        entry = entry_at(field(figures, "droop", "points"), "droop", hold_v=point.vin, far_v=point.far)
+        return number(entry, "leak_fa" if point.figure == "leakage" else "droop_mv")
+    if point.figure in ("ktc_stage1", "ktc_stage2"):
+        return number(figures, "ktc_uv", point.figure.removeprefix("ktc_"))
+    if point.figure in FOLLOWER_FIGURES:
+        return number(figures, "follower", FOLLOWER_FIGURES[point.figure])
+    raise CompareError(f"no prediction for figure {point.figure}")
+
+
+# Simulation
+
+def follower_load_ff(sizing: dict) -> float:
+    stage2 = sizing["stage2"]
+    return stage2["c2_ff"] + stage2["load_ff"]
+
+
+def deck_for(point: Point, sizing: dict, corners: dict[str, spice.Corner], paper_figures: dict) -> spice.Deck:
+    corner = corners[point.corner]
+    if point.figure == "ron_c":
+        return decks.ron_c_deck(sizing, corner, point.vin)
+    if point.figure == "pedestal_stage1":
+        return decks.pedestal_stage1_deck(sizing, corner, point.vin)
+    if point.figure == "pedestal_stage2":
+        return decks.pedestal_stage2_deck(sizing, corner, point.vin)
+    if point.figure == "leakage":
+        return decks.leakage_deck(sizing, corner, point.vin, point.far)
+    if point.figure == "droop":
+        return decks.droop_deck(sizing, corner, point.vin, point.far)
+    if point.figure == "ktc_stage1":
+        return decks.ktc_stage1_deck(sizing, corner, point.vin)
+    if point.figure == "ktc_stage2":
+        return decks.ktc_stage2_deck(sizing, corner, point.vin)
+    if point.figure in FOLLOWER_FIGURES:
+        return decks.follower_deck(sizing, corner, follower_load_ff(sizing))
+    if point.figure == "paper_ron_c":
+        return decks.paper_ron_c_deck(corner, number(paper_figures, "worst_vin"))
+    raise CompareError(f"no deck for figure {point.figure}")
+
+
+def measured_name(point: Point) -> str:
+    if point.figure in FOLLOWER_FIGURES:
+        return FOLLOWER_FIGURES[point.figure]
+    return {
+        "ron_c": "ron_c_ns",
+        "paper_ron_c": "ron_c_ns",
+        "pedestal_stage1": "pedestal_mv",
+        "pedestal_stage2": "pedestal_mv",
+        "leakage": "leak_fa",
+        "droop": "droop_mv",
+        "ktc_stage1": "ktc_uv",
+        "ktc_stage2": "ktc_uv",
+    }[point.figure]
+
+
+# Ratios
+
+def ratio(simulated: float, predicted_value: float) -> float:
+    if not (math.isfinite(simulated) and math.isfinite(predicted_value)):
+        raise CompareError(f"cannot form a ratio of {simulated} over {predicted_value}")
+    if predicted_value == 0.0:
+        raise CompareError(f"the prediction is zero, so {simulated} cannot be compared with it")
+    return simulated / predicted_value
+
+
+def within(value: float, tolerance: float) -> bool:
+    """A ratio of the same sign within a factor of `tolerance` either way."""
+    return value > 0.0 and 1.0 / tolerance <= value <= tolerance
+
+
+def optimism(value: float, worse: str) -> float:
+    """How far the equation is optimistic at this ratio; a ratio of the wrong sign is the worst."""
+    if value <= 0.0:
+        return math.inf
+    if worse == "higher":
+        return value
+    if worse == "lower":
+        return 1.0 / value
+    raise CompareError(f"unknown sense '{worse}'")
+
+
+def worst(values: list[float], worse: str) -> float:
+    if not values:
+        raise CompareError("no ratio to take the worst of")
+    chosen = values[0]
+    for candidate in values[1:]:
+        if optimism(candidate, worse) > optimism(chosen, worse):
+            chosen = candidate
+    return chosen
+
+
+@dataclass(frozen=True)
+class Row:
+    point: Point
+    predicted: float
+    simulated: float
+
+    @property
+    def figure(self) -> Figure:
+        return FIGURES[self.point.figure]
+
+    @property
+    def ratio(self) -> float:
+        return ratio(self.simulated, self.predicted)
+
+    @property
+    def within(self) -> bool:
+        return within(self.ratio, self.figure.tolerance)
+
+    def describe(self) -> str:
+        p = self.point
+        return (
+            f"{p.figure} at {p.corner}{', ' + p.at if p.at else ''}: simulated {self.simulated:.4g} "
+            f"{self.figure.unit}, predicted {self.predicted:.4g} {self.figure.unit}, ratio {self.ratio:.3f} "
+            f"against a factor of {self.figure.tolerance:g}"
+        )
+
+
+@dataclass
+class Comparison:
+    rows: dict[str, Row]
+    shown: dict[str, Row]
+    settling: dict[str, float]
+    follower_current_na: dict[str, float]
+    simulator: str
+    seconds: float
+
+    def worst(self, figure: str) -> Row:
+        rows = [row for row in self.rows.values() if row.point.figure == figure]
+        value = worst([row.ratio for row in rows], FIGURES[figure].worse)
+        return next(row for row in rows if row.ratio == value)
+
+
+def build_rows(points, simulated: dict[str, float], by_corner: dict[str, dict], paper_figures: dict) -> dict[str, Row]:
+    """Rows of `points` from the simulated values by point key and the equations' JSON."""
+    rows = {}
+    for point in points:
+        if point.key not in simulated:
+            raise CompareError(f"no simulated value for {point.key}")
+        rows[point.key] = Row(point, predicted(point, by_corner, paper_figures), simulated[point.key])
+    return rows
+
+
+def collect() -> Comparison:
+    corners = spice.read_corners()
+    sizing = decks.read_sizing()
+    paper_figures = paper(PAPER_CORNER)
+    paper_ron_c = number(paper_figures, "ron_c_ns")
+
+    plan = {point.key: deck_for(point, sizing, corners, paper_figures) for point in (*POINTS, *SHOWN)}
+    settling_deck = decks.paper_settling_deck(corners[PAPER_CORNER], paper_ron_c, PAPER_SETTLING_MULTIPLE)
+    unique = {deck.name: deck for deck in (*plan.values(), settling_deck)}
+
+    start = time.monotonic()
+    results = spice.run_all(unique.values())
+    seconds = time.monotonic() - start
+    failures = results.failures()
+    if failures:
+        raise SpiceError("; ".join(str(error) for error in failures.values()))
+
+    # Follower figures are predicted at the current and load the bench gave
+    follower_corners = {p.corner for p in POINTS if p.figure in FOLLOWER_FIGURES}
+    current = {}
+    by_corner = {}
+    for corner in sorted({p.corner for p in (*POINTS, *SHOWN) if p.figure != "paper_ron_c"}):
+        if corner in follower_corners:
+            current[corner] = results[plan[Point("follower_vsg", corner).key].name]["current_na"]
+            load = follower_load_ff(sizing)
+            figures = equations(corner, current[corner], load)
+            check_overrides(figures, current[corner], load)
+        else:
+            figures = equations(corner)
+        by_corner[corner] = figures
+
+    simulated = {p.key: results[plan[p.key].name][measured_name(p)] for p in (*POINTS, *SHOWN)}
+    settling = dict(results[settling_deck.name])
+    settling["ron_c_ns"] = paper_ron_c
+    settling["multiple"] = PAPER_SETTLING_MULTIPLE
+    return Comparison(
+        rows=build_rows(POINTS, simulated, by_corner, paper_figures),
+        shown=build_rows(SHOWN, simulated, by_corner, paper_figures),
+        settling=settling,
+        follower_current_na=current,
+        simulator=spice.simulator(),
+        seconds=seconds,
+    )
+
+
+def check_overrides(figures: dict, current_na: float, load_ff: float) -> None:
+    for name, asked in (("current_na", current_na), ("load_ff", load_ff)):
+        given = number(figures, "follower", name)
+        if abs(given - asked) > 1e-3 * abs(asked):
+            raise CompareError(f"slate equations used follower {name} = {given}, not the bench's {asked:.6g}")
+
+
+# Report
+
+def table(comparison: Comparison) -> str:
+    lines = [
+        f"{'figure':<16} {'corner':<8} {'at':<20} {'predicted':>10} {'simulated':>10} {'unit':<5} {'ratio':>7}  tolerance",
+    ]
+    for label, rows in (("", comparison.rows), ("shown only", comparison.shown)):
+        for row in rows.values():
+            p = row.point
+            verdict = "" if label else ("within" if row.within else "MISS")
+            lines.append(
+                f"{p.figure:<16} {p.corner:<8} {p.at:<20} {row.predicted:>10.4g} {row.simulated:>10.4g} "
+                f"{row.figure.unit:<5} {row.ratio:>7.3f}  {label or f'x{row.figure.tolerance:g} {verdict}'}"
+            )
+    s = comparison.settling
+    lines += [
+        "",
+        f"Paper's cell, 1.5 V step read {s['multiple']:g} x Ron·C = {s['multiple'] * s['ron_c_ns']:.3g} ns after it "
+        f"(Ron·C {s['ron_c_ns']:.4g} ns by slate paper): still to go, rising {s['remaining_rising']:.3g}, "
+        f"falling {s['remaining_falling']:.3g}, against e^-10 = {math.exp(-10):.3g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def value(x: float) -> str:
+    """A TOML float of six significant digits."""
+    if math.isnan(x):
+        return "nan"
+    if math.isinf(x):
+        return "inf" if x > 0 else "-inf"
+    text = f"{x:.6g}"
+    return text if "." in text or "e" in text else f"{text}.0"
+
+
+def toml_text(comparison: Comparison, figures: dict[str, Figure] = FIGURES) -> str:
+    lines = [
+        f"# Generated by `{COMMAND}` (make accuracy). Do not edit.",
+        "# The equations of `slate equations` and `slate paper` against ngspice on the static",
+        "# sh_cell of data/sizing.toml, the stage-2 switch drawn in the bench, and the paper's",
+        "# cell. A ratio is simulated over predicted. For each figure, worst_ratio is the ratio",
+        "# at which the equation is most optimistic, the highest where `worse` is higher and",
+        "# the lowest where it is lower. least_margin is the factor that the sizer's margin for",
+        "# the figure must cover, worst_ratio or its inverse.",
+        "",
+        f'command = "{COMMAND}"',
+        f'simulator = "{comparison.simulator}"',
+        "",
+    ]
+    for name, figure in figures.items():
+        row = comparison.worst(name)
+        p = row.point
+        lines += [
+            "[[figure]]",
+            f'name = "{name}"',
+            f'about = "{figure.description}"',
+            f"tolerance = {value(figure.tolerance)}",
+            f'worse = "{figure.worse}"',
+            f"worst_ratio = {value(row.ratio)}",
+            f"least_margin = {value(optimism(row.ratio, figure.worse))}",
+            f'worst_at = "{p.corner}{", " + p.at if p.at else ""}"',
+            f"misses = {sum(1 for r in comparison.rows.values() if r.point.figure == name and not r.within)}",
+            "",
+        ]
+    for compared, rows in ((True, comparison.rows), (False, comparison.shown)):
+        for key, row in rows.items():
+            p = row.point
+            lines += [
+                "[[point]]",
+                f'key = "{key}"',
+                f'figure = "{p.figure}"',
+                f'corner = "{p.corner}"',
+                f'at = "{p.at}"',
+                f'unit = "{row.figure.unit}"',
+                f"predicted = {value(row.predicted)}",
+                f"simulated = {value(row.simulated)}",
+                f"ratio = {value(row.ratio)}",
+                f"compared = {'true' if compared else 'false'}",
+            ]
+            if compared:
+                lines.append(f"within = {'true' if row.within else 'false'}")
+            lines.append("")
+    s = comparison.settling
+    lines += [
+        "# A 1.5 V step on the paper's cell, read 10 Ron·C after it (half the paper's clock",
+        "# period of 20 Ron·C), as the part of the step still to go, beside e^-10.",
+        "[paper_settling]",
+        f"ron_c_ns = {value(s['ron_c_ns'])}",
+        f"multiple = {value(s['multiple'])}",
+        f"remaining_rising = {value(s['remaining_rising'])}",
+        f"remaining_falling = {value(s['remaining_falling'])}",
+        f"exp_minus_10 = {value(math.exp(-10))}",
+        "",
+    ]
+    for corner, current in comparison.follower_current_na.items():
+        lines += [f"[follower_bias.{corner}]", f"current_na = {value(current)}", ""]
+    return "\n".join(lines)
+
+
+def main() -> int:
+    try:
+        comparison = collect()
+    except (SpiceError, CompareError) as error:
+        print(f"benches.compare: {error}", file=sys.stderr)
+        return 1
+    ACCURACY.write_text(toml_text(comparison))
+    print(table(comparison), end="")
+    print(f"\nngspice runs took {comparison.seconds:.1f} s on {spice.WORKERS} processes; wrote {ACCURACY.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+# Benches
+
+The benches run ngspice on the kit's models. This release has one set of them, the comparison of the equations of `slate equations` and `slate paper` with simulation, on one static stage-1 cell, a stage-2 switch drawn in the bench, and the paper's own cell ("An Analog Decoder for (8,4) Hamming Code with Serial Input Interface", Section 4). The array benches of step 5 of the plan ("slate-sampler architecture", Order of work) will run on the same runner.
+
+```
+make accuracy
+```
+
+This runs `python -m benches.compare`, prints predicted, simulated and their ratio for every point, and writes `data/accuracy.toml`. The same comparison runs inside `make test` as `tests/python/test_equations.py`, which also fails when `data/accuracy.toml` no longer matches the run. `make accuracy` prints how long its ngspice runs took, a few seconds on three processes.
+
+## Runner
+
+`benches/spice.py` runs a deck in its own folder, `build/benches/NAME/`, which is emptied first. The kit's `.spiceinit` is copied beside the deck, and ngspice runs as `ngspice -b` with `PDK=ihp-sg13g2`, `OMP_NUM_THREADS=1` and `set num_threads=1`. Each deck loads `.lib cornerMOShv.lib mos_P` and `.lib cornerCAP.lib cap_M` for its corner of `signoff/sampler.limits.toml`, where M is the MIM corner the limits file names (`wcs` or `bcs`) and `typ` where it names none, sets `.temp` from the corner, and runs at `gmin=1e-15` (finding R4 of "Design review of the architecture", whose findings are cited below by number). At most three ngspice processes run at once, because the machine is shared.
+
+A deck prints its figures as `name = number`, with `meas`, `print` or `echo`. The runner raises when ngspice exits with an error, prints nothing, prints a line with `error` or `failed`, or misses a figure, and when a `name = value` line does not hold a number. A failed run is never read as zero. The output of each run stays in its folder as `ngspice.out` and `ngspice.err`.
+
+`meas` keeps only seven digits of what it prints, which is 1 uV on a node near 1.25 V. The decks therefore measure a node less its starting voltage.
+
+## Bench circuits
+
+The static cell is `build/spice/sh_cell.spice` as `slate netlist` writes it (`make array`), with these bench sources.
+
+| Node | Bench source |
+| --- | --- |
+| `vdd`, `vss` | 3.3 V and 0 |
+| `in` | a voltage source, DC, step or PWL as the deck needs |
+| `sel`, `selb` | complementary sources, on, off, or opening with 5 ns edges from 100 ns |
+| `vbp` | a diode-connected `sg13_hv_pmos` master, the load's W over the sizing's mirror ratio at the load's L (1/4 um), fed by an ideal 200 nA sink |
+
+The hold cell is not built yet, so the stage-2 bench draws its circuit from `data/sizing.toml`. It is a lone `sg13_hv_pmos` switch at the stage-2 size with its n-well on `vdd` and its gate on `selb`, onto a `cap_cmim` of C2 drawn as the netlister draws C1, plus an ideal 20 fF for the decoder's load. The paper's cell is a transmission gate of two 1.8/0.6 um switches onto a 200 fF `cap_cmim`, switched on.
+
+## Decks
+
+| Figure | Points | Deck | Read as |
+| --- | --- | --- | --- |
+| Ron·C | tt, 1.25, 1.65 and 2.05 V | switch on, a 10 mV step on `in` at 20 ns | time from 1 − e⁻¹ to 1 − e⁻² of the step, one time constant of a single pole whatever the delay |
+| Stage-1 pedestal | tt, 1.25 and 1.65 V | `in` at DC, `sel` starts to fall at 100 ns | V(hold) 20 ns after `sel` has fallen minus V(hold) at 100 ns (finding R3) |
+| Stage-2 pedestal | ff_cold, 2.0, 2.4 and 2.8 V | the stage-2 bench, `selb` starts to rise at 100 ns | as for stage 1 (finding R7) |
+| Leakage | ff_hot, hold 1.25 V with `in` at 2.05 V, and the reverse | `.op`, switch off, the hold node held by a voltage source | current out of the hold node |
+| Droop | ff_hot, the same two pairs | switch opens at 100 ns with `in` at the hold voltage, then `in` moves to the far one at 150 ns | fall of the hold node from 10 us to 210 us, scaled to a 16 us hold (finding R8) |
+| kT/C | tt, stage 1 at 1.65 V, stage 2 at 2.4 V | `.noise` at the hold node, switch on | output noise integrated from 1 Hz to 10 GHz |
+| Follower | tt and ss_cold | `.op` with the switch on at 1.65 V, then `in` steps from 1.25 to 2.05 V at 100 ns with C2 plus the load (140 fF, ideal) on `out` | Vsg = V(out) − V(hold), with gm and current from the follower's PSP instance. Slew between 0.2 and 0.6 V of the rise. Time constant from the tail, as the time from 2 mV to 0.2 mV of error over ln 10. Settling from the step to the last time the error is above 0.2 mV, against the output at 1.1 us. |
+| Paper's Ron·C | tt, at the worst input `slate paper` names | as Ron·C on the paper's cell | as Ron·C |
+| Paper's settling | tt | `in` steps from 0.9 to 2.4 V and back on the paper's cell | the part of each step still to go 10 Ron·C after it (half the paper's 20 Ron·C period), with Ron·C from `slate paper`, printed beside e⁻¹⁰ |
+
+After the runs the equations are evaluated with `slate equations --json --corner C`. At tt and ss_cold they get `--follower-current-na` with the follower current of the bench's `.op` and `--load-ff 140`, and the comparison refuses an answer that does not carry both back.
+
+The stage-1 pedestal at 2.05 V is also run and printed, but not compared, because the equation crosses zero near the top of the span (finding R5). The acquisition time of `slate equations` and its Ron·C at 0.9 and 2.4 V are not compared here.
+
+The noise integral stops at 10 GHz, about a hundred times above the switch's pole. Above about 100 GHz the kit's models give the hold node a noise density that no longer falls, so an integral without a top would not converge.
+
+The droop of the reverse pair is a few microvolts over 16 us. When the deck was written, runs of it with maximum steps from 10 ns to 1 us read values up to 15 % apart. That is well inside the factor of 2 it is held to, and the `.op` leakage is compared as well.
+
+## Tolerances
+
+A ratio is simulated over predicted, and it passes when it is positive and within the tolerance either way. Ron·C, pedestal, leakage and droop must land within a factor of 2, as the plan requires ("slate-sampler architecture", Equations). For the other figures we chose a tolerance from what the equation leaves out, each tight enough to catch a factor of 2 or a swapped sign.
+
+| Figure | Tolerance | Reason |
+| --- | --- | --- |
+| kT/C | 1.1 | The equation takes C1 and the switch junctions. The simulation adds the follower's gate and the MIM's edge, and the follower's channel noise through its gate, a few per cent in all. A factor of 2 in C moves the noise by 1.41. |
+| follower Vsg | 1.2 | EKV interpolation on the tabulated threshold |
+| follower gm | 1.5 | EKV in moderate inversion, where it is least exact |
+| follower slew | 1.25 | The equation leaves out the output node's own capacitance, the follower's n-well and the load's drain. |
+| follower time constant | 1.5 | gm and that capacitance together |
+| follower settling | 1.25 | mostly slewing |
+
+For each figure `data/accuracy.toml` gives the worst ratio, the one at which the equation is most optimistic, and the least margin the sizer must keep for it. A higher ratio is worse for every figure except gm and slew, where the simulated value falling short of the prediction is what hurts.
+
+A point outside its tolerance stays a test. It is marked as a known miss in `tests/python/test_equations.py` (a strict xfail, which fails once the point is met), with a reason that is its row `miss:equations:KEY` in `signoff/pending`. A test checks that each known miss has its row and each such row its known miss.
+
+## Own checks
+
+`tests/python/test_compare_checks.py` runs every measurement unchanged on a circuit of ideal elements whose answer is known by hand, and reads the follower's bias a second way on the real cell.
+
+| Measurement | Check circuit | Expected |
+| --- | --- | --- |
+| time constant | 20 kΩ and 200 fF | 4.00 ns within 1 % |
+| hold step | 200 fF coupled by 2 fF to `sel` and 1 fF to `selb` | −3.3 V × 1 fF / 203 fF = −16.26 mV within 1 %, which fails on a swapped edge, an inverted sense or a read at the 50 % point |
+| leakage | a 100 fA sink on a held node | +100 fA within 1 % |
+| droop | an ideal switch onto 200 fF with a 100 fA sink | +0.008 mV within 2 % |
+| kT/C | 10 kΩ and 200 fF at 27 C | 143.9 uV within 1 % |
+| follower | a follower of ideal elements that cuts off beyond I/gm of error, 560 nA, 8 uS, 140 fF | Vsg 0.7 V, 4 V/us, 17.5 ns and 285.0 ns within 2 % |
+| follower bias | the cell with `out` held near its bias point | current within 0.5 % of the `vss` supply current, gm within 2 % of a ±1 mV finite difference |
+| settling | 1 kΩ and 1 pF, 1.5 V steps up and down | e⁻¹⁰ within 3 % |
+
+The same file tests the ratio limits just past and just inside a factor of 2 in both directions, the worst ratio with its values in both orders, and a missing, garbled, failed or empty ngspice output, each of which must raise.
