@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 SLATE := target/release/slate
 
-.PHONY: array test accuracy signoff clean
+.PHONY: array test devices accuracy cases signoff clean
 
 array:
 	$(CARGO) build --release --locked
@@ -23,6 +23,14 @@ $(VENV)/installed: requirements.txt
 # The equations against ngspice on the static cell, written to data/accuracy.toml
 accuracy: array $(VENV)/installed
 	$(VENV)/bin/python -m benches.compare
+
+# Device figures of the kit's models at every corner, written to data/devices.toml
+devices: array
+	$(SLATE) devices
+
+# The three cases of the plan's second reading, on the smallest circuits that show them
+cases: array $(VENV)/installed
+	$(VENV)/bin/python -m benches.cases
 
 signoff: array
 	signoff run signoff/sampler.toml

@@ -2,7 +2,7 @@
 
 A deck is a bench netlist and a measurement. The measurements take the node they
 probe as an argument, so that the own checks run them unchanged on circuits of ideal
-elements whose answer is known by hand.
+elements whose answer a hand calculation gives.
 """
 
 from __future__ import annotations

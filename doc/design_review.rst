@@ -40,44 +40,54 @@ through DRC, LVS and extraction in CI.
      - misses ``acquisition``
      - Every sample is read when its select starts to fall, 700 ns into the
        slot.
-     - Open, issue of the plan's step 5 (``acquisition`` row and its bench
-       test).
+     - The hold steps of the equations test start at that instant
+       (``benches/decks.py``). The ``acquisition`` row and its bench test are
+       open, issue of the plan's step 5.
    * - R4
      - The default gmin of ngspice makes ``cap_cmim`` hold nodes drift by
        about 0.3 mV over 16 us.
      - misses ``droop``
      - ``gmin=1e-15`` in every simulation.
-     - The option is set in ``[spice] options`` of the sign-off configuration
-       and applies to every simulation that signoff runs. No simulation runs
-       in this issue. The ``droop`` row is open, issue of the plan's step 5,
-       and the droop comparison that would show the drift again is open, issue
-       of the plan's step 2.
+     - The option is set in ``[spice] options`` of the sign-off configuration,
+       in every deck of ``slate devices`` and of ``benches/``. The droop
+       comparison at ff_hot in ``make accuracy`` lands within 1% of the
+       equation (``data/accuracy.toml``), which a drift of 0.3 mV would not.
+       The ``droop`` row is open, issue of the plan's step 5.
    * - R5
      - The pedestal equation lacks the overlap feedthrough after turn-off.
      - fails the factor-of-2 comparison
      - The overlap term is added, and the comparison is made at 1.25 V and
        1.65 V.
-     - Open, issue of the plan's step 2 (equations test).
+     - ``tests/python/test_equations.py``. In ``make accuracy`` the stage-1
+       hold step lands at ratios 0.95 (1.25 V) and 1.14 (1.65 V) of the
+       equation at tt.
    * - R6
      - The pedestal was taken per stage while the output carries both steps.
      - misses ``pedestal`` after sizing
      - ``pedestal_mv`` sums both stages' differential steps for each sample,
        and the sizer budgets the sum.
      - Open, issue of the plan's step 3 (sizer budget), step 5 (``pedestal``
-       row) and step 6 (``pedestal_mismatch`` row).
+       row) and step 6 (``pedestal_mismatch`` row). Review V1 below refines
+       the definition.
    * - R7
      - The equation reads the stage-2 hold step 1.6 times low, so a tight
        margin undersizes C2.
      - misses ``pedestal`` at ff_cold
      - Stage 2 is a lone PMOS switch, and every sizer margin is at least the
        measured ngspice-to-equation ratio.
-     - Open, issue of the plan's step 2 (equations test at ff_cold), step 3
-       (margins) and step 4 (the hold cell).
+     - ``tests/python/test_equations.py`` compares the lone PMOS at ff_cold.
+       With the overlap measured by ``slate devices`` the equation now reads
+       high, at ratios 0.98, 0.89 and 0.76 for inputs of 2.0, 2.4 and 2.8 V
+       (``make accuracy``). The margins themselves are open, issue of the
+       plan's step 3.
    * - R8
      - Droop cannot be compared with its equation at the typical corner.
      - fails the droop comparison
      - The droop comparison runs at ff and 85 C.
-     - Open, issue of the plan's step 2 (equations test).
+     - ``tests/python/test_equations.py``, at ff_hot with the hold node at
+       1.25 V and the input at 2.05 V and the reverse. The ``.op`` leakage
+       lands at ratios 1.01 and 0.89 of the equation and the ``.tran`` droop at
+       1.005 and 1.004 (``make accuracy``).
    * - R9
      - The CI time budget was never counted.
      - could time out CI
@@ -100,3 +110,136 @@ through DRC, LVS and extraction in CI.
        CI, with the crate, kit module, lock and pending list only.
      - This issue's scope. Equations, sizer and benches are left to their own
        issues and stand as open rows in the pending list.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan against the specification raised three cases.
+Each was run on the smallest circuit that shows it (``make cases``, which runs
+``benches/cases.py``, at the starting sizes of ``data/sizing.toml``). All three
+held. The benches and the sizer they concern are not built yet, so each rule
+now stands in ``doc/benches.rst`` or ``doc/sizer.rst`` and each case is a row
+of ``signoff/pending``. ``tests/python/test_cases.py`` keeps the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The transfer bench stepped stage 2 up by at most 711 mV, while a
+       channel can rise 0.8 V between codewords. With a follower at 350 nA
+       nominal and 160 fF in all at tt, the 711 mV rise is left 11.5 mV short
+       at the end of ``sel[7]`` and the 0.8 V rise 36.8 mV short. At the
+       starting sizes the 0.8 V rise is left 0.022 mV short at tt and
+       0.163 mV at ss_hot, with 10 fF of wiring.
+     - a slow follower passes ``inl``
+     - Stage 2 is preset to -400 mV and the frames run interior, -400 mV,
+       +400 mV. The sizer requires the 0.8 V rise to settle.
+     - ``make cases``. Open, issue of the plan's step 3 (sizer rule) and
+       step 5 (transfer bench).
+   * - S2
+     - The droop bench froze stage 1, so the 0.8 V moves of ``f1s[k]`` that
+       follow every transfer never happened beside a held ``outs[k]``. At tt
+       a held stage-2 node moved 0.1 uV with no coupling, 508 uV with
+       0.09 fF and 1128 uV with 0.2 fF, as the capacitive divider predicts.
+     - a coupled layout passes ``droop``
+     - A second droop run loads opposite-end samples on ``sel[0]`` to
+       ``sel[6]`` while ``sel[7]`` stays low.
+     - ``make cases``. Open, issue of the plan's step 5.
+   * - S3
+     - INL was read while stage 2 was still tracking, so the curvature of the
+       stage-2 hold step never reached it. The stage-2 hold step bows by
+       +0.114 mV at tt and +0.166 mV at ff_cold over inputs of 2.0, 2.4 and
+       2.8 V. A compensated switch could bow far more while its pedestal
+       stays inside the row.
+     - a bowed hold step passes ``inl``
+     - ``inl_mv`` and ``inl_mismatch`` are read from the held outputs, 20 ns
+       after ``sel[7]`` has fallen.
+     - ``make cases``. Open, issue of the plan's step 5.
+
+Review of the bench changes
+---------------------------
+
+The changes for S1 to S3 alter the plan's benches, so a design review of
+them came before anything was built. It worked from the specification, the
+plan and the two pages of changes alone, with schematic-level decks that are
+not kept in the repository. The rows below state its findings and how the
+pages now answer them. Numbers taken from the review say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Channel 7's two stages open on one edge, so only about 9% of its
+       stage-1 step reaches ``outs[7]``, yet the plan's pedestal figure adds
+       all of it. The review saw 3.42 mV reported against 2.08 mV held at
+       ff_cold.
+     - ``pedestal`` fails wrongly near 3 mV
+     - ``pedestal_mv`` is the held ``outs - outr`` less ``f1s - f1r`` at the
+       sample's read instant, for every channel.
+     - Open, issue of the plan's step 5, with a four-cell test in which
+       channels 0 and 7 agree within 10 uV.
+   * - V2
+     - The sizer's settling rule is worst at ss_hot, where the follower's gm
+       is lowest, and the node carries more than C2 and the load. The review
+       saw 403 ns at ss_hot for the starting sizes. ``make cases`` leaves
+       0.163 mV at the read instant there, close to the 0.2 mV bound.
+     - ``supply_current`` at risk after sizing
+     - The rule takes the whole node at the corner's MIM, ss_hot included,
+       and its margin from ``data/accuracy.toml``.
+     - The follower comparison now includes ss_hot (``make accuracy``,
+       settling ratio 1.04). The sizer rule is open, issue of the plan's
+       step 3.
+   * - V3
+     - A transfer that has not settled reaches only the INL row, at about
+       half weight. The review passed a 7 mV shortfall through every binding
+       row.
+     - a slow transfer passes ``inl``
+     - The transfer bench prints ``transfer_settle_mv``, held to 0.2 mV by
+       the project.
+     - Open, issue of the plan's step 5.
+   * - V4
+     - An end-minus-start droop figure misses a disturbance that returns
+       within the window, and alternating channel ends cancel each other.
+     - ``droop`` passes wrongly
+     - The figure is the largest excursion over the window, the second run
+       has one load frame at one end, and it measures only stage 2.
+     - Open, issue of the plan's step 5.
+   * - V5
+     - Without coupling capacitors in the extraction the second droop run is
+       a copy of the first. ``make cases`` moves a held node by 0.1 uV through
+       the off switch alone.
+     - ``droop`` passes wrongly
+     - The extraction keeps coupling capacitors, the bench prints the
+       leakage and feedthrough parts, and a planted fault runs an ``f1s``
+       wire beside ``outs``.
+     - Open, issue of the plan's step 5 (bench and planted fault).
+   * - V6
+     - "At least 20 ns" lets a late INL read pick up the next frame's loads.
+     - small, on ``inl``
+     - Held values are read exactly 20 ns after ``sel[7]`` has fallen.
+     - Open, issue of the plan's step 5.
+   * - V7
+     - Channel 7 at the highest interior level shows its bow least, and a
+       fixed preset is off by about 0.12 V across corners.
+     - small, on ``inl``
+     - Channel 7 takes a level near mid-span, and the preset comes from an
+       operating point at each corner.
+     - Open, issue of the plan's step 5.
+   * - V8
+     - The second droop run and coupling capacitors add CI time.
+     - could time out CI
+     - A whole run on such an extraction is timed on two cores before the
+       bench set lands.
+     - Open, issue of the plan's step 5 (finding R9).

@@ -29,8 +29,11 @@ Three things decide whether the rule is real.
   simulated to predicted settling time in ``data/accuracy.toml``, measured at
   ss at 85 C with the wcs MIM.
 
-The starting sizes do not meet this rule. A schematic-level run gave 403 ns at
-ss at 85 C, with 0.26 mV left at the read instant (V2). The sizer will
+The starting sizes only just meet this rule. ``make cases`` closes a stage-2
+switch onto a node 0.8 V below the follower's new output and leaves 0.163 mV
+at the read instant at ss at 85 C with 10 fF of wiring, against 0.022 mV at
+tt (case S1). That is no room for the follower's margin, and the design
+review saw the same corner fail in its own decks (V2). The sizer will
 therefore choose more follower current than the plan's 550 nA, which leaves
 less of the 12 uA budget for a larger C2 against the pedestal row.
 

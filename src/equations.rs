@@ -649,7 +649,7 @@ mod tests {
         );
     }
 
-    // Fixture thresholds at tt, by hand from vsb = [0, 1, 2, 2.5]
+    // Fixture thresholds at tt, interpolated from vsb = [0, 1, 2, 2.5]
     const VTN_165: f64 = 0.80 + 0.16 * 0.65;
     const VTP_165: f64 = 0.86 + 0.14 * 0.65;
     const VTP_090: f64 = 0.70 + 0.16 * 0.9;

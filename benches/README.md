@@ -16,6 +16,20 @@ A deck prints its figures as `name = number`, with `meas`, `print` or `echo`. Th
 
 `meas` keeps only seven digits of what it prints, which is 1 uV on a node near 1.25 V. The decks therefore measure a node less its starting voltage.
 
+## Cases
+
+```
+make cases
+```
+
+This runs `python -m benches.cases`, the three cases of the plan's second reading (S1 to S3 of `doc/design_review.rst`), each on the smallest circuit that shows it. `tests/python/test_cases.py` runs them inside `make test`.
+
+| Case | Circuit | Read as |
+| --- | --- | --- |
+| S1, full-span rise | the static cell with its switch on and a stage-2 switch from `out` onto C2, the 20 fF load and 10 fF of wiring. Stage 2 tracks the old level, holds it while `in` moves up, and is connected again at 2 us | what is left of the rise 400 ns after the stage-2 switch closes, against the node at 4 us. At every corner at the starting sizes, and at tt with the follower at 350 nA nominal on 160 fF for a 0.8 V and a 711 mV rise |
+| S2, feedthrough into a held node | the stage-2 bench, switch open at 500 ns, then its input ramps up by 0.8 V, with 0, 0.09 or 0.2 fF between input and hold node | the largest excursion of the hold node from 600 ns to 4 us, held against the capacitive divider within 5 % |
+| S3, bowed hold step | the stage-2 pedestal deck of the comparison at 2.0, 2.4 and 2.8 V, at tt and ff_cold | the middle step less the mean of the outer two |
+
 ## Bench circuits
 
 The static cell is `build/spice/sh_cell.spice` as `slate netlist` writes it (`make array`), with these bench sources.
@@ -39,11 +53,11 @@ The hold cell is not built yet, so the stage-2 bench draws its circuit from `dat
 | Leakage | ff_hot, hold 1.25 V with `in` at 2.05 V, and the reverse | `.op`, switch off, the hold node held by a voltage source | current out of the hold node |
 | Droop | ff_hot, the same two pairs | switch opens at 100 ns with `in` at the hold voltage, then `in` moves to the far one at 150 ns | fall of the hold node from 10 us to 210 us, scaled to a 16 us hold (finding R8) |
 | kT/C | tt, stage 1 at 1.65 V, stage 2 at 2.4 V | `.noise` at the hold node, switch on | output noise integrated from 1 Hz to 10 GHz |
-| Follower | tt and ss_cold | `.op` with the switch on at 1.65 V, then `in` steps from 1.25 to 2.05 V at 100 ns with C2 plus the load (140 fF, ideal) on `out` | Vsg = V(out) − V(hold), with gm and current from the follower's PSP instance. Slew between 0.2 and 0.6 V of the rise. Time constant from the tail, as the time from 2 mV to 0.2 mV of error over ln 10. Settling from the step to the last time the error is above 0.2 mV, against the output at 1.1 us. |
+| Follower | tt, ss_cold and ss_hot | `.op` with the switch on at 1.65 V, then `in` steps from 1.25 to 2.05 V at 100 ns with C2 plus the load (140 fF, ideal) on `out` | Vsg = V(out) − V(hold), with gm and current from the follower's PSP instance. Slew between 0.2 and 0.6 V of the rise. Time constant from the tail, as the time from 2 mV to 0.2 mV of error over ln 10. Settling from the step to the last time the error is above 0.2 mV, against the output at 1.1 us. |
 | Paper's Ron·C | tt, at the worst input `slate paper` names | as Ron·C on the paper's cell | as Ron·C |
 | Paper's settling | tt | `in` steps from 0.9 to 2.4 V and back on the paper's cell | the part of each step still to go 10 Ron·C after it (half the paper's 20 Ron·C period), with Ron·C from `slate paper`, printed beside e⁻¹⁰ |
 
-After the runs the equations are evaluated with `slate equations --json --corner C`. At tt and ss_cold they get `--follower-current-na` with the follower current of the bench's `.op` and `--load-ff 140`, and the comparison refuses an answer that does not carry both back.
+After the runs the equations are evaluated with `slate equations --json --corner C`. At tt, ss_cold and ss_hot they get `--follower-current-na` with the follower current of the bench's `.op` and `--load-ff 140`, and the comparison refuses an answer that does not carry both back.
 
 The stage-1 pedestal at 2.05 V is also run and printed, but not compared, because the equation crosses zero near the top of the span (finding R5). The acquisition time of `slate equations` and its Ron·C at 0.9 and 2.4 V are not compared here.
 
@@ -70,7 +84,7 @@ A point outside its tolerance stays a test. It is marked as a known miss in `tes
 
 ## Own checks
 
-`tests/python/test_compare_checks.py` runs every measurement unchanged on a circuit of ideal elements whose answer is known by hand, and reads the follower's bias a second way on the real cell.
+`tests/python/test_compare_checks.py` runs every measurement unchanged on a circuit of ideal elements whose answer a hand calculation gives, and reads the follower's bias a second way on the real cell.
 
 | Measurement | Check circuit | Expected |
 | --- | --- | --- |
