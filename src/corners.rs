@@ -51,7 +51,10 @@ pub fn parse(text: &str) -> Result<Vec<Corner>, String> {
     }
     for corner in &limits.corner {
         if !PROCESSES.contains(&corner.process.as_str()) {
-            return Err(format!("corner {} has unknown process '{}'", corner.name, corner.process));
+            return Err(format!(
+                "corner {} has unknown process '{}'",
+                corner.name, corner.process
+            ));
         }
         if let Some(cap) = &corner.cap {
             if !CAPS.contains(&cap.as_str()) {
@@ -80,7 +83,10 @@ mod tests {
         let corners = read(&path).unwrap();
         assert_eq!(corners.len(), 7);
         let ss_cold = find(&corners, "ss_cold").unwrap();
-        assert_eq!((ss_cold.mos_section(), ss_cold.cap_section()), ("mos_ss".to_string(), "cap_wcs".to_string()));
+        assert_eq!(
+            (ss_cold.mos_section(), ss_cold.cap_section()),
+            ("mos_ss".to_string(), "cap_wcs".to_string())
+        );
         let sf_cold = find(&corners, "sf_cold").unwrap();
         assert_eq!(sf_cold.cap_section(), "cap_typ");
         assert!(find(&corners, "nocorner").is_err());

@@ -13,11 +13,9 @@ use crate::devices::{DeviceFigures, Devices};
 use crate::kit::Kit;
 use crate::sizing::Sizing;
 
+/// Where the figures come from and how they are printed, shared with `slate paper`.
 #[derive(Args, Debug)]
-pub struct Options {
-    /// Sizing to evaluate
-    #[arg(long, default_value = crate::sizing::DEFAULT_PATH)]
-    pub sizing: PathBuf,
+pub struct Source {
     /// Device figures to read
     #[arg(long, default_value = crate::devices::DEFAULT_PATH)]
     pub devices: PathBuf,
@@ -27,6 +25,15 @@ pub struct Options {
     /// Print JSON instead of a table
     #[arg(long)]
     pub json: bool,
+}
+
+#[derive(Args, Debug)]
+pub struct Options {
+    /// Sizing to evaluate
+    #[arg(long, default_value = crate::sizing::DEFAULT_PATH)]
+    pub sizing: PathBuf,
+    #[command(flatten)]
+    pub source: Source,
     /// Follower bias current in nA, in place of the sizing's reference times its mirror ratio
     #[arg(long)]
     pub follower_current_na: Option<f64>,
@@ -162,13 +169,13 @@ pub enum Channel {
 pub fn run(kit: &str, options: &Options) -> Result<(), String> {
     let kit = Kit::from_env(kit).map_err(|e| e.to_string())?;
     let sizing = Sizing::read(&options.sizing, &kit).map_err(|e| e.to_string())?;
-    let devices = read_devices(&options.devices, &kit.name)?;
+    let devices = read_devices(&options.source.devices, &kit.name)?;
     let overrides = Overrides {
         follower_current_na: options.follower_current_na,
         load_ff: options.load_ff,
     };
-    let figures = evaluate(&devices, &options.corner, &sizing, kit.mim_ff_per_um2, overrides)?;
-    if options.json {
+    let figures = evaluate(&devices, &options.source.corner, &sizing, kit.mim_ff_per_um2, overrides)?;
+    if options.source.json {
         let text = serde_json::to_string(&figures).map_err(|e| format!("cannot write JSON: {e}"))?;
         println!("{text}");
     } else {
@@ -805,7 +812,10 @@ mod tests {
         let figures = evaluate(&fixture(), "ff_cold", &sizing(), NOMINAL_MIM, Overrides::default()).unwrap();
         let c2_ff = 120.0 * 1.35 / 1.5 + 20.0;
         assert_close(figures.hold_ff.stage2, c2_ff);
-        assert_close(figures.ktc_uv.stage2, (1.380649e-23 * 233.15 / (c2_ff * 1e-15)).sqrt() * 1e6);
+        assert_close(
+            figures.ktc_uv.stage2,
+            (1.380649e-23 * 233.15 / (c2_ff * 1e-15)).sqrt() * 1e6,
+        );
     }
 
     #[test]

@@ -18,12 +18,11 @@ const CAP_CORNERS_FILE: &str = "libs.tech/ngspice/models/cornerCAP.lib";
 
 /// Every rule the drawer reads. The kit is refused if one of them is missing.
 pub const RULES: &[&str] = &[
-    "grid", "Act.a", "Act.b", "Act.c", "Act.d", "Gat.a3", "Gat.a4", "Gat.b1", "Gat.c", "Gat.d",
-    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "pSD.a", "pSD.c", "pSD.c1", "pSD.d",
-    "pSD.d1", "pSD.i1", "pSD.j1", "NW.a", "NW.b1", "NW.c1", "NW.d1", "NW.e1", "NW.f1", "TGO.a",
-    "TGO.c", "TGO.e", "M1.a", "M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c1", "Mn.a", "Mn.b",
-    "Mn.d", "Mn.f", "Vn.a", "Vn.b", "Vn.c1", "TV1.a", "TV1.b", "TV1.c", "TV1.d", "TM1.a",
-    "TM1.b", "MIM.a", "MIM.b", "MIM.c", "MIM.d", "MIM.e", "MIM.f", "MIM.g",
+    "grid", "Act.a", "Act.b", "Act.c", "Act.d", "Gat.a3", "Gat.a4", "Gat.b1", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b",
+    "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "pSD.a", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i1", "pSD.j1", "NW.a",
+    "NW.b1", "NW.c1", "NW.d1", "NW.e1", "NW.f1", "TGO.a", "TGO.c", "TGO.e", "M1.a", "M1.b", "M1.c1", "M1.d", "V1.a",
+    "V1.b", "V1.c1", "Mn.a", "Mn.b", "Mn.d", "Mn.f", "Vn.a", "Vn.b", "Vn.c1", "TV1.a", "TV1.b", "TV1.c", "TV1.d",
+    "TM1.a", "TM1.b", "MIM.a", "MIM.b", "MIM.c", "MIM.d", "MIM.e", "MIM.f", "MIM.g",
 ];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -168,10 +167,7 @@ pub enum KitError {
 impl fmt::Display for KitError {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         match self {
-            KitError::UnknownKit(name) => write!(
-                f,
-                "unknown kit '{name}': slate draws for {KIT_NAME} only"
-            ),
+            KitError::UnknownKit(name) => write!(f, "unknown kit '{name}': slate draws for {KIT_NAME} only"),
             KitError::NoRoot => write!(f, "PDK_ROOT is not set; it must name the folder that holds {KIT_NAME}"),
             KitError::Read(path, why) => write!(f, "cannot read {}: {why}", path.display()),
             KitError::Parse(path, why) => write!(f, "cannot parse {}: {why}", path.display()),
@@ -276,10 +272,7 @@ fn read(path: &Path) -> Result<String, KitError> {
 }
 
 /// Reads lines such as `metal1_drw = get_polygons(8, 0)` and `metal1_text = labels(8, 25)`.
-fn parse_layers(
-    path: &Path,
-    text: &str,
-) -> Result<(HashMap<Layer, GdsLayer>, HashMap<Layer, GdsLayer>), KitError> {
+fn parse_layers(path: &Path, text: &str) -> Result<(HashMap<Layer, GdsLayer>, HashMap<Layer, GdsLayer>), KitError> {
     let mut found: HashMap<String, GdsLayer> = HashMap::new();
     for line in text.lines() {
         let line = line.trim();
@@ -295,7 +288,10 @@ fn parse_layers(
             continue;
         };
         let Some(args) = args.strip_suffix(')') else {
-            return Err(KitError::Parse(path.to_path_buf(), format!("unclosed call in '{line}'")));
+            return Err(KitError::Parse(
+                path.to_path_buf(),
+                format!("unclosed call in '{line}'"),
+            ));
         };
         let numbers: Vec<&str> = args.split(',').map(str::trim).collect();
         let parsed = match numbers.as_slice() {
@@ -303,7 +299,10 @@ fn parse_layers(
             _ => None,
         };
         let Some((layer, datatype)) = parsed else {
-            return Err(KitError::Parse(path.to_path_buf(), format!("bad layer numbers in '{line}'")));
+            return Err(KitError::Parse(
+                path.to_path_buf(),
+                format!("bad layer numbers in '{line}'"),
+            ));
         };
         found.insert(name.trim().to_string(), GdsLayer { layer, datatype });
     }
@@ -399,19 +398,17 @@ fn parse_rules(path: &Path, text: &str) -> Result<BTreeMap<String, f64>, KitErro
         let key = rule.replace('.', "_");
         let value = table
             .get(&key)
-            .or_else(|| {
-                table
-                    .iter()
-                    .find(|(k, _)| k.eq_ignore_ascii_case(&key))
-                    .map(|(_, v)| v)
-            })
+            .or_else(|| table.iter().find(|(k, _)| k.eq_ignore_ascii_case(&key)).map(|(_, v)| v))
             .and_then(|v| v.as_f64());
         match value {
             Some(v) if v.is_finite() && v >= 0.0 => {
                 rules.insert(rule.to_string(), v);
             }
             Some(_) | None => {
-                return Err(KitError::Missing(path.to_path_buf(), format!("usable value for rule {rule}")))
+                return Err(KitError::Missing(
+                    path.to_path_buf(),
+                    format!("usable value for rule {rule}"),
+                ))
             }
         }
     }
@@ -438,7 +435,10 @@ fn parse_cap_density(path: &Path, text: &str) -> Result<f64, KitError> {
             }
         }
     }
-    Err(KitError::Missing(path.to_path_buf(), "cap_carea in section cap_typ".to_string()))
+    Err(KitError::Missing(
+        path.to_path_buf(),
+        "cap_carea in section cap_typ".to_string(),
+    ))
 }
 
 #[cfg(test)]
@@ -489,7 +489,13 @@ mod kit_tests {
     fn kit_reads_its_layers_and_rules() {
         let kit = Kit::open(&root(), KIT_NAME).unwrap();
         assert_eq!(kit.gds(Layer::Metal1), GdsLayer { layer: 8, datatype: 0 });
-        assert_eq!(kit.label(Layer::TopMetal1), Some(GdsLayer { layer: 126, datatype: 25 }));
+        assert_eq!(
+            kit.label(Layer::TopMetal1),
+            Some(GdsLayer {
+                layer: 126,
+                datatype: 25
+            })
+        );
         assert_eq!(kit.nm("Cnt.a"), 160);
         assert_eq!(kit.nm("MIM.c"), 600);
         assert_eq!(kit.min_length_nm(false), 450);

@@ -10,12 +10,7 @@ fn um(nm: i64) -> String {
 }
 
 fn mos(name: &str, nodes: [&str; 4], model: &str, w: i64, l: i64) -> String {
-    format!(
-        "X{name} {} {model} w={} l={} ng=1 m=1\n",
-        nodes.join(" "),
-        um(w),
-        um(l)
-    )
+    format!("X{name} {} {model} w={} l={} ng=1 m=1\n", nodes.join(" "), um(w), um(l))
 }
 
 /// The stage-1 sample-and-hold cell. Ports are in the order of `layout::sh_cell::PORTS`.
@@ -32,14 +27,32 @@ pub fn sh_cell(kit: &Kit, sizing: &Sizing) -> String {
 
     // transmission gate
     text.push_str(&mos("switch_n", ["hold", "sel", "in", "vss"], "sg13_hv_nmos", n.w, n.l));
-    text.push_str(&mos("switch_p", ["hold", "selb", "in", "vdd"], "sg13_hv_pmos", p.w, p.l));
+    text.push_str(&mos(
+        "switch_p",
+        ["hold", "selb", "in", "vdd"],
+        "sg13_hv_pmos",
+        p.w,
+        p.l,
+    ));
 
     // hold capacitor, top plate first
     text.push_str(&format!("Xc1 hold vss cap_cmim w={} l={} m=1\n", um(c1.w), um(c1.l)));
 
     // follower with its well on its source, and its load
-    text.push_str(&mos("follower", ["vss", "hold", "out", "out"], "sg13_hv_pmos", follower.w, follower.l));
-    text.push_str(&mos("load", ["out", "vbp", "vdd", "vdd"], "sg13_hv_pmos", load.w, load.l));
+    text.push_str(&mos(
+        "follower",
+        ["vss", "hold", "out", "out"],
+        "sg13_hv_pmos",
+        follower.w,
+        follower.l,
+    ));
+    text.push_str(&mos(
+        "load",
+        ["out", "vbp", "vdd", "vdd"],
+        "sg13_hv_pmos",
+        load.w,
+        load.l,
+    ));
 
     text.push_str(".ends sh_cell\n");
     text

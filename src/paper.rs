@@ -2,8 +2,6 @@
 //! 1.8/0.6 um switches onto 200 fF at 3.3 V ("An Analog Decoder for (8,4) Hamming Code
 //! with Serial Input Interface", Section 4).
 
-use std::path::PathBuf;
-
 use clap::Args;
 use serde::Serialize;
 
@@ -13,15 +11,8 @@ use crate::kit::Kit;
 
 #[derive(Args, Debug)]
 pub struct Options {
-    /// Device figures to read
-    #[arg(long, default_value = crate::devices::DEFAULT_PATH)]
-    pub devices: PathBuf,
-    /// Corner of the device figures
-    #[arg(long, default_value = "tt")]
-    pub corner: String,
-    /// Print JSON instead of a table
-    #[arg(long)]
-    pub json: bool,
+    #[command(flatten)]
+    pub source: equations::Source,
 }
 
 const SWITCH_W_UM: f64 = 1.8;
@@ -43,9 +34,9 @@ pub struct Paper {
 
 pub fn run(kit: &str, options: &Options) -> Result<(), String> {
     let kit = Kit::from_env(kit).map_err(|e| e.to_string())?;
-    let devices = equations::read_devices(&options.devices, &kit.name)?;
-    let paper = evaluate(&devices, &options.corner)?;
-    if options.json {
+    let devices = equations::read_devices(&options.source.devices, &kit.name)?;
+    let paper = evaluate(&devices, &options.source.corner)?;
+    if options.source.json {
         let text = serde_json::to_string(&paper).map_err(|e| format!("cannot write JSON: {e}"))?;
         println!("{text}");
     } else {

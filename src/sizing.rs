@@ -90,10 +90,10 @@ pub struct MosSize {
 
 impl Sizing {
     pub fn read(path: &Path, kit: &Kit) -> Result<Sizing, SizingError> {
-        let text = fs::read_to_string(path)
-            .map_err(|e| SizingError(format!("cannot read sizing {}: {e}", path.display())))?;
-        let sizing: Sizing = toml::from_str(&text)
-            .map_err(|e| SizingError(format!("cannot parse sizing {}: {e}", path.display())))?;
+        let text =
+            fs::read_to_string(path).map_err(|e| SizingError(format!("cannot read sizing {}: {e}", path.display())))?;
+        let sizing: Sizing =
+            toml::from_str(&text).map_err(|e| SizingError(format!("cannot parse sizing {}: {e}", path.display())))?;
         sizing.check(kit)?;
         Ok(sizing)
     }

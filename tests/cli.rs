@@ -1,14 +1,10 @@
+mod common;
+
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::process::Output;
 
-fn slate(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_slate"))
-        .args(args)
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .output()
-        .expect("slate runs")
-}
+use common::slate;
 
 fn scratch(name: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
@@ -36,7 +32,10 @@ fn layout_is_the_same_every_time() {
     let (first, second) = (scratch("first"), scratch("second"));
     assert!(slate(&["layout", "--out", first.to_str().unwrap()]).status.success());
     assert!(slate(&["layout", "--out", second.to_str().unwrap()]).status.success());
-    assert_eq!(fs::read(first.join("sh_cell.gds")).unwrap(), fs::read(second.join("sh_cell.gds")).unwrap());
+    assert_eq!(
+        fs::read(first.join("sh_cell.gds")).unwrap(),
+        fs::read(second.join("sh_cell.gds")).unwrap()
+    );
 }
 
 #[test]
@@ -44,7 +43,11 @@ fn unknown_cell_is_refused_and_nothing_is_written() {
     let out = scratch("unknown");
     let output = slate(&["layout", "--cell", "no_such_cell", "--out", out.to_str().unwrap()]);
     assert!(!output.status.success());
-    assert!(stderr(&output).contains("unknown cell 'no_such_cell'"), "{}", stderr(&output));
+    assert!(
+        stderr(&output).contains("unknown cell 'no_such_cell'"),
+        "{}",
+        stderr(&output)
+    );
     assert!(!out.exists());
 }
 
@@ -68,14 +71,22 @@ fn size_under_the_minimum_is_refused_and_nothing_is_written() {
         out.to_str().unwrap(),
     ]);
     assert!(!output.status.success());
-    assert!(stderr(&output).contains("below the kit's least length"), "{}", stderr(&output));
+    assert!(
+        stderr(&output).contains("below the kit's least length"),
+        "{}",
+        stderr(&output)
+    );
     assert!(!out.exists());
 }
 
 #[test]
 fn garbled_sizing_is_refused() {
     let out = scratch("garbled");
-    for case in ["tests/cases/sizing_garbled.toml", "tests/cases/sizing_unknown_key.toml", "tests/cases/no_such_file.toml"] {
+    for case in [
+        "tests/cases/sizing_garbled.toml",
+        "tests/cases/sizing_unknown_key.toml",
+        "tests/cases/no_such_file.toml",
+    ] {
         let output = slate(&["layout", "--sizing", case, "--out", out.to_str().unwrap()]);
         assert!(!output.status.success(), "{case}");
         assert!(stderr(&output).contains("sizing"), "{case}: {}", stderr(&output));

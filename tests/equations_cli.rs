@@ -1,15 +1,9 @@
-use std::process::{Command, Output};
+mod common;
+
+use common::slate;
 
 const FIXTURE: &str = "tests/cases/devices_fixture.toml";
 const SIZING: &str = "tests/cases/equations_sizing.toml";
-
-fn slate(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_slate"))
-        .args(args)
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .output()
-        .expect("slate runs")
-}
 
 fn refused(args: &[&str], message: &str) {
     let output = slate(args);

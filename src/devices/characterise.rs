@@ -100,7 +100,11 @@ struct Tables {
 
 impl Default for Tables {
     fn default() -> Tables {
-        Tables { vsb: VSB.to_vec(), hold: HOLD.to_vec(), far: FAR.to_vec() }
+        Tables {
+            vsb: VSB.to_vec(),
+            hold: HOLD.to_vec(),
+            far: FAR.to_vec(),
+        }
     }
 }
 
@@ -126,18 +130,28 @@ struct Simulator {
 
 impl Simulator {
     fn new(kit: &Kit) -> Result<Simulator, String> {
-        let pdk_root = kit.root.parent().ok_or("the kit has no PDK_ROOT above it")?.to_path_buf();
+        let pdk_root = kit
+            .root
+            .parent()
+            .ok_or("the kit has no PDK_ROOT above it")?
+            .to_path_buf();
         let spiceinit = kit.root.join("libs.tech/ngspice/.spiceinit");
         if !spiceinit.is_file() {
             return Err(format!("the kit has no ngspice start-up file {}", spiceinit.display()));
         }
-        Ok(Simulator { pdk_root, kit: kit.name.clone(), spiceinit })
+        Ok(Simulator {
+            pdk_root,
+            kit: kit.name.clone(),
+            spiceinit,
+        })
     }
 
     /// The version line of the ngspice on PATH, which must be ngspice 45.
     fn version(&self) -> Result<String, String> {
-        let output =
-            Command::new("ngspice").arg("-v").output().map_err(|e| format!("simulator: cannot start ngspice: {e}"))?;
+        let output = Command::new("ngspice")
+            .arg("-v")
+            .output()
+            .map_err(|e| format!("simulator: cannot start ngspice: {e}"))?;
         record::simulator(&String::from_utf8_lossy(&output.stdout)).map_err(|e| format!("simulator: {e}"))
     }
 
@@ -147,8 +161,13 @@ impl Simulator {
             fs::remove_dir_all(folder).map_err(|e| format!("cannot empty run folder {}: {e}", folder.display()))?;
         }
         fs::create_dir_all(folder).map_err(|e| format!("cannot create run folder {}: {e}", folder.display()))?;
-        fs::copy(&self.spiceinit, folder.join(".spiceinit"))
-            .map_err(|e| format!("cannot copy {} into {}: {e}", self.spiceinit.display(), folder.display()))?;
+        fs::copy(&self.spiceinit, folder.join(".spiceinit")).map_err(|e| {
+            format!(
+                "cannot copy {} into {}: {e}",
+                self.spiceinit.display(),
+                folder.display()
+            )
+        })?;
         Ok(())
     }
 
@@ -182,7 +201,11 @@ impl Simulator {
             return Err(fail(format!("ngspice reported '{line}'"), &tail));
         }
         let records = Records::parse(&stdout).map_err(|e| fail(e, &tail))?;
-        Ok(Run { place: place.to_string(), tail, records })
+        Ok(Run {
+            place: place.to_string(),
+            tail,
+            records,
+        })
     }
 }
 
@@ -213,7 +236,11 @@ fn tail(stderr: &str, path: &Path) -> String {
         return String::new();
     }
     let start = lines.len().saturating_sub(8);
-    format!("\nngspice stderr, last lines of {}:\n  {}", path.display(), lines[start..].join("\n  "))
+    format!(
+        "\nngspice stderr, last lines of {}:\n  {}",
+        path.display(),
+        lines[start..].join("\n  ")
+    )
 }
 
 pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
@@ -228,7 +255,14 @@ pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
 
     let started = Instant::now();
     let tables = Tables::default();
-    let figures = characterise(&simulator, &corners, &roles(&sizing), &tables, Path::new(RUNS_PATH), options.jobs)?;
+    let figures = characterise(
+        &simulator,
+        &corners,
+        &roles(&sizing),
+        &tables,
+        Path::new(RUNS_PATH),
+        options.jobs,
+    )?;
     let devices = Devices {
         kit: kit.name.clone(),
         simulator: version,
@@ -318,12 +352,19 @@ fn characterise_corner(
         ));
     }
     let folder = runs.join(&corner.name);
-    simulator.prepare(&folder).map_err(|e| format!("corner {}: {e}", corner.name))?;
+    simulator
+        .prepare(&folder)
+        .map_err(|e| format!("corner {}: {e}", corner.name))?;
 
     // MIM capacitor
     let place = format!("corner {}", corner.name);
-    let mim =
-        simulator.run(&folder, "cap_cmim", &deck::mim(corner), &format!("{place}, cap_cmim"), "mim_ff_per_um2")?;
+    let mim = simulator.run(
+        &folder,
+        "cap_cmim",
+        &deck::mim(corner),
+        &format!("{place}, cap_cmim"),
+        "mim_ff_per_um2",
+    )?;
     let capacitance =
         capacitance(mim.scalar("mim_ff_per_um2", "minus")?).map_err(|e| mim.fail("mim_ff_per_um2", &e))?;
     let mim_ff_per_um2 = round5(capacitance * 1e15 / (deck::MIM_SIDE * deck::MIM_SIDE));
@@ -356,7 +397,13 @@ fn characterise_device(
     let place = format!("corner {}, {}", corner.name, role.name);
     let run = |bench: Bench| {
         let text = deck::device(bench, role, corner, tables);
-        simulator.run(folder, &format!("{}_{}", role.name, bench.name()), &text, &place, bench.figures())
+        simulator.run(
+            folder,
+            &format!("{}_{}", role.name, bench.name()),
+            &text,
+            &place,
+            bench.figures(),
+        )
     };
 
     // oxide, threshold and mobility
@@ -383,8 +430,16 @@ fn characterise_device(
 
     // subthreshold slope
     let subthreshold = run(Bench::Subthreshold)?;
-    let gate: Vec<f64> = subthreshold.curve("slope_factor", "gate")?.iter().map(|v| sign * v).collect();
-    let drain: Vec<f64> = subthreshold.curve("slope_factor", "drain")?.iter().map(|i| sign * i).collect();
+    let gate: Vec<f64> = subthreshold
+        .curve("slope_factor", "gate")?
+        .iter()
+        .map(|v| sign * v)
+        .collect();
+    let drain: Vec<f64> = subthreshold
+        .curve("slope_factor", "drain")?
+        .iter()
+        .map(|i| sign * i)
+        .collect();
     let low = SUBTHRESHOLD_LOW * per_square;
     let high = SUBTHRESHOLD_HIGH * per_square;
     let slope_factor = extract::slope_factor(&gate, &drain, low, high, corner.temp)
@@ -445,7 +500,10 @@ fn capacitance(imaginary: f64) -> Result<f64, String> {
 /// device fully on and prints the model's own drain current beside that reading; both
 /// must agree, with the PMOS's model current counted from source to drain.
 fn check_convention(leakage: &Run, sign: f64) -> Result<(), String> {
-    let (model, drain) = leakage.records.pair("convention").map_err(|e| leakage.fail("leak_fa", &e))?;
+    let (model, drain) = leakage
+        .records
+        .pair("convention")
+        .map_err(|e| leakage.fail("leak_fa", &e))?;
     let flowing = sign * drain;
     if model <= 0.0 || (flowing - model).abs() > 1e-3 * model {
         let reason = format!("the on-state drain current is {drain:e} A by its source and {model:e} A by the model");
@@ -505,13 +563,24 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("slate-devices-test-{}", std::process::id()));
         simulator.prepare(&folder).unwrap();
         let text = deck::device(Bench::Linear, switch_n, tt, &Tables::default());
-        let run = simulator.run(&folder, "switch_n_linear", &text, "corner tt, switch_n", Bench::Linear.figures());
+        let run = simulator.run(
+            &folder,
+            "switch_n_linear",
+            &text,
+            "corner tt, switch_n",
+            Bench::Linear.figures(),
+        );
         let _ = fs::remove_dir_all(&folder);
         let records = run.unwrap().records;
 
         let cox = records.scalar("epsroxo").unwrap() * EPSILON_0 / records.scalar("toxo").unwrap() * 1e3;
         assert!((cox - 4.65).abs() < 0.05, "Cox {cox} fF/um2");
-        let gds: Vec<f64> = records.curve("drain_vsb0").unwrap().iter().map(|i| i / deck::LINEAR_DRAIN).collect();
+        let gds: Vec<f64> = records
+            .curve("drain_vsb0")
+            .unwrap()
+            .iter()
+            .map(|i| i / deck::LINEAR_DRAIN)
+            .collect();
         let vt = extract::threshold(records.curve("gate").unwrap(), &gds).unwrap();
         assert!((0.3..1.2).contains(&vt), "vt {vt} V");
     }

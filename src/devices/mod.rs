@@ -12,7 +12,15 @@ pub const DEFAULT_PATH: &str = "data/devices.toml";
 
 /// Roles whose geometry the figures are taken at: the sizing's devices and the
 /// switches of the paper's cell (1.8/0.6 um).
-pub const ROLES: [&str; 7] = ["switch_n", "switch_p", "follower", "load", "stage2_switch", "paper_n", "paper_p"];
+pub const ROLES: [&str; 7] = [
+    "switch_n",
+    "switch_p",
+    "follower",
+    "load",
+    "stage2_switch",
+    "paper_n",
+    "paper_p",
+];
 
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -72,8 +80,12 @@ pub struct DeviceFigures {
 
 impl Devices {
     pub fn read(path: &Path) -> Result<Devices, String> {
-        let text = fs::read_to_string(path)
-            .map_err(|e| format!("cannot read device figures {}: {e}; `slate devices` writes them", path.display()))?;
+        let text = fs::read_to_string(path).map_err(|e| {
+            format!(
+                "cannot read device figures {}: {e}; `slate devices` writes them",
+                path.display()
+            )
+        })?;
         let devices: Devices =
             toml::from_str(&text).map_err(|e| format!("cannot parse device figures {}: {e}", path.display()))?;
         devices.check().map_err(|e| format!("{}: {e}", path.display()))?;
@@ -115,7 +127,10 @@ impl Devices {
                     return Err(format!("{name}: the junction table does not follow hold"));
                 }
                 let rows_fit = device.leak_fa.len() == self.hold.len()
-                    && device.leak_fa.iter().all(|row| row.len() == self.far.len() && row.iter().all(|v| v.is_finite()));
+                    && device
+                        .leak_fa
+                        .iter()
+                        .all(|row| row.len() == self.far.len() && row.iter().all(|v| v.is_finite()));
                 if !rows_fit {
                     return Err(format!("{name}: the leakage table does not follow hold and far"));
                 }

@@ -197,6 +197,8 @@ pub fn to_gds(kit: &Kit, cells: &[&Cell]) -> GdsLibrary {
 
 pub fn gds_bytes(library: &GdsLibrary) -> Result<Vec<u8>, String> {
     let mut bytes = Vec::new();
-    library.write(&mut bytes).map_err(|e| format!("cannot stream GDS: {e}"))?;
+    library
+        .write(&mut bytes)
+        .map_err(|e| format!("cannot stream GDS: {e}"))?;
     Ok(bytes)
 }

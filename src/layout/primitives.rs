@@ -52,7 +52,12 @@ fn contact_column(cell: &mut Cell, kit: &Kit, x0: i64, y0: i64, y1: i64) -> Rect
         cell.add(Layer::Cont, Rect::new(x0, y, x0 + size, y + size));
     }
     let end = kit.nm("M1.c1");
-    let metal = Rect::new(x0 - end, rows[0] - end, x0 + size + end, rows[rows.len() - 1] + size + end);
+    let metal = Rect::new(
+        x0 - end,
+        rows[0] - end,
+        x0 + size + end,
+        rows[rows.len() - 1] + size + end,
+    );
     cell.add(Layer::Metal1, metal);
     metal
 }
@@ -139,7 +144,9 @@ pub fn tie(cell: &mut Cell, kit: &Kit, substrate: bool, activ: Rect) -> Rect {
     cell.add(Layer::Activ, activ);
     let metal = contact_column(cell, kit, activ.x0 + kit.nm("Cnt.c"), activ.y0, activ.y1);
     if substrate {
-        let grow = kit.nm("pSD.c1").max(round_up((kit.nm("pSD.a") - activ.width() + 1) / 2, kit.grid_nm()));
+        let grow = kit
+            .nm("pSD.c1")
+            .max(round_up((kit.nm("pSD.a") - activ.width() + 1) / 2, kit.grid_nm()));
         cell.add(Layer::PSd, activ.grow(grow));
     }
     metal
@@ -267,7 +274,11 @@ mod tests {
     #[test]
     fn gate_area_is_w_times_l() {
         let kit = kit();
-        for (polarity, w, l) in [(Polarity::N, 300, 450), (Polarity::P, 3000, 4000), (Polarity::P, 4000, 1000)] {
+        for (polarity, w, l) in [
+            (Polarity::N, 300, 450),
+            (Polarity::P, 3000, 4000),
+            (Polarity::P, 4000, 1000),
+        ] {
             let mut cell = Cell::new("device");
             let device = mos(&mut cell, &kit, polarity, MosSize { w, l }, 0, 0);
             assert_eq!(area_on(&cell, Layer::GatPoly, Layer::Activ), w as i128 * l as i128);
@@ -298,7 +309,10 @@ mod tests {
             let cut_layer = below.cut_above().unwrap();
             let cuts: Vec<&Rect> = cell.on(cut_layer).collect();
             assert_eq!(cuts.len(), 1, "one {cut_layer:?}");
-            assert!(low.contains(cuts[0]) && high.contains(cuts[0]), "{cut_layer:?} is landed");
+            assert!(
+                low.contains(cuts[0]) && high.contains(cuts[0]),
+                "{cut_layer:?} is landed"
+            );
         }
         assert_eq!(pads.last().unwrap().1.width(), kit.nm("TM1.a"));
     }

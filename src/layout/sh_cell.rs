@@ -59,7 +59,12 @@ pub fn draw(kit: &Kit, sizing: &Sizing) -> Result<(Cell, Floorplan), String> {
     let sel_x = SEL_TRACK;
     let selb_x = SEL_TRACK + TRACK_PITCH;
     let ptap_x = selb_x + TRACK_PITCH;
-    let ptap = Rect::new(ptap_x, row - TIE_HEIGHT + sizing.switch_n().w, ptap_x + tie_width, row + sizing.switch_n().w);
+    let ptap = Rect::new(
+        ptap_x,
+        row - TIE_HEIGHT + sizing.switch_n().w,
+        ptap_x + tie_width,
+        row + sizing.switch_n().w,
+    );
     let ptap_metal = tie(&mut cell, kit, true, ptap);
     let n_x = ptap.x1 + DEVICE_GAP.max(kit.nm("pSD.c1") + kit.nm("pSD.d")) + 100;
     let switch_n = mos(&mut cell, kit, Polarity::N, sizing.switch_n(), n_x, row);
@@ -70,17 +75,41 @@ pub fn draw(kit: &Kit, sizing: &Sizing) -> Result<(Cell, Floorplan), String> {
     let p_x = switch_n.activ.x1 + well_space_n + well_enclosure;
     let switch_p = mos(&mut cell, kit, Polarity::P, sizing.switch_p(), p_x, row);
     let p_to_tie = kit.nm("pSD.c") + kit.nm("pSD.d1") + DEVICE_GAP / 2;
-    let vdd_tie = Rect::new(switch_p.activ.x1 + p_to_tie, row, switch_p.activ.x1 + p_to_tie + tie_width, row + TIE_HEIGHT);
+    let vdd_tie = Rect::new(
+        switch_p.activ.x1 + p_to_tie,
+        row,
+        switch_p.activ.x1 + p_to_tie + tie_width,
+        row + TIE_HEIGHT,
+    );
     let vdd_tie_metal = tie(&mut cell, kit, false, vdd_tie);
-    let load = mos(&mut cell, kit, Polarity::P, sizing.load_device(), vdd_tie.x1 + p_to_tie, row);
+    let load = mos(
+        &mut cell,
+        kit,
+        Polarity::P,
+        sizing.load_device(),
+        vdd_tie.x1 + p_to_tie,
+        row,
+    );
     let vdd_well = well_around(kit, &[switch_p.activ, load.activ, vdd_tie], &[&switch_p, &load]);
     cell.add(Layer::NWell, vdd_well);
 
     // follower well: its tie and the follower
     let out_well_x = vdd_well.x1 + kit.nm("NW.b1");
-    let out_tie = Rect::new(out_well_x + well_enclosure, row, out_well_x + well_enclosure + tie_width, row + TIE_HEIGHT);
+    let out_tie = Rect::new(
+        out_well_x + well_enclosure,
+        row,
+        out_well_x + well_enclosure + tie_width,
+        row + TIE_HEIGHT,
+    );
     let out_tie_metal = tie(&mut cell, kit, false, out_tie);
-    let follower = mos(&mut cell, kit, Polarity::P, sizing.follower(), out_tie.x1 + p_to_tie, row);
+    let follower = mos(
+        &mut cell,
+        kit,
+        Polarity::P,
+        sizing.follower(),
+        out_tie.x1 + p_to_tie,
+        row,
+    );
     let out_well = well_around(kit, &[follower.activ, out_tie], &[&follower]);
     cell.add(Layer::NWell, out_well);
 
@@ -166,26 +195,47 @@ pub fn draw(kit: &Kit, sizing: &Sizing) -> Result<(Cell, Floorplan), String> {
     // hold: inner sides of the switch joined under the row, then up to the Metal3 hold track
     let hold_strap = strap_between(&mut cell, switch_n.right, switch_p.left, strap_y, strap);
     let riser_x = round_up((switch_n.activ.x1 + switch_p.activ.x0) / 2, grid);
-    via_stack(&mut cell, kit, riser_x, hold_strap.centre().1, Layer::Metal1, Layer::Metal2);
+    via_stack(
+        &mut cell,
+        kit,
+        riser_x,
+        hold_strap.centre().1,
+        Layer::Metal1,
+        Layer::Metal2,
+    );
     via_stack(&mut cell, kit, riser_x, hold_y, Layer::Metal2, Layer::Metal3);
-    cell.add(Layer::Metal2, Rect::new(riser_x - track / 2, hold_strap.centre().1, riser_x + track / 2, hold_y));
+    cell.add(
+        Layer::Metal2,
+        Rect::new(riser_x - track / 2, hold_strap.centre().1, riser_x + track / 2, hold_y),
+    );
     let hold_track = Rect::new(riser_x, hold_y - SIGNAL_RAIL / 2, exit_x, hold_y + SIGNAL_RAIL / 2);
     cell.add(Layer::Metal3, hold_track);
     cell.label(Layer::Metal3, "hold", (riser_x + exit_x) / 2, hold_y);
 
     // hold: follower gate and the capacitor's top plate
     let (gate_x, _) = follower.gate_pad.centre();
-    cell.add(Layer::Metal1, Rect::new(follower.gate_pad.x0, follower.gate_pad.y0, follower.gate_pad.x1, hold_y));
+    cell.add(
+        Layer::Metal1,
+        Rect::new(follower.gate_pad.x0, follower.gate_pad.y0, follower.gate_pad.x1, hold_y),
+    );
     via_stack(&mut cell, kit, gate_x, hold_y, Layer::Metal1, Layer::Metal3);
     via_stack(&mut cell, kit, exit_x, hold_y, Layer::Metal3, Layer::TopMetal1);
     cell.add(
         Layer::TopMetal1,
-        Rect::new(capacitor.top.x1 - top_pad, hold_y - top_pad / 2, exit_x, hold_y + top_pad / 2),
+        Rect::new(
+            capacitor.top.x1 - top_pad,
+            hold_y - top_pad / 2,
+            exit_x,
+            hold_y + top_pad / 2,
+        ),
     );
 
     // sel: nmos gate along Metal1 to its track
     let pad = switch_n.gate_pad;
-    cell.add(Layer::Metal1, Rect::new(sel_x - pad.height() / 2, pad.y0, pad.x1, pad.y1));
+    cell.add(
+        Layer::Metal1,
+        Rect::new(sel_x - pad.height() / 2, pad.y0, pad.x1, pad.y1),
+    );
     via_stack(&mut cell, kit, sel_x, pad.centre().1, Layer::Metal1, Layer::Metal2);
 
     // selb: pmos gate up, then along Metal3 to its track
@@ -196,7 +246,12 @@ pub fn draw(kit: &Kit, sizing: &Sizing) -> Result<(Cell, Floorplan), String> {
     via_stack(&mut cell, kit, selb_x, selb_y, Layer::Metal2, Layer::Metal3);
     cell.add(
         Layer::Metal3,
-        Rect::new(selb_x, selb_y - SIGNAL_RAIL / 2, pad.centre().0, selb_y + SIGNAL_RAIL / 2),
+        Rect::new(
+            selb_x,
+            selb_y - SIGNAL_RAIL / 2,
+            pad.centre().0,
+            selb_y + SIGNAL_RAIL / 2,
+        ),
     );
 
     // vbp: load gate up to its rail
@@ -206,24 +261,44 @@ pub fn draw(kit: &Kit, sizing: &Sizing) -> Result<(Cell, Floorplan), String> {
     cell.add(Layer::Metal1, Rect::new(pad.x0, pad.y0, pad.x1, vbp_from));
     via_stack(&mut cell, kit, vbp_x, vbp_from, Layer::Metal1, Layer::Metal2);
     via_stack(&mut cell, kit, vbp_x, vbp_y, Layer::Metal2, Layer::Metal3);
-    cell.add(Layer::Metal2, Rect::new(vbp_x - track / 2, vbp_from, vbp_x + track / 2, vbp_y));
+    cell.add(
+        Layer::Metal2,
+        Rect::new(vbp_x - track / 2, vbp_from, vbp_x + track / 2, vbp_y),
+    );
 
     // vdd: well tie joined to the load's source above the row, then up to the rail
     let (vdd_x, _) = load.left.centre();
     let vdd_from = load.activ.y1 + GATE_RISE;
-    cell.add(Layer::Metal1, Rect::new(load.left.x0, load.left.y0, load.left.x1, vdd_from));
-    cell.add(Layer::Metal1, Rect::new(vdd_tie_metal.x0, vdd_tie_metal.y0, vdd_tie_metal.x1, vdd_from));
     cell.add(
         Layer::Metal1,
-        Rect::new(vdd_tie_metal.x0, vdd_from - strap / 2, load.left.x1, vdd_from + strap / 2),
+        Rect::new(load.left.x0, load.left.y0, load.left.x1, vdd_from),
+    );
+    cell.add(
+        Layer::Metal1,
+        Rect::new(vdd_tie_metal.x0, vdd_tie_metal.y0, vdd_tie_metal.x1, vdd_from),
+    );
+    cell.add(
+        Layer::Metal1,
+        Rect::new(
+            vdd_tie_metal.x0,
+            vdd_from - strap / 2,
+            load.left.x1,
+            vdd_from + strap / 2,
+        ),
     );
     via_stack(&mut cell, kit, vdd_x, vdd_from, Layer::Metal1, Layer::Metal2);
     via_stack(&mut cell, kit, vdd_x, vdd_y, Layer::Metal2, Layer::Metal3);
-    cell.add(Layer::Metal2, Rect::new(vdd_x - track / 2, vdd_from, vdd_x + track / 2, vdd_y));
+    cell.add(
+        Layer::Metal2,
+        Rect::new(vdd_x - track / 2, vdd_from, vdd_x + track / 2, vdd_y),
+    );
 
     // out: load drain, follower well tie and follower source on one strap
     let out_strap = strap_between(&mut cell, load.right, follower.left, strap_y, strap);
-    cell.add(Layer::Metal1, Rect::new(out_tie_metal.x0, strap_y, out_tie_metal.x1, out_tie_metal.y1));
+    cell.add(
+        Layer::Metal1,
+        Rect::new(out_tie_metal.x0, strap_y, out_tie_metal.x1, out_tie_metal.y1),
+    );
     let (out_x, out_y) = out_strap.centre();
     cell.label(Layer::Metal1, "out", out_x, out_y);
 
@@ -240,7 +315,15 @@ pub fn draw(kit: &Kit, sizing: &Sizing) -> Result<(Cell, Floorplan), String> {
     if !off_grid.is_empty() {
         return Err(format!("shapes off the kit's grid: {off_grid:?}"));
     }
-    Ok((cell, Floorplan { width, height, rails, tracks }))
+    Ok((
+        cell,
+        Floorplan {
+            width,
+            height,
+            rails,
+            tracks,
+        },
+    ))
 }
 
 /// An n-well around P+ Activ and well ties, with its devices' implants and poly inside.

@@ -1,5 +1,6 @@
 # Made-up device figures in the shape of data/devices.toml, with round numbers so that
-# the equations tests can be worked by hand. They are not the kit's figures. The sizes
+# the equations tests can check each figure against plain arithmetic. They are not the
+# kit's figures. The sizes
 # are those of tests/cases/equations_sizing.toml and of the paper's 1.8/0.6 um switches.
 
 kit = "ihp-sg13g2"

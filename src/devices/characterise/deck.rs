@@ -75,7 +75,13 @@ pub(super) fn device(bench: Bench, role: &Role, corner: &Corner, tables: &Tables
     let instance = format!("n.xm.n{}", role.model);
 
     let mut text = preamble(
-        &format!("{} ({}), {} bench at {}", role.name, role.model, bench.name(), corner.name),
+        &format!(
+            "{} ({}), {} bench at {}",
+            role.name,
+            role.model,
+            bench.name(),
+            corner.name
+        ),
         "cornerMOShv.lib",
         &corner.mos_section(),
         corner.temp,

@@ -26,7 +26,10 @@ pub fn threshold(gate: &[f64], gds: &[f64]) -> Result<f64, String> {
 
     // A peak on the first or last interior point means the sweep missed the real one.
     if steepest == 1 || steepest == gate.len() - 2 {
-        return Err(format!("the steepest point of gds lies at the end of the gate sweep ({} V)", gate[steepest]));
+        return Err(format!(
+            "the steepest point of gds lies at the end of the gate sweep ({} V)",
+            gate[steepest]
+        ));
     }
     if steepest_slope <= 0.0 {
         return Err("gds does not rise with the gate voltage".to_string());
@@ -38,9 +41,16 @@ pub fn threshold(gate: &[f64], gds: &[f64]) -> Result<f64, String> {
 /// of at least `from`.
 pub fn fitted_slope(gate: &[f64], values: &[f64], from: f64) -> Result<f64, String> {
     check_curve(gate, values, 3)?;
-    let points: Vec<(f64, f64)> = gate.iter().zip(values).filter(|(v, _)| **v >= from).map(|(v, y)| (*v, *y)).collect();
+    let points: Vec<(f64, f64)> = gate
+        .iter()
+        .zip(values)
+        .filter(|(v, _)| **v >= from)
+        .map(|(v, y)| (*v, *y))
+        .collect();
     if points.len() < 3 {
-        return Err(format!("fewer than three points of the gate sweep lie above {from:.3} V"));
+        return Err(format!(
+            "fewer than three points of the gate sweep lie above {from:.3} V"
+        ));
     }
     let count = points.len() as f64;
     let mean_x = points.iter().map(|p| p.0).sum::<f64>() / count;
@@ -64,13 +74,17 @@ pub fn crossing(gate: &[f64], drain: &[f64], target: f64) -> Result<f64, String>
         let (low, high) = (drain[i], drain[i + 1]);
         if high >= target {
             if low <= 0.0 {
-                return Err(format!("the drain current is {low:.4e} A just below {target:.4e} A, not positive"));
+                return Err(format!(
+                    "the drain current is {low:.4e} A just below {target:.4e} A, not positive"
+                ));
             }
             let fraction = (target.ln() - low.ln()) / (high.ln() - low.ln());
             return Ok(gate[i] + fraction * (gate[i + 1] - gate[i]));
         }
     }
-    Err(format!("the drain current never reaches {target:.4e} A in the gate sweep"))
+    Err(format!(
+        "the drain current never reaches {target:.4e} A in the gate sweep"
+    ))
 }
 
 /// Subthreshold slope factor from the gate voltages at drain currents `low` and `high`.
@@ -86,7 +100,11 @@ pub fn round5(value: f64) -> f64 {
 
 fn check_curve(gate: &[f64], values: &[f64], least: usize) -> Result<(), String> {
     if gate.len() != values.len() {
-        return Err(format!("the gate sweep has {} points and the current {}", gate.len(), values.len()));
+        return Err(format!(
+            "the gate sweep has {} points and the current {}",
+            gate.len(),
+            values.len()
+        ));
     }
     if gate.len() < least {
         return Err(format!("the sweep has {} points, fewer than {least}", gate.len()));
@@ -172,7 +190,10 @@ mod tests {
         let gate = sweep(1.0);
         let temp = 85.0;
         let n = 1.37;
-        let drain: Vec<f64> = gate.iter().map(|v| 1e-12 * ((v - 0.05) / (n * thermal_voltage(temp))).exp()).collect();
+        let drain: Vec<f64> = gate
+            .iter()
+            .map(|v| 1e-12 * ((v - 0.05) / (n * thermal_voltage(temp))).exp())
+            .collect();
         let found = slope_factor(&gate, &drain, 1e-9, 1e-8, temp).unwrap();
         assert!((found - n).abs() < 1e-9, "{found}");
     }

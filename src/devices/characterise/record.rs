@@ -7,7 +7,14 @@ const TAG: &str = "slate";
 const SHOWMOD: [&str; 2] = ["toxo", "epsroxo"];
 
 /// Words that ngspice prints when an analysis or a control line failed.
-const FAILURES: [&str; 6] = ["error", "aborted", "singular", "too small", "no convergence", "iteration limit"];
+const FAILURES: [&str; 6] = [
+    "error",
+    "aborted",
+    "singular",
+    "too small",
+    "no convergence",
+    "iteration limit",
+];
 
 #[derive(Debug)]
 pub struct Records {
@@ -20,7 +27,9 @@ impl Records {
         for line in text.lines() {
             let mut words = line.split_whitespace();
             let key = match words.next() {
-                Some(TAG) => words.next().ok_or_else(|| format!("a record without a name: '{line}'"))?,
+                Some(TAG) => words
+                    .next()
+                    .ok_or_else(|| format!("a record without a name: '{line}'"))?,
                 Some(word) if SHOWMOD.contains(&word) => word,
                 _ => continue,
             };
@@ -60,7 +69,10 @@ impl Records {
     }
 
     pub fn curve(&self, key: &str) -> Result<&[f64], String> {
-        self.values.get(key).map(Vec::as_slice).ok_or_else(|| format!("{key} is missing from the output"))
+        self.values
+            .get(key)
+            .map(Vec::as_slice)
+            .ok_or_else(|| format!("{key} is missing from the output"))
     }
 }
 
@@ -81,7 +93,9 @@ pub fn simulator(text: &str) -> Result<String, String> {
         .ok_or("`ngspice -v` names no version")?;
     let release = line.split_whitespace().next().unwrap_or_default();
     if release != "ngspice-45" && !release.starts_with("ngspice-45.") {
-        return Err(format!("the simulator is {release}, and the figures are taken with ngspice-45"));
+        return Err(format!(
+            "the simulator is {release}, and the figures are taken with ngspice-45"
+        ));
     }
     Ok(line.to_string())
 }
@@ -113,7 +127,10 @@ Note: Simulation executed from .control section
         let records = Records::parse(PRINTED).unwrap();
         assert_eq!(records.scalar("toxo").unwrap(), 7.4256e-9);
         assert_eq!(records.scalar("epsroxo").unwrap(), 3.9);
-        assert_eq!(records.curve("drain_vsb0").unwrap(), &[2.44576e-15, 2.97699e-15, 3.70758e-15]);
+        assert_eq!(
+            records.curve("drain_vsb0").unwrap(),
+            &[2.44576e-15, 2.97699e-15, 3.70758e-15]
+        );
         assert_eq!(records.pair("convention").unwrap(), (0.00013255, 0.00013255));
         assert!(records.curve("drain_vsb0.4").unwrap_err().contains("missing"));
         assert!(records.scalar("gate").is_err());
@@ -145,7 +162,10 @@ Note: Simulation executed from .control section
     #[test]
     fn only_ngspice_45_is_taken() {
         let banner = "******\n** ngspice-45 : Circuit level simulation program\n** Compiled with KLU\n******\n";
-        assert_eq!(simulator(banner).unwrap(), "ngspice-45 : Circuit level simulation program");
+        assert_eq!(
+            simulator(banner).unwrap(),
+            "ngspice-45 : Circuit level simulation program"
+        );
         assert!(simulator(&banner.replace("ngspice-45", "ngspice-44")).is_err());
         assert!(simulator(&banner.replace("ngspice-45", "ngspice-450")).is_err());
         assert!(simulator("** The U. C. Berkeley CAD Group\n").is_err());
