@@ -30,8 +30,9 @@ Transfer bench
 --------------
 
 Stage 2 is preset by ``.ic`` to the stage-1 follower output for -400 mV at
-the corner being run, taken from an operating point, because that output
-moves by about 0.25 V across the corners (V7). The three frames then carry,
+the corner being run, taken from an operating point. The design review found
+that output about 0.25 V apart between the corners, so a fixed preset would
+give each corner a different first step (V7). The three frames then carry,
 in every channel, one interior level, then -400 mV, then +400 mV. The eight
 interior levels are spread over the span, and channel 7 gets one near the
 middle of it, where a bow of its transfer shows most (V7).
@@ -84,8 +85,8 @@ opposite end, as they do in normal use 600 ns after every transfer, and stay
 low after it with ``vin`` parked. Each ``f1s[k]`` then moves by 0.8 V while
 ``outs[k]`` holds. Only ``outs`` and ``outr`` are measured in this run, since
 the stage-1 nodes take new samples on purpose (S2, V4). On about 140 fF,
-0.09 fF of coupling from ``f1s[k]`` already moves ``outs[k]`` by the whole
-0.5 mV of the droop row.
+0.09 fF of coupling from ``f1s[k]`` already moves ``outs[k]`` by 0.51 mV,
+the whole of the droop row (``make cases``, case S2).
 
 The bench prints the leakage part (first run) and the feedthrough part
 (second run) beside ``droop_mv``, and a planted fault that runs an ``f1s``
