@@ -11,6 +11,7 @@ use serde::Serialize;
 
 use crate::devices::{DeviceFigures, Devices};
 use crate::kit::Kit;
+use crate::physics::{thermal_voltage, BOLTZMANN, ZERO_CELSIUS};
 use crate::sizing::Sizing;
 
 /// Where the figures come from and how they are printed, shared with `slate paper`.
@@ -59,9 +60,6 @@ const HOLD_US: f64 = 16.0;
 const FOLLOWER_STEP_V: f64 = 0.8;
 const FOLLOWER_ERROR_MV: f64 = 0.2;
 
-const BOLTZMANN: f64 = 1.380649e-23;
-const ELEMENTARY_CHARGE: f64 = 1.602176634e-19;
-const ZERO_CELSIUS: f64 = 273.15;
 /// Voltages closer than this to a table's end are taken as on it, so that 3.3 - 0.9
 /// in floating point does not fall outside a table that ends at 2.4 V.
 const TABLE_SLACK_V: f64 = 1e-9;
@@ -451,10 +449,6 @@ pub fn droop(
         worst_mv: points[worst].droop_mv,
         points,
     })
-}
-
-fn thermal_voltage(temp_c: f64) -> f64 {
-    BOLTZMANN * (temp_c + ZERO_CELSIUS) / ELEMENTARY_CHARGE
 }
 
 /// Sampled noise sqrt(kT/C) of `c_ff` at `temp_c`, uV.

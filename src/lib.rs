@@ -6,4 +6,5 @@ pub mod layout;
 pub mod netlist;
 pub mod output;
 pub mod paper;
+pub mod physics;
 pub mod sizing;

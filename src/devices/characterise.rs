@@ -26,6 +26,7 @@ use super::{CornerFigures, DeviceFigures, Devices};
 use crate::corners::{self, Corner};
 use crate::kit::Kit;
 use crate::output::write_atomic;
+use crate::physics::EPSILON_0;
 use crate::sizing::Sizing;
 
 /// Folder that holds one run folder per corner.
@@ -44,8 +45,6 @@ const SUBTHRESHOLD_HIGH: f64 = 1e-8;
 
 /// Overdrive above the threshold where the mobility fit starts, V.
 const FIT_OVERDRIVE: f64 = 0.2;
-
-const EPSILON_0: f64 = 8.8541878128e-12;
 
 #[derive(Args, Debug)]
 pub struct Options {

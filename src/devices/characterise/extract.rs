@@ -1,12 +1,6 @@
 //! Device figures from the swept curves of the characterisation decks.
 
-const BOLTZMANN: f64 = 1.380649e-23;
-const CHARGE: f64 = 1.602176634e-19;
-
-/// Thermal voltage kT/q at `temp` degrees Celsius, V.
-pub fn thermal_voltage(temp: f64) -> f64 {
-    BOLTZMANN * (temp + 273.15) / CHARGE
-}
+use crate::physics::thermal_voltage;
 
 /// Linear-extrapolation threshold of a gds curve: the tangent at the steepest point,
 /// extended to gds = 0.
