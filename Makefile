@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 SLATE := target/release/slate
 
-.PHONY: array test devices accuracy cases signoff clean
+.PHONY: array test devices split accuracy cases signoff clean
 
 array:
 	$(CARGO) build --release --locked
@@ -20,7 +20,12 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The equations against ngspice on the static cell, written to data/accuracy.toml
+# Split fractions of the follower-driven stage-2 step at tt, written to data/stage2_split.toml
+split: array $(VENV)/installed
+	$(VENV)/bin/python -m benches.stage2
+
+# The equations against ngspice on the static cell and the follower-driven stage 2,
+# written to data/accuracy.toml
 accuracy: array $(VENV)/installed
 	$(VENV)/bin/python -m benches.compare
 

@@ -9,25 +9,19 @@ least the worst ratio of each figure.
 
 from __future__ import annotations
 
-import json
 import math
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 
-from benches import decks, spice
+from benches import decks, spice, stage2
+from benches.slate import CompareError, entry_at, equations, field, number, paper
 from benches.spice import ROOT, SpiceError
 
-SLATE = ROOT / "target" / "release" / "slate"
 ACCURACY = ROOT / "data" / "accuracy.toml"
 COMMAND = "python -m benches.compare"
 PAPER_CORNER = "tt"
 PAPER_SETTLING_MULTIPLE = 10.0
-
-
-class CompareError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -56,8 +50,12 @@ FIGURES = {
         Figure("follower_tau", "follower time constant", "ns", 1.5, "higher"),
         Figure("follower_settle", "follower settling to 0.2 mV", "ns", 1.25, "higher"),
         Figure("paper_ron_c", "Ron·C of the paper's cell", "ns", 2.0, "higher"),
+        Figure("stage2_injection", "stage-2 switch's injection, driven by the follower", "mV", 1.5, "either"),
+        Figure("stage2_absorption", "stage-2 dummy's absorption, driven by the follower", "mV", 1.5, "either"),
+        Figure("startup_rise", "rise of a reference output in one start-up transfer", "V", 1.5, "lower"),
     )
 }
+STAGE2_FIGURES = ("stage2_injection", "stage2_absorption")
 
 FOLLOWER_FIGURES = {
     "follower_vsg": "vsg_v",
@@ -74,24 +72,51 @@ class Point:
     corner: str
     vin: float | None = None
     far: float | None = None
+    # Reference scale of a reference follower; None for the signal followers
+    n: int | None = None
 
     @property
     def key(self) -> str:
         parts = [self.figure, self.corner]
         parts += [decks.point_name(v) for v in (self.vin, self.far) if v is not None]
+        if self.n is not None:
+            parts.append(f"n{self.n}")
         return "-".join(parts)
 
     @property
     def at(self) -> str:
         if self.far is not None:
             return f"hold {self.vin:g} V, in {self.far:g} V"
-        if self.vin is not None:
-            return f"vin {self.vin:g} V"
-        return ""
+        text = f"vin {self.vin:g} V" if self.vin is not None else ""
+        if self.n is not None:
+            text += f"{', ' if text else ''}n = {self.n}"
+        return text
 
+
+def stage2_points(corner: str) -> list[Point]:
+    """Both stage-2 terms of the signal followers at every input and of the reference
+    followers at n above 1, at one corner."""
+    points = []
+    for figure in STAGE2_FIGURES:
+        points += [Point(figure, corner, vin) for vin in stage2.SIGNAL_INPUTS]
+        points += [Point(figure, corner, stage2.REFERENCE_V, n=n) for n in stage2.SCALES if n > 1]
+    return points
+
+
+def is_fitting_point(point: Point) -> bool:
+    return (
+        point.figure in STAGE2_FIGURES
+        and point.corner == stage2.FIT_CORNER
+        and point.vin == stage2.REFERENCE_V
+    )
+
+
+STAGE2_CORNERS = tuple(spice.read_corners())
+STAGE2_POINTS = [point for corner in STAGE2_CORNERS for point in stage2_points(corner)]
 
 # The issue's table. Stage-1 pedestal at 2.05 V sits near the equation's zero crossing
-# (finding R5), so it is simulated and shown but not compared.
+# (finding R5), so it is simulated and shown but not compared. The split fractions are
+# measured at the stage-2 fitting points, where the ratio is 1 by construction.
 POINTS = (
     *(Point("ron_c", "tt", v) for v in (1.25, 1.65, 2.05)),
     *(Point("pedestal_stage1", "tt", v) for v in (1.25, 1.65)),
@@ -101,80 +126,22 @@ POINTS = (
     Point("ktc_stage2", "tt", 2.4),
     *(Point(f, c) for f in FOLLOWER_FIGURES for c in ("tt", "ss_cold", "ss_hot")),
     Point("paper_ron_c", PAPER_CORNER),
+    *(point for point in STAGE2_POINTS if not is_fitting_point(point)),
+    Point("startup_rise", stage2.STARTUP_CORNER, n=stage2.STARTUP_SCALE),
 )
-SHOWN = (Point("pedestal_stage1", "tt", 2.05),)
+SHOWN = (
+    Point("pedestal_stage1", "tt", 2.05),
+    *(point for point in STAGE2_POINTS if is_fitting_point(point)),
+)
+
+
+def shown_reason(point: Point) -> str:
+    if is_fitting_point(point):
+        return "fitting point of the split fractions"
+    return "not compared (zero crossing, R5)"
 
 
 # Equations
-
-def slate_json(*arguments: str) -> dict:
-    command = [str(SLATE), *arguments, "--json"]
-    try:
-        finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
-    except FileNotFoundError as error:
-        raise CompareError(f"{SLATE} is missing; make array builds it") from error
-    except subprocess.TimeoutExpired as error:
-        raise CompareError(f"{' '.join(command)} did not end within 120 s") from error
-    if finished.returncode != 0:
-        raise CompareError(f"{' '.join(command)} failed: {finished.stderr.strip()}")
-    try:
-        return json.loads(finished.stdout)
-    except json.JSONDecodeError as error:
-        raise CompareError(f"{' '.join(command)} printed no JSON: {error}") from error
-
-
-def equations(corner: str, current_na: float | None = None, load_ff: float | None = None) -> dict:
-    arguments = ["equations", "--corner", corner]
-    if current_na is not None:
-        arguments += ["--follower-current-na", f"{current_na:.6g}"]
-    if load_ff is not None:
-        arguments += ["--load-ff", f"{load_ff:.6g}"]
-    figures = slate_json(*arguments)
-    check_corner(figures, corner, "slate equations")
-    return figures
-
-
-def paper(corner: str) -> dict:
-    figures = slate_json("paper", "--corner", corner)
-    check_corner(figures, corner, "slate paper")
-    return figures
-
-
-def check_corner(figures: dict, corner: str, source: str) -> None:
-    if figures.get("corner") != corner:
-        raise CompareError(f"{source} answered for corner {figures.get('corner')!r}, not {corner!r}")
-
-
-def field(data: dict, *path: str | int) -> float | dict | list:
-    """The entry at `path` in JSON, or CompareError naming what is missing."""
-    here = data
-    for step in path:
-        try:
-            here = here[step]
-        except (KeyError, IndexError, TypeError):
-            raise CompareError(f"the equations' JSON has no {'.'.join(map(str, path))}") from None
-    return here
-
-
-def number(data: dict, *path: str | int) -> float:
-    value = field(data, *path)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CompareError(f"{'.'.join(map(str, path))} = {value!r} in the equations' JSON is not a number")
-    return float(value)
-
-
-def entry_at(entries: list, what: str, **where: float) -> dict:
-    """The one entry of `entries` whose fields equal `where`."""
-    found = [
-        entry
-        for entry in entries
-        if all(isinstance(entry.get(k), (int, float)) and abs(entry[k] - v) < 1e-9 for k, v in where.items())
-    ]
-    if len(found) != 1:
-        place = ", ".join(f"{k} {v:g}" for k, v in where.items())
-        raise CompareError(f"the equations' JSON has {len(found)} {what} entries at {place}, not one")
-    return found[0]
-
 
 def predicted(point: Point, by_corner: dict[str, dict], paper_figures: dict) -> float:
     if point.figure == "paper_ron_c":
@@ -192,6 +159,15 @@ def predicted(point: Point, by_corner: dict[str, dict], paper_figures: dict) -> 
         return number(figures, "ktc_uv", point.figure.removeprefix("ktc_"))
     if point.figure in FOLLOWER_FIGURES:
         return number(figures, "follower", FOLLOWER_FIGURES[point.figure])
+    if point.figure in STAGE2_FIGURES:
+        term = "injection_mv" if point.figure == "stage2_injection" else "absorption_mv"
+        if point.n is None:
+            step = entry_at(field(figures, "stage2_driven", "signal"), "stage-2 signal", vin=point.vin)
+        else:
+            step = field(entry_at(field(figures, "stage2_driven", "reference"), "stage-2 reference", n=point.n), "step")
+        return number(step, term)
+    if point.figure == "startup_rise":
+        return number(entry_at(field(figures, "startup", "scales"), "start-up", n=point.n), "rise_per_transfer_v")
     raise CompareError(f"no prediction for figure {point.figure}")
 
 
@@ -263,6 +239,8 @@ def optimism(value: float, worse: str) -> float:
         return value
     if worse == "lower":
         return 1.0 / value
+    if worse == "either":
+        return max(value, 1.0 / value)
     raise CompareError(f"unknown sense '{worse}'")
 
 
@@ -303,6 +281,22 @@ class Row:
         )
 
 
+@dataclass(frozen=True)
+class Differential:
+    """Differential stage-2 step at one corner and reference scale, signal minus
+    reference at -400 mV and +400 mV, mV."""
+
+    corner: str
+    n: int
+    dummy: bool
+    simulated: tuple[float, float]
+    predicted: tuple[float, float]
+
+    @property
+    def worst_mv(self) -> float:
+        return max(abs(v) for v in self.simulated)
+
+
 @dataclass
 class Comparison:
     rows: dict[str, Row]
@@ -311,6 +305,11 @@ class Comparison:
     follower_current_na: dict[str, float]
     simulator: str
     seconds: float
+    driven_current_na: dict[str, float]
+    differentials: list[Differential]
+    split: dict[int, tuple[float, float]]
+    startup: stage2.Startup
+    half_split: tuple[float, float]
 
     def worst(self, figure: str) -> Row:
         rows = [row for row in self.rows.values() if row.point.figure == figure]
@@ -328,15 +327,37 @@ def build_rows(points, simulated: dict[str, float], by_corner: dict[str, dict], 
     return rows
 
 
+def on_static_cell(point: Point) -> bool:
+    return point.figure not in (*STAGE2_FIGURES, "startup_rise")
+
+
+def stage2_label(point: Point) -> str:
+    return stage2.SIGNAL_LABELS[point.vin] if point.n is None else stage2.reference_label(point.n)
+
+
+def differential(steps: stage2.Steps, figures: dict, corner: str, n: int, dummy: bool) -> Differential:
+    entry = entry_at(field(figures, "stage2_driven", "reference"), "stage-2 reference", n=n)
+    pair = field(entry, "with_dummy" if dummy else "without_dummy")
+    return Differential(
+        corner=corner,
+        n=n,
+        dummy=dummy,
+        simulated=steps.differential(n, dummy),
+        predicted=(number(pair, "minus_mv"), number(pair, "plus_mv")),
+    )
+
+
 def collect() -> Comparison:
     corners = spice.read_corners()
     sizing = decks.read_sizing()
     paper_figures = paper(PAPER_CORNER)
     paper_ron_c = number(paper_figures, "ron_c_ns")
 
-    plan = {point.key: deck_for(point, sizing, corners, paper_figures) for point in (*POINTS, *SHOWN)}
+    single = [point for point in (*POINTS, *SHOWN) if on_static_cell(point)]
+    plan = {point.key: deck_for(point, sizing, corners, paper_figures) for point in single}
     settling_deck = decks.paper_settling_deck(corners[PAPER_CORNER], paper_ron_c, PAPER_SETTLING_MULTIPLE)
-    unique = {deck.name: deck for deck in (*plan.values(), settling_deck)}
+    driven = stage2.plan(sizing, corners)
+    unique = {deck.name: deck for deck in (*plan.values(), settling_deck, *driven.values())}
 
     start = time.monotonic()
     results = spice.run_all(unique.values())
@@ -349,7 +370,7 @@ def collect() -> Comparison:
     follower_corners = {p.corner for p in POINTS if p.figure in FOLLOWER_FIGURES}
     current = {}
     by_corner = {}
-    for corner in sorted({p.corner for p in (*POINTS, *SHOWN) if p.figure != "paper_ron_c"}):
+    for corner in sorted({p.corner for p in single if p.figure != "paper_ron_c"}):
         if corner in follower_corners:
             current[corner] = results[plan[Point("follower_vsg", corner).key].name]["current_na"]
             load = follower_load_ff(sizing)
@@ -359,18 +380,57 @@ def collect() -> Comparison:
             figures = equations(corner)
         by_corner[corner] = figures
 
-    simulated = {p.key: results[plan[p.key].name][measured_name(p)] for p in (*POINTS, *SHOWN)}
+    # Stage-2 terms are predicted at the follower current of their own bench
+    steps = {corner: stage2.steps_of(results, corner) for corner in corners}
+    driven_by_corner = {corner: equations(corner, steps[corner].current_na) for corner in corners}
+
+    simulated = {p.key: results[plan[p.key].name][measured_name(p)] for p in single}
+    for point in STAGE2_POINTS:
+        label = stage2_label(point)
+        measure = steps[point.corner].injection if point.figure == "stage2_injection" else steps[point.corner].absorption
+        simulated[point.key] = measure(label)
+    startup = stage2.startup_of(results, driven_by_corner[stage2.STARTUP_CORNER])
+    simulated[Point("startup_rise", stage2.STARTUP_CORNER, n=stage2.STARTUP_SCALE).key] = startup.rise_v
+
+    def rows_of(points):
+        rows = build_rows([p for p in points if on_static_cell(p)], simulated, by_corner, paper_figures)
+        rows |= build_rows([p for p in points if not on_static_cell(p)], simulated, driven_by_corner, paper_figures)
+        return {p.key: rows[p.key] for p in points}
+
     settling = dict(results[settling_deck.name])
     settling["ron_c_ns"] = paper_ron_c
     settling["multiple"] = PAPER_SETTLING_MULTIPLE
+    fit = stage2.FIT_CORNER
     return Comparison(
-        rows=build_rows(POINTS, simulated, by_corner, paper_figures),
-        shown=build_rows(SHOWN, simulated, by_corner, paper_figures),
+        rows=rows_of(POINTS),
+        shown=rows_of(SHOWN),
         settling=settling,
         follower_current_na=current,
         simulator=spice.simulator(),
         seconds=seconds,
+        driven_current_na={corner: steps[corner].current_na for corner in corners},
+        differentials=[
+            differential(steps[corner], driven_by_corner[corner], corner, n, dummy)
+            for corner in corners
+            for n in stage2.SCALES
+            for dummy in (False, True)
+        ],
+        split=stage2.fractions(steps[fit], driven_by_corner[fit]),
+        startup=startup,
+        half_split=stage2.half_split_differential(driven_by_corner[fit]),
     )
+
+
+def stage2_budget(differentials: list[Differential], n: int, dummy: bool) -> Differential:
+    """The differential step of the largest magnitude at scale n over every corner."""
+    chosen = None
+    for candidate in differentials:
+        if candidate.n == n and candidate.dummy == dummy:
+            if chosen is None or candidate.worst_mv > chosen.worst_mv:
+                chosen = candidate
+    if chosen is None:
+        raise CompareError(f"no differential stage-2 step at n = {n}")
+    return chosen
 
 
 def check_overrides(figures: dict, current_na: float, load_ff: float) -> None:
@@ -386,14 +446,35 @@ def table(comparison: Comparison) -> str:
     lines = [
         f"{'figure':<16} {'corner':<8} {'at':<20} {'predicted':>10} {'simulated':>10} {'unit':<5} {'ratio':>7}  tolerance",
     ]
-    for label, rows in (("", comparison.rows), ("shown only", comparison.shown)):
+    for shown, rows in ((False, comparison.rows), (True, comparison.shown)):
         for row in rows.values():
             p = row.point
-            verdict = "" if label else ("within" if row.within else "MISS")
+            verdict = "within" if row.within else "MISS"
             lines.append(
                 f"{p.figure:<16} {p.corner:<8} {p.at:<20} {row.predicted:>10.4g} {row.simulated:>10.4g} "
-                f"{row.figure.unit:<5} {row.ratio:>7.3f}  {label or f'x{row.figure.tolerance:g} {verdict}'}"
+                f"{row.figure.unit:<5} {row.ratio:>7.3f}  {shown_reason(p) if shown else f'x{row.figure.tolerance:g} {verdict}'}"
             )
+    lines += [
+        "",
+        "Differential stage-2 step, signal minus reference, mV",
+        f"{'corner':<8} {'n':>2} {'dummy':<6} {'sim -400':>9} {'sim +400':>9} {'eq -400':>9} {'eq +400':>9}",
+    ]
+    for d in comparison.differentials:
+        lines.append(
+            f"{d.corner:<8} {d.n:>2} {'with' if d.dummy else 'bare':<6} {d.simulated[0]:>9.3f} {d.simulated[1]:>9.3f} "
+            f"{d.predicted[0]:>9.3f} {d.predicted[1]:>9.3f}"
+        )
+    u = comparison.startup
+    lines += [
+        "",
+        f"Start-up at {u.corner}, n = {u.n}: {u.frames} frames simulated, {u.predicted_frames} by the equations "
+        f"({'within' if u.within else 'MISS'} {stage2.STARTUP_FRAME_TOLERANCE} frame)",
+        "Split fractions at " + ", ".join(
+            f"n = {n}: switch {switch:.4f}, dummy {dummy:.4f}" for n, (switch, dummy) in comparison.split.items()
+        ),
+        f"Differential step with the dummy at {stage2.FIT_CORNER} by a 50% split: "
+        f"{comparison.half_split[0]:.3f} mV at -400 mV, {comparison.half_split[1]:.3f} mV at +400 mV",
+    ]
     s = comparison.settling
     lines += [
         "",
@@ -418,11 +499,12 @@ def toml_text(comparison: Comparison, figures: dict[str, Figure] = FIGURES) -> s
     lines = [
         f"# Generated by `{COMMAND}` (make accuracy). Do not edit.",
         "# The equations of `slate equations` and `slate paper` against ngspice on the static",
-        "# sh_cell of data/sizing.toml, the stage-2 switch drawn in the bench, and the paper's",
-        "# cell. A ratio is simulated over predicted. For each figure, worst_ratio is the ratio",
-        "# at which the equation is most optimistic, the highest where `worse` is higher and",
-        "# the lowest where it is lower. least_margin is the factor that the sizer's margin for",
-        "# the figure must cover, worst_ratio or its inverse.",
+        "# sh_cell of data/sizing.toml, the stage-2 switch drawn in the bench, the stage-2",
+        "# switch and dummy driven by the stage-1 follower, and the paper's cell. A ratio is",
+        "# simulated over predicted. For each figure, worst_ratio is the ratio at which the",
+        "# equation is most optimistic, the highest where `worse` is higher, the lowest where",
+        "# it is lower, and the farthest from 1 either way where it is either. least_margin",
+        "# is the factor that the sizer's margin for the figure must cover.",
         "",
         f'command = "{COMMAND}"',
         f'simulator = "{comparison.simulator}"',
@@ -460,6 +542,8 @@ def toml_text(comparison: Comparison, figures: dict[str, Figure] = FIGURES) -> s
             ]
             if compared:
                 lines.append(f"within = {'true' if row.within else 'false'}")
+            else:
+                lines.append(f'reason = "{shown_reason(p)}"')
             lines.append("")
     s = comparison.settling
     lines += [
@@ -475,6 +559,64 @@ def toml_text(comparison: Comparison, figures: dict[str, Figure] = FIGURES) -> s
     ]
     for corner, current in comparison.follower_current_na.items():
         lines += [f"[follower_bias.{corner}]", f"current_na = {value(current)}", ""]
+
+    lines += [
+        "# Differential stage-2 step, signal minus reference, at -400 mV and +400 mV, mV. With",
+        "# the dummy it is a small difference of two large charges, so it is kept as a figure",
+        "# in millivolts and no ratio is formed (finding D2).",
+    ]
+    for d in comparison.differentials:
+        lines += [
+            "[[stage2_differential]]",
+            f'corner = "{d.corner}"',
+            f"n = {d.n}",
+            f"dummy = {'true' if d.dummy else 'false'}",
+            f"simulated_minus_mv = {value(d.simulated[0])}",
+            f"simulated_plus_mv = {value(d.simulated[1])}",
+            f"predicted_minus_mv = {value(d.predicted[0])}",
+            f"predicted_plus_mv = {value(d.predicted[1])}",
+            "",
+        ]
+    lines.append("# The largest simulated differential stage-2 step over every corner at each n.")
+    for n in stage2.SCALES:
+        for dummy in (True, False):
+            d = stage2_budget(comparison.differentials, n, dummy)
+            lines += [
+                "[[stage2_budget]]",
+                f"n = {n}",
+                f"dummy = {'true' if dummy else 'false'}",
+                f"worst_mv = {value(d.worst_mv)}",
+                f'worst_at = "{d.corner}"',
+                "",
+            ]
+    lines += [
+        "# The differential step with the dummy at the fitting corner as a 50% split predicts",
+        "# it, half the switch's channel charge onto C2 and the dummy's whole gate charge.",
+        "[stage2_half_split]",
+        f'corner = "{stage2.FIT_CORNER}"',
+        "n = 1",
+        f"predicted_minus_mv = {value(comparison.half_split[0])}",
+        f"predicted_plus_mv = {value(comparison.half_split[1])}",
+        "",
+    ]
+    u = comparison.startup
+    lines += [
+        "# Frames from discharged hold nodes until every output of channels 0 and 7 is within",
+        "# 1 mV of its settled value, and the rise of the reference output from the second",
+        "# held frame to the third.",
+        "[startup]",
+        f'corner = "{u.corner}"',
+        f"n = {u.n}",
+        f"frames = {u.frames}",
+        f"predicted_frames = {u.predicted_frames}",
+        f"tolerance_frames = {stage2.STARTUP_FRAME_TOLERANCE}",
+        f"within = {'true' if u.within else 'false'}",
+        f"rise_v = {value(u.rise_v)}",
+        f"predicted_rise_v = {value(u.predicted_rise_v)}",
+        "",
+    ]
+    for corner, current in comparison.driven_current_na.items():
+        lines += [f"[driven_bias.{corner}]", f"current_na = {value(current)}", ""]
     return "\n".join(lines)
 
 

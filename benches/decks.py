@@ -10,6 +10,7 @@ from __future__ import annotations
 import math
 import re
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from benches.spice import ROOT, Corner, Deck, SpiceError, kit_ngspice
@@ -48,6 +49,18 @@ PAPER_STEP = (0.9, 2.4)
 # is drawn as the hold cell will draw it
 GRID_UM = 0.005
 MIM_ASPECT = 1.5
+
+# Follower-driven stage 2, ns: stage 1 opens and holds, and 400 ns later stage 2 opens,
+# as channels 0 to 6 do at the end of sel[7]
+STAGE1_OPEN_NS = 100.0
+TRANSFER_OPEN_NS = 500.0
+
+# Array timing, ns
+SLOT_NS = 1000.0
+SELECT_START_NS = 300.0
+SELECT_NS = 400.0
+CHANNELS = 8
+FRAME_NS = CHANNELS * SLOT_NS
 
 
 def read_sizing(path: Path = SIZING) -> dict:
@@ -147,6 +160,131 @@ Cload hold 0 {stage2["load_ff"]:g}f
 """
 
 
+def scaled_cell(n: int) -> tuple[str, str]:
+    """The name and netlist of the stage-1 cell with its follower and load drawn at 1/n of
+    their widths and the same lengths, as the reference variant will be. The reference
+    variant is not drawn yet, so the bench takes sh_cell as `slate netlist` wrote it and
+    divides the two widths."""
+    if not SH_CELL.is_file():
+        raise SpiceError(f"{SH_CELL} is missing; make array writes it")
+    text = SH_CELL.read_text()
+    if n == 1:
+        return "sh_cell", text
+    if n < 1:
+        raise SpiceError(f"a reference scale of {n} is not a whole number from 1 up")
+
+    name = f"sh_cell_n{n}"
+    lines = []
+    scaled = {"Xfollower": 0, "Xload": 0}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1:2] == ["sh_cell"]:
+            line = line.replace(" sh_cell ", f" {name} ", 1)
+        elif words[:1] == [".ends"]:
+            line = f".ends {name}"
+        elif words and words[0] in scaled:
+            width = re.search(r"\bw=([0-9.]+)u\b", line)
+            if not width:
+                raise SpiceError(f"{SH_CELL}: no width on '{line}'")
+            w = round(float(width.group(1)) / n / GRID_UM) * GRID_UM
+            line = line[: width.start()] + f"w={um(w)}" + line[width.end() :]
+            scaled[words[0]] += 1
+        lines.append(line)
+    if any(count != 1 for count in scaled.values()):
+        raise SpiceError(f"{SH_CELL}: expected one follower and one load, found {scaled}")
+    return name, "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class Half:
+    """One side of a channel: a stage-1 cell at input `vin` and reference scale `n`,
+    sampling on the select pair `select`, driving its stage-2 switch."""
+
+    label: str
+    vin: float
+    n: int = 1
+    select: str = "sel"
+
+    @property
+    def hold(self) -> str:
+        return f"hold_{self.label}"
+
+    @property
+    def follower(self) -> str:
+        return f"follower_{self.label}"
+
+    @property
+    def out(self) -> str:
+        return f"out_{self.label}"
+
+
+def select_pair(name: str, sel: str, selb: str) -> str:
+    return f"V{name} {name} 0 {sel}\nV{name}b {name}b 0 {selb}\n"
+
+
+def select_train(vdd: float, slot: int, frames: int, frame_ns: float = FRAME_NS) -> tuple[str, str]:
+    """sel and selb of `slot` for `frames` frames: high from 300 to 700 ns into the slot
+    with 5 ns edges."""
+    points = [(0.0, 0.0)]
+    for frame in range(frames):
+        rise = frame * frame_ns + slot * SLOT_NS + SELECT_START_NS
+        fall = rise + SELECT_NS
+        points += [(rise, 0.0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0.0)]
+    return pwl(*points), pwl(*((t, vdd - v) for t, v in points))
+
+
+def driven_bench(
+    sizing: dict,
+    corner: Corner,
+    halves: list[Half],
+    dummy: bool,
+    selects: dict[str, tuple[str, str]],
+    discharged: bool = False,
+) -> str:
+    """Stage-1 cells driving stage-2 switches onto C2 and the decoder's load, with or
+    without the compensation dummy. The hold cell is not built yet, so the bench draws
+    it from the sizing: a lone PMOS switch with its gate on xferb and its n-well on vdd,
+    and a dummy of the switch's size with drain and source on the hold node and its gate
+    on xfer. `selects` maps each select pair, xfer included, to its sel and selb sources.
+    The master mirror feeds every follower load through vbp, as the bias tap does."""
+    load = sizing["load"]
+    bias = sizing["bias"]
+    stage2 = sizing["stage2"]
+    master_w = round(load["w"] / bias["mirror_ratio"] / GRID_UM) * GRID_UM
+    c2_w, c2_l = mim_size(stage2["c2_ff"])
+    switch = f"w={um(stage2['switch_w'])} l={um(stage2['switch_l'])} ng=1 m=1"
+
+    cells = {}
+    for half in halves:
+        name, text = scaled_cell(half.n)
+        cells[name] = text
+    lines = [*cells.values()]
+    lines += [
+        f"Vdd vdd 0 dc {corner.vdd:g}",
+        "Vss vss 0 dc 0",
+        f"Xmaster vbp vbp vdd vdd sg13_hv_pmos w={um(master_w)} l={um(load['l'])} ng=1 m=1",
+        f"Ibias vbp 0 dc {bias['ibias_na']:g}n",
+    ]
+    lines += [select_pair(name, *pair).strip() for name, pair in selects.items()]
+    for half in halves:
+        cell = "sh_cell" if half.n == 1 else f"sh_cell_n{half.n}"
+        h = half.label
+        lines += [
+            f"Vin_{h} in_{h} 0 dc {half.vin:g}",
+            f"Xcell_{h} vdd vss in_{h} {half.select} {half.select}b vbp {half.hold} {half.follower} {cell}",
+            f"Xswitch_{h} {half.out} xferb {half.follower} vdd sg13_hv_pmos {switch}",
+        ]
+        if dummy:
+            lines.append(f"Xdummy_{h} {half.out} xfer {half.out} vdd sg13_hv_pmos {switch}")
+        lines += [
+            f"Xc2_{h} {half.out} 0 cap_cmim w={um(c2_w)} l={um(c2_l)} m=1",
+            f"Cload_{h} {half.out} 0 {stage2['load_ff']:g}f",
+        ]
+        if discharged:
+            lines.append(f".ic v({half.hold})=0 v({half.out})=0")
+    return "\n".join(lines) + "\n"
+
+
 def paper_bench(corner: Corner, vin: str) -> str:
     """The paper's cell: 1.8/0.6 um switches onto 200 fF, switch on."""
     w, l = PAPER_SWITCH_UM
@@ -191,6 +329,34 @@ meas tran held_after find moved at={after_ns:g}n
 let pedestal_mv = held_after - held_before
 print pedestal_mv
 """
+
+
+def hold_steps(nodes: dict[str, str], open_ns: float) -> str:
+    """`<label>_mv` for each node: V(node) 20 ns after the switch has opened at `open_ns`
+    minus V(node) at `open_ns`. Each node is read less its value at the operating point,
+    because meas keeps only seven digits."""
+    after_ns = open_ns + EDGE_NS + SETTLED_NS
+    lines = [f"tran 10p {after_ns + 50:g}n 0 50p"]
+    for label, node in nodes.items():
+        lines += [
+            f"let moved_{label} = (v({node}) - v({node})[0]) * 1e3",
+            f"meas tran before_{label} find moved_{label} at={open_ns:g}n",
+            f"meas tran after_{label} find moved_{label} at={after_ns:g}n",
+            f"let {label}_mv = after_{label} - before_{label}",
+            f"print {label}_mv",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def held_frames(nodes: dict[str, str], frames: int, read_ns: float, frame_ns: float = FRAME_NS, max_step_ns: float = 10.0) -> str:
+    """`<label>_<k>`, V(node) at `read_ns` into frame k, for k from 1 to `frames`."""
+    stop_ns = (frames - 1) * frame_ns + read_ns + 10
+    lines = [f"tran 1n {stop_ns:g}n 0 {max_step_ns:g}n"]
+    for label, node in nodes.items():
+        for frame in range(1, frames + 1):
+            at_ns = (frame - 1) * frame_ns + read_ns
+            lines.append(f"meas tran {label}_{frame} find v({node}) at={at_ns:g}n")
+    return "\n".join(lines) + "\n"
 
 
 def leakage(source: str) -> str:

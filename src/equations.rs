@@ -13,6 +13,7 @@ use crate::devices::{DeviceFigures, Devices};
 use crate::kit::Kit;
 use crate::physics::{thermal_voltage, BOLTZMANN, ZERO_CELSIUS};
 use crate::sizing::Sizing;
+use crate::split::{SplitFile, REFERENCE_SCALES};
 
 /// Where the figures come from and how they are printed, shared with `slate paper`.
 #[derive(Args, Debug)]
@@ -41,11 +42,20 @@ pub struct Options {
     /// Follower load in fF, in place of C2 plus the stage-2 load
     #[arg(long)]
     pub load_ff: Option<f64>,
+    /// Split fractions of the follower-driven stage-2 step
+    #[arg(long, default_value = crate::split::DEFAULT_PATH)]
+    pub split: PathBuf,
+    /// Leave out the stage-2 steps that need the split fractions, as their generator does
+    #[arg(long)]
+    pub no_split: bool,
 }
 
 /// Inputs at which the transmission gate's Ron·C is taken, the span of the acquisition row.
 pub const RON_INPUTS: [f64; 5] = [0.9, 1.25, 1.65, 2.05, 2.4];
 const STAGE1_PEDESTAL_INPUTS: [f64; 3] = [1.25, 1.65, 2.05];
+/// Stage-1 inputs at the ends and the middle of 1.65 V +-400 mV, and the reference.
+const SIGNAL_INPUTS: [f64; 3] = [1.25, 1.65, 2.05];
+const REFERENCE_V: f64 = 1.65;
 /// Stage 2 sees the stage-1 follower outputs, about 0.75 V above the hold nodes.
 const STAGE2_PEDESTAL_INPUTS: [f64; 3] = [2.0, 2.4, 2.8];
 /// Hold-node voltage at which the switch junctions are added to C1, mid-span.
@@ -59,6 +69,10 @@ pub const PAPER_CLOCK_FACTOR: f64 = 20.0;
 const HOLD_US: f64 = 16.0;
 const FOLLOWER_STEP_V: f64 = 0.8;
 const FOLLOWER_ERROR_MV: f64 = 0.2;
+const TRANSFER_NS: f64 = 400.0;
+const STARTUP_ERROR_MV: f64 = 1.0;
+/// A start-up that has not settled after this many frames is an error, not a count.
+const STARTUP_FRAME_LIMIT: u32 = 1000;
 
 /// Voltages closer than this to a table's end are taken as on it, so that 3.3 - 0.9
 /// in floating point does not fall outside a table that ends at 2.4 V.
@@ -76,6 +90,9 @@ pub struct Figures {
     pub droop: Droop,
     pub ktc_uv: Stages,
     pub follower: Follower,
+    pub stage2_terms: Vec<DrivenTerms>,
+    pub stage2_driven: Option<Stage2Driven>,
+    pub startup: Startup,
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -151,6 +168,75 @@ pub struct Follower {
     pub settle_ns: f64,
 }
 
+/// Parts of the stage-2 hold step when the stage-1 follower at stage-1 input `vin` drives
+/// the switch, each over C2 and the load, mV. The channel charges are whole, before any
+/// split. The dummy has the switch's size in this release and takes its figures.
+#[derive(Clone, Debug, Serialize)]
+pub struct DrivenTerms {
+    pub vin: f64,
+    pub follower_v: f64,
+    pub switch_charge_mv: f64,
+    pub switch_overlap_mv: f64,
+    pub dummy_charge_mv: f64,
+}
+
+/// Stage-2 hold steps with the measured split fractions. The signal followers are the
+/// n = 1 case; each reference scale n has its own fractions.
+#[derive(Clone, Debug, Serialize)]
+pub struct Stage2Driven {
+    pub fractions: String,
+    pub signal: Vec<DrivenStep>,
+    pub reference: Vec<ReferenceStep>,
+}
+
+/// Single-ended stage-2 step, mV: the switch's injection, positive, and the dummy's
+/// absorption, negative.
+#[derive(Clone, Debug, Serialize)]
+pub struct DrivenStep {
+    pub vin: f64,
+    pub injection_mv: f64,
+    pub absorption_mv: f64,
+    pub net_mv: f64,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct ReferenceStep {
+    pub n: u32,
+    pub switch_fraction: f64,
+    pub dummy_fraction: f64,
+    pub step: DrivenStep,
+    pub without_dummy: Differential,
+    pub with_dummy: Differential,
+}
+
+/// Differential stage-2 step, signal minus reference, at -400 mV and +400 mV.
+#[derive(Clone, Debug, Serialize)]
+pub struct Differential {
+    pub minus_mv: f64,
+    pub plus_mv: f64,
+}
+
+/// Frames from discharged hold nodes until every stage-2 output is within `error_mv` of
+/// its settled value, for each reference scale n.
+#[derive(Clone, Debug, Serialize)]
+pub struct Startup {
+    pub error_mv: f64,
+    pub transfer_ns: f64,
+    pub target_v: f64,
+    pub hold_ff: f64,
+    pub scales: Vec<StartupScale>,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct StartupScale {
+    pub n: u32,
+    pub current_na: f64,
+    pub slew_v_per_us: f64,
+    pub rise_per_transfer_v: f64,
+    pub tau_ns: f64,
+    pub frames: u32,
+}
+
 /// Follower bias and load in place of the sizing's, as the ngspice comparison sets them.
 #[derive(Clone, Copy, Debug, Default)]
 pub struct Overrides {
@@ -168,11 +254,26 @@ pub fn run(kit: &str, options: &Options) -> Result<(), String> {
     let kit = Kit::from_env(kit).map_err(|e| e.to_string())?;
     let sizing = Sizing::read(&options.sizing, &kit).map_err(|e| e.to_string())?;
     let devices = read_devices(&options.source.devices, &kit.name)?;
+    let split = if options.no_split {
+        None
+    } else {
+        Some(Fractions {
+            file: SplitFile::read(&options.split)?,
+            path: options.split.display().to_string(),
+        })
+    };
     let overrides = Overrides {
         follower_current_na: options.follower_current_na,
         load_ff: options.load_ff,
     };
-    let figures = evaluate(&devices, &options.source.corner, &sizing, kit.mim_ff_per_um2, overrides)?;
+    let figures = evaluate(
+        &devices,
+        &options.source.corner,
+        &sizing,
+        kit.mim_ff_per_um2,
+        overrides,
+        split.as_ref(),
+    )?;
     if options.source.json {
         let text = serde_json::to_string(&figures).map_err(|e| format!("cannot write JSON: {e}"))?;
         println!("{text}");
@@ -180,6 +281,12 @@ pub fn run(kit: &str, options: &Options) -> Result<(), String> {
         print!("{}", table(&figures, &options.sizing));
     }
     Ok(())
+}
+
+/// Split fractions and the file they came from.
+pub struct Fractions {
+    pub file: SplitFile,
+    pub path: String,
 }
 
 /// The device figures at `path`, refused when they were taken on another kit.
@@ -204,6 +311,7 @@ pub fn evaluate(
     sizing: &Sizing,
     nominal_mim_ff_per_um2: f64,
     overrides: Overrides,
+    split: Option<&Fractions>,
 ) -> Result<Figures, String> {
     let figures = devices.corner(corner)?;
     if !(nominal_mim_ff_per_um2.is_finite() && nominal_mim_ff_per_um2 > 0.0) {
@@ -263,6 +371,24 @@ pub fn evaluate(
     let load_ff = positive("--load-ff", overrides.load_ff)?.unwrap_or(hold_ff.stage2);
     let follower = follower_figures(follower, vsb, figures.temp, current_na, load_ff)?;
 
+    // Stage 2 as the follower drives it
+    let mut stage2_terms = Vec::new();
+    for vin in SIGNAL_INPUTS {
+        stage2_terms.push(driven_terms(
+            stage2_switch,
+            vsb,
+            vdd,
+            vin,
+            vin + follower.vsg_v,
+            hold_ff.stage2,
+        )?);
+    }
+    let stage2_driven = match split {
+        Some(fractions) => Some(stage2_driven(&stage2_terms, fractions)?),
+        None => None,
+    };
+    let startup = startup(&follower, REFERENCE_V + follower.vsg_v, hold_ff.stage2)?;
+
     Ok(Figures {
         corner: figures.name.clone(),
         temp_c: figures.temp,
@@ -274,6 +400,9 @@ pub fn evaluate(
         droop,
         ktc_uv,
         follower,
+        stage2_terms,
+        stage2_driven,
+        startup,
     })
 }
 
@@ -520,6 +649,164 @@ pub fn settle_ns(step_v: f64, error_v: f64, slew_v_per_us: f64, linear_v: f64, t
     slewing_ns + tau_ns * (linear_v / error_v).ln()
 }
 
+/// The parts of the stage-2 step at follower output `follower_v` onto `c_ff`. The switch
+/// is a PMOS whose channel charge is split between the follower and C2, and whose gate
+/// couples through its overlap onto C2 once it is off. The dummy's drain and source are
+/// both on the hold node, so its whole gate charge is taken into account, channel and
+/// both overlaps over the full swing.
+pub fn driven_terms(
+    switch: &DeviceFigures,
+    vsb: &[f64],
+    vdd: f64,
+    vin: f64,
+    follower_v: f64,
+    c_ff: f64,
+) -> Result<DrivenTerms, String> {
+    let (half_charge, overlap) = hold_step(switch, Channel::P, vsb, vdd, follower_v, c_ff)?;
+    let dummy_overlap = 2.0 * switch.cov_ff_per_um * switch.w * vdd / c_ff;
+    Ok(DrivenTerms {
+        vin,
+        follower_v,
+        switch_charge_mv: 2.0 * half_charge * 1e3,
+        switch_overlap_mv: overlap * 1e3,
+        dummy_charge_mv: (2.0 * half_charge + dummy_overlap) * 1e3,
+    })
+}
+
+fn driven_step(terms: &DrivenTerms, switch_fraction: f64, dummy_fraction: f64) -> DrivenStep {
+    let injection_mv = switch_fraction * terms.switch_charge_mv + terms.switch_overlap_mv;
+    let absorption_mv = -dummy_fraction * terms.dummy_charge_mv;
+    DrivenStep {
+        vin: terms.vin,
+        injection_mv,
+        absorption_mv,
+        net_mv: injection_mv + absorption_mv,
+    }
+}
+
+/// Stage-2 steps of the signal followers at every input and of the reference follower at
+/// each scale, with the differential steps at the ends of the span with and without the
+/// dummy.
+pub fn stage2_driven(terms: &[DrivenTerms], fractions: &Fractions) -> Result<Stage2Driven, String> {
+    let at = |vin: f64| {
+        terms
+            .iter()
+            .find(|t| (t.vin - vin).abs() < TABLE_SLACK_V)
+            .ok_or_else(|| format!("no stage-2 terms at vin = {vin} V"))
+    };
+    let signal_split = fractions.file.at(1)?;
+    let signal: Vec<DrivenStep> = terms
+        .iter()
+        .map(|t| driven_step(t, signal_split.switch_fraction, signal_split.dummy_fraction))
+        .collect();
+    let (first, last) = (SIGNAL_INPUTS[0], SIGNAL_INPUTS[SIGNAL_INPUTS.len() - 1]);
+    let low = driven_step(at(first)?, signal_split.switch_fraction, signal_split.dummy_fraction);
+    let high = driven_step(at(last)?, signal_split.switch_fraction, signal_split.dummy_fraction);
+
+    let mut reference = Vec::new();
+    for n in REFERENCE_SCALES {
+        let split = fractions.file.at(n)?;
+        let step = driven_step(at(REFERENCE_V)?, split.switch_fraction, split.dummy_fraction);
+        reference.push(ReferenceStep {
+            n,
+            switch_fraction: split.switch_fraction,
+            dummy_fraction: split.dummy_fraction,
+            without_dummy: Differential {
+                minus_mv: low.injection_mv - step.injection_mv,
+                plus_mv: high.injection_mv - step.injection_mv,
+            },
+            with_dummy: Differential {
+                minus_mv: low.net_mv - step.net_mv,
+                plus_mv: high.net_mv - step.net_mv,
+            },
+            step,
+        });
+    }
+    Ok(Stage2Driven {
+        fractions: fractions.path.clone(),
+        signal,
+        reference,
+    })
+}
+
+/// Start-up from discharged hold nodes at each reference scale n. A reference follower
+/// drawn at 1/n of the signal widths carries 1/n of the current at the same Vsg, so it
+/// slews n times slower and its gm, and with it the tail, is n times smaller. The signal
+/// followers are the n = 1 case, so the frames at n are those of every output.
+pub fn startup(follower: &Follower, target_v: f64, hold_ff: f64) -> Result<Startup, String> {
+    let linear_v = follower.current_na * 1e-3 / follower.gm_us;
+    let mut scales = Vec::new();
+    for n in REFERENCE_SCALES {
+        let scale = f64::from(n);
+        let current_na = follower.current_na / scale;
+        let slew_v_per_us = current_na / hold_ff;
+        let tau_ns = hold_ff / (follower.gm_us / scale);
+        let frames = startup_frames(
+            target_v,
+            STARTUP_ERROR_MV * 1e-3,
+            slew_v_per_us,
+            linear_v,
+            tau_ns,
+            TRANSFER_NS,
+        )
+        .map_err(|e| format!("start-up at n = {n}: {e}"))?;
+        scales.push(StartupScale {
+            n,
+            current_na,
+            slew_v_per_us,
+            rise_per_transfer_v: slew_v_per_us * TRANSFER_NS * 1e-3,
+            tau_ns,
+            frames,
+        });
+    }
+    Ok(Startup {
+        error_mv: STARTUP_ERROR_MV,
+        transfer_ns: TRANSFER_NS,
+        target_v,
+        hold_ff,
+        scales,
+    })
+}
+
+/// Transfers of `window_ns` each until a gap of `gap_v` has closed to `error_v`. In each
+/// transfer the node slews while the gap is above I/gm (`linear_v`) and decays with tau
+/// for the rest of the window. Between transfers the node holds.
+pub fn startup_frames(
+    gap_v: f64,
+    error_v: f64,
+    slew_v_per_us: f64,
+    linear_v: f64,
+    tau_ns: f64,
+    window_ns: f64,
+) -> Result<u32, String> {
+    let inputs = [gap_v, error_v, slew_v_per_us, linear_v, tau_ns, window_ns];
+    if inputs.iter().any(|v| !(v.is_finite() && *v > 0.0)) {
+        return Err(format!("start-up inputs {inputs:?} must be positive numbers"));
+    }
+    let mut gap = gap_v;
+    for frame in 1..=STARTUP_FRAME_LIMIT {
+        let mut left_ns = window_ns;
+        if gap > linear_v {
+            let slewing_ns = (gap - linear_v) / slew_v_per_us * 1e3;
+            if slewing_ns >= left_ns {
+                gap -= slew_v_per_us * left_ns * 1e-3;
+                left_ns = 0.0;
+            } else {
+                gap = linear_v;
+                left_ns -= slewing_ns;
+            }
+        }
+        gap *= (-left_ns / tau_ns).exp();
+        if gap <= error_v {
+            return Ok(frame);
+        }
+    }
+    Err(format!(
+        "the output is still {:.3} mV short after {STARTUP_FRAME_LIMIT} frames",
+        gap * 1e3
+    ))
+}
+
 fn table(f: &Figures, sizing: &Path) -> String {
     let mut out = String::new();
     let _ = writeln!(
@@ -608,6 +895,82 @@ fn table(f: &Figures, sizing: &Path) -> String {
         "  settling   {:8.1} ns ({} V rising step to {} mV)",
         w.settle_ns, w.step_v, w.error_mv
     );
+    let _ = writeln!(out);
+
+    let _ = writeln!(out, "Stage 2 driven by the follower, mV, whole channel charges");
+    let _ = writeln!(
+        out,
+        "  {:>8} {:>10} {:>10} {:>10} {:>10}",
+        "vin V", "out V", "switch", "overlap", "dummy"
+    );
+    for t in &f.stage2_terms {
+        let _ = writeln!(
+            out,
+            "  {:8.2} {:10.3} {:10.3} {:10.3} {:10.3}",
+            t.vin, t.follower_v, t.switch_charge_mv, t.switch_overlap_mv, t.dummy_charge_mv
+        );
+    }
+    match &f.stage2_driven {
+        None => {
+            let _ = writeln!(out, "  split fractions left out (--no-split)");
+        }
+        Some(d) => {
+            let _ = writeln!(out, "  with the split fractions of {}", d.fractions);
+            let _ = writeln!(
+                out,
+                "  {:>10} {:>3} {:>8} {:>10} {:>10} {:>10}",
+                "follower", "n", "vin V", "injection", "absorption", "net"
+            );
+            let signal = d.signal.iter().map(|s| ("signal", 1, s));
+            let reference = d.reference.iter().map(|r| ("reference", r.n, &r.step));
+            for (side, n, s) in signal.chain(reference) {
+                let _ = writeln!(
+                    out,
+                    "  {:>10} {:>3} {:8.2} {:10.3} {:10.3} {:10.3}",
+                    side, n, s.vin, s.injection_mv, s.absorption_mv, s.net_mv
+                );
+            }
+            let _ = writeln!(out, "  differential, signal minus reference at n");
+            let _ = writeln!(
+                out,
+                "  {:>8} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}",
+                "n", "f switch", "f dummy", "bare -400", "bare +400", "dummy -400", "dummy +400"
+            );
+            for r in &d.reference {
+                let _ = writeln!(
+                    out,
+                    "  {:>8} {:10.3} {:10.3} {:10.3} {:10.3} {:10.3} {:10.3}",
+                    r.n,
+                    r.switch_fraction,
+                    r.dummy_fraction,
+                    r.without_dummy.minus_mv,
+                    r.without_dummy.plus_mv,
+                    r.with_dummy.minus_mv,
+                    r.with_dummy.plus_mv
+                );
+            }
+        }
+    }
+    let _ = writeln!(out);
+
+    let u = &f.startup;
+    let _ = writeln!(
+        out,
+        "Start-up from discharged hold nodes to {} mV of {:.3} V on {:.2} fF, {} ns transfers",
+        u.error_mv, u.target_v, u.hold_ff, u.transfer_ns
+    );
+    let _ = writeln!(
+        out,
+        "  {:>8} {:>10} {:>10} {:>10} {:>10} {:>8}",
+        "n", "I nA", "V/us", "V/frame", "tau ns", "frames"
+    );
+    for s in &u.scales {
+        let _ = writeln!(
+            out,
+            "  {:>8} {:10.1} {:10.3} {:10.3} {:10.2} {:>8}",
+            s.n, s.current_na, s.slew_v_per_us, s.rise_per_transfer_v, s.tau_ns, s.frames
+        );
+    }
     out
 }
 
@@ -631,8 +994,23 @@ mod tests {
     /// The fixture's typical MIM figure, so that capacitances at tt are the sizing's.
     const NOMINAL_MIM: f64 = 1.5;
 
+    fn fractions() -> Fractions {
+        let path = case("split_fixture.toml");
+        Fractions {
+            file: SplitFile::read(&path).unwrap(),
+            path: path.display().to_string(),
+        }
+    }
+
     fn at_tt(devices: &Devices) -> Result<Figures, String> {
-        evaluate(devices, "tt", &sizing(), NOMINAL_MIM, Overrides::default())
+        evaluate(
+            devices,
+            "tt",
+            &sizing(),
+            NOMINAL_MIM,
+            Overrides::default(),
+            Some(&fractions()),
+        )
     }
 
     fn role<'a>(devices: &'a mut Devices, corner: usize, name: &str) -> &'a mut DeviceFigures {
@@ -803,7 +1181,15 @@ mod tests {
         assert!((ktc_uv(200.0, 27.0) - 143.9).abs() < 0.05, "{}", ktc_uv(200.0, 27.0));
 
         // C2 at ff_cold is on the fixture's bcs MIM, 1.35 against a typical 1.5 fF/um2
-        let figures = evaluate(&fixture(), "ff_cold", &sizing(), NOMINAL_MIM, Overrides::default()).unwrap();
+        let figures = evaluate(
+            &fixture(),
+            "ff_cold",
+            &sizing(),
+            NOMINAL_MIM,
+            Overrides::default(),
+            None,
+        )
+        .unwrap();
         let c2_ff = 120.0 * 1.35 / 1.5 + 20.0;
         assert_close(figures.hold_ff.stage2, c2_ff);
         assert_close(
@@ -842,12 +1228,144 @@ mod tests {
     }
 
     #[test]
+    fn driven_terms_by_hand() {
+        let devices = fixture();
+        let switch = devices.corner[0].device("stage2_switch", 0.3, 0.4).unwrap();
+        // At 2.3 V the switch sees vsb = 1.0 V, where the fixture's |Vt| is 0.86 V
+        let terms = driven_terms(switch, &devices.vsb, 3.3, 1.65, 2.3, 140.0).unwrap();
+        let gate_ff = 4.0 * 0.3 * 0.4;
+        assert_close(terms.switch_charge_mv, gate_ff * (2.3 - 0.86) / 140.0 * 1e3);
+        assert_close(terms.switch_overlap_mv, 0.2 * 0.3 * (3.3 - 2.3 + 0.86) / 140.0 * 1e3);
+        assert_close(
+            terms.dummy_charge_mv,
+            (gate_ff * (2.3 - 0.86) + 2.0 * 0.2 * 0.3 * 3.3) / 140.0 * 1e3,
+        );
+        assert!(
+            (terms.dummy_charge_mv - 7.766).abs() < 1e-3,
+            "{}",
+            terms.dummy_charge_mv
+        );
+    }
+
+    fn terms(vin: f64, switch: f64, overlap: f64, dummy: f64) -> DrivenTerms {
+        DrivenTerms {
+            vin,
+            follower_v: vin + 0.75,
+            switch_charge_mv: switch,
+            switch_overlap_mv: overlap,
+            dummy_charge_mv: dummy,
+        }
+    }
+
+    #[test]
+    fn split_fractions_and_differential_steps_by_hand() {
+        let rising = [
+            terms(1.25, 4.0, 1.0, 7.0),
+            terms(1.65, 6.0, 0.8, 9.0),
+            terms(2.05, 8.0, 0.6, 11.0),
+        ];
+        let driven = stage2_driven(&rising, &fractions()).unwrap();
+
+        // n = 1: 0.75 of the switch's charge and 0.9 of the dummy's
+        let low = &driven.signal[0];
+        assert_close(low.injection_mv, 0.75 * 4.0 + 1.0);
+        assert_close(low.absorption_mv, -0.9 * 7.0);
+        assert_close(low.net_mv, 4.0 - 6.3);
+        let middle = &driven.signal[1];
+        assert_close(middle.injection_mv, 0.75 * 6.0 + 0.8);
+
+        // n = 4: the reference at 1.65 V takes 0.9 of the switch's charge
+        let four = driven.reference.iter().find(|r| r.n == 4).unwrap();
+        assert_close(four.step.injection_mv, 0.9 * 6.0 + 0.8);
+        assert_close(four.without_dummy.minus_mv, 4.0 - 6.2);
+        assert_close(four.without_dummy.plus_mv, 0.75 * 8.0 + 0.6 - 6.2);
+        assert_close(four.with_dummy.minus_mv, (4.0 - 6.3) - (6.2 - 8.1));
+        assert_close(four.with_dummy.plus_mv, (6.6 - 9.9) - (6.2 - 8.1));
+
+        // At n = 1 signal and reference are one circuit, so the two ends are opposite
+        let one = driven.reference.iter().find(|r| r.n == 1).unwrap();
+        assert_close(one.without_dummy.minus_mv, 4.0 - 5.3);
+        assert_close(one.without_dummy.plus_mv, 6.6 - 5.3);
+
+        // The same terms falling with the input swap the signs of both ends
+        let falling = [
+            terms(1.25, 8.0, 0.6, 11.0),
+            terms(1.65, 6.0, 0.8, 9.0),
+            terms(2.05, 4.0, 1.0, 7.0),
+        ];
+        let swapped = stage2_driven(&falling, &fractions()).unwrap();
+        let one = swapped.reference.iter().find(|r| r.n == 1).unwrap();
+        assert_close(one.without_dummy.minus_mv, 6.6 - 5.3);
+        assert_close(one.without_dummy.plus_mv, 4.0 - 5.3);
+        assert_eq!(driven.reference.iter().map(|r| r.n).collect::<Vec<_>>(), vec![1, 2, 4]);
+    }
+
+    #[test]
+    fn stage2_steps_need_their_inputs() {
+        let error = stage2_driven(&[terms(1.25, 4.0, 1.0, 7.0)], &fractions()).unwrap_err();
+        assert!(error.contains("no stage-2 terms at vin = 2.05 V"), "{error}");
+    }
+
+    #[test]
+    fn without_split_fractions_only_the_terms_are_given() {
+        let figures = evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, Overrides::default(), None).unwrap();
+        assert!(figures.stage2_driven.is_none());
+        assert_eq!(figures.stage2_terms.len(), 3);
+        let with = at_tt(&fixture()).unwrap();
+        for (bare, split) in figures.stage2_terms.iter().zip(&with.stage2_terms) {
+            assert_close(bare.switch_charge_mv, split.switch_charge_mv);
+        }
+        assert_close(with.stage2_terms[1].follower_v, 1.65 + with.follower.vsg_v);
+    }
+
+    #[test]
+    fn startup_frames_by_hand() {
+        // 0.9 V of slewing at 1 V/us takes 900 ns: 0.4 V in each of the first two
+        // transfers, then 100 ns of slewing and 300 ns of a 10 ns tail in the third
+        assert_eq!(startup_frames(1.0, 1e-3, 1.0, 0.1, 10.0, 400.0), Ok(3));
+
+        // Inside I/gm the gap falls by e^-4 a transfer: 0.1 V, 1.83 mV, 33.5 uV
+        let after_one = 0.1 * (-4.0f64).exp();
+        assert_eq!(startup_frames(0.1, after_one * 1.000001, 1.0, 0.2, 100.0, 400.0), Ok(1));
+        assert_eq!(startup_frames(0.1, after_one * 0.999999, 1.0, 0.2, 100.0, 400.0), Ok(2));
+
+        let stuck = startup_frames(1.0, 1e-3, 1e-6, 0.1, 10.0, 400.0).unwrap_err();
+        assert!(stuck.contains("after 1000 frames"), "{stuck}");
+        assert!(startup_frames(1.0, 1e-3, 1.0, 0.1, f64::NAN, 400.0).is_err());
+    }
+
+    #[test]
+    fn startup_slows_with_the_reference_scale() {
+        let figures = at_tt(&fixture()).unwrap();
+        let (f, u) = (&figures.follower, &figures.startup);
+        assert_close(u.target_v, 1.65 + f.vsg_v);
+        assert_close(u.hold_ff, 140.0);
+        let scales: Vec<u32> = u.scales.iter().map(|s| s.n).collect();
+        assert_eq!(scales, vec![1, 2, 4]);
+        for s in &u.scales {
+            let n = f64::from(s.n);
+            assert_close(s.current_na, 600.0 / n);
+            assert_close(s.slew_v_per_us, 600.0 / n / 140.0);
+            assert_close(s.rise_per_transfer_v, 600.0 / n / 140.0 * 0.4);
+            assert_close(s.tau_ns, 140.0 * n / f.gm_us);
+            let linear_v = 0.6 / f.gm_us;
+            assert_eq!(
+                Ok(s.frames),
+                startup_frames(u.target_v, 1e-3, s.slew_v_per_us, linear_v, s.tau_ns, 400.0)
+            );
+        }
+        // At n = 4, 2.43 V less 68 mV of I/gm slews at 0.43 V a transfer for 5.5 transfers,
+        // and 193 ns of a 63 ns tail in the sixth leaves 3.2 mV
+        assert_eq!(u.scales.iter().map(|s| s.frames).collect::<Vec<_>>(), vec![2, 4, 7]);
+    }
+
+    #[test]
     fn follower_overrides_move_only_the_follower() {
         let overrides = Overrides {
             follower_current_na: Some(300.0),
             load_ff: Some(120.0),
         };
-        let figures = evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, overrides).unwrap();
+        let figures = evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, overrides, None).unwrap();
         assert_eq!((figures.follower.current_na, figures.follower.load_ff), (300.0, 120.0));
         assert_close(figures.follower.slew_v_per_us, 2.5);
         assert_close(figures.hold_ff.stage2, 140.0);
@@ -856,7 +1374,7 @@ mod tests {
             load_ff: Some(-1.0),
             ..Overrides::default()
         };
-        assert!(evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, negative)
+        assert!(evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, negative, None)
             .unwrap_err()
             .contains("--load-ff"));
     }
@@ -925,7 +1443,7 @@ mod tests {
         assert!(garbled.contains("cannot parse device figures"), "{garbled}");
         let kit = read_devices(&case("devices_fixture.toml"), "nokit").unwrap_err();
         assert!(kit.contains("not 'nokit'"), "{kit}");
-        let corner = evaluate(&fixture(), "ss_hot", &sizing(), NOMINAL_MIM, Overrides::default()).unwrap_err();
+        let corner = evaluate(&fixture(), "ss_hot", &sizing(), NOMINAL_MIM, Overrides::default(), None).unwrap_err();
         assert!(corner.contains("no device figures for corner 'ss_hot'"), "{corner}");
     }
 
@@ -935,7 +1453,7 @@ mod tests {
         let keys = |v: &serde_json::Value| v.as_object().unwrap().keys().cloned().collect::<Vec<_>>().join(",");
         assert_eq!(
             keys(&value),
-            "acquisition,corner,droop,follower,hold_ff,ktc_uv,pedestal,ron_c,temp_c,vdd"
+            "acquisition,corner,droop,follower,hold_ff,ktc_uv,pedestal,ron_c,stage2_driven,stage2_terms,startup,temp_c,vdd"
         );
         assert_eq!(keys(&value["hold_ff"]), "stage1,stage2");
         assert_eq!(keys(&value["ron_c"]), "points,worst_ns,worst_vin");
@@ -959,6 +1477,28 @@ mod tests {
                 value["acquisition"]["error_mv"].as_f64()
             ),
             (Some(1.5), Some(1.0))
+        );
+        assert_eq!(
+            keys(&value["stage2_terms"][0]),
+            "dummy_charge_mv,follower_v,switch_charge_mv,switch_overlap_mv,vin"
+        );
+        assert_eq!(keys(&value["stage2_driven"]), "fractions,reference,signal");
+        assert_eq!(
+            keys(&value["stage2_driven"]["signal"][0]),
+            "absorption_mv,injection_mv,net_mv,vin"
+        );
+        assert_eq!(
+            keys(&value["stage2_driven"]["reference"][0]),
+            "dummy_fraction,n,step,switch_fraction,with_dummy,without_dummy"
+        );
+        assert_eq!(
+            keys(&value["stage2_driven"]["reference"][0]["with_dummy"]),
+            "minus_mv,plus_mv"
+        );
+        assert_eq!(keys(&value["startup"]), "error_mv,hold_ff,scales,target_v,transfer_ns");
+        assert_eq!(
+            keys(&value["startup"]["scales"][0]),
+            "current_na,frames,n,rise_per_transfer_v,slew_v_per_us,tau_ns"
         );
         assert_eq!(value["droop"]["hold_us"].as_f64(), Some(16.0));
         assert_eq!(

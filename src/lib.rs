@@ -8,3 +8,4 @@ pub mod output;
 pub mod paper;
 pub mod physics;
 pub mod sizing;
+pub mod split;

@@ -4,6 +4,7 @@ use common::slate;
 
 const FIXTURE: &str = "tests/cases/devices_fixture.toml";
 const SIZING: &str = "tests/cases/equations_sizing.toml";
+const SPLIT: &str = "tests/cases/split_fixture.toml";
 
 fn refused(args: &[&str], message: &str) {
     let output = slate(args);
@@ -17,6 +18,8 @@ fn refused(args: &[&str], message: &str) {
 fn equations_json_is_one_object() {
     let output = slate(&[
         "equations",
+        "--split",
+        SPLIT,
         "--devices",
         FIXTURE,
         "--sizing",
@@ -36,6 +39,8 @@ fn equations_json_is_one_object() {
 fn equations_table_is_printed() {
     let output = slate(&[
         "equations",
+        "--split",
+        SPLIT,
         "--devices",
         FIXTURE,
         "--sizing",
@@ -61,19 +66,21 @@ fn paper_json_is_one_object() {
 fn bad_device_figures_fail_with_a_message() {
     let missing = "tests/cases/devices_missing.toml";
     refused(
-        &["equations", "--devices", missing, "--sizing", SIZING],
+        &["equations", "--split", SPLIT, "--devices", missing, "--sizing", SIZING],
         "cannot read device figures",
     );
     refused(&["paper", "--devices", missing], "cannot read device figures");
     let garbled = "tests/cases/devices_garbled.toml";
     refused(
-        &["equations", "--devices", garbled, "--sizing", SIZING],
+        &["equations", "--split", SPLIT, "--devices", garbled, "--sizing", SIZING],
         "cannot parse device figures",
     );
     refused(&["paper", "--devices", garbled], "cannot parse device figures");
     refused(
         &[
             "equations",
+            "--split",
+            SPLIT,
             "--devices",
             FIXTURE,
             "--sizing",
@@ -98,6 +105,8 @@ fn figures_of_another_sizing_fail_with_a_message() {
     refused(
         &[
             "equations",
+            "--split",
+            SPLIT,
             "--devices",
             FIXTURE,
             "--sizing",
@@ -105,4 +114,39 @@ fn figures_of_another_sizing_fail_with_a_message() {
         ],
         "the figures of follower were taken at 4/1 um, not 5/1 um",
     );
+}
+
+#[test]
+fn bad_split_fractions_fail_with_a_message() {
+    fn with(split: &str) -> [&str; 7] {
+        ["equations", "--devices", FIXTURE, "--sizing", SIZING, "--split", split]
+    }
+    refused(
+        &with("tests/cases/split_missing.toml"),
+        "cannot read split fractions tests/cases/split_missing.toml",
+    );
+    refused(
+        &with("tests/cases/split_garbled.toml"),
+        "cannot parse split fractions tests/cases/split_garbled.toml",
+    );
+}
+
+#[test]
+fn no_split_leaves_out_only_the_split_steps() {
+    let output = slate(&[
+        "equations",
+        "--devices",
+        FIXTURE,
+        "--sizing",
+        SIZING,
+        "--split",
+        "tests/cases/split_missing.toml",
+        "--no-split",
+        "--json",
+    ]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let value: serde_json::Value = serde_json::from_slice(&output.stdout).unwrap();
+    assert!(value["stage2_driven"].is_null());
+    assert_eq!(value["stage2_terms"].as_array().unwrap().len(), 3);
+    assert_eq!(value["startup"]["scales"].as_array().unwrap().len(), 3);
 }

@@ -3,6 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from benches import compare
+
 ROOT = Path(__file__).resolve().parents[2]
 
 # Hand-made cell in um, drawn to the contract with room to spare
@@ -61,3 +63,9 @@ def draw():
 @pytest.fixture(scope="session")
 def built_gds():
     return ROOT / "build" / "gds" / "sh_cell.gds"
+
+
+@pytest.fixture(scope="session")
+def comparison():
+    """One run of the whole comparison of `make accuracy`, shared by the tests that read it."""
+    return compare.collect()

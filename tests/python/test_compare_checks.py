@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import compare, decks, spice
+from benches import compare, decks, spice, stage2
 from benches.compare import CompareError, Point
 from benches.spice import Deck, SpiceError
 
@@ -218,7 +218,25 @@ def test_missing_simulated_value_raises():
 
 def hand_comparison(rows):
     settling = {"ron_c_ns": 1.5, "multiple": 10.0, "remaining_rising": 1e-5, "remaining_falling": 2e-6}
-    return compare.Comparison(rows, {}, settling, {"tt": 560.0}, "ngspice-45", 1.0)
+    differentials = [
+        compare.Differential("tt", n, dummy, (-0.1 * n, 0.2 * n), (0.0, 0.0))
+        for n in (1, 2, 4)
+        for dummy in (False, True)
+    ]
+    startup = stage2.Startup(n=4, corner="tt", frames=6, predicted_frames=7, rise_v=0.45, predicted_rise_v=0.4)
+    return compare.Comparison(
+        rows,
+        {},
+        settling,
+        {"tt": 560.0},
+        "ngspice-45",
+        1.0,
+        driven_current_na={"tt": 561.0},
+        differentials=differentials,
+        split={1: (0.7, 0.9), 2: (0.8, 0.9), 4: (0.85, 0.9)},
+        startup=startup,
+        half_split=(1.3, -1.3),
+    )
 
 
 def test_swapped_sign_is_the_worst_in_the_accuracy_file():
@@ -237,6 +255,9 @@ def test_accuracy_file_is_marked_generated_and_parses():
     gm = next(f for f in data["figure"] if f["name"] == "follower_gm")
     assert gm["worst_ratio"] == 0.125 and gm["least_margin"] == 8.0 and gm["misses"] == 1
     assert data["simulator"] == "ngspice-45"
+    budget = {(b["n"], b["dummy"]): b["worst_mv"] for b in data["stage2_budget"]}
+    assert budget[(4, True)] == pytest.approx(0.8) and budget[(1, False)] == pytest.approx(0.2)
+    assert data["startup"]["frames"] == 6 and data["startup"]["within"] is True
 
 
 # Measurements against hand calculations, in ngspice

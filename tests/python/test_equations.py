@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import compare
+from benches import compare, stage2
 
 ROOT = Path(__file__).resolve().parents[2]
 PENDING = ROOT / "signoff" / "pending"
@@ -11,11 +11,6 @@ PENDING = ROOT / "signoff" / "pending"
 # Points that land outside their tolerance, by point key, each with the row of
 # signoff/pending that records it
 KNOWN_MISSES: dict[str, str] = {}
-
-
-@pytest.fixture(scope="module")
-def comparison():
-    return compare.collect()
 
 
 def marked(key):
@@ -53,3 +48,44 @@ def test_accuracy_file_is_from_this_run(comparison):
         assert written[key]["ratio"] == pytest.approx(row.ratio, rel=1e-3), (
             f"{key}: {compare.ACCURACY} has ratio {written[key]['ratio']}, this run {row.ratio:.6g}; run make accuracy"
         )
+
+
+def test_accuracy_file_has_this_runs_stage2_steps_and_startup(comparison):
+    data = tomllib.loads(compare.ACCURACY.read_text())
+    written = {(d["corner"], d["n"], d["dummy"]): d for d in data["stage2_differential"]}
+    assert len(written) == len(comparison.differentials), f"{compare.ACCURACY} is stale; run make accuracy"
+    for d in comparison.differentials:
+        entry = written[(d.corner, d.n, d.dummy)]
+        got = (entry["simulated_minus_mv"], entry["simulated_plus_mv"])
+        assert got == pytest.approx(d.simulated, abs=1e-4), f"{d}: {compare.ACCURACY} has {got}; run make accuracy"
+    startup = data["startup"]
+    assert (startup["frames"], startup["predicted_frames"]) == (
+        comparison.startup.frames,
+        comparison.startup.predicted_frames,
+    ), f"{compare.ACCURACY} is stale; run make accuracy"
+
+
+def test_split_fractions_file_is_from_this_run(comparison):
+    committed = stage2.read_split()
+    assert committed.keys() == comparison.split.keys()
+    for n, fractions in comparison.split.items():
+        assert committed[n] == pytest.approx(fractions, rel=1e-4), (
+            f"n = {n}: {stage2.SPLIT} has {committed[n]}, this run {fractions}; run make split"
+        )
+
+
+def test_startup_frames_land_within_one_frame(comparison):
+    startup = comparison.startup
+    assert startup.within, (
+        f"start-up at {startup.corner}, n = {startup.n}: {startup.frames} frames simulated, "
+        f"{startup.predicted_frames} by the equations"
+    )
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot"])
+def test_both_benches_bias_the_follower_alike(comparison, corner):
+    # The follower bench reads the current of its own cell, the driven bench that of the
+    # signal cell at mid-span among five, on one master mirror
+    follower = comparison.follower_current_na[corner]
+    driven = comparison.driven_current_na[corner]
+    assert driven == pytest.approx(follower, rel=5e-3), f"{corner}: {driven} nA against {follower} nA"

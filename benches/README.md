@@ -1,12 +1,18 @@
 # Benches
 
-The benches run ngspice on the kit's models. This release has one set of them, the comparison of the equations of `slate equations` and `slate paper` with simulation, on one static stage-1 cell, a stage-2 switch drawn in the bench, and the paper's own cell ("An Analog Decoder for (8,4) Hamming Code with Serial Input Interface", Section 4). The array benches of step 5 of the plan ("slate-sampler architecture", Order of work) will run on the same runner.
+The benches run ngspice on the kit's models. This release has one set of them, the comparison of the equations of `slate equations` and `slate paper` with simulation. It runs on one static stage-1 cell, a stage-2 switch drawn in the bench, stage-1 cells driving stage-2 switches as the array does, and the paper's own cell ("An Analog Decoder for (8,4) Hamming Code with Serial Input Interface", Section 4). The array benches of step 5 of the plan ("slate-sampler architecture", Order of work) will run on the same runner.
 
 ```
 make accuracy
 ```
 
-This runs `python -m benches.compare`, prints predicted, simulated and their ratio for every point, and writes `data/accuracy.toml`. The same comparison runs inside `make test` as `tests/python/test_equations.py`, which also fails when `data/accuracy.toml` no longer matches the run. `make accuracy` prints how long its ngspice runs took, a few seconds on three processes.
+This runs `python -m benches.compare`, prints predicted, simulated and their ratio for every point, and writes `data/accuracy.toml`. The same comparison runs inside `make test` as `tests/python/test_equations.py`, which also fails when `data/accuracy.toml` or `data/stage2_split.toml` no longer matches the run. `make accuracy` prints how long its ngspice runs took, about 45 s on three processes, most of it in the fourteen follower-driven stage-2 decks.
+
+```
+make split
+```
+
+This runs `python -m benches.stage2`, which measures the split fractions of the follower-driven stage-2 step at tt and writes `data/stage2_split.toml`, which `slate equations` reads. It runs again whenever the sizing changes, before `make accuracy`.
 
 ## Runner
 
@@ -41,7 +47,23 @@ The static cell is `build/spice/sh_cell.spice` as `slate netlist` writes it (`ma
 | `sel`, `selb` | complementary sources, on, off, or opening with 5 ns edges from 100 ns |
 | `vbp` | a diode-connected `sg13_hv_pmos` master, the load's W over the sizing's mirror ratio at the load's L (1/4 um), fed by an ideal 200 nA sink |
 
-The hold cell is not built yet, so the stage-2 bench draws its circuit from `data/sizing.toml`. It is a lone `sg13_hv_pmos` switch at the stage-2 size with its n-well on `vdd` and its gate on `selb`, onto a `cap_cmim` of C2 drawn as the netlister draws C1, plus an ideal 20 fF for the decoder's load. The paper's cell is a transmission gate of two 1.8/0.6 um switches onto a 200 fF `cap_cmim`, switched on.
+The hold cell is not built yet, so the stage-2 benches draw its circuit from `data/sizing.toml`. It is a lone `sg13_hv_pmos` switch at the stage-2 size with its n-well on `vdd` and its gate on `selb`, onto a `cap_cmim` of C2 drawn as the netlister draws C1, plus an ideal 20 fF for the decoder's load. The paper's cell is a transmission gate of two 1.8/0.6 um switches onto a 200 fF `cap_cmim`, switched on.
+
+### Stage 2 as the array drives it
+
+In the follower-driven bench a stage-1 cell drives each stage-2 switch, as in the array, instead of an ideal source. Five such half-channels share one master mirror fed 200 nA through `vbp`: signal cells at 1.25, 1.65 and 2.05 V, and reference cells at 1.65 V scaled by n = 2 and 4. At n = 1 the reference cell is the signal cell at mid-span. A reference cell at n is `sh_cell` with its follower and load drawn at 1/n of their widths and the same lengths. The reference variant is not drawn yet, so the bench divides the two widths of the netlist that `slate netlist` wrote.
+
+| Node | Bench element |
+| --- | --- |
+| stage-2 switch | `sg13_hv_pmos` at the stage-2 size, source on the follower output, gate on `xferb`, n-well on `vdd` |
+| dummy | `sg13_hv_pmos` of the switch's size, drain and source on the hold node, gate on `xfer`, n-well on `vdd` |
+| C2 and load | a `cap_cmim` of C2 as the hold cell will draw it, and 20 fF for the decoder's gate |
+| `sel`, `selb` | stage 1 opens at 100 ns and holds, as channels 0 to 6 do during a transfer |
+| `xfer`, `xferb` | stage 2 opens at 500 ns, 400 ns after stage 1 |
+
+Each corner runs twice, once without the dummy and once with it. The step without the dummy is the switch's injection, and the change the dummy makes is its absorption (finding D2 of "Design review of the architecture").
+
+The start-up deck has channels 0 and 7, each with a signal cell and a reference cell at n = 4, all at 1.65 V, with every hold node discharged by `.ic`. It runs ten frames of 8 us with the array's timing. Channel 0 samples on `sel[0]` and channel 7 on `sel[7]`, which is also `xfer`.
 
 ## Decks
 
@@ -56,8 +78,13 @@ The hold cell is not built yet, so the stage-2 bench draws its circuit from `dat
 | Follower | tt, ss_cold and ss_hot | `.op` with the switch on at 1.65 V, then `in` steps from 1.25 to 2.05 V at 100 ns with C2 plus the load (140 fF, ideal) on `out` | Vsg = V(out) − V(hold), with gm and current from the follower's PSP instance. Slew between 0.2 and 0.6 V of the rise. Time constant from the tail, as the time from 2 mV to 0.2 mV of error over ln 10. Settling from the step to the last time the error is above 0.2 mV, against the output at 1.1 us. |
 | Paper's Ron·C | tt, at the worst input `slate paper` names | as Ron·C on the paper's cell | as Ron·C |
 | Paper's settling | tt | `in` steps from 0.9 to 2.4 V and back on the paper's cell | the part of each step still to go 10 Ron·C after it (half the paper's 20 Ron·C period), with Ron·C from `slate paper`, printed beside e⁻¹⁰ |
+| Stage-2 injection and absorption | every corner, signal at 1.25, 1.65 and 2.05 V, reference at n = 2 and 4 | the follower-driven bench without and with the dummy | the step as for the stage-2 pedestal, on each hold node at once. Each node is read less its value at the operating point |
+| Differential stage-2 step | every corner, n = 1, 2 and 4, without and with the dummy | the same runs | signal step at -400 mV and +400 mV minus the reference step at n, kept in mV |
+| Start-up | tt, n = 4 | the start-up deck | every output 20 ns after `sel[7]` has fallen in each frame. The frames are counted until every output stays within 1 mV of its value in the last frame, and the run fails when any output still moves by more than 0.1 mV in its last frame. The rise of the reference output of channel 0 from the second frame to the third is compared with the equations' rise per transfer |
 
 After the runs the equations are evaluated with `slate equations --json --corner C`. At tt, ss_cold and ss_hot they get `--follower-current-na` with the follower current of the bench's `.op` and `--load-ff 140`, and the comparison refuses an answer that does not carry both back.
+
+The stage-2 terms are predicted by `slate equations` at the follower current that the driven bench's `.op` gives at that corner. The split fractions of `data/stage2_split.toml` are measured at tt at 1.65 V for each n, so those six points are the fitting points. They are printed with a ratio of 1 and not compared. A test checks that the fractions of this run match the committed file.
 
 The stage-1 pedestal at 2.05 V is also run and printed, but not compared, because the equation crosses zero near the top of the span (finding R5). The acquisition time of `slate equations` and its Ron·C at 0.9 and 2.4 V are not compared here.
 
@@ -77,8 +104,13 @@ A ratio is simulated over predicted, and it passes when it is positive and withi
 | follower slew | 1.25 | The equation leaves out the output node's own capacitance, the follower's n-well and the load's drain. |
 | follower time constant | 1.5 | gm and that capacitance together |
 | follower settling | 1.25 | mostly slewing |
+| stage-2 injection and absorption | 1.5, either way | The split fractions are measured at tt at mid-span. Elsewhere the follower's gm, the edge and the threshold move them, and gm alone moves by about 20 % over the corners. |
+| start-up rise per transfer | 1.5 | The equation leaves out the follower output's own capacitance and the load's output conductance, which raises its current when the output is low. |
+| start-up frames | one frame | At six frames a factor of 2 is three frames away. |
 
-For each figure `data/accuracy.toml` gives the worst ratio, the one at which the equation is most optimistic, and the least margin the sizer must keep for it. A higher ratio is worse for every figure except gm and slew, where the simulated value falling short of the prediction is what hurts.
+For each figure `data/accuracy.toml` gives the worst ratio, the one at which the equation is most optimistic, and the least margin the sizer must keep for it. A higher ratio is worse for most figures. For gm, slew and the start-up rise the simulated value falling short of the prediction is what hurts. For the stage-2 injection and absorption either direction can hurt, because their difference is what remains, so the ratio farthest from 1 either way is the worst.
+
+With the dummy, the net stage-2 step is a small difference of two large charges, and a ratio on it means nothing. The differential step at -400 mV and +400 mV is therefore kept as a simulated figure in millivolts at every corner and n in `[[stage2_differential]]`, with the equations' value beside it, and `[[stage2_budget]]` gives the largest over every corner at each n. The sizer budgets that figure.
 
 A point outside its tolerance stays a test. It is marked as a known miss in `tests/python/test_equations.py` (a strict xfail, which fails once the point is met), with a reason that is its row `miss:equations:KEY` in `signoff/pending`. A test checks that each known miss has its row and each such row its known miss.
 
@@ -96,5 +128,7 @@ A point outside its tolerance stays a test. It is marked as a known miss in `tes
 | follower | a follower of ideal elements that cuts off beyond I/gm of error, 560 nA, 8 uS, 140 fF | Vsg 0.7 V, 4 V/us, 17.5 ns and 285.0 ns within 2 % |
 | follower bias | the cell with `out` held near its bias point | current within 0.5 % of the `vss` supply current, gm within 2 % of a ±1 mV finite difference |
 | settling | 1 kΩ and 1 pF, 1.5 V steps up and down | e⁻¹⁰ within 3 % |
+| stage-2 steps | 200 fF coupled by 1 fF to `xferb`, and another with 2 fF more to `xfer` | +3.3 V × 1/201 and 3.3 V × (1 − 2)/203 within 1 %, which fails on a swapped edge or sense |
+| start-up frames | an ideal switch closing onto 2.4 V through 100 kΩ and 4 pF for each 400 ns select | 8 frames to 1 mV, as ceil(ln(2.4 V / 1 mV)), and a rise of 2.4 V (e⁻² − e⁻³) from the second frame to the third within 2 % |
 
-The same file tests the ratio limits just past and just inside a factor of 2 in both directions, the worst ratio with its values in both orders, and a missing, garbled, failed or empty ngspice output, each of which must raise.
+The same file tests the ratio limits just past and just inside a factor of 2 in both directions, the worst ratio with its values in both orders, and a missing, garbled, failed or empty ngspice output, each of which must raise. `tests/python/test_stage2_checks.py` does the same for the stage-2 terms at a factor of 1.5 and for a negative ratio. It also covers the frame count just either side of 1 mV and over outputs in both orders, the budget's largest step in both orders, the split fractions by hand and outside 0 to 1, and a missing or garbled measurement of the driven bench and a garbled split file, each of which must raise.
