@@ -243,3 +243,91 @@ pages now answer them. Numbers taken from the review say so.
      - A whole run on such an extraction is timed on two cores before the
        bench set lands.
      - Open, issue of the plan's step 5 (finding R9).
+
+Review of the stage-2 dummy and the reference scale
+---------------------------------------------------
+
+A schematic check of the whole array at the starting sizes showed that the
+stage-2 switch, driven by the real stage-1 follower, steps C2 far more than
+the same switch fed from an ideal source. The plan answered it with a
+compensation dummy on the stage-2 hold node, gated by ``xfer``, and with an
+optional scale n on the reference followers. A design review of that change
+raised four findings, D1 to D4 ("Design review of the architecture", section
+Review of the stage-2 dummy and the reference scale). We restate them here
+with what covers each one now. The comparison figures come from
+``make accuracy`` (``benches/compare.py`` with ``benches/stage2.py``), written
+to ``data/accuracy.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The tripled master mirror triples the sixteen follower currents but
+       not the 200 nA reference, so it fails the 12 uA row only while the
+       followers draw more than about 3.9 uA before the fault. A frugal
+       sizing with a small C2 and n = 4 would draw about 11.8 uA with the
+       fault and pass.
+     - ``mirror_tripled`` fault missed
+     - The sizer prints the supply current with the mirror ratio tripled
+       beside its choice, and n is bounded on its own grounds (D4). The
+       design is not weakened for the fault's sake. Where the fault is not
+       caught, it stays a listed miss.
+     - Open, issue of the plan's step 3 (sizer report) and step 5
+       (``mirror_tripled`` fault).
+   * - D2
+     - With the dummy the net stage-2 step is a small difference of two
+       large charges. A ratio of simulated to predicted net step can be of
+       any size or sign, and a 50% split misjudges the dummy.
+     - sizer margins meaningless
+     - The switch's injection and the dummy's absorption are compared as
+       separate terms, each with its own ratio, and a negative ratio fails.
+       Their split fractions are measured on the follower-driven bench at tt
+       for each n (``make split``). The remaining differential step is kept
+       in millivolts at every corner and n.
+     - ``make accuracy``: all 64 compared terms land within a factor of 1.5,
+       the worst at 0.868 (injection at 1.25 V, ss_hot). The worst
+       differential step with the dummy is 0.20 mV at n = 1, 0.64 mV at
+       n = 2 and 1.04 mV at n = 4, and 1.97 mV without the dummy at n = 1.
+       The sizer's budget is open, issue of the plan's step 3.
+   * - D3
+     - Through ``xfer``, ``sel[7]`` now reaches the sixteen dummy gates. A
+       connectivity rule loosened for that would miss an end cell that ties
+       ``xfer`` to ``selb[7]``, which turns the dummy on in track and off in
+       hold and adds about 8 mV to C2.
+     - ``lvs`` passes wrongly
+     - The select connectivity is left to LVS of the whole array against the
+       independent netlister, and a planted fault swaps the two ties of the
+       end cell.
+     - Open, issue of the plan's step 4 (array LVS) and step 5
+       (``selects_swapped`` fault).
+   * - D4
+     - A reference follower at 1/n of the current slews n times slower from
+       power-up, and no bench started from discharged hold nodes. An
+       application bench started that way would lose its first words.
+     - lost codewords after start-up
+     - ``slate equations`` gives the frames until every output is within
+       1 mV of its settled value at each n. The sizer caps n by a start-up
+       limit in its settings, the array gets a ``startup`` bench at tt and
+       ss_cold, and the transfer and application benches state their initial
+       state.
+     - ``make accuracy`` simulates channels 0 and 7 from discharged hold
+       nodes at tt at n = 4: 6 frames, against 7 from the equations (held to
+       one frame). The cap, the array bench and the initial states are open,
+       issues of the plan's steps 3, 5 and 6.
+
+The issue that brought in these measurements expected a 50% split to predict
+over-compensation by a full-size dummy and the simulation to show the
+opposite. On our bench both over-compensate. At tt the 50% split gives a
+differential step with the dummy of +1.31 mV at -400 mV and -1.34 mV at
++400 mV, the measured fractions give +0.53 and -0.54 mV, and the simulation
+gives +0.17 and -0.13 mV. The measured fractions are 0.72 of the switch's
+channel charge at n = 1, rising to 0.85 at n = 4, and 0.87 of the dummy's
+gate charge at every n (``make split``). Even with them the equation reads
+the residual about three times high, which is why the budget is taken from
+simulation.

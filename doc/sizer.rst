@@ -39,3 +39,26 @@ less of the 12 uA budget for a larger C2 against the pedestal row.
 
 Without this rule a least-current search drifts towards a follower that only
 just settles the smaller steps that the benches used to apply.
+
+Stage-2 step and reference scale
+--------------------------------
+
+The stage-2 hold step is taken as the array makes it, with the stage-1
+follower driving the switch (findings D2 and D4 of "Design review of the
+architecture"). ``slate equations`` gives the switch's injection and the
+dummy's absorption with split fractions measured at tt for n = 1, 2 and 4
+(``data/stage2_split.toml``), and ``data/accuracy.toml`` gives the ratio of
+each term at every corner. The sizer keeps a margin on each term of at least
+its ``least_margin``. The differential step that remains with the dummy is
+not a ratio. The sizer budgets it in millivolts from ``[[stage2_budget]]``,
+the largest simulated step over every corner at each n.
+
+The fractions were measured at the starting sizes. They follow the
+follower's output impedance, C2 and the switch, so a sizing far from the
+starting one moves them. The schematic check of the sizer's choice on
+channels 0 and 7 is where a fraction that no longer holds shows up, and
+``make split`` and ``make accuracy`` are run again on the chosen sizing.
+
+A larger n saves current but slows start-up. ``slate equations`` gives the
+frames from discharged hold nodes until every output is within 1 mV, and the
+sizer caps n by a start-up limit in its settings, stated with its reason.
