@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 SLATE := target/release/slate
 
-.PHONY: array test devices split accuracy cases signoff clean
+.PHONY: array test devices split accuracy sizing sizing-check cases signoff clean
 
 array:
 	$(CARGO) build --release --locked
@@ -29,9 +29,18 @@ split: array $(VENV)/installed
 accuracy: array $(VENV)/installed
 	$(VENV)/bin/python -m benches.compare
 
-# Device figures of the kit's models at every corner, written to data/devices.toml
+# Device figures of the kit's models at every corner and every size of the sizer's grid,
+# written to data/devices.toml
 devices: array
 	$(SLATE) devices
+
+# The least-current sizing, written to data/sizing.toml with its report doc/sizing.rst
+sizing: array
+	$(SLATE) size --report doc/sizing.rst
+
+# The chosen sizes on channels 0 and 7 at schematic level, written to data/sizing_check.toml
+sizing-check: array $(VENV)/installed
+	$(VENV)/bin/python -m benches.sizing_check
 
 # The three cases of the plan's second reading, on the smallest circuits that show them
 cases: array $(VENV)/installed

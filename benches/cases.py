@@ -10,12 +10,18 @@ stage-2 hold step at the bottom, middle and top of stage 2's span.
 from __future__ import annotations
 
 import copy
+import subprocess
 import sys
 
 from benches import decks
-from benches.spice import RUNS, Deck, SpiceError, read_corners, run_all
+from benches.slate import SLATE
+from benches.spice import ROOT, RUNS, Deck, SpiceError, read_corners, run_all
 
 CASE_RUNS = RUNS / "cases"
+
+# The cases run at the plan's starting sizes, not at the sizer's choice
+STARTING = ROOT / "data" / "starting_sizing.toml"
+STARTING_SPICE = CASE_RUNS / "spice"
 
 # S1 timing, ns: stage 2 tracks the old level, holds it, stage 1 moves to the new level,
 # and stage 2 is connected again for one 400 ns select.
@@ -69,7 +75,8 @@ Xc2 s2 0 cap_cmim w={decks.um(c2_w)} l={decks.um(c2_l)} m=1
 Cload s2 0 {stage2["load_ff"]:g}f
 Cwire s2 0 {wiring_ff:g}f
 """
-    netlist = decks.sh_cell_bench(sizing, corner, vin, decks.selects_on(vdd), extra=stage2_netlist)
+    cell = STARTING_SPICE / "sh_cell.spice"
+    netlist = decks.sh_cell_bench(sizing, corner, vin, decks.selects_on(vdd), extra=stage2_netlist, cell=cell)
     read_ns = TRANSFER_NS + SELECT_NS
     control = f"""
 tran 0.1n {SETTLED_NS:g}n 0 2n
@@ -139,10 +146,22 @@ def plan(sizing: dict, corners: dict) -> dict[str, Deck]:
     return runs
 
 
+def starting_cell() -> None:
+    """sh_cell at the starting sizes, written by `slate netlist` beside the case runs."""
+    command = [str(SLATE), "netlist", "--sizing", str(STARTING), "--out", str(STARTING_SPICE)]
+    try:
+        finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise SpiceError(f"{' '.join(command)} did not run: {error}") from error
+    if finished.returncode != 0:
+        raise SpiceError(f"{' '.join(command)} failed: {finished.stderr.strip()}")
+
+
 def collect() -> dict[str, dict[str, float]]:
     """Every case run's figures by run name. A failed run raises."""
-    sizing = decks.read_sizing()
+    sizing = decks.read_sizing(STARTING)
     corners = read_corners()
+    starting_cell()
     runs = plan(sizing, corners)
     results = run_all(runs.values(), runs=CASE_RUNS)
     failures = results.failures()

@@ -310,6 +310,7 @@ class Comparison:
     split: dict[int, tuple[float, float]]
     startup: stage2.Startup
     half_split: tuple[float, float]
+    sizing: dict
 
     def worst(self, figure: str) -> Row:
         rows = [row for row in self.rows.values() if row.point.figure == figure]
@@ -418,6 +419,7 @@ def collect() -> Comparison:
         split=stage2.fractions(steps[fit], driven_by_corner[fit]),
         startup=startup,
         half_split=stage2.half_split_differential(driven_by_corner[fit]),
+        sizing=sizing,
     )
 
 
@@ -617,6 +619,22 @@ def toml_text(comparison: Comparison, figures: dict[str, Figure] = FIGURES) -> s
     ]
     for corner, current in comparison.driven_current_na.items():
         lines += [f"[driven_bias.{corner}]", f"current_na = {value(current)}", ""]
+
+    stage2_sizes = comparison.sizing["stage2"]
+    bias = comparison.sizing["bias"]
+    lines += [
+        "# The sizing the comparison ran on",
+        "[sizing]",
+        f"stage2_switch_w = {value(stage2_sizes['switch_w'])}",
+        f"stage2_switch_l = {value(stage2_sizes['switch_l'])}",
+        f"dummy_w = {value(stage2_sizes['dummy_w'])}",
+        f"dummy_l = {value(stage2_sizes['dummy_l'])}",
+        f"c2_ff = {value(stage2_sizes['c2_ff'])}",
+        f"load_ff = {value(stage2_sizes['load_ff'])}",
+        f"ibias_na = {value(bias['ibias_na'])}",
+        f"mirror_ratio = {value(bias['mirror_ratio'])}",
+        "",
+    ]
     return "\n".join(lines)
 
 

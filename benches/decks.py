@@ -120,18 +120,20 @@ def small_step(vin: float, at_ns: float = STEP_NS) -> str:
 
 # Benches
 
-def sh_cell_bench(sizing: dict, corner: Corner, vin: str, selects: tuple[str, str], extra: str = "") -> str:
+def sh_cell_bench(
+    sizing: dict, corner: Corner, vin: str, selects: tuple[str, str], extra: str = "", cell: Path = SH_CELL
+) -> str:
     """The static sh_cell with its bench sources. The master mirror is the diode-connected
     PMOS of the bias tap, the load's W over the mirror ratio at the load's L, fed by an
-    ideal 200 nA sink."""
+    ideal 200 nA sink. `cell` is the netlist of sh_cell at the sizes of `sizing`."""
     load = sizing["load"]
     bias = sizing["bias"]
     master_w = round(load["w"] / bias["mirror_ratio"] / GRID_UM) * GRID_UM
-    if not SH_CELL.is_file():
-        raise SpiceError(f"{SH_CELL} is missing; make array writes it")
+    if not cell.is_file():
+        raise SpiceError(f"{cell} is missing; make array writes it")
     sel, selb = selects
     return f"""
-.include {SH_CELL}
+.include {cell}
 Vdd vdd 0 dc {corner.vdd:g}
 Vss vss 0 dc 0
 Vin in 0 {vin}
@@ -204,6 +206,12 @@ class Half:
     vin: float
     n: int = 1
     select: str = "sel"
+    # A source of its own for the input, such as a PWL; without it the input is DC at vin
+    source: str = ""
+
+    @property
+    def input(self) -> str:
+        return f"in_{self.label}"
 
     @property
     def hold(self) -> str:
@@ -222,10 +230,16 @@ def select_pair(name: str, sel: str, selb: str) -> str:
     return f"V{name} {name} 0 {sel}\nV{name}b {name}b 0 {selb}\n"
 
 
-def select_train(vdd: float, slot: int, frames: int, frame_ns: float = FRAME_NS) -> tuple[str, str]:
+def select_train(
+    vdd: float, slot: int, frames: int, frame_ns: float = FRAME_NS, opened_at_ns: float | None = None
+) -> tuple[str, str]:
     """sel and selb of `slot` for `frames` frames: high from 300 to 700 ns into the slot
-    with 5 ns edges."""
-    points = [(0.0, 0.0)]
+    with 5 ns edges. With `opened_at_ns` the select starts high, so that the operating
+    point has the switch on, and opens at that instant before the first frame."""
+    if opened_at_ns is None:
+        points = [(0.0, 0.0)]
+    else:
+        points = [(0.0, vdd), (opened_at_ns, vdd), (opened_at_ns + EDGE_NS, 0.0)]
     for frame in range(frames):
         rise = frame * frame_ns + slot * SLOT_NS + SELECT_START_NS
         fall = rise + SELECT_NS
@@ -270,7 +284,7 @@ def driven_bench(
         cell = "sh_cell" if half.n == 1 else f"sh_cell_n{half.n}"
         h = half.label
         lines += [
-            f"Vin_{h} in_{h} 0 dc {half.vin:g}",
+            f"Vin_{h} in_{h} 0 {half.source or f'dc {half.vin:g}'}",
             f"Xcell_{h} vdd vss in_{h} {half.select} {half.select}b vbp {half.hold} {half.follower} {cell}",
             f"Xswitch_{h} {half.out} xferb {half.follower} vdd sg13_hv_pmos {switch}",
         ]

@@ -5,6 +5,7 @@ from __future__ import annotations
 import json
 import math
 import subprocess
+from pathlib import Path
 
 from benches.spice import ROOT
 
@@ -31,10 +32,19 @@ def slate_json(*arguments: str) -> dict:
         raise CompareError(f"{' '.join(command)} printed no JSON: {error}") from error
 
 
-def equations(corner: str, current_na: float | None = None, load_ff: float | None = None, split: bool = True) -> dict:
-    """`slate equations` at `corner`. Without `split` the stage-2 steps that need the
-    measured split fractions are left out, as their generator needs."""
+def equations(
+    corner: str,
+    current_na: float | None = None,
+    load_ff: float | None = None,
+    split: bool = True,
+    sizing: Path | None = None,
+) -> dict:
+    """`slate equations` at `corner`, for data/sizing.toml or `sizing`. Without `split`
+    the stage-2 steps that need the measured split fractions are left out, as their
+    generator needs."""
     arguments = ["equations", "--corner", corner]
+    if sizing is not None:
+        arguments += ["--sizing", str(sizing)]
     if current_na is not None:
         arguments += ["--follower-current-na", f"{current_na:.6g}"]
     if load_ff is not None:

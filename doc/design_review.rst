@@ -6,8 +6,8 @@ eleven findings, R1 to R11. For each one we keep here the case that fails, its
 severity, the fix now in the plan and the test or run that shows the fix.
 Where that test or run is not built yet, the row names the step of the plan
 ("slate-sampler architecture", section Order of work) whose issue builds it.
-This issue is step 1, the stage-1 cell ``sh_cell`` at its starting sizes
-through DRC, LVS and extraction in CI.
+The figures quoted from ``make accuracy`` are those of the sizes in
+``data/sizing.toml``, which ``slate size`` chose (step 3 of the plan).
 
 .. list-table::
    :header-rows: 1
@@ -59,16 +59,20 @@ through DRC, LVS and extraction in CI.
      - The overlap term is added, and the comparison is made at 1.25 V and
        1.65 V.
      - ``tests/python/test_equations.py``. In ``make accuracy`` the stage-1
-       hold step lands at ratios 0.95 (1.25 V) and 1.14 (1.65 V) of the
+       hold step lands at ratios 0.99 (1.25 V) and 1.15 (1.65 V) of the
        equation at tt.
    * - R6
      - The pedestal was taken per stage while the output carries both steps.
      - misses ``pedestal`` after sizing
      - ``pedestal_mv`` sums both stages' differential steps for each sample,
        and the sizer budgets the sum.
-     - Open, issue of the plan's step 3 (sizer budget), step 5 (``pedestal``
-       row) and step 6 (``pedestal_mismatch`` row). Review V1 below refines
-       the definition.
+     - The sizer's pedestal rule sums, for each end of the span, the stage-1
+       differential step and the simulated stage-2 one, each after its margin
+       (``doc/sizer.rst``, tested in ``src/sizer.rs``). ``make sizing-check``
+       measures the summed step on channels 0 and 7 at every corner. The
+       ``pedestal`` row is open, issue of the plan's step 5, and the
+       ``pedestal_mismatch`` row, step 6. Review V1 below refines the
+       definition.
    * - R7
      - The equation reads the stage-2 hold step 1.6 times low, so a tight
        margin undersizes C2.
@@ -77,17 +81,18 @@ through DRC, LVS and extraction in CI.
        measured ngspice-to-equation ratio.
      - ``tests/python/test_equations.py`` compares the lone PMOS at ff_cold.
        With the overlap measured by ``slate devices`` the equation now reads
-       high, at ratios 0.98, 0.89 and 0.76 for inputs of 2.0, 2.4 and 2.8 V
-       (``make accuracy``). The margins themselves are open, issue of the
-       plan's step 3.
+       high, at ratios 0.96, 0.84 and 0.69 for inputs of 2.0, 2.4 and 2.8 V
+       (``make accuracy``). ``slate size`` refuses a margin below the
+       ``least_margin`` of its figures in ``data/accuracy.toml``, tested in
+       ``src/sizer.rs``.
    * - R8
      - Droop cannot be compared with its equation at the typical corner.
      - fails the droop comparison
      - The droop comparison runs at ff and 85 C.
      - ``tests/python/test_equations.py``, at ff_hot with the hold node at
        1.25 V and the input at 2.05 V and the reverse. The ``.op`` leakage
-       lands at ratios 1.01 and 0.89 of the equation and the ``.tran`` droop at
-       1.005 and 1.004 (``make accuracy``).
+       lands at ratios 1.00 and 0.89 of the equation and the ``.tran`` droop at
+       1.02 and 1.11 (``make accuracy``).
    * - R9
      - The CI time budget was never counted.
      - could time out CI
@@ -101,8 +106,10 @@ through DRC, LVS and extraction in CI.
      - degrades a stretch row
      - The sizer spends area where it costs no current and prints the least
        current that would meet the noise row at each corner.
-     - Open, issue of the plan's step 3 (sizer report) and step 5 (``noise``
-       row).
+     - ``slate size`` prints the noise at each corner and the least current
+       of a feasible candidate that would meet the row there
+       (``doc/sizing.rst``). No candidate of the grid meets it at any corner.
+       The ``noise`` row is open, issue of the plan's step 5.
    * - R11
      - The first issue bundled far more than three hours of work.
      - wastes effort
@@ -116,10 +123,11 @@ Second reading of the plan
 
 A second reading of the plan against the specification raised three cases.
 Each was run on the smallest circuit that shows it (``make cases``, which runs
-``benches/cases.py``, at the starting sizes of ``data/sizing.toml``). All three
-held. The benches and the sizer they concern are not built yet, so each rule
-now stands in ``doc/benches.rst`` or ``doc/sizer.rst`` and each case is a row
-of ``signoff/pending``. ``tests/python/test_cases.py`` keeps the runs.
+``benches/cases.py``, at the plan's starting sizes in
+``data/starting_sizing.toml``). All three held. The benches they concern are
+not built yet, so each bench rule stands in ``doc/benches.rst`` and each case
+is a row of ``signoff/pending``. The sizer's rule for S1 is in
+``doc/sizer.rst``. ``tests/python/test_cases.py`` keeps the runs.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +148,10 @@ of ``signoff/pending``. ``tests/python/test_cases.py`` keeps the runs.
      - a slow follower passes ``inl``
      - Stage 2 is preset to -400 mV and the frames run interior, -400 mV,
        +400 mV. The sizer requires the 0.8 V rise to settle.
-     - ``make cases``. Open, issue of the plan's step 3 (sizer rule) and
-       step 5 (transfer bench).
+     - ``make cases``, which runs at the starting sizes. The sizer's
+       full-span rise rule (``doc/sizer.rst``) binds at ss_hot at the chosen
+       sizes, and ``make sizing-check`` measures the residue of the 0.8 V
+       rise there. The transfer bench is open, issue of the plan's step 5.
    * - S2
      - The droop bench froze stage 1, so the 0.8 V moves of ``f1s[k]`` that
        follow every transfer never happened beside a held ``outs[k]``. At tt
@@ -198,9 +208,10 @@ pages now answer them. Numbers taken from the review say so.
      - ``supply_current`` at risk after sizing
      - The rule takes the whole node at the corner's MIM, ss_hot included,
        and its margin from ``data/accuracy.toml``.
-     - The follower comparison now includes ss_hot (``make accuracy``,
-       settling ratio 1.04). The sizer rule is open, issue of the plan's
-       step 3.
+     - The follower comparison includes ss_hot (``make accuracy``, settling
+       ratio 1.05). The sizer's rise rule takes the whole node at each
+       corner's MIM with ``margin.follower_settle``, and the report names
+       ss_hot as its worst corner (``doc/sizing.rst``).
    * - V3
      - A transfer that has not settled reaches only the INL row, at about
        half weight. The review passed a 7 mV shortfall through every binding
@@ -278,8 +289,10 @@ to ``data/accuracy.toml``.
        beside its choice, and n is bounded on its own grounds (D4). The
        design is not weakened for the fault's sake. Where the fault is not
        caught, it stays a listed miss.
-     - Open, issue of the plan's step 3 (sizer report) and step 5
-       (``mirror_tripled`` fault).
+     - ``slate size`` prints the supply current with the mirror ratio
+       tripled. At the chosen sizes it is 18.2 uA against 12 uA, so the fault
+       would be caught (``doc/sizing.rst``). The ``mirror_tripled`` fault is
+       open, issue of the plan's step 5.
    * - D2
      - With the dummy the net stage-2 step is a small difference of two
        large charges. A ratio of simulated to predicted net step can be of
@@ -291,10 +304,12 @@ to ``data/accuracy.toml``.
        for each n (``make split``). The remaining differential step is kept
        in millivolts at every corner and n.
      - ``make accuracy``: all 64 compared terms land within a factor of 1.5,
-       the worst at 0.868 (injection at 1.25 V, ss_hot). The worst
-       differential step with the dummy is 0.20 mV at n = 1, 0.64 mV at
-       n = 2 and 1.04 mV at n = 4, and 1.97 mV without the dummy at n = 1.
-       The sizer's budget is open, issue of the plan's step 3.
+       the worst at 0.870 (injection at 1.25 V, ss_hot). The worst
+       differential step with the dummy is 0.42 mV at n = 1, 1.07 mV at
+       n = 2 and 1.58 mV at n = 4, and 2.58 mV without the dummy at n = 1.
+       The sizer budgets these steps in millivolts with
+       ``margin.stage2_step`` (``doc/sizer.rst``), tested in
+       ``src/sizer.rs``.
    * - D3
      - Through ``xfer``, ``sel[7]`` now reaches the sixteen dummy gates. A
        connectivity rule loosened for that would miss an end cell that ties
@@ -317,17 +332,19 @@ to ``data/accuracy.toml``.
        ss_cold, and the transfer and application benches state their initial
        state.
      - ``make accuracy`` simulates channels 0 and 7 from discharged hold
-       nodes at tt at n = 4: 6 frames, against 7 from the equations (held to
-       one frame). The cap, the array bench and the initial states are open,
-       issues of the plan's steps 3, 5 and 6.
+       nodes at tt at n = 4: 5 frames, against 6 from the equations (held to
+       one frame). ``slate size`` caps n by ``startup.frame_limit``, and at
+       the chosen n = 2 the outputs settle in at most 4 frames
+       (``doc/sizing.rst``). The array bench and the initial states are open,
+       issues of the plan's steps 5 and 6.
 
 The issue that brought in these measurements expected a 50% split to predict
 over-compensation by a full-size dummy and the simulation to show the
-opposite. On our bench both over-compensate. At tt the 50% split gives a
-differential step with the dummy of +1.31 mV at -400 mV and -1.34 mV at
-+400 mV, the measured fractions give +0.53 and -0.54 mV, and the simulation
-gives +0.17 and -0.13 mV. The measured fractions are 0.72 of the switch's
-channel charge at n = 1, rising to 0.85 at n = 4, and 0.87 of the dummy's
-gate charge at every n (``make split``). Even with them the equation reads
-the residual about three times high, which is why the budget is taken from
-simulation.
+opposite. On our bench both over-compensate. At tt at n = 1 the 50% split
+gives a differential step with the dummy of +1.82 mV at -400 mV and
+-1.86 mV at +400 mV, the measured fractions give +0.75 and -0.76 mV, and the
+simulation gives +0.29 and -0.31 mV (``make accuracy``). The measured
+fractions are 0.70 of the switch's channel charge at n = 1, rising to 0.83
+at n = 4, and 0.86 of the dummy's gate charge at every n (``make split``).
+Even with them the equation reads the residual between two and three times
+high, which is why the budget is taken from simulation.

@@ -54,12 +54,17 @@ pub struct Options {
 pub const RON_INPUTS: [f64; 5] = [0.9, 1.25, 1.65, 2.05, 2.4];
 const STAGE1_PEDESTAL_INPUTS: [f64; 3] = [1.25, 1.65, 2.05];
 /// Stage-1 inputs at the ends and the middle of 1.65 V +-400 mV, and the reference.
-const SIGNAL_INPUTS: [f64; 3] = [1.25, 1.65, 2.05];
-const REFERENCE_V: f64 = 1.65;
+pub const SIGNAL_INPUTS: [f64; 3] = [1.25, 1.65, 2.05];
+pub const REFERENCE_V: f64 = 1.65;
+/// Held and input voltages of stage 1, and the levels on both sides of the stage-2
+/// switch, at which the droop is taken.
+pub const STAGE1_HOLD: [f64; 3] = [1.25, 1.65, 2.05];
+pub const STAGE1_FAR: [f64; 5] = [0.9, 1.25, 1.65, 2.05, 2.4];
+pub const STAGE2_LEVELS: [f64; 3] = [2.0, 2.4, 2.8];
 /// Stage 2 sees the stage-1 follower outputs, about 0.75 V above the hold nodes.
 const STAGE2_PEDESTAL_INPUTS: [f64; 3] = [2.0, 2.4, 2.8];
 /// Hold-node voltage at which the switch junctions are added to C1, mid-span.
-const JUNCTION_BIAS_V: f64 = 1.65;
+pub const JUNCTION_BIAS_V: f64 = 1.65;
 
 const ACQUISITION_STEP_V: f64 = 1.5;
 const ACQUISITION_ERROR_MV: f64 = 1.0;
@@ -67,9 +72,9 @@ const ACQUISITION_ERROR_MV: f64 = 1.0;
 /// with Serial Input Interface", Section 4).
 pub const PAPER_CLOCK_FACTOR: f64 = 20.0;
 const HOLD_US: f64 = 16.0;
-const FOLLOWER_STEP_V: f64 = 0.8;
-const FOLLOWER_ERROR_MV: f64 = 0.2;
-const TRANSFER_NS: f64 = 400.0;
+pub const FOLLOWER_STEP_V: f64 = 0.8;
+pub const FOLLOWER_ERROR_MV: f64 = 0.2;
+pub const TRANSFER_NS: f64 = 400.0;
 const STARTUP_ERROR_MV: f64 = 1.0;
 /// A start-up that has not settled after this many frames is an error, not a count.
 const STARTUP_FRAME_LIMIT: u32 = 1000;
@@ -88,6 +93,7 @@ pub struct Figures {
     pub acquisition: Acquisition,
     pub pedestal: Pedestal,
     pub droop: Droop,
+    pub droop_stage2: Droop,
     pub ktc_uv: Stages,
     pub follower: Follower,
     pub stage2_terms: Vec<DrivenTerms>,
@@ -325,6 +331,7 @@ pub fn evaluate(
     let switch_p = figures.device("switch_p", sizing.switch.pmos_w, sizing.switch.pmos_l)?;
     let follower = figures.device("follower", sizing.follower.w, sizing.follower.l)?;
     let stage2_switch = figures.device("stage2_switch", sizing.stage2.switch_w, sizing.stage2.switch_l)?;
+    let stage2_dummy = figures.device("stage2_dummy", sizing.stage2.dummy_w, sizing.stage2.dummy_l)?;
     // The load's figures enter no equation, but figures of another load size mean the
     // file was measured for another sizing.
     figures.device("load", sizing.load.w, sizing.load.l)?;
@@ -359,7 +366,23 @@ pub fn evaluate(
         stage2.push(step_mv(vin, charge, overlap));
     }
 
-    let droop = droop(switch_n, switch_p, &devices.hold, &devices.far, hold_ff.stage1)?;
+    let table = (devices.hold.as_slice(), devices.far.as_slice());
+    let droop_stage2 = droop(
+        &[stage2_switch],
+        &[stage2_dummy],
+        table,
+        &STAGE2_LEVELS,
+        &STAGE2_LEVELS,
+        hold_ff.stage2,
+    )?;
+    let droop = droop(
+        &[switch_n, switch_p],
+        &[],
+        table,
+        &STAGE1_HOLD,
+        &STAGE1_FAR,
+        hold_ff.stage1,
+    )?;
 
     let ktc_uv = Stages {
         stage1: ktc_uv(hold_ff.stage1, figures.temp),
@@ -376,6 +399,7 @@ pub fn evaluate(
     for vin in SIGNAL_INPUTS {
         stage2_terms.push(driven_terms(
             stage2_switch,
+            stage2_dummy,
             vsb,
             vdd,
             vin,
@@ -398,6 +422,7 @@ pub fn evaluate(
         acquisition,
         pedestal: Pedestal { stage1, stage2 },
         droop,
+        droop_stage2,
         ktc_uv,
         follower,
         stage2_terms,
@@ -441,7 +466,7 @@ pub fn threshold(device: &DeviceFigures, vsb_table: &[f64], vsb: f64) -> Result<
     interpolate(vsb_table, &device.vt, vsb, &format!("{} threshold", device.role))
 }
 
-fn junction_ff(device: &DeviceFigures, hold_table: &[f64], v: f64) -> Result<f64, String> {
+pub fn junction_ff(device: &DeviceFigures, hold_table: &[f64], v: f64) -> Result<f64, String> {
     interpolate(hold_table, &device.cj_ff, v, &format!("{} junction", device.role))
 }
 
@@ -468,17 +493,7 @@ pub fn ron_c(
 ) -> Result<RonC, String> {
     let mut points = Vec::new();
     for vin in RON_INPUTS {
-        let vtn = threshold(switch_n, vsb, vin)?;
-        let vtp = threshold(switch_p, vsb, vdd - vin)?;
-        let g_us = switch_n.ucox_ua_per_v2 * switch_n.w / switch_n.l * (vdd - vin - vtn).max(0.0)
-            + switch_p.ucox_ua_per_v2 * switch_p.w / switch_p.l * (vin - vtp).max(0.0);
-        if g_us <= 0.0 {
-            return Err(format!(
-                "neither {} nor {} conducts at vin = {vin} V (Vtn {vtn:.3} V, |Vtp| {vtp:.3} V, vdd {vdd} V)",
-                switch_n.role, switch_p.role
-            ));
-        }
-        let ron_kohm = 1e3 / g_us;
+        let ron_kohm = 1e3 / conductance_us(switch_n, switch_p, vsb, vdd, vin)?;
         points.push(RonPoint {
             vin,
             ron_kohm,
@@ -491,6 +506,51 @@ pub fn ron_c(
         worst_vin: points[worst].vin,
         points,
     })
+}
+
+/// Conductance of the transmission gate with both its sides at `vin`, uS.
+pub fn conductance_us(
+    switch_n: &DeviceFigures,
+    switch_p: &DeviceFigures,
+    vsb: &[f64],
+    vdd: f64,
+    vin: f64,
+) -> Result<f64, String> {
+    let vtn = threshold(switch_n, vsb, vin)?;
+    let vtp = threshold(switch_p, vsb, vdd - vin)?;
+    let g_us = switch_n.ucox_ua_per_v2 * switch_n.w / switch_n.l * (vdd - vin - vtn).max(0.0)
+        + switch_p.ucox_ua_per_v2 * switch_p.w / switch_p.l * (vin - vtp).max(0.0);
+    if g_us <= 0.0 {
+        return Err(format!(
+            "neither {} nor {} conducts at vin = {vin} V (Vtn {vtn:.3} V, |Vtp| {vtp:.3} V, vdd {vdd} V)",
+            switch_n.role, switch_p.role
+        ));
+    }
+    Ok(g_us)
+}
+
+/// What is left after `window_ns` of a step from `from` to `to` on `c_ff` through the
+/// transmission gate, V. Ron is taken at the node's own voltage all along the step and
+/// made `ron_scale` times worse.
+#[allow(clippy::too_many_arguments)]
+pub fn acquisition_error_v(
+    switch_n: &DeviceFigures,
+    switch_p: &DeviceFigures,
+    vsb: &[f64],
+    vdd: f64,
+    c_ff: f64,
+    (from, to): (f64, f64),
+    window_ns: f64,
+    ron_scale: f64,
+) -> Result<f64, String> {
+    const STEPS: u32 = 4000;
+    let dt_ns = window_ns / f64::from(STEPS);
+    let mut v = from;
+    for _ in 0..STEPS {
+        let tau_ns = c_ff * ron_scale / conductance_us(switch_n, switch_p, vsb, vdd, v)?;
+        v = to + (v - to) * (-dt_ns / tau_ns).exp();
+    }
+    Ok((to - v).abs())
 }
 
 /// Hold step of one switch opening at input `vin` onto `c_ff`, as (channel charge,
@@ -532,35 +592,54 @@ fn step_mv(vin: f64, charge_v: f64, overlap_v: f64) -> Step {
     }
 }
 
-/// Droop over HOLD_US of a hold node on `c_ff` behind both switches, for every pair of
-/// the leakage tables whose hold and far voltages differ.
+/// Droop over HOLD_US of a hold node on `c_ff`, for every pair of `holds` and `fars`
+/// that differ. The devices `across` sit between the hold node and the far side, and the
+/// devices `on_hold` have both terminals on the hold node, as the stage-2 dummy has.
+/// `table` gives the hold and far voltages of the leakage tables.
 pub fn droop(
-    switch_n: &DeviceFigures,
-    switch_p: &DeviceFigures,
-    hold: &[f64],
-    far: &[f64],
+    across: &[&DeviceFigures],
+    on_hold: &[&DeviceFigures],
+    table: (&[f64], &[f64]),
+    holds: &[f64],
+    fars: &[f64],
     c_ff: f64,
 ) -> Result<Droop, String> {
+    let index = |values: &[f64], v: f64, what: &str| {
+        values
+            .iter()
+            .position(|x| (x - v).abs() < TABLE_SLACK_V)
+            .ok_or_else(|| format!("the leakage tables have no {what} voltage of {v} V; run `slate devices` again"))
+    };
+    let cell = |device: &DeviceFigures, row: usize, column: usize| {
+        device
+            .leak_fa
+            .get(row)
+            .and_then(|r| r.get(column))
+            .copied()
+            .ok_or_else(|| {
+                format!(
+                    "the {} leakage table is short of row {row}, column {column}",
+                    device.role
+                )
+            })
+    };
+
     let mut points = Vec::new();
-    for (row, &hold_v) in hold.iter().enumerate() {
-        for (column, &far_v) in far.iter().enumerate() {
+    for &hold_v in holds {
+        for &far_v in fars {
             if (hold_v - far_v).abs() < TABLE_SLACK_V {
                 continue;
             }
-            let cell = |device: &DeviceFigures| {
-                device
-                    .leak_fa
-                    .get(row)
-                    .and_then(|r| r.get(column))
-                    .copied()
-                    .ok_or_else(|| {
-                        format!(
-                            "the {} leakage table has no entry at hold {hold_v} V, far {far_v} V",
-                            device.role
-                        )
-                    })
-            };
-            let leak_fa = cell(switch_n)? + cell(switch_p)?;
+            let row = index(table.0, hold_v, "hold")?;
+            let column = index(table.1, far_v, "far")?;
+            let beside = index(table.1, hold_v, "far")?;
+            let mut leak_fa = 0.0;
+            for device in across {
+                leak_fa += cell(device, row, column)?;
+            }
+            for device in on_hold {
+                leak_fa += cell(device, row, beside)?;
+            }
             // fA over us onto fF is 1e-6 V
             let droop_mv = leak_fa * HOLD_US / c_ff * 1e-3;
             points.push(DroopPoint {
@@ -656,6 +735,7 @@ pub fn settle_ns(step_v: f64, error_v: f64, slew_v_per_us: f64, linear_v: f64, t
 /// both overlaps over the full swing.
 pub fn driven_terms(
     switch: &DeviceFigures,
+    dummy: &DeviceFigures,
     vsb: &[f64],
     vdd: f64,
     vin: f64,
@@ -663,13 +743,14 @@ pub fn driven_terms(
     c_ff: f64,
 ) -> Result<DrivenTerms, String> {
     let (half_charge, overlap) = hold_step(switch, Channel::P, vsb, vdd, follower_v, c_ff)?;
-    let dummy_overlap = 2.0 * switch.cov_ff_per_um * switch.w * vdd / c_ff;
+    let (dummy_half, _) = hold_step(dummy, Channel::P, vsb, vdd, follower_v, c_ff)?;
+    let dummy_overlap = 2.0 * dummy.cov_ff_per_um * dummy.w * vdd / c_ff;
     Ok(DrivenTerms {
         vin,
         follower_v,
         switch_charge_mv: 2.0 * half_charge * 1e3,
         switch_overlap_mv: overlap * 1e3,
-        dummy_charge_mv: (2.0 * half_charge + dummy_overlap) * 1e3,
+        dummy_charge_mv: (2.0 * dummy_half + dummy_overlap) * 1e3,
     })
 }
 
@@ -785,18 +866,7 @@ pub fn startup_frames(
     }
     let mut gap = gap_v;
     for frame in 1..=STARTUP_FRAME_LIMIT {
-        let mut left_ns = window_ns;
-        if gap > linear_v {
-            let slewing_ns = (gap - linear_v) / slew_v_per_us * 1e3;
-            if slewing_ns >= left_ns {
-                gap -= slew_v_per_us * left_ns * 1e-3;
-                left_ns = 0.0;
-            } else {
-                gap = linear_v;
-                left_ns -= slewing_ns;
-            }
-        }
-        gap *= (-left_ns / tau_ns).exp();
+        gap = gap_after(gap, slew_v_per_us, linear_v, tau_ns, window_ns);
         if gap <= error_v {
             return Ok(frame);
         }
@@ -805,6 +875,22 @@ pub fn startup_frames(
         "the output is still {:.3} mV short after {STARTUP_FRAME_LIMIT} frames",
         gap * 1e3
     ))
+}
+
+/// What is left of a rising gap after `window_ns`: the node slews while the gap is above
+/// I/gm (`linear_v`) and decays with tau for the rest of the window.
+pub fn gap_after(gap_v: f64, slew_v_per_us: f64, linear_v: f64, tau_ns: f64, window_ns: f64) -> f64 {
+    let mut gap = gap_v;
+    let mut left_ns = window_ns;
+    if gap > linear_v {
+        let slewing_ns = (gap - linear_v) / slew_v_per_us * 1e3;
+        if slewing_ns >= left_ns {
+            return gap - slew_v_per_us * left_ns * 1e-3;
+        }
+        gap = linear_v;
+        left_ns -= slewing_ns;
+    }
+    gap * (-left_ns / tau_ns).exp()
 }
 
 fn table(f: &Figures, sizing: &Path) -> String {
@@ -1152,28 +1238,52 @@ mod tests {
         let mut devices = fixture();
         let figures = at_tt(&devices).unwrap();
         let pairs: Vec<(f64, f64)> = figures.droop.points.iter().map(|p| (p.hold_v, p.far_v)).collect();
-        assert_eq!(pairs, vec![(0.9, 2.4), (1.5, 0.9), (1.5, 2.4), (2.4, 0.9)]);
-        let falling = &figures.droop.points[3];
-        assert_close(falling.leak_fa, 3.0 + 5.0);
-        // 8 fA for 16 us on C1_TT, in mV
-        assert_close(falling.droop_mv, 8e-15 * 16e-6 / (C1_TT * 1e-15) * 1e3);
+        assert_eq!(pairs.len(), 3 * 5 - 3);
+        assert_eq!((pairs[0], pairs[11]), ((1.25, 0.9), (2.05, 2.4)));
+
+        // The fixture's leakage is 2 (hold - far) + 0.1 fA for the NMOS and 3 (hold - far)
+        // + 0.2 fA for the PMOS, largest at 2.05 V held with 0.9 V on the input
+        let falling = figures
+            .droop
+            .points
+            .iter()
+            .find(|p| (p.hold_v, p.far_v) == (2.05, 0.9))
+            .unwrap();
+        assert_close(falling.leak_fa, 5.0 * 1.15 + 0.3);
+        assert_close(falling.droop_mv, 6.05e-15 * 16e-6 / (C1_TT * 1e-15) * 1e3);
         assert_close(figures.droop.worst_mv, falling.droop_mv);
 
-        role(&mut devices, 0, "switch_p").leak_fa[0][1] = -20.0;
+        // Row 1.25 V, column 2.4 V: -3.25 fA becomes -20 fA, rising past the falling worst
+        role(&mut devices, 0, "switch_p").leak_fa[0][5] = -20.0;
         let rising = at_tt(&devices).unwrap().droop;
-        assert_close(rising.worst_mv, -22e-15 * 16e-6 / (C1_TT * 1e-15) * 1e3);
+        assert_close(rising.worst_mv, (-20.0 - 2.2) * 1e-15 * 16e-6 / (C1_TT * 1e-15) * 1e3);
     }
 
     #[test]
-    fn droop_without_an_unequal_pair_is_an_error() {
+    fn stage2_droop_adds_the_dummy_on_the_hold_node() {
+        let figures = at_tt(&fixture()).unwrap();
+        let d = &figures.droop_stage2;
+        assert_eq!(d.points.len(), 6);
+        // Switch 3 (hold - far) + 0.2 fA, and the dummy's 0.2 fA with both sides on hold
+        let worst = d.points.iter().find(|p| (p.hold_v, p.far_v) == (2.8, 2.0)).unwrap();
+        assert_close(worst.leak_fa, 3.0 * 0.8 + 0.2 + 0.2);
+        assert_close(worst.droop_mv, 2.8e-15 * 16e-6 / (140e-15) * 1e3);
+        assert_close(d.worst_mv, worst.droop_mv);
+    }
+
+    #[test]
+    fn droop_without_an_unequal_pair_or_a_table_entry_is_an_error() {
         let devices = fixture();
         let tt = &devices.corner[0];
         let (n, p) = (
             tt.device("switch_n", 0.3, 0.45).unwrap(),
             tt.device("switch_p", 0.3, 0.4).unwrap(),
         );
-        let error = droop(n, p, &[0.9], &[0.9], 200.0).unwrap_err();
+        let table = (devices.hold.as_slice(), devices.far.as_slice());
+        let error = droop(&[n, p], &[], table, &[1.25], &[1.25], 200.0).unwrap_err();
         assert!(error.contains("no pair"), "{error}");
+        let error = droop(&[n, p], &[], table, &[1.3], &[0.9], 200.0).unwrap_err();
+        assert!(error.contains("no hold voltage of 1.3 V"), "{error}");
     }
 
     #[test]
@@ -1232,7 +1342,7 @@ mod tests {
         let devices = fixture();
         let switch = devices.corner[0].device("stage2_switch", 0.3, 0.4).unwrap();
         // At 2.3 V the switch sees vsb = 1.0 V, where the fixture's |Vt| is 0.86 V
-        let terms = driven_terms(switch, &devices.vsb, 3.3, 1.65, 2.3, 140.0).unwrap();
+        let terms = driven_terms(switch, switch, &devices.vsb, 3.3, 1.65, 2.3, 140.0).unwrap();
         let gate_ff = 4.0 * 0.3 * 0.4;
         assert_close(terms.switch_charge_mv, gate_ff * (2.3 - 0.86) / 140.0 * 1e3);
         assert_close(terms.switch_overlap_mv, 0.2 * 0.3 * (3.3 - 2.3 + 0.86) / 140.0 * 1e3);
@@ -1453,7 +1563,7 @@ mod tests {
         let keys = |v: &serde_json::Value| v.as_object().unwrap().keys().cloned().collect::<Vec<_>>().join(",");
         assert_eq!(
             keys(&value),
-            "acquisition,corner,droop,follower,hold_ff,ktc_uv,pedestal,ron_c,stage2_driven,stage2_terms,startup,temp_c,vdd"
+            "acquisition,corner,droop,droop_stage2,follower,hold_ff,ktc_uv,pedestal,ron_c,stage2_driven,stage2_terms,startup,temp_c,vdd"
         );
         assert_eq!(keys(&value["hold_ff"]), "stage1,stage2");
         assert_eq!(keys(&value["ron_c"]), "points,worst_ns,worst_vin");

@@ -7,5 +7,7 @@ pub mod netlist;
 pub mod output;
 pub mod paper;
 pub mod physics;
+pub mod settings;
+pub mod sizer;
 pub mod sizing;
 pub mod split;

@@ -9,7 +9,7 @@ use slate_sampler::layout::{self, sh_cell};
 use slate_sampler::netlist;
 use slate_sampler::output::{prepare_dir, write_atomic};
 use slate_sampler::sizing::{self, Sizing};
-use slate_sampler::{equations, paper};
+use slate_sampler::{equations, paper, sizer};
 
 /// The cells this release can produce.
 const CELLS: [&str; 1] = [sh_cell::NAME];
@@ -37,6 +37,8 @@ enum Command {
     Equations(equations::Options),
     /// Recompute the paper's switch criterion on this kit's figures
     Paper(paper::Options),
+    /// Choose the least-current sizing that meets every rule at every corner
+    Size(sizer::Options),
 }
 
 #[derive(Args)]
@@ -70,6 +72,7 @@ fn run(cli: Cli) -> Result<(), String> {
         Command::Devices(options) => return characterise::run(&cli.kit, options),
         Command::Equations(options) => return equations::run(&cli.kit, options),
         Command::Paper(options) => return paper::run(&cli.kit, options),
+        Command::Size(options) => return sizer::run(&cli.kit, options),
     };
     let cells = chosen_cells(&outputs.cells)?;
     let kit = Kit::from_env(&cli.kit).map_err(|e| e.to_string())?;

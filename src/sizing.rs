@@ -30,6 +30,9 @@ pub struct Sizing {
 pub struct Stage2 {
     pub switch_w: f64,
     pub switch_l: f64,
+    /// Compensation dummy on the hold node, gated by xfer.
+    pub dummy_w: f64,
+    pub dummy_l: f64,
     pub c2_ff: f64,
     pub load_ff: f64,
 }
@@ -39,6 +42,8 @@ pub struct Stage2 {
 pub struct Bias {
     pub ibias_na: f64,
     pub mirror_ratio: f64,
+    /// The reference followers and their loads are drawn at 1/n of the signal widths.
+    pub reference_scale: u32,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -108,6 +113,7 @@ impl Sizing {
             ("follower", self.follower.w, self.follower.l, true),
             ("load", self.load.w, self.load.l, true),
             ("stage2.switch", self.stage2.switch_w, self.stage2.switch_l, true),
+            ("stage2.dummy", self.stage2.dummy_w, self.stage2.dummy_l, true),
         ];
         for (name, w, l, p_type) in devices {
             let min_l = kit.min_length_nm(p_type);
@@ -135,6 +141,21 @@ impl Sizing {
         ] {
             if !value.is_finite() || value <= 0.0 {
                 return Err(SizingError(format!("{name} = {value} must be a positive number")));
+            }
+        }
+
+        let n = self.bias.reference_scale;
+        if n == 0 {
+            return Err(SizingError(
+                "bias.reference_scale = 0 must be a whole number from 1 up".to_string(),
+            ));
+        }
+        let (follower_w, load_w) = (self.follower.w / f64::from(n), self.load.w / f64::from(n));
+        for (name, w) in [("follower", follower_w), ("load", load_w)] {
+            if on_grid(name, "w / reference_scale", w, grid).is_err() || w * 1000.0 < min_w as f64 - 1e-6 {
+                return Err(SizingError(format!(
+                    "{name} w over reference_scale {n} is {w} um, which the kit cannot draw"
+                )));
             }
         }
 
@@ -175,6 +196,10 @@ impl Sizing {
 
     pub fn stage2_switch(&self) -> MosSize {
         mos(self.stage2.switch_w, self.stage2.switch_l)
+    }
+
+    pub fn stage2_dummy(&self) -> MosSize {
+        mos(self.stage2.dummy_w, self.stage2.dummy_l)
     }
 
     /// Bias current of each follower, the reference times the mirror ratio.
@@ -266,7 +291,31 @@ mod kit_tests {
         let mut at_minimum = starting();
         at_minimum.switch.nmos_l = 0.45;
         at_minimum.follower.w = 0.3;
+        at_minimum.bias.reference_scale = 1;
         at_minimum.check(&kit).unwrap();
+    }
+
+    #[test]
+    fn a_reference_scale_the_kit_cannot_draw_is_refused() {
+        let kit = Kit::from_env(KIT_NAME).unwrap();
+        let mut scaled = starting();
+        scaled.follower.w = 1.2;
+        scaled.load.w = 3.0;
+        scaled.bias.reference_scale = 4;
+        scaled.check(&kit).unwrap();
+
+        // 0.295 um is under the least width, and 3/7 um is off the grid
+        scaled.follower.w = 1.18;
+        assert!(scaled
+            .check(&kit)
+            .unwrap_err()
+            .0
+            .contains("follower w over reference_scale 4"));
+        scaled.follower.w = 1.2;
+        scaled.bias.reference_scale = 7;
+        assert!(scaled.check(&kit).unwrap_err().0.contains("reference_scale 7"));
+        scaled.bias.reference_scale = 0;
+        assert!(scaled.check(&kit).unwrap_err().0.contains("whole number"));
     }
 
     #[test]

@@ -27,14 +27,17 @@ use crate::corners::{self, Corner};
 use crate::kit::Kit;
 use crate::output::write_atomic;
 use crate::physics::EPSILON_0;
+use crate::settings::{Grid, Settings};
 use crate::sizing::Sizing;
 
 /// Folder that holds one run folder per corner.
 const RUNS_PATH: &str = "build/devices";
 
 const VSB: [f64; 7] = [0.0, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4];
-const HOLD: [f64; 3] = [1.25, 1.65, 2.05];
-const FAR: [f64; 5] = [0.9, 1.25, 1.65, 2.05, 2.4];
+/// Hold and far voltages of stage 1 (1.25 to 2.05 V held, 0.9 to 2.4 V on the input) and
+/// of stage 2 (2.0 to 2.8 V, the follower outputs on both sides of its switch)
+const HOLD: [f64; 6] = [1.25, 1.65, 2.0, 2.05, 2.4, 2.8];
+const FAR: [f64; 7] = [0.9, 1.25, 1.65, 2.0, 2.05, 2.4, 2.8];
 
 /// Switch size of the paper's S/H cell (Section 4), um.
 const PAPER_SWITCH: (f64, f64) = (1.8, 0.6);
@@ -51,6 +54,9 @@ pub struct Options {
     /// Sizing whose device geometries are characterised
     #[arg(long, default_value = crate::sizing::DEFAULT_PATH)]
     pub sizing: PathBuf,
+    /// Sizer settings whose grid of geometries is characterised as well
+    #[arg(long, default_value = crate::settings::DEFAULT_PATH)]
+    pub settings: PathBuf,
     /// Limits file whose corners are run
     #[arg(long, default_value = crate::corners::LIMITS_PATH)]
     pub limits: PathBuf,
@@ -74,6 +80,11 @@ struct Role {
 impl Role {
     fn new(name: &'static str, model: &'static str, (w, l): (f64, f64)) -> Role {
         Role { name, model, w, l }
+    }
+
+    /// Stem of the run files, unique for a role and size.
+    fn stem(&self) -> String {
+        format!("{}_w{}_l{}", self.name, self.w, self.l)
     }
 
     /// +1 for an NMOS, -1 for a PMOS, whose voltages and currents are flipped.
@@ -107,17 +118,65 @@ impl Default for Tables {
     }
 }
 
-/// The devices of ROLES at the sizing's sizes and the paper's.
-fn roles(sizing: &Sizing) -> Vec<Role> {
-    vec![
-        Role::new("switch_n", NMOS, (sizing.switch.nmos_w, sizing.switch.nmos_l)),
-        Role::new("switch_p", PMOS, (sizing.switch.pmos_w, sizing.switch.pmos_l)),
-        Role::new("follower", PMOS, (sizing.follower.w, sizing.follower.l)),
-        Role::new("load", PMOS, (sizing.load.w, sizing.load.l)),
-        Role::new("stage2_switch", PMOS, (sizing.stage2.switch_w, sizing.stage2.switch_l)),
-        Role::new("paper_n", NMOS, PAPER_SWITCH),
-        Role::new("paper_p", PMOS, PAPER_SWITCH),
-    ]
+/// A role, its model, the sizing's size and the grid's sizes.
+type RoleSizes = (&'static str, &'static str, (f64, f64), Vec<(f64, f64)>);
+
+/// The devices of ROLES at the sizes of the sizer's grid, then at the sizing's where it
+/// lies off the grid, and the paper's. The order does not follow the sizing, so that a
+/// new sizing on the grid leaves the file as it was.
+fn roles(sizing: &Sizing, grid: &Grid) -> Vec<Role> {
+    let s = sizing;
+    let devices: [RoleSizes; 6] = [
+        (
+            "switch_n",
+            NMOS,
+            (s.switch.nmos_w, s.switch.nmos_l),
+            Settings::sizes(&grid.nmos_w, &grid.nmos_l),
+        ),
+        (
+            "switch_p",
+            PMOS,
+            (s.switch.pmos_w, s.switch.pmos_l),
+            Settings::sizes(&grid.pmos_w, &grid.pmos_l),
+        ),
+        (
+            "follower",
+            PMOS,
+            (s.follower.w, s.follower.l),
+            Settings::sizes(&grid.follower_w, &grid.follower_l),
+        ),
+        (
+            "load",
+            PMOS,
+            (s.load.w, s.load.l),
+            Settings::sizes(&grid.load_w, &grid.load_l),
+        ),
+        (
+            "stage2_switch",
+            PMOS,
+            (s.stage2.switch_w, s.stage2.switch_l),
+            Settings::sizes(&grid.stage2_switch_w, &grid.stage2_switch_l),
+        ),
+        (
+            "stage2_dummy",
+            PMOS,
+            (s.stage2.dummy_w, s.stage2.dummy_l),
+            Settings::sizes(&grid.dummy_w, &grid.dummy_l),
+        ),
+    ];
+    let mut roles = Vec::new();
+    for (name, model, own, sizes) in devices {
+        for size in sizes.into_iter().chain([own]) {
+            let same =
+                |role: &Role| role.name == name && (role.w - size.0).abs() < 1e-6 && (role.l - size.1).abs() < 1e-6;
+            if !roles.iter().any(same) {
+                roles.push(Role::new(name, model, size));
+            }
+        }
+    }
+    roles.push(Role::new("paper_n", NMOS, PAPER_SWITCH));
+    roles.push(Role::new("paper_p", PMOS, PAPER_SWITCH));
+    roles
 }
 
 /// How ngspice is started on this kit.
@@ -248,6 +307,7 @@ pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
     }
     let kit = Kit::from_env(kit_name).map_err(|e| e.to_string())?;
     let sizing = Sizing::read(&options.sizing, &kit).map_err(|e| e.to_string())?;
+    let settings = Settings::read(&options.settings)?;
     let corners = corners::read(&options.limits)?;
     let simulator = Simulator::new(&kit)?;
     let version = simulator.version()?;
@@ -257,7 +317,7 @@ pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
     let figures = characterise(
         &simulator,
         &corners,
-        &roles(&sizing),
+        &roles(&sizing, &settings.grid),
         &tables,
         Path::new(RUNS_PATH),
         options.jobs,
@@ -275,10 +335,11 @@ pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
     let body = toml::to_string(&devices).map_err(|e| format!("cannot write the device figures: {e}"))?;
     let text = format!(
         "# Generated by `slate devices` from ngspice runs on the {} models at every corner of {}.\n\
-         # Device sizes from {} and the paper's 1.8/0.6 um switches.\n\n{body}",
+         # Device sizes from {}, the grid of {} and the paper's 1.8/0.6 um switches.\n\n{body}",
         kit.name,
         options.limits.display(),
         options.sizing.display(),
+        options.settings.display(),
     );
     write_atomic(&options.out, text.as_bytes())?;
     println!(
@@ -393,12 +454,12 @@ fn characterise_device(
 ) -> Result<DeviceFigures, String> {
     let sign = role.sign();
     let per_square = role.w / role.l;
-    let place = format!("corner {}, {}", corner.name, role.name);
+    let place = format!("corner {}, {} at {}/{} um", corner.name, role.name, role.w, role.l);
     let run = |bench: Bench| {
         let text = deck::device(bench, role, corner, tables);
         simulator.run(
             folder,
-            &format!("{}_{}", role.name, bench.name()),
+            &format!("{}_{}", role.stem(), bench.name()),
             &text,
             &place,
             bench.figures(),
@@ -531,13 +592,44 @@ mod tests {
         assert!(check_convention(&run("slate convention 1.0e-4 1.0009e-4\n"), 1.0).is_ok());
     }
 
+    fn starting() -> (Sizing, Settings) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let text = fs::read_to_string(root.join(crate::sizing::DEFAULT_PATH)).unwrap();
+        let settings = Settings::read(&root.join(crate::settings::DEFAULT_PATH)).unwrap();
+        (toml::from_str(&text).unwrap(), settings)
+    }
+
     #[test]
-    fn roles_follow_the_schema() {
-        let text = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::sizing::DEFAULT_PATH)).unwrap();
-        let sizing: Sizing = toml::from_str(&text).unwrap();
-        let roles = roles(&sizing);
-        assert!(roles.iter().map(|role| role.name).eq(super::super::ROLES));
-        assert_eq!((roles[0].sign(), roles[1].sign()), (1.0, -1.0));
+    fn roles_follow_the_schema_once_for_each_size() {
+        let (sizing, settings) = starting();
+        let roles = roles(&sizing, &settings.grid);
+        let mut names: Vec<&str> = roles.iter().map(|role| role.name).collect();
+        names.dedup();
+        assert!(names.into_iter().eq(super::super::ROLES));
+        assert_eq!((roles[0].sign(), roles[0].name), (1.0, "switch_n"));
+        let g = &settings.grid;
+        assert_eq!((roles[0].w, roles[0].l), (g.nmos_w[0], g.nmos_l[0]));
+
+        let count = |name: &str| roles.iter().filter(|role| role.name == name).count();
+        assert_eq!(count("switch_n"), g.nmos_w.len() * g.nmos_l.len());
+        assert_eq!(count("follower"), g.follower_w.len() * g.follower_l.len());
+        let stems: std::collections::HashSet<String> = roles.iter().map(Role::stem).collect();
+        assert_eq!(stems.len(), roles.len());
+    }
+
+    #[test]
+    fn a_sizing_off_the_grid_adds_its_own_size() {
+        let (mut sizing, settings) = starting();
+        sizing.follower.w = 5.0;
+        let roles = roles(&sizing, &settings.grid);
+        let followers: Vec<(f64, f64)> = roles
+            .iter()
+            .filter(|role| role.name == "follower")
+            .map(|role| (role.w, role.l))
+            .collect();
+        let g = &settings.grid;
+        assert_eq!(followers[followers.len() - 1], (5.0, sizing.follower.l));
+        assert_eq!(followers.len(), g.follower_w.len() * g.follower_l.len() + 1);
     }
 
     #[test]
@@ -555,7 +647,12 @@ mod tests {
         let sizing = Sizing::read(&root.join(crate::sizing::DEFAULT_PATH), &kit).unwrap();
         let corners = corners::read(&root.join(corners::LIMITS_PATH)).unwrap();
         let tt = corners::find(&corners, "tt").unwrap();
-        let switch_n = &roles(&sizing)[0];
+        let (_, settings) = starting();
+        let switch_n = roles(&sizing, &settings.grid)
+            .into_iter()
+            .find(|role| role.name == "switch_n" && role.w == sizing.switch.nmos_w && role.l == sizing.switch.nmos_l)
+            .unwrap();
+        let switch_n = &switch_n;
         assert_eq!(switch_n.name, "switch_n");
 
         let simulator = Simulator::new(&kit).unwrap();

@@ -11,13 +11,15 @@ use serde::{Deserialize, Serialize};
 pub const DEFAULT_PATH: &str = "data/devices.toml";
 
 /// Roles whose geometry the figures are taken at: the sizing's devices and the
-/// switches of the paper's cell (1.8/0.6 um).
-pub const ROLES: [&str; 7] = [
+/// switches of the paper's cell (1.8/0.6 um). A role may be taken at several sizes, the
+/// sizing's and those of the sizer's grid.
+pub const ROLES: [&str; 8] = [
     "switch_n",
     "switch_p",
     "follower",
     "load",
     "stage2_switch",
+    "stage2_dummy",
     "paper_n",
     "paper_p",
 ];
@@ -102,9 +104,22 @@ impl Devices {
                 return Err(format!("{}: MIM capacitance {}", corner.name, corner.mim_ff_per_um2));
             }
             for role in ROLES {
-                let count = corner.device.iter().filter(|d| d.role == role).count();
-                if count != 1 {
-                    return Err(format!("{}: {count} devices of role {role}", corner.name));
+                if !corner.device.iter().any(|d| d.role == role) {
+                    return Err(format!("{}: no device of role {role}", corner.name));
+                }
+            }
+            for (index, device) in corner.device.iter().enumerate() {
+                if !ROLES.contains(&device.role.as_str()) {
+                    return Err(format!("{}: unknown role {}", corner.name, device.role));
+                }
+                let twice = corner.device[..index]
+                    .iter()
+                    .any(|other| other.role == device.role && same_size(other, device.w, device.l));
+                if twice {
+                    return Err(format!(
+                        "{}: {} is given twice at {}/{} um",
+                        corner.name, device.role, device.w, device.l
+                    ));
                 }
             }
             for device in &corner.device {
@@ -148,19 +163,26 @@ impl Devices {
 }
 
 impl CornerFigures {
-    /// The figures of `role`, which must have been taken at the size `w` x `l` (um).
+    /// The figures of `role` taken at the size `w` x `l` (um).
     pub fn device(&self, role: &str, w: f64, l: f64) -> Result<&DeviceFigures, String> {
-        let device = self
-            .device
-            .iter()
-            .find(|d| d.role == role)
-            .ok_or_else(|| format!("no figures for {role} at corner {}", self.name))?;
-        if (device.w - w).abs() > 1e-6 || (device.l - l).abs() > 1e-6 {
-            return Err(format!(
-                "the figures of {role} were taken at {}/{} um, not {w}/{l} um; run `slate devices` again",
-                device.w, device.l
-            ));
+        let mut taken = self.device.iter().filter(|d| d.role == role).peekable();
+        if taken.peek().is_none() {
+            return Err(format!("no figures for {role} at corner {}", self.name));
         }
-        Ok(device)
+        let mut sizes = Vec::new();
+        for device in taken {
+            if same_size(device, w, l) {
+                return Ok(device);
+            }
+            sizes.push(format!("{}/{}", device.w, device.l));
+        }
+        Err(format!(
+            "the figures of {role} were taken at {} um, not {w}/{l} um; run `slate devices` again",
+            sizes.join(", ")
+        ))
     }
+}
+
+fn same_size(device: &DeviceFigures, w: f64, l: f64) -> bool {
+    (device.w - w).abs() < 1e-6 && (device.l - l).abs() < 1e-6
 }

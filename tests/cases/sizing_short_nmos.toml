@@ -20,9 +20,12 @@ l = 4.0
 [stage2]
 switch_w = 0.3
 switch_l = 0.4
+dummy_w = 0.3
+dummy_l = 0.4
 c2_ff = 120.0
 load_ff = 20.0
 
 [bias]
 ibias_na = 200.0
 mirror_ratio = 3.0
+reference_scale = 1

@@ -25,7 +25,7 @@ def test_s1_starting_sizes_settle_the_full_span_rise_at_every_corner(figures):
 
 
 def test_s2_coupling_is_the_capacitive_divider(figures):
-    held_ff = compare.equations("tt")["hold_ff"]["stage2"]
+    held_ff = compare.equations("tt", sizing=cases.STARTING)["hold_ff"]["stage2"]
     for coupling in cases.COUPLING_FF[1:]:
         measured = figures[f"coupling-tt-{decks.point_name(coupling)}"]["excursion_uv"]
         assert measured == pytest.approx(cases.hand_coupling_uv(coupling, held_ff), rel=0.05)

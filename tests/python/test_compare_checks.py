@@ -236,6 +236,7 @@ def hand_comparison(rows):
         split={1: (0.7, 0.9), 2: (0.8, 0.9), 4: (0.85, 0.9)},
         startup=startup,
         half_split=(1.3, -1.3),
+        sizing=decks.read_sizing(CASES / "equations_sizing.toml"),
     )
 
 

@@ -200,12 +200,18 @@ def test_a_missing_or_garbled_measurement_is_refused(name, message):
 
 
 def test_the_reference_cell_is_scaled_in_width_only():
+    sizing = decks.read_sizing()
+    follower, load, switch = sizing["follower"], sizing["load"], sizing["switch"]
     name, text = decks.scaled_cell(4)
     assert name == "sh_cell_n4"
     assert ".subckt sh_cell_n4 vdd vss in sel selb vbp hold out" in text
-    assert "Xfollower vss hold out out sg13_hv_pmos w=1u l=1u" in text
-    assert "Xload out vbp vdd vdd sg13_hv_pmos w=0.75u l=4u" in text
-    assert "Xswitch_p hold selb in vdd sg13_hv_pmos w=0.3u l=0.4u" in text
+
+    def width(w):
+        return decks.um(round(w / 4 / decks.GRID_UM) * decks.GRID_UM)
+
+    assert f"Xfollower vss hold out out sg13_hv_pmos w={width(follower['w'])} l={decks.um(follower['l'])}" in text
+    assert f"Xload out vbp vdd vdd sg13_hv_pmos w={width(load['w'])} l={decks.um(load['l'])}" in text
+    assert f"Xswitch_p hold selb in vdd sg13_hv_pmos w={decks.um(switch['pmos_w'])} l={decks.um(switch['pmos_l'])}" in text
     assert text.rstrip().endswith(".ends sh_cell_n4")
     with pytest.raises(SpiceError, match="whole number"):
         decks.scaled_cell(0)

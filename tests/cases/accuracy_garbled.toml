@@ -1,0 +1,7 @@
+# An accuracy file cut off in the middle of a figure.
+
+command = "python -m benches.compare"
+
+[[figure]]
+name = "ron_c"
+least_margin = 

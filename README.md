@@ -2,11 +2,11 @@
 
 slate-sampler builds the serial-to-parallel sample-and-hold array that feeds a low-power analog soft-decision decoder. Channel samples arrive one after another on a single line at 1 MS/s, and the decoder core needs all eight samples of a codeword at once, held steady while it converges. Each of the eight channels samples the input and a common 1.65 V reference in a pair of stage-1 cells, so that charge injection cancels in the differential output. On the last select of a frame a stage-2 pair in every channel takes over the whole codeword and holds it for the next 8 us, while stage 1 collects the next one. Everything is drawn for IHP SG13G2 with the 3.3 V devices `sg13_hv_nmos` and `sg13_hv_pmos` and the MIM capacitor `cap_cmim`.
 
-The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release builds the stage-1 cell `sh_cell` at its starting sizes and takes it through DRC, LVS and extraction. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The sizer, the stage-2 cell, the array and its benches follow in later releases.
+The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and builds the stage-1 cell `sh_cell` at the chosen sizes through DRC, LVS and extraction. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. The stage-2 cell, the array and its benches follow in later releases.
 
 ## The stage-1 cell
 
-`sh_cell` is a transmission gate onto a 200 fF hold capacitor, buffered by a PMOS source follower whose n-well is tied to its source. The follower load is a PMOS mirror output biased from `vbp`.
+`sh_cell` is a transmission gate onto the hold capacitor C1, buffered by a PMOS source follower whose n-well is tied to its source. The follower load is a PMOS mirror output biased from `vbp`. `doc/sizing.rst` gives the sizes that `slate size` chose.
 
 | Port | Description |
 | --- | --- |
@@ -38,11 +38,14 @@ make test
 | --- | --- | --- |
 | `slate netlist` | `data/sizing.toml` | `build/spice/sh_cell.spice` |
 | `slate layout` | `data/sizing.toml` | `build/gds/sh_cell.gds` |
-| `slate devices` | `data/sizing.toml`, the corners of the limits file, ngspice runs | `data/devices.toml`, the device figures at every corner |
+| `slate devices` | `data/sizing.toml`, the grid of `data/sizer.toml`, the corners of the limits file, ngspice runs | `data/devices.toml`, the device figures at every corner and size |
 | `slate equations --corner C` | `data/sizing.toml`, `data/devices.toml`, `data/stage2_split.toml` | Ron·C, acquisition, pedestal, droop, kT/C, follower, follower-driven stage-2 and start-up figures, as a table or with `--json` |
 | `slate paper --corner C` | `data/devices.toml` | the paper's 20 Ron·C clock rule for its own cell, recomputed on this kit |
+| `slate size` | `data/sizer.toml`, `data/devices.toml`, `data/accuracy.toml`, `data/stage2_split.toml`, the limits file | `data/sizing.toml`, and with `--report` its report; `--evaluate FILE` judges one sizing at every corner instead |
 
-`data/devices.toml`, `data/stage2_split.toml` and `data/accuracy.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make cases` runs the three short case studies of `doc/design_review.rst`. `benches/README.md` describes the decks.
+`data/devices.toml`, `data/stage2_split.toml`, `data/accuracy.toml`, `data/sizing.toml` and `data/sizing_check.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make sizing` runs `slate size` and writes the sizing with its report `doc/sizing.rst`, and `make sizing-check` simulates the chosen sizes on channels 0 and 7 and writes the last. The sizer's grid, margins and held-back shares are set, each with its reason, in `data/sizer.toml`.
+
+The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `benches/README.md` describes the decks.
 
 ## Tools
 
@@ -72,12 +75,12 @@ The specification is `signoff/sampler.limits.toml`, a byte-equal copy of the loc
 | Path | Contents |
 | --- | --- |
 | `src/` | the Rust tool `slate` |
-| `data/` | the sizing, the device figures, the stage-2 split fractions and the accuracy of the equations |
+| `data/` | the sizer's settings, the sizing and its check, the device figures, the stage-2 split fractions and the accuracy of the equations |
 | `benches/` | the ngspice runner, the decks of the equations comparison and the case studies |
 | `signoff/` | the sign-off configuration, the copied limits file and the pending list |
 | `tests/` | the Rust tests of `slate` |
 | `tests/python/` | the Python tests: the floorplan of `sh_cell`, the equations against ngspice, the checks of the measurements and the case studies |
 | `tests/cases/` | test inputs written by the project |
-| `doc/` | the design review findings, the bench definitions and the sizer rules |
+| `doc/` | the design review findings, the bench definitions, the sizer rules and the sizing report |
 | `.ci/run` | the CI script |
-| `Makefile` | `array`, `test`, `devices`, `split`, `accuracy`, `cases`, `signoff` and `clean` |
+| `Makefile` | `array`, `test`, `devices`, `split`, `accuracy`, `sizing`, `sizing-check`, `cases`, `signoff` and `clean` |

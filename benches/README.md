@@ -28,7 +28,7 @@ A deck prints its figures as `name = number`, with `meas`, `print` or `echo`. Th
 make cases
 ```
 
-This runs `python -m benches.cases`, the three cases of the plan's second reading (S1 to S3 of `doc/design_review.rst`), each on the smallest circuit that shows it. `tests/python/test_cases.py` runs them inside `make test`.
+This runs `python -m benches.cases`, the three cases of the plan's second reading (S1 to S3 of `doc/design_review.rst`), each on the smallest circuit that shows it. The cases run at the plan's starting sizes in `data/starting_sizing.toml`, not at the sizer's choice, so that their figures stay those that the design review quotes. `slate netlist` writes the starting cell beside the case runs. `tests/python/test_cases.py` runs them inside `make test`.
 
 | Case | Circuit | Read as |
 | --- | --- | --- |
