@@ -362,7 +362,9 @@ pub fn supply_ua(ibias_na: f64, mirror_ratio: f64, scale: u32) -> f64 {
 #[derive(Clone, Debug)]
 struct Stage1Part {
     ron_c_ns: f64,
+    /// With Ron made worse by its margin, and as the equations give it
     acquisition_mv: f64,
+    acquisition_plain_mv: f64,
     /// Hold steps at 1.25, 1.65 and 2.05 V, mV.
     steps_mv: [f64; 3],
     droop_mv: f64,
@@ -429,8 +431,11 @@ fn stage1_part(
         + eq::junction_ff(p, table.0, eq::JUNCTION_BIAS_V)?;
     let ron_c_ns = eq::ron_c(n, p, vsb, vdd, c_ff)?.worst_ns;
     let (low, high) = ACQUISITION_STEP;
-    let rising = eq::acquisition_error_v(n, p, vsb, vdd, c_ff, (low, high), eq::TRANSFER_NS, ron_scale)?;
-    let falling = eq::acquisition_error_v(n, p, vsb, vdd, c_ff, (high, low), eq::TRANSFER_NS, ron_scale)?;
+    let acquisition_mv = |scale: f64| -> Result<f64, String> {
+        let rising = eq::acquisition_error_v(n, p, vsb, vdd, c_ff, (low, high), eq::TRANSFER_NS, scale)?;
+        let falling = eq::acquisition_error_v(n, p, vsb, vdd, c_ff, (high, low), eq::TRANSFER_NS, scale)?;
+        Ok(rising.max(falling) * 1e3)
+    };
     let mut steps_mv = [0.0; 3];
     for (step, vin) in steps_mv.iter_mut().zip(eq::SIGNAL_INPUTS) {
         let (charge_n, overlap_n) = eq::hold_step(n, eq::Channel::N, vsb, vdd, vin, c_ff)?;
@@ -440,7 +445,8 @@ fn stage1_part(
     let droop = eq::droop(&[n, p], &[], table, &eq::STAGE1_HOLD, &eq::STAGE1_FAR, c_ff)?;
     Ok(Stage1Part {
         ron_c_ns,
-        acquisition_mv: rising.max(falling) * 1e3,
+        acquisition_mv: acquisition_mv(ron_scale)?,
+        acquisition_plain_mv: acquisition_mv(1.0)?,
         steps_mv,
         droop_mv: droop.worst_mv.abs(),
         ktc_uv: eq::ktc_uv(c_ff, corner.temp),
@@ -620,7 +626,6 @@ struct CornerInputs<'a> {
 
 struct Parts {
     stage1: HashMap<(usize, usize, usize, usize, usize), Stage1Part>,
-    stage1_plain: HashMap<(usize, usize, usize, usize, usize), f64>,
     stage2: HashMap<(usize, usize, usize, usize, usize), Stage2Part>,
     follower: HashMap<(usize, usize, usize, usize, usize, usize), FollowerPart>,
 }
@@ -700,7 +705,6 @@ impl<'a> Sizer<'a> {
         let g = &self.settings.grid;
         let mut parts = Parts {
             stage1: HashMap::new(),
-            stage1_plain: HashMap::new(),
             stage2: HashMap::new(),
             follower: HashMap::new(),
         };
@@ -719,9 +723,7 @@ impl<'a> Sizer<'a> {
                             let sizing = candidate.sizing(self.settings);
                             let part =
                                 stage1_part(c.figures, vsb, table, &sizing, c.mim_scale, self.settings.margin.ron_c)?;
-                            let plain = stage1_part(c.figures, vsb, table, &sizing, c.mim_scale, 1.0)?;
                             parts.stage1.insert((nw, nl, pw, pl, c1), part);
-                            parts.stage1_plain.insert((nw, nl, pw, pl, c1), plain.acquisition_mv);
                         }
                     }
                 }
@@ -834,7 +836,7 @@ impl<'a> Sizer<'a> {
                 noise_uv: noise,
                 follower_current_na: f.current_na,
                 startup_frames: frames,
-                acquisition_error_mv: parts.stage1_plain[&stage1_key],
+                acquisition_error_mv: s1.acquisition_plain_mv,
                 pedestal_minus_mv: d1_minus + d2_minus,
                 pedestal_plus_mv: d1_plus + d2_plus,
                 rise_residue_mv: f.residue_mv,
@@ -1114,6 +1116,28 @@ struct Evaluation<'a> {
     corners: &'a [CornerJudgement],
 }
 
+impl<'a> Evaluation<'a> {
+    fn new(path: &Path, sizing: &Sizing, area_um2: f64, corners: &'a [CornerJudgement]) -> Evaluation<'a> {
+        Evaluation {
+            sizing: path.display().to_string(),
+            reference_scale: sizing.bias.reference_scale,
+            supply_ua: supply_ua(
+                sizing.bias.ibias_na,
+                sizing.bias.mirror_ratio,
+                sizing.bias.reference_scale,
+            ),
+            supply_tripled_ua: tripled_ua(sizing),
+            channel_supply_ua: channel_supply_ua(sizing),
+            area_um2,
+            corners,
+        }
+    }
+
+    fn json(&self) -> Result<String, String> {
+        serde_json::to_string(self).map_err(|e| format!("cannot write JSON: {e}"))
+    }
+}
+
 fn tripled_ua(sizing: &Sizing) -> f64 {
     supply_ua(
         sizing.bias.ibias_na,
@@ -1149,20 +1173,8 @@ pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
         let sizing = Sizing::read(path, &kit).map_err(|e| e.to_string())?;
         let judged = sizer.judge(&candidate_of(&settings, &sizing)?)?;
         let area = sizer.area_um2(&kit, &sizing)?;
-        let evaluation = Evaluation {
-            sizing: path.display().to_string(),
-            reference_scale: sizing.bias.reference_scale,
-            supply_ua: judged[0].rules[&Rule::Supply].figure,
-            supply_tripled_ua: tripled_ua(&sizing),
-            channel_supply_ua: channel_supply_ua(&sizing),
-            area_um2: area,
-            corners: &judged,
-        };
         if options.json {
-            println!(
-                "{}",
-                serde_json::to_string(&evaluation).map_err(|e| format!("cannot write JSON: {e}"))?
-            );
+            println!("{}", Evaluation::new(path, &sizing, area, &judged).json()?);
         } else {
             print!("{}", judged_table(&judged));
         }
@@ -1191,18 +1203,9 @@ pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
         write_atomic(path, text.as_bytes())?;
     }
     if options.json {
-        let evaluation = Evaluation {
-            sizing: options.out.display().to_string(),
-            reference_scale: sizing.bias.reference_scale,
-            supply_ua: found.chosen.supply_ua,
-            supply_tripled_ua: tripled_ua(&sizing),
-            channel_supply_ua: channel_supply_ua(&sizing),
-            area_um2: found.area_um2,
-            corners: &found.judged,
-        };
         println!(
             "{}",
-            serde_json::to_string(&evaluation).map_err(|e| format!("cannot write JSON: {e}"))?
+            Evaluation::new(&options.out, &sizing, found.area_um2, &found.judged).json()?
         );
     } else {
         print!("{report}");

@@ -131,4 +131,4 @@ A point outside its tolerance stays a test. It is marked as a known miss in `tes
 | stage-2 steps | 200 fF coupled by 1 fF to `xferb`, and another with 2 fF more to `xfer` | +3.3 V × 1/201 and 3.3 V × (1 − 2)/203 within 1 %, which fails on a swapped edge or sense |
 | start-up frames | an ideal switch closing onto 2.4 V through 100 kΩ and 4 pF for each 400 ns select | 8 frames to 1 mV, as ceil(ln(2.4 V / 1 mV)), and a rise of 2.4 V (e⁻² − e⁻³) from the second frame to the third within 2 % |
 
-The same file tests the ratio limits just past and just inside a factor of 2 in both directions, the worst ratio with its values in both orders, and a missing, garbled, failed or empty ngspice output, each of which must raise. `tests/python/test_stage2_checks.py` does the same for the stage-2 terms at a factor of 1.5 and for a negative ratio. It also covers the frame count just either side of 1 mV and over outputs in both orders, the budget's largest step in both orders, the split fractions by hand and outside 0 to 1, and a missing or garbled measurement of the driven bench and a garbled split file, each of which must raise.
+The same file tests the ratio limits just past and just inside a factor of 2 in both directions, the worst ratio with its values in both orders, and a missing, garbled, failed or empty ngspice output, each of which must raise. `tests/python/test_stage2_checks.py` does the same for the stage-2 terms at a factor of 1.5 and for a negative ratio. It also covers the frame count just either side of 1 mV and over outputs in both orders, the budget's largest step in both orders, the split fractions against a hand calculation and outside 0 to 1, and a missing or garbled measurement of the driven bench and a garbled split file, each of which must raise.
