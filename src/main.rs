@@ -11,8 +11,16 @@ use slate_sampler::output::{prepare_dir, write_atomic};
 use slate_sampler::sizing::{self, Sizing};
 use slate_sampler::{equations, paper, sizer};
 
-/// The cells this release can produce.
-const CELLS: [&str; 1] = [sh_cell::NAME];
+/// The cells whose netlists and layouts this release can write. The reference stage-1
+/// cell is written only when the sizing scales its follower.
+const NETLISTS: [&str; 5] = [
+    netlist::STAGE1,
+    netlist::STAGE1_REFERENCE,
+    netlist::HOLD,
+    netlist::BIAS,
+    netlist::ARRAY,
+];
+const LAYOUTS: [&str; 1] = [sh_cell::NAME];
 
 #[derive(Parser)]
 #[command(name = "slate", about = "Sample-and-hold array generator for IHP SG13G2", version)]
@@ -52,6 +60,9 @@ struct Outputs {
     /// Folder to write into
     #[arg(long)]
     out: Option<PathBuf>,
+    /// Channels of the array's netlist
+    #[arg(long, default_value_t = netlist::CHANNELS)]
+    channels: usize,
 }
 
 fn main() -> ExitCode {
@@ -74,16 +85,22 @@ fn run(cli: Cli) -> Result<(), String> {
         Command::Paper(options) => return paper::run(&cli.kit, options),
         Command::Size(options) => return sizer::run(&cli.kit, options),
     };
-    let cells = chosen_cells(&outputs.cells)?;
+    let layout = matches!(cli.command, Command::Layout(_));
+    let known: &[&'static str] = if layout { &LAYOUTS } else { &NETLISTS };
     let kit = Kit::from_env(&cli.kit).map_err(|e| e.to_string())?;
     let sizing = Sizing::read(&outputs.sizing, &kit).map_err(|e| e.to_string())?;
+    let mut cells = chosen_cells(&outputs.cells, known)?;
+    if outputs.cells.is_empty() && sizing.bias.reference_scale == 1 {
+        cells.retain(|cell| *cell != netlist::STAGE1_REFERENCE);
+    }
 
     // Everything is made before the first file is written.
     let mut files = Vec::new();
     for cell in &cells {
-        let bytes = match cli.command {
-            Command::Layout(_) => layout_of(cell, &kit, &sizing)?,
-            _ => netlist_of(cell, &kit, &sizing)?.into_bytes(),
+        let bytes = if layout {
+            layout_of(cell, &kit, &sizing)?
+        } else {
+            netlist_of(cell, &kit, &sizing, outputs.channels)?.into_bytes()
         };
         files.push((format!("{cell}.{extension}"), bytes));
     }
@@ -98,25 +115,29 @@ fn run(cli: Cli) -> Result<(), String> {
     Ok(())
 }
 
-fn chosen_cells(asked: &[String]) -> Result<Vec<&'static str>, String> {
+fn chosen_cells(asked: &[String], known: &[&'static str]) -> Result<Vec<&'static str>, String> {
     if asked.is_empty() {
-        return Ok(CELLS.to_vec());
+        return Ok(known.to_vec());
     }
     asked
         .iter()
         .map(|name| {
-            CELLS
+            known
                 .iter()
-                .find(|known| *known == name)
+                .find(|cell| *cell == name)
                 .copied()
-                .ok_or_else(|| format!("unknown cell '{name}'; the cells are {}", CELLS.join(", ")))
+                .ok_or_else(|| format!("unknown cell '{name}'; the cells are {}", known.join(", ")))
         })
         .collect()
 }
 
-fn netlist_of(cell: &str, kit: &Kit, sizing: &Sizing) -> Result<String, String> {
+fn netlist_of(cell: &str, kit: &Kit, sizing: &Sizing, channels: usize) -> Result<String, String> {
     match cell {
-        sh_cell::NAME => Ok(netlist::sh_cell(kit, sizing)),
+        netlist::STAGE1 => Ok(netlist::sh_cell(kit, sizing)),
+        netlist::STAGE1_REFERENCE => Ok(netlist::sh_cell_ref(kit, sizing)),
+        netlist::HOLD => Ok(netlist::hold_cell(kit, sizing)),
+        netlist::BIAS => Ok(netlist::bias_tap(sizing)),
+        netlist::ARRAY => netlist::sampler_array(kit, sizing, channels),
         other => Err(format!("no netlist for cell '{other}'")),
     }
 }

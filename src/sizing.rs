@@ -159,6 +159,13 @@ impl Sizing {
             }
         }
 
+        let master_w = self.load.w / self.bias.mirror_ratio;
+        if on_grid("master", "w", master_w, grid).is_err() || master_w * 1000.0 < min_w as f64 - 1e-6 {
+            return Err(SizingError(format!(
+                "the master mirror's width, load w over mirror_ratio, is {master_w} um, which the kit cannot draw"
+            )));
+        }
+
         let c = self.hold.c1_ff;
         if !c.is_finite() || c <= 0.0 {
             return Err(SizingError(format!("hold.c1_ff = {c} is not a capacitance")));
@@ -202,6 +209,11 @@ impl Sizing {
         mos(self.stage2.dummy_w, self.stage2.dummy_l)
     }
 
+    /// The bias tap's master, the load's width over the mirror ratio at the load's length.
+    pub fn master(&self) -> MosSize {
+        mos(self.load.w / self.bias.mirror_ratio, self.load.l)
+    }
+
     /// Bias current of each follower, the reference times the mirror ratio.
     pub fn follower_current_na(&self) -> f64 {
         self.bias.ibias_na * self.bias.mirror_ratio
@@ -211,6 +223,11 @@ impl Sizing {
     /// length rounded up so that the capacitance is never below the sizing's.
     pub fn c1(&self, kit: &Kit) -> MimSize {
         mim_size(self.hold.c1_ff, kit.mim_ff_per_um2, kit.grid_nm())
+    }
+
+    /// C2's drawn size, by the same rule as C1's.
+    pub fn c2(&self, kit: &Kit) -> MimSize {
+        mim_size(self.stage2.c2_ff, kit.mim_ff_per_um2, kit.grid_nm())
     }
 }
 

@@ -109,3 +109,38 @@ fn unwritable_folder_is_refused_and_old_file_is_kept() {
     let leftovers: Vec<_> = fs::read_dir(&out).unwrap().collect();
     assert_eq!(leftovers.len(), 1);
 }
+
+#[test]
+fn every_cell_netlist_and_the_array_are_written() {
+    let out = scratch("netlists");
+    let output = slate(&["netlist", "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    for cell in ["sh_cell", "hold_cell", "bias_tap", "sampler_array"] {
+        assert!(out.join(format!("{cell}.spice")).is_file(), "{cell}");
+    }
+    let array = fs::read_to_string(out.join("sampler_array.spice")).unwrap();
+    assert!(array.contains(".subckt sampler_array vdd vss vin vref ibias sel[0]"));
+    assert!(array.contains("outr[7]\n"));
+}
+
+#[test]
+fn an_array_of_no_channel_is_refused_and_nothing_is_written() {
+    let out = scratch("no_channel");
+    let output = slate(&["netlist", "--channels", "0", "--out", out.to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("at least one channel"), "{}", stderr(&output));
+    assert!(!out.exists());
+}
+
+#[test]
+fn a_cell_without_a_layout_is_refused_by_slate_layout() {
+    let out = scratch("no_layout");
+    let output = slate(&["layout", "--cell", "hold_cell", "--out", out.to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(
+        stderr(&output).contains("unknown cell 'hold_cell'"),
+        "{}",
+        stderr(&output)
+    );
+    assert!(!out.exists());
+}

@@ -30,13 +30,13 @@ make array
 make test
 ```
 
-`make array` builds `slate` and writes `build/spice/sh_cell.spice` and `build/gds/sh_cell.gds`. `make test` builds the cell too, runs the Rust tests, and runs the Python tests in `.venv`, which it creates from `requirements.txt` the first time. The Python tests include the comparison of the equations with ngspice, whose simulations `make accuracy` reports at about 45 s on three processes.
+`make array` builds `slate` and writes the netlists of every cell and of the array into `build/spice/`, and `build/gds/sh_cell.gds`. `make test` builds the cell too, runs the Rust tests, and runs the Python tests in `.venv`, which it creates from `requirements.txt` the first time. The Python tests include the comparison of the equations with ngspice, whose simulations `make accuracy` reports at about 45 s on three processes.
 
 ## Commands
 
 | Command | Reads | Writes |
 | --- | --- | --- |
-| `slate netlist` | `data/sizing.toml` | `build/spice/sh_cell.spice` |
+| `slate netlist` | `data/sizing.toml` | `build/spice/*.spice`: `sh_cell`, `sh_cell_ref` when n > 1, `hold_cell`, `bias_tap`, and `sampler_array` with the subcircuits of its cells (`--channels N`, 8 by default) |
 | `slate layout` | `data/sizing.toml` | `build/gds/sh_cell.gds` |
 | `slate devices` | `data/sizing.toml`, the grid of `data/sizer.toml`, the corners of the limits file, ngspice runs | `data/devices.toml`, the device figures at every corner and size |
 | `slate equations --corner C` | `data/sizing.toml`, `data/devices.toml`, `data/stage2_split.toml` | Ron·C, acquisition, pedestal, droop, kT/C, follower, follower-driven stage-2 and start-up figures, as a table or with `--json` |
