@@ -141,12 +141,11 @@ pub fn draw(kit: &Kit, sizing: &Sizing) -> Result<(Cell, Floorplan), String> {
     if hold_y + SIGNAL_RAIL / 2 + RAIL_GAP > vbp_rail.0 {
         return Err("the devices are too tall for the rails above them".to_string());
     }
-    if hold_y - top_pad / 2 < capacitor.top.y0 || hold_y + top_pad / 2 > capacitor.top.y1 {
+    if capacitor.top.height() < top_pad {
         return Err(format!(
-            "the hold capacitor ({} x {} um) is too short to reach its exit at y = {} um",
+            "the hold capacitor ({} x {} um) is too short to take its TopMetal1 exit",
             c1.w as f64 / 1000.0,
-            c1.l as f64 / 1000.0,
-            hold_y as f64 / 1000.0
+            c1.l as f64 / 1000.0
         ));
     }
     cell.outline = Rect::new(0, 0, width, height);
@@ -218,17 +217,48 @@ pub fn draw(kit: &Kit, sizing: &Sizing) -> Result<(Cell, Floorplan), String> {
         Layer::Metal1,
         Rect::new(follower.gate_pad.x0, follower.gate_pad.y0, follower.gate_pad.x1, hold_y),
     );
-    via_stack(&mut cell, kit, gate_x, hold_y, Layer::Metal1, Layer::Metal3);
-    via_stack(&mut cell, kit, exit_x, hold_y, Layer::Metal3, Layer::TopMetal1);
+    let gate_stack = via_stack(&mut cell, kit, gate_x, hold_y, Layer::Metal1, Layer::Metal3);
+    let exit_stack = via_stack(&mut cell, kit, exit_x, hold_y, Layer::Metal3, Layer::TopMetal1);
+
+    // Join the Metal3 pads of the two stacks with a bar as tall as they are. In a narrow
+    // cell they sit a few tens of nm apart, and the thinner hold track alone leaves a
+    // notch between them that breaks M3.b.
+    let gate_m3 = gate_stack[gate_stack.len() - 1].1;
+    let exit_m3 = exit_stack[0].1;
+    cell.add(
+        Layer::Metal3,
+        Rect::new(
+            gate_m3.x0,
+            gate_m3.y0.max(exit_m3.y0),
+            exit_m3.x1,
+            gate_m3.y1.min(exit_m3.y1),
+        ),
+    );
+
+    // Leave the top plate level with the hold track where it reaches that high, else
+    // along its top edge, and turn up to the exit stack. A small capacitor under a tall
+    // device row ends below the hold track.
+    let plate_y = hold_y.clamp(capacitor.top.y0 + top_pad / 2, capacitor.top.y1 - top_pad / 2);
     cell.add(
         Layer::TopMetal1,
         Rect::new(
             capacitor.top.x1 - top_pad,
-            hold_y - top_pad / 2,
+            plate_y - top_pad / 2,
             exit_x,
-            hold_y + top_pad / 2,
+            plate_y + top_pad / 2,
         ),
     );
+    if plate_y != hold_y {
+        cell.add(
+            Layer::TopMetal1,
+            Rect::new(
+                exit_x - top_pad / 2,
+                plate_y.min(hold_y) - top_pad / 2,
+                exit_x + top_pad / 2,
+                plate_y.max(hold_y) + top_pad / 2,
+            ),
+        );
+    }
 
     // sel: nmos gate along Metal1 to its track
     let pad = switch_n.gate_pad;
@@ -412,10 +442,37 @@ mod tests {
     }
 
     #[test]
+    fn small_capacitor_under_a_wide_follower_reaches_its_exit() {
+        let kit = Kit::from_env(KIT_NAME).unwrap();
+        let mut sizing = starting();
+        sizing.hold.c1_ff = 150.0;
+        sizing.follower = Device { w: 6.0, l: 0.5 };
+        let (cell, _) = draw(&kit, &sizing).unwrap();
+
+        // plate, exit and stack pad on TopMetal1 form one piece
+        let shapes: Vec<&Rect> = cell.on(Layer::TopMetal1).collect();
+        let mut reached = vec![false; shapes.len()];
+        reached[0] = true;
+        let mut grew = true;
+        while grew {
+            grew = false;
+            for i in 0..shapes.len() {
+                for j in 0..shapes.len() {
+                    if reached[i] && !reached[j] && shapes[i].overlaps(shapes[j]) {
+                        reached[j] = true;
+                        grew = true;
+                    }
+                }
+            }
+        }
+        assert!(reached.iter().all(|r| *r), "TopMetal1 in pieces: {shapes:?}");
+    }
+
+    #[test]
     fn capacitor_too_short_for_its_exit_is_refused() {
         let kit = Kit::from_env(KIT_NAME).unwrap();
         let mut sizing = starting();
-        sizing.hold.c1_ff = 20.0;
+        sizing.hold.c1_ff = 10.0;
         let error = draw(&kit, &sizing).unwrap_err();
         assert!(error.contains("too short"), "{error}");
     }
