@@ -52,17 +52,15 @@ pub struct Options {
 
 /// Inputs at which the transmission gate's Ron·C is taken, the span of the acquisition row.
 pub const RON_INPUTS: [f64; 5] = [0.9, 1.25, 1.65, 2.05, 2.4];
-const STAGE1_PEDESTAL_INPUTS: [f64; 3] = [1.25, 1.65, 2.05];
 /// Stage-1 inputs at the ends and the middle of 1.65 V +-400 mV, and the reference.
 pub const SIGNAL_INPUTS: [f64; 3] = [1.25, 1.65, 2.05];
 pub const REFERENCE_V: f64 = 1.65;
-/// Held and input voltages of stage 1, and the levels on both sides of the stage-2
-/// switch, at which the droop is taken.
+/// Held and input voltages of stage 1, at which its droop is taken.
 pub const STAGE1_HOLD: [f64; 3] = [1.25, 1.65, 2.05];
 pub const STAGE1_FAR: [f64; 5] = [0.9, 1.25, 1.65, 2.05, 2.4];
+/// Levels of stage 2, the stage-1 follower outputs about 0.75 V above the hold nodes, at
+/// which its hold step and its droop on both sides of its switch are taken.
 pub const STAGE2_LEVELS: [f64; 3] = [2.0, 2.4, 2.8];
-/// Stage 2 sees the stage-1 follower outputs, about 0.75 V above the hold nodes.
-const STAGE2_PEDESTAL_INPUTS: [f64; 3] = [2.0, 2.4, 2.8];
 /// Hold-node voltage at which the switch junctions are added to C1, mid-span.
 pub const JUNCTION_BIAS_V: f64 = 1.65;
 
@@ -176,7 +174,7 @@ pub struct Follower {
 
 /// Parts of the stage-2 hold step when the stage-1 follower at stage-1 input `vin` drives
 /// the switch, each over C2 and the load, mV. The channel charges are whole, before any
-/// split. The dummy has the switch's size in this release and takes its figures.
+/// split.
 #[derive(Clone, Debug, Serialize)]
 pub struct DrivenTerms {
     pub vin: f64,
@@ -355,13 +353,13 @@ pub fn evaluate(
 
     // Hold steps
     let mut stage1 = Vec::new();
-    for vin in STAGE1_PEDESTAL_INPUTS {
+    for vin in SIGNAL_INPUTS {
         let (charge_n, overlap_n) = hold_step(switch_n, Channel::N, vsb, vdd, vin, hold_ff.stage1)?;
         let (charge_p, overlap_p) = hold_step(switch_p, Channel::P, vsb, vdd, vin, hold_ff.stage1)?;
         stage1.push(step_mv(vin, charge_n + charge_p, overlap_n + overlap_p));
     }
     let mut stage2 = Vec::new();
-    for vin in STAGE2_PEDESTAL_INPUTS {
+    for vin in STAGE2_LEVELS {
         let (charge, overlap) = hold_step(stage2_switch, Channel::P, vsb, vdd, vin, hold_ff.stage2)?;
         stage2.push(step_mv(vin, charge, overlap));
     }
