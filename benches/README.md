@@ -36,6 +36,24 @@ This runs `python -m benches.cases`, the three cases of the plan's second readin
 | S2, feedthrough into a held node | the stage-2 bench, switch open at 500 ns, then its input ramps up by 0.8 V, with 0, 0.09 or 0.2 fF between input and hold node | the largest excursion of the hold node from 600 ns to 4 us, held against the capacitive divider within 5 % |
 | S3, bowed hold step | the stage-2 pedestal deck of the comparison at 2.0, 2.4 and 2.8 V, at tt and ff_cold | the middle step less the mean of the outer two |
 
+## Sizing check
+
+```
+make sizing-check
+```
+
+This runs `python -m benches.sizing_check`, which simulates the sizes of `data/sizing.toml` on channels 0 and 7 at schematic level at every corner and compares them with `slate size --evaluate`. Each channel has a signal and a reference stage-1 cell driving its stage-2 switch and dummy onto C2 and 20 fF, all on one master mirror fed 200 nA, with the array's timing. The selects start high and open at 100 ns, so that the operating point has every node tracking. One deck of six frames per corner gives every figure.
+
+| Frame | Signal input | Figure |
+| --- | --- | --- |
+| 1 | 0.9 V | none, the start from the operating point |
+| 2, 3 | 2.4 V, then 0.9 V | acquisition error, rising and falling, at the read instant |
+| 4 | 1.25 V | pedestal at -400 mV |
+| 5 | 2.05 V | pedestal at +400 mV, and the residue of channel 0's 0.8 V stage-2 rise at the instant `sel[7]` starts to fall |
+| 6 | 1.25 V | pedestal at -400 mV after a full-span fall, and the supply current of a channel over the frame |
+
+The pedestal is the held `outs - outr` less `f1s - f1r` at the sample's read instant (review V1). It is compared as a difference in millivolts and must stay within the sizer's pedestal figure after its margins. The acquisition error, the rise residue and the supply current are compared as ratios, within the tolerances of `ron_c`, `follower_settle` and `follower_slew` in `data/accuracy.toml`. Where both the simulated and the predicted acquisition error or residue lie below 1 % of their limit, no ratio is formed and the point says so. A point outside its tolerance is written with `within = false` and is a `miss:` row of `signoff/pending`, which a test keeps in step with the file. The decks run at `reltol=1e-8`, because at ngspice's default the 10 ns maximum step did not resolve the pedestal against a 1 ns step.
+
 ## Bench circuits
 
 The static cell is `build/spice/sh_cell.spice` as `slate netlist` writes it (`make array`), with these bench sources.
@@ -132,3 +150,5 @@ A point outside its tolerance stays a test. It is marked as a known miss in `tes
 | start-up frames | an ideal switch closing onto 2.4 V through 100 kΩ and 4 pF for each 400 ns select | 8 frames to 1 mV, as ceil(ln(2.4 V / 1 mV)), and a rise of 2.4 V (e⁻² − e⁻³) from the second frame to the third within 2 % |
 
 The same file tests the ratio limits just past and just inside a factor of 2 in both directions, the worst ratio with its values in both orders, and a missing, garbled, failed or empty ngspice output, each of which must raise. `tests/python/test_stage2_checks.py` does the same for the stage-2 terms at a factor of 1.5 and for a negative ratio. It also covers the frame count just either side of 1 mV and over outputs in both orders, the budget's largest step in both orders, the split fractions against a hand calculation and outside 0 to 1, and a missing or garbled measurement of the driven bench and a garbled split file, each of which must raise.
+
+`tests/python/test_sizing_check.py` runs the sizing check's measurements unchanged on circuits of ideal switches, resistors, capacitors and followers against hand calculations, and tests its tolerances just past and just inside, the floor just either side of 1 %, the worst over channels and directions in both orders, and a missing or garbled figure, JSON or accuracy file, each of which must raise.
