@@ -3,14 +3,18 @@ PYTHON ?= python3
 VENV := .venv
 SLATE := target/release/slate
 
-.PHONY: array test devices split accuracy sizing sizing-check cases signoff clean
+.PHONY: array floorplan test devices split accuracy sizing sizing-check cases coupling signoff clean
 
 array:
 	$(CARGO) build --release --locked
 	$(SLATE) netlist
 	$(SLATE) layout
 
-# The floorplan tests read the GDS, so the cell is built first
+# The column's heights, rails and lanes at the chosen sizes, for doc/floorplan.rst
+floorplan: array
+	$(SLATE) layout --report doc/floorplan_figures.rst
+
+# The floorplan tests read the GDS, so the cells are built first
 test: array $(VENV)/installed
 	$(CARGO) test --release --locked
 	$(VENV)/bin/python -m pytest tests/python
@@ -45,6 +49,10 @@ sizing-check: array $(VENV)/installed
 # The three cases of the plan's second reading, on the smallest circuits that show them
 cases: array $(VENV)/installed
 	$(VENV)/bin/python -m benches.cases
+
+# Coupling from f1s to the held nodes of its cells, extracted by signoff, written to data/coupling.toml
+coupling: array $(VENV)/installed
+	$(VENV)/bin/python -m benches.coupling
 
 signoff: array
 	signoff run signoff/sampler.toml

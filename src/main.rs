@@ -5,22 +5,21 @@ use clap::{Args, Parser, Subcommand};
 
 use slate_sampler::devices::characterise;
 use slate_sampler::kit::{Kit, KIT_NAME};
-use slate_sampler::layout::{self, sh_cell};
+use slate_sampler::layout::{self, column};
 use slate_sampler::netlist;
 use slate_sampler::output::{prepare_dir, write_atomic};
 use slate_sampler::sizing::{self, Sizing};
 use slate_sampler::{equations, paper, sizer};
 
-/// The cells whose netlists and layouts this release can write. The reference stage-1
-/// cell is written only when the sizing scales its follower.
-const NETLISTS: [&str; 5] = [
+/// The cells whose netlists this release can write, besides one strap for each channel.
+const NETLISTS: [&str; 6] = [
     netlist::STAGE1,
     netlist::STAGE1_REFERENCE,
     netlist::HOLD,
     netlist::BIAS,
+    netlist::STRAP_END,
     netlist::ARRAY,
 ];
-const LAYOUTS: [&str; 1] = [sh_cell::NAME];
 
 #[derive(Parser)]
 #[command(name = "slate", about = "Sample-and-hold array generator for IHP SG13G2", version)]
@@ -60,9 +59,12 @@ struct Outputs {
     /// Folder to write into
     #[arg(long)]
     out: Option<PathBuf>,
-    /// Channels of the array's netlist
+    /// Channels of the array
     #[arg(long, default_value_t = netlist::CHANNELS)]
     channels: usize,
+    /// Write the floorplan's figures to this file as reStructuredText (slate layout)
+    #[arg(long)]
+    report: Option<PathBuf>,
 }
 
 fn main() -> ExitCode {
@@ -86,36 +88,57 @@ fn run(cli: Cli) -> Result<(), String> {
         Command::Size(options) => return sizer::run(&cli.kit, options),
     };
     let layout = matches!(cli.command, Command::Layout(_));
-    let known: &[&'static str] = if layout { &LAYOUTS } else { &NETLISTS };
+    if outputs.report.is_some() && !layout {
+        return Err("--report is written by slate layout".to_string());
+    }
+    if outputs.channels == 0 {
+        return Err("an array needs at least one channel".to_string());
+    }
     let kit = Kit::from_env(&cli.kit).map_err(|e| e.to_string())?;
     let sizing = Sizing::read(&outputs.sizing, &kit).map_err(|e| e.to_string())?;
-    let mut cells = chosen_cells(&outputs.cells, known)?;
-    if outputs.cells.is_empty() && sizing.bias.reference_scale == 1 {
-        cells.retain(|cell| *cell != netlist::STAGE1_REFERENCE);
-    }
 
     // Everything is made before the first file is written.
-    let mut files = Vec::new();
-    for cell in &cells {
-        let bytes = if layout {
-            layout_of(cell, &kit, &sizing)?
-        } else {
-            netlist_of(cell, &kit, &sizing, outputs.channels)?.into_bytes()
-        };
-        files.push((format!("{cell}.{extension}"), bytes));
+    let out = outputs.out.clone().unwrap_or_else(|| PathBuf::from(default_out));
+    let mut files: Vec<(PathBuf, Vec<u8>)> = Vec::new();
+    if layout {
+        let (cells, plan) = column::build(&kit, &sizing, outputs.channels)?;
+        let known: Vec<String> = cells.iter().map(|c| c.name.clone()).collect();
+        for name in chosen_cells(&outputs.cells, &known)? {
+            let cell = cells.iter().find(|c| c.name == name).expect("a known cell");
+            let bytes = layout::gds_bytes(&layout::to_gds(&kit, &[cell]))?;
+            files.push((out.join(format!("{name}.{extension}")), bytes));
+        }
+        if let Some(report) = &outputs.report {
+            let text = plan.report(&outputs.sizing.display().to_string());
+            files.push((report.clone(), text.into_bytes()));
+        }
+    } else {
+        let mut known: Vec<String> = NETLISTS.iter().map(|n| n.to_string()).collect();
+        known.extend((0..outputs.channels).map(netlist::strap_name));
+        for name in chosen_cells(&outputs.cells, &known)? {
+            let text = netlist_of(&name, &kit, &sizing, outputs.channels)?;
+            files.push((out.join(format!("{name}.{extension}")), text.into_bytes()));
+        }
     }
 
-    let out = outputs.out.clone().unwrap_or_else(|| PathBuf::from(default_out));
+    if let Some(report) = &outputs.report {
+        let folder = report
+            .parent()
+            .filter(|p| !p.as_os_str().is_empty())
+            .unwrap_or(Path::new("."));
+        if !folder.is_dir() && folder != out.as_path() {
+            return Err(format!("the report's folder {} does not exist", folder.display()));
+        }
+    }
     prepare_dir(&out)?;
-    for (name, bytes) in &files {
-        let path = out.join(name);
-        write_atomic(&path, bytes)?;
-        println!("{}", Path::new(&path).display());
+    for (path, bytes) in &files {
+        write_atomic(path, bytes)?;
+        println!("{}", Path::new(path).display());
     }
     Ok(())
 }
 
-fn chosen_cells(asked: &[String], known: &[&'static str]) -> Result<Vec<&'static str>, String> {
+fn chosen_cells(asked: &[String], known: &[String]) -> Result<Vec<String>, String> {
     if asked.is_empty() {
         return Ok(known.to_vec());
     }
@@ -125,7 +148,7 @@ fn chosen_cells(asked: &[String], known: &[&'static str]) -> Result<Vec<&'static
             known
                 .iter()
                 .find(|cell| *cell == name)
-                .copied()
+                .cloned()
                 .ok_or_else(|| format!("unknown cell '{name}'; the cells are {}", known.join(", ")))
         })
         .collect()
@@ -137,17 +160,11 @@ fn netlist_of(cell: &str, kit: &Kit, sizing: &Sizing, channels: usize) -> Result
         netlist::STAGE1_REFERENCE => Ok(netlist::sh_cell_ref(kit, sizing)),
         netlist::HOLD => Ok(netlist::hold_cell(kit, sizing)),
         netlist::BIAS => Ok(netlist::bias_tap(sizing)),
+        netlist::STRAP_END => Ok(netlist::strap_end(channels)),
         netlist::ARRAY => netlist::sampler_array(kit, sizing, channels),
-        other => Err(format!("no netlist for cell '{other}'")),
-    }
-}
-
-fn layout_of(cell: &str, kit: &Kit, sizing: &Sizing) -> Result<Vec<u8>, String> {
-    match cell {
-        sh_cell::NAME => {
-            let (drawn, _) = sh_cell::draw(kit, sizing).map_err(|e| format!("{cell}: {e}"))?;
-            layout::gds_bytes(&layout::to_gds(kit, &[&drawn]))
-        }
-        other => Err(format!("no layout for cell '{other}'")),
+        other => match (0..channels).find(|k| netlist::strap_name(*k) == other) {
+            Some(k) => Ok(netlist::sel_strap(channels, k)),
+            None => Err(format!("no netlist for cell '{other}'")),
+        },
     }
 }

@@ -13,12 +13,12 @@ fn mos(name: &str, nodes: [&str; 4], model: &str, w: i64, l: i64) -> String {
     format!("X{name} {} {model} w={} l={} ng=1 m=1\n", nodes.join(" "), um(w), um(l))
 }
 
-/// Names of the cells that `slate netlist` writes beside the array, in the order the
-/// array's file holds them. The reference stage-1 cell is its own cell only at n > 1.
+/// Names of the cells that `slate netlist` writes beside the array.
 pub const STAGE1: &str = "sh_cell";
 pub const STAGE1_REFERENCE: &str = "sh_cell_ref";
 pub const HOLD: &str = "hold_cell";
 pub const BIAS: &str = "bias_tap";
+pub const STRAP_END: &str = "strap_end";
 pub const ARRAY: &str = "sampler_array";
 
 /// The number of channels of the plan.
@@ -129,6 +129,37 @@ pub fn bias_tap(sizing: &Sizing) -> String {
     text
 }
 
+/// Name of the strap cell of `channel`.
+pub fn strap_name(channel: usize) -> String {
+    format!("sel_strap_{channel}")
+}
+
+/// The select bus from the bottom track up, the order of a strap cell's ports.
+fn bus(channels: usize) -> Vec<String> {
+    (0..channels)
+        .flat_map(|k| [format!("sel[{k}]"), format!("selb[{k}]")])
+        .collect()
+}
+
+/// The strap of one channel. It is wiring alone, and its ports are the sixteen tracks of
+/// the bus that it carries.
+pub fn sel_strap(channels: usize, channel: usize) -> String {
+    let name = strap_name(channel);
+    format!(
+        "* Select strap of channel {channel}, written by `slate netlist`. It holds no device.\n.subckt {name} {}\n.ends {name}\n",
+        bus(channels).join(" ")
+    )
+}
+
+/// The end of the bus, which ties the stage-2 selects to the last channel's pair. It is
+/// wiring alone.
+pub fn strap_end(channels: usize) -> String {
+    let last = channels.saturating_sub(1);
+    format!(
+        "* End of the select bus, written by `slate netlist`. It holds no device.\n.subckt {STRAP_END} sel[{last}] selb[{last}]\n.ends {STRAP_END}\n"
+    )
+}
+
 /// Ports of the array for `channels` channels, in the plan's order.
 pub fn array_ports(channels: usize) -> Vec<String> {
     let mut ports: Vec<String> = ["vdd", "vss", "vin", "vref", "ibias"]
@@ -148,8 +179,6 @@ pub fn sampler_array(kit: &Kit, sizing: &Sizing, channels: usize) -> Result<Stri
     if channels == 0 {
         return Err("an array needs at least one channel".to_string());
     }
-    let scaled = sizing.bias.reference_scale > 1;
-    let reference = if scaled { STAGE1_REFERENCE } else { STAGE1 };
     let last = channels - 1;
 
     let mut text = String::new();
@@ -157,9 +186,7 @@ pub fn sampler_array(kit: &Kit, sizing: &Sizing, channels: usize) -> Result<Stri
         "* Sample-and-hold array of {channels} channels, written by `slate netlist` from the sizing.\n"
     ));
     text.push_str(&sh_cell(kit, sizing));
-    if scaled {
-        text.push_str(&sh_cell_ref(kit, sizing));
-    }
+    text.push_str(&sh_cell_ref(kit, sizing));
     text.push_str(&hold_cell(kit, sizing));
     text.push_str(&bias_tap(sizing));
 
@@ -171,7 +198,7 @@ pub fn sampler_array(kit: &Kit, sizing: &Sizing, channels: usize) -> Result<Stri
             "Xsignal_{k} vdd vss vin {select} ibias h1s[{k}] f1s[{k}] {STAGE1}\n"
         ));
         text.push_str(&format!(
-            "Xreference_{k} vdd vss vref {select} ibias h1r[{k}] f1r[{k}] {reference}\n"
+            "Xreference_{k} vdd vss vref {select} ibias h1r[{k}] f1r[{k}] {STAGE1_REFERENCE}\n"
         ));
         let transfer = format!("sel[{last}] selb[{last}]");
         text.push_str(&format!(
@@ -242,9 +269,8 @@ mod tests {
         assert_eq!(holds.len(), 16);
         assert!(holds.iter().all(|l| l.contains(" sel[7] selb[7] ")));
         assert!(text.contains("Xsignal_3 vdd vss vin sel[3] selb[3] ibias h1s[3] f1s[3] sh_cell"));
-        // At n = 1 the reference cell is the signal cell
-        assert!(text.contains("Xreference_3 vdd vss vref sel[3] selb[3] ibias h1r[3] f1r[3] sh_cell\n"));
-        assert!(!text.contains(STAGE1_REFERENCE));
+        // The reference row is its own cell at every n, because its lanes differ
+        assert!(text.contains("Xreference_3 vdd vss vref sel[3] selb[3] ibias h1r[3] f1r[3] sh_cell_ref\n"));
     }
 
     #[test]

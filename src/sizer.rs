@@ -850,7 +850,9 @@ impl<'a> Sizer<'a> {
     /// stage-1 cells and two hold cells. The hold cell is not drawn yet, so it is taken
     /// as C2's MIM at the stage-1 cell's ratio of cell to MIM area.
     fn area_um2(&self, kit: &Kit, sizing: &Sizing) -> Result<f64, String> {
-        let (_, plan) = sh_cell::draw(kit, sizing).map_err(|e| format!("sh_cell at the candidate's sizes: {e}"))?;
+        let drawn = sh_cell::draw(kit, sizing, sh_cell::Stage1::Signal, None)
+            .map_err(|e| format!("sh_cell at the candidate's sizes: {e}"))?;
+        let plan = drawn.footprint;
         let cell_um2 = plan.width as f64 * plan.height as f64 * 1e-6;
         let mim = |c_ff: f64| {
             let size = mim_size(c_ff, kit.mim_ff_per_um2, kit.grid_nm());

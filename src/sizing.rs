@@ -166,21 +166,22 @@ impl Sizing {
             )));
         }
 
-        let c = self.hold.c1_ff;
-        if !c.is_finite() || c <= 0.0 {
-            return Err(SizingError(format!("hold.c1_ff = {c} is not a capacitance")));
-        }
-        let mim = self.c1(kit);
-        let area = mim.w as f64 * mim.l as f64 / 1e6;
-        if mim.l < kit.nm("MIM.a") || area < kit.um("MIM.f") {
-            return Err(SizingError(format!(
-                "hold.c1_ff = {c} fF is below the kit's least MIM capacitor (rules MIM.a and MIM.f)"
-            )));
-        }
-        if area > kit.um("MIM.g") {
-            return Err(SizingError(format!(
-                "hold.c1_ff = {c} fF is above the kit's largest MIM capacitor (rule MIM.g)"
-            )));
+        for (name, c) in [("hold.c1_ff", self.hold.c1_ff), ("stage2.c2_ff", self.stage2.c2_ff)] {
+            if !c.is_finite() || c <= 0.0 {
+                return Err(SizingError(format!("{name} = {c} is not a capacitance")));
+            }
+            let mim = mim_size(c, kit.mim_ff_per_um2, grid);
+            let area = mim.w as f64 * mim.l as f64 / 1e6;
+            if mim.l < kit.nm("MIM.a") || area < kit.um("MIM.f") {
+                return Err(SizingError(format!(
+                    "{name} = {c} fF is below the kit's least MIM capacitor (rules MIM.a and MIM.f)"
+                )));
+            }
+            if area > kit.um("MIM.g") {
+                return Err(SizingError(format!(
+                    "{name} = {c} fF is above the kit's largest MIM capacitor (rule MIM.g)"
+                )));
+            }
         }
         Ok(())
     }

@@ -135,12 +135,137 @@ fn an_array_of_no_channel_is_refused_and_nothing_is_written() {
 #[test]
 fn a_cell_without_a_layout_is_refused_by_slate_layout() {
     let out = scratch("no_layout");
-    let output = slate(&["layout", "--cell", "hold_cell", "--out", out.to_str().unwrap()]);
+    let output = slate(&["layout", "--cell", "sampler_array", "--out", out.to_str().unwrap()]);
     assert!(!output.status.success());
     assert!(
-        stderr(&output).contains("unknown cell 'hold_cell'"),
+        stderr(&output).contains("unknown cell 'sampler_array'"),
         "{}",
         stderr(&output)
     );
+    assert!(!out.exists());
+}
+
+#[test]
+fn every_cell_of_the_floorplan_is_drawn() {
+    let out = scratch("floorplan");
+    let output = slate(&["layout", "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let mut cells = vec!["sh_cell", "sh_cell_ref", "hold_cell", "strap_end", "bias_tap"]
+        .into_iter()
+        .map(String::from)
+        .collect::<Vec<_>>();
+    cells.extend((0..8).map(|k| format!("sel_strap_{k}")));
+    for cell in &cells {
+        assert!(
+            fs::metadata(out.join(format!("{cell}.gds"))).unwrap().len() > 500,
+            "{cell}"
+        );
+    }
+    assert_eq!(fs::read_dir(&out).unwrap().count(), cells.len());
+}
+
+#[test]
+fn sizes_a_cell_cannot_take_are_refused_and_nothing_is_written() {
+    for (case, cell, says) in [
+        ("sizing_short_nmos", "sh_cell", "below the kit's least length"),
+        (
+            "sizing_narrow_reference",
+            "sh_cell_ref",
+            "load w over reference_scale 2 is 0.295 um",
+        ),
+        (
+            "sizing_narrow_dummy",
+            "hold_cell",
+            "stage2.dummy w = 0.295 um is below the kit's least width",
+        ),
+        (
+            "sizing_short_transfer",
+            "hold_cell",
+            "stage2.switch l = 0.395 um is below the kit's least length",
+        ),
+        (
+            "sizing_small_c2",
+            "hold_cell",
+            "stage2.c2_ff = 0.5 fF is below the kit's least MIM capacitor",
+        ),
+        ("sizing_narrow_master", "bias_tap", "master mirror's width"),
+    ] {
+        for command in ["netlist", "layout"] {
+            let out = scratch(&format!("{case}_{command}"));
+            let sizing = format!("tests/cases/{case}.toml");
+            let output = slate(&[
+                command,
+                "--cell",
+                cell,
+                "--sizing",
+                &sizing,
+                "--out",
+                out.to_str().unwrap(),
+            ]);
+            assert!(!output.status.success(), "{case} {command}");
+            assert!(stderr(&output).contains(says), "{case} {command}: {}", stderr(&output));
+            assert!(!out.exists(), "{case} {command}");
+        }
+    }
+}
+
+#[test]
+fn straps_follow_the_channel_count() {
+    let out = scratch("two_channels");
+    let output = slate(&["layout", "--channels", "2", "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(out.join("sel_strap_1.gds").is_file());
+    assert!(!out.join("sel_strap_2.gds").exists());
+
+    let refused = scratch("strap_past_the_end");
+    for command in ["netlist", "layout"] {
+        let output = slate(&[
+            command,
+            "--channels",
+            "2",
+            "--cell",
+            "sel_strap_2",
+            "--out",
+            refused.to_str().unwrap(),
+        ]);
+        assert!(!output.status.success(), "{command}");
+        assert!(
+            stderr(&output).contains("unknown cell 'sel_strap_2'"),
+            "{}",
+            stderr(&output)
+        );
+        let output = slate(&[command, "--channels", "0", "--out", refused.to_str().unwrap()]);
+        assert!(!output.status.success(), "{command}");
+        assert!(stderr(&output).contains("at least one channel"), "{}", stderr(&output));
+    }
+    assert!(!refused.exists());
+}
+
+#[test]
+fn the_committed_floorplan_figures_are_those_of_the_sizing() {
+    let out = scratch("report");
+    let report = out.join("floorplan_figures.rst");
+    let output = slate(&[
+        "layout",
+        "--out",
+        out.to_str().unwrap(),
+        "--report",
+        report.to_str().unwrap(),
+    ]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let committed = fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/doc/floorplan_figures.rst")).unwrap();
+    assert_eq!(
+        fs::read_to_string(&report).unwrap(),
+        committed,
+        "doc/floorplan_figures.rst is stale; run make floorplan"
+    );
+}
+
+#[test]
+fn a_report_is_refused_by_slate_netlist() {
+    let out = scratch("netlist_report");
+    let output = slate(&["netlist", "--report", "x.rst", "--out", out.to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("--report"), "{}", stderr(&output));
     assert!(!out.exists());
 }

@@ -1,7 +1,12 @@
 //! Rectangles, cells and their GDS stream. Coordinates are integer nanometres.
 
+pub mod bias_tap;
+pub mod blocks;
+pub mod column;
+pub mod hold_cell;
 pub mod primitives;
 pub mod sh_cell;
+pub mod strap;
 
 use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 

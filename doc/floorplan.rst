@@ -1,0 +1,159 @@
+Column floorplan
+================
+
+The array is a row of identical columns, one for each channel, with the bias tap at the
+left end and the end cell at the right. Every wire inside the array is made by abutment.
+This note fixes what lets the cells abut: the order of the rows in a column, the height of
+every rail and the x of every upright route. `slate layout` draws every cell to it, and the
+figures at the chosen sizes are at the end, written by `make floorplan`.
+
+Rows
+----
+
+A column has five rows. From the bottom up they are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Cell
+     - Holds
+   * - select bus
+     - ``sel_strap_k``
+     - the sixteen bus tracks and the vias onto channel k's pair
+   * - stage-1 reference
+     - ``sh_cell_ref``
+     - the stage-1 S/H of ``vref``
+   * - stage-1 signal
+     - ``sh_cell``
+     - the stage-1 S/H of ``vin``
+   * - stage-2 signal
+     - ``hold_cell``
+     - the transfer of ``f1s`` onto ``outs``
+   * - stage-2 reference
+     - ``hold_cell``, mirrored left to right
+     - the transfer of ``f1r`` onto ``outr``
+
+The plan lists the stage-1 signal row first. We put the reference row at the bottom
+instead, because of the follower outputs. After a transfer ``f1s[k]`` moves by up to 0.8 V
+while ``outs[k]`` holds, so its route should be short and pass no other cell. With the
+reference row at the bottom, ``f1s`` goes from the stage-1 signal row straight into the
+stage-2 signal row above it. The long route is ``f1r``, which passes the stage-1 signal
+and stage-2 signal rows, but it carries the reference, which does not move from frame to
+frame. Both stage-1 rows still sit next to the strap row, so the select pair stays short.
+
+The outputs leave at the top edge and the select bus at the bottom, so the two never
+cross.
+
+Rails
+-----
+
+Global nets run as horizontal Metal3 rails across the full width of every cell, so a cell
+abuts a copy of itself and the columns join without a wire. Every row has ``vss`` at the
+bottom and ``vdd`` at the top, both 0.6 um wide. The other rails are 0.3 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Rails from the bottom up
+   * - stage-1 reference
+     - ``vss``, ``in`` (``vref``), ``vbp``, ``vdd``
+   * - stage-1 signal
+     - ``vss``, ``in`` (``vin``), ``vbp``, ``vdd``
+   * - stage-2 rows
+     - ``vss``, ``xferb``, ``xfer``, ``vdd``
+
+The bottom two rails of a row and the device row above them are at the same heights in
+every cell, and the ThickGateOx of each row is a band across the full width. The rows are
+as tall as their cells need, so the two stage-1 rows share one height and the two stage-2
+rows another.
+
+Upright routes
+--------------
+
+Routes between rows run upright on Metal4 in two lanes, which lie under the MIM bottom
+plates and are shielded from the top plates by them. The signal lane is above the stage-1
+signal cell's output strap. The reference lane is its mirror image, at the column's width
+less the signal lane's x.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane
+     - Carries
+   * - signal
+     - ``f1s`` from the stage-1 signal cell into the stage-2 signal cell, then ``outs`` from
+       that cell's hold node up through the stage-2 reference row to the top edge
+   * - reference
+     - ``f1r`` from the stage-1 reference cell through the two rows above it into the
+       stage-2 reference cell, then ``outr`` to the top edge
+
+In the stage-2 signal cell the signal lane comes in at the bottom to the switch's input and
+leaves at the top from the hold node, in two pieces that do not meet. The stage-2
+reference row is the same ``hold_cell`` mirrored left to right. Mirroring swaps the two
+lanes, so its input meets ``f1r`` and its output leaves on the reference lane, while the
+piece that was its own input now carries ``outs`` past it. One hold cell thus serves both
+stage-2 rows. ``f1s`` never runs beside ``outr``, and it meets ``outs`` only inside the
+stage-2 signal cell, where the switch joins them.
+
+The reference cell is drawn as its own cell at every reference scale n, because its lanes
+and select tracks differ from the signal cell's. At n = 1 its devices are the signal
+cell's.
+
+Select wiring
+-------------
+
+The bus runs along the bottom of the array in the strap row, sixteen Metal3 tracks from
+``sel[0]`` at the bottom to ``selb[7]`` at the top. The strap of channel k drops vias from
+tracks ``sel[k]`` and ``selb[k]`` onto two Metal2 tracks that rise to its top edge. They
+run on through the stage-1 reference cell and end in the stage-1 signal cell just past
+its last via. Both keep at least 0.3 um from the side edges (finding R1), so neighbouring
+columns never touch.
+
+The end cell at the right of the array is as tall as the column. Its two Metal2 tracks take
+``sel[7]`` to the ``xfer`` rails and ``selb[7]`` to the ``xferb`` rails of both stage-2
+rows. It carries every rail and bus track of the column to the array's right edge.
+
+The bias tap at the left is also as tall as the column. The master mirror sits in the
+device band of the stage-1 reference row. Three Metal2 tracks join the ``vss`` and ``vdd``
+rails of all four rows and the ``vbp`` rails of both stage-1 rows, and every rail and bus
+track passes through it to the array's left edge.
+
+Probe points
+------------
+
+The benches probe the hold nodes and follower outputs through labels that the array's top
+cell puts on these shapes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Shape
+   * - ``h1s[k]``, ``h1r[k]``
+     - the Metal3 hold route of the stage-1 signal and reference cells
+   * - ``f1s[k]``, ``f1r[k]``
+     - the signal and reference lanes where they leave the stage-1 cells' top edges
+   * - ``outs[k]``, ``outr[k]``
+     - the signal and reference lanes at the array's top edge
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Run by
+   * - DRC, LVS and extraction of every leaf cell
+     - ``signoff run``, one ``[[cell]]`` each
+   * - connectivity of the strap cells and the end cell
+     - ``tests/python/test_strap.py``, because the strap cells hold no device and signoff's
+       LVS refuses a cell without one
+   * - rails and tracks meeting at every shared edge, select tracks clear of the side edges
+     - ``tests/python/test_floorplan.py`` on the built GDS
+   * - coupling from ``f1s`` to the held nodes of its cells
+     - ``python -m benches.coupling``, written to ``data/coupling.toml``
+
+.. include:: floorplan_figures.rst

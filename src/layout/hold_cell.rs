@@ -1,0 +1,211 @@
+//! The stage-2 hold cell: the lone PMOS switch from the follower's output onto C2, gated
+//! by `xferb`, and its compensation dummy gated by `xfer`, in one well on `vdd`. The
+//! switch's input sits under the signal lane, which brings `in` up from below and takes
+//! the hold node on to the row above. The capacitor lies to the left of the lane.
+
+use super::blocks::{
+    self, bar_between, drop_to, gate_to_rail, lane, pad_on, plate_exit, plate_ties, riser, row_base, strap_between,
+    top_rails, well_around, Footprint, Frame, EDGE, GATE_RISE, LANE_CLEARANCE, TIE_HEIGHT,
+};
+use super::primitives::{self, mos, round_up, tie, via_stack, Polarity};
+use super::{Cell, Rect};
+use crate::kit::{Kit, Layer};
+use crate::sizing::Sizing;
+
+pub const NAME: &str = "hold_cell";
+
+/// Ports in the order of the netlist's subcircuit.
+pub const PORTS: [&str; 6] = ["vdd", "vss", "in", "xfer", "xferb", "hold"];
+
+/// Space between the switch and the dummy, wide enough for the hold riser between their
+/// gate risers and for the pSD spacing between their implants.
+const PAIR_GAP: i64 = 900;
+
+/// Draws the cell with its input under `signal_lane`, as narrow as it goes or at the
+/// frame's width with the passing lane, or says why these sizes cannot be drawn.
+pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) -> Result<(Cell, Footprint), String> {
+    let mut cell = Cell::new(NAME);
+    let grid = kit.grid_nm();
+    let base = row_base(kit);
+    let (row, strap_y, strap) = (base.row, base.strap_y, base.strap);
+    let track_width = kit.nm("Mn.a");
+    if let Some(frame) = frame {
+        if frame.signal_lane != signal_lane {
+            return Err("the hold cell's lane is not the column's signal lane".to_string());
+        }
+    }
+
+    // switch with its input contact under the lane, then the dummy and the well tie
+    let contact_centre = kit.nm("Cnt.c") + kit.nm("Cnt.a") / 2;
+    let switch = mos(
+        &mut cell,
+        kit,
+        Polarity::P,
+        sizing.stage2_switch(),
+        signal_lane - contact_centre,
+        row,
+    );
+    let dummy = mos(
+        &mut cell,
+        kit,
+        Polarity::P,
+        sizing.stage2_dummy(),
+        switch.activ.x1 + PAIR_GAP,
+        row,
+    );
+    let p_to_tie = blocks::p_to_tie(kit);
+    let well_tie = Rect::new(
+        dummy.activ.x1 + p_to_tie,
+        row,
+        dummy.activ.x1 + p_to_tie + kit.min_width_nm(),
+        row + TIE_HEIGHT,
+    );
+    let tie_metal = tie(&mut cell, kit, false, well_tie);
+    let well = well_around(kit, &[switch.activ, dummy.activ, well_tie], &[&switch, &dummy]);
+    cell.add(Layer::NWell, well);
+
+    // substrate tie beside the well, so that the cell's substrate is vss on its own
+    let ptap_x = well.x1 + kit.nm("NW.d1") + blocks::DEVICE_GAP;
+    let ptap = Rect::new(ptap_x, row, ptap_x + kit.min_width_nm(), row + TIE_HEIGHT);
+    let ptap_metal = tie(&mut cell, kit, true, ptap);
+
+    // C2 to the left of the lane, clear of the exit stack under it
+    let c2 = sizing.c2(kit);
+    let plate_grow = kit.nm("MIM.c");
+    let mim_x = signal_lane - blocks::exit_offset(kit) - plate_grow - c2.w;
+    if mim_x < EDGE + plate_grow {
+        return Err(format!(
+            "C2 ({} x {} um) does not fit left of the signal lane at {} um",
+            c2.w as f64 / 1000.0,
+            c2.l as f64 / 1000.0,
+            signal_lane as f64 / 1000.0
+        ));
+    }
+    let mim_x = mim_x - mim_x.rem_euclid(grid);
+    let capacitor = blocks::capacitor(&mut cell, kit, c2, mim_x, EDGE + plate_grow);
+    let top_pad = primitives::stack_pad(kit, Layer::TopMetal1, Layer::Metal3, Layer::TopMetal1);
+    if capacitor.top.height() < top_pad {
+        return Err(format!(
+            "C2 ({} x {} um) is too short to take its TopMetal1 exit",
+            c2.w as f64 / 1000.0,
+            c2.l as f64 / 1000.0
+        ));
+    }
+
+    // width from the well and the lanes
+    let natural = round_up(ptap.x1 + 2 * EDGE, 2 * grid);
+    let width = match frame {
+        None => natural,
+        Some(frame) if frame.width >= natural => frame.width,
+        Some(frame) => {
+            return Err(format!(
+                "the column is {} um wide and the hold cell needs {} um",
+                frame.width as f64 / 1000.0,
+                natural as f64 / 1000.0
+            ))
+        }
+    };
+
+    // height from the capacitor or the rails above the row
+    let hold_y = switch.gate_pad.y1.max(dummy.gate_pad.y1) + GATE_RISE;
+    let (height, upper) = top_rails(kit, hold_y, &["xferb", "xfer"], capacitor.bottom.y1)?;
+    cell.outline = Rect::new(0, 0, width, height);
+    let mut rails = vec![base.vss.clone()];
+    rails.extend(upper);
+    blocks::draw_rails(&mut cell, width, &rails, true);
+    let rail_y = |name: &str| {
+        rails
+            .iter()
+            .find(|r| r.name == name)
+            .expect("a rail of the cell")
+            .centre()
+    };
+
+    // in: the switch's outer side down to the lane, which comes up from the bottom edge
+    let in_y = base.signal_y();
+    let in_stack = drop_to(&mut cell, kit, switch.left, in_y, Layer::Metal4);
+    let in_lane = lane(&mut cell, kit, signal_lane, 0, pad_on(&in_stack, Layer::Metal4).y1);
+    cell.label(Layer::Metal4, "in", signal_lane, in_lane.centre().1);
+
+    // hold: switch drain straight across to the dummy at the row, and the dummy's two
+    // sides on a strap under it. Nothing of the hold node runs down beside the input's
+    // drop, which keeps their coupling to the devices' own.
+    let joined_y = (switch.right.y0.max(dummy.left.y0), switch.right.y1.min(dummy.left.y1));
+    cell.add(
+        Layer::Metal1,
+        Rect::new(switch.right.x0, joined_y.0, dummy.left.x1, joined_y.1),
+    );
+    strap_between(&mut cell, dummy.left, dummy.right, strap_y, strap);
+    let riser_x = round_up((switch.activ.x1 + dummy.activ.x0) / 2, grid);
+    let riser_from = (joined_y.0 + joined_y.1) / 2;
+    via_stack(&mut cell, kit, riser_x, riser_from, Layer::Metal1, Layer::Metal2);
+    let riser_top = via_stack(&mut cell, kit, riser_x, hold_y, Layer::Metal2, Layer::Metal3);
+    cell.add(
+        Layer::Metal2,
+        Rect::new(riser_x - track_width / 2, riser_from, riser_x + track_width / 2, hold_y),
+    );
+
+    // hold: over to the exit stack under the lane, which takes the top plate and the
+    // route to the row above
+    let exit_stack = plate_exit(&mut cell, kit, &capacitor, signal_lane, hold_y);
+    bar_between(
+        &mut cell,
+        pad_on(&riser_top, Layer::Metal3),
+        pad_on(&exit_stack, Layer::Metal3),
+    );
+    let out_lane = lane(
+        &mut cell,
+        kit,
+        signal_lane,
+        pad_on(&exit_stack, Layer::Metal4).y0,
+        height,
+    );
+    cell.label(Layer::Metal3, "hold", riser_x, hold_y);
+
+    // gates and the well tie up to their rails
+    gate_to_rail(&mut cell, kit, switch.gate_pad, rail_y("xferb"));
+    gate_to_rail(&mut cell, kit, dummy.gate_pad, rail_y("xfer"));
+    let (tie_x, _) = tie_metal.centre();
+    let tie_top = row + TIE_HEIGHT + GATE_RISE;
+    cell.add(
+        Layer::Metal1,
+        Rect::new(tie_metal.x0, tie_metal.y0, tie_metal.x1, tie_top),
+    );
+    riser(&mut cell, kit, tie_x, tie_top, rail_y("vdd"));
+
+    // substrate tie and bottom plate to vss, the plate's ties clear of both lanes
+    drop_to(&mut cell, kit, ptap_metal, rail_y("vss"), Layer::Metal3);
+    let mut lanes_x = vec![signal_lane];
+    if let Some(frame) = frame {
+        lanes_x.push(frame.reference_lane);
+    }
+    plate_ties(&mut cell, kit, capacitor.bottom, rail_y("vss"), &lanes_x)?;
+
+    // the reference lane passes the cell
+    let mut lanes = vec![("in".to_string(), in_lane), ("out".to_string(), out_lane)];
+    if let Some(frame) = frame {
+        // Only the stacks under the signal lane reach Metal4, so the passing lane need
+        // only keep clear of that lane.
+        let passing = frame.reference_lane;
+        if (passing - signal_lane).abs() < LANE_CLEARANCE {
+            return Err("the passing lane comes too near the signal lane".to_string());
+        }
+        lanes.push(("pass".to_string(), lane(&mut cell, kit, passing, 0, height)));
+    }
+
+    // thick oxide over the row
+    let oxide = blocks::oxide_band(&mut cell, kit, width, height, well.y0, well.y1)?;
+
+    blocks::on_grid(&cell, kit)?;
+    Ok((
+        cell,
+        Footprint {
+            width,
+            height,
+            rails,
+            tracks: Vec::new(),
+            lanes,
+            oxide: Some(oxide),
+        },
+    ))
+}

@@ -1,0 +1,31 @@
+# Stage-2 dummy 5 nm under the kit's least width
+
+[switch]
+nmos_w = 0.3
+nmos_l = 0.45
+pmos_w = 0.3
+pmos_l = 0.4
+
+[hold]
+c1_ff = 200.0
+
+[follower]
+w = 4.0
+l = 1.0
+
+[load]
+w = 3.0
+l = 4.0
+
+[stage2]
+switch_w = 0.3
+switch_l = 0.4
+dummy_w = 0.295
+dummy_l = 0.4
+c2_ff = 120.0
+load_ff = 20.0
+
+[bias]
+ibias_na = 200.0
+mirror_ratio = 3.0
+reference_scale = 1

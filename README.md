@@ -2,7 +2,7 @@
 
 slate-sampler builds the serial-to-parallel sample-and-hold array that feeds a low-power analog soft-decision decoder. Channel samples arrive one after another on a single line at 1 MS/s, and the decoder core needs all eight samples of a codeword at once, held steady while it converges. Each of the eight channels samples the input and a common 1.65 V reference in a pair of stage-1 cells, so that charge injection cancels in the differential output. On the last select of a frame a stage-2 pair in every channel takes over the whole codeword and holds it for the next 8 us, while stage 1 collects the next one. Everything is drawn for IHP SG13G2 with the 3.3 V devices `sg13_hv_nmos` and `sg13_hv_pmos` and the MIM capacitor `cap_cmim`.
 
-The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and builds the stage-1 cell `sh_cell` at the chosen sizes through DRC, LVS and extraction. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. The stage-2 cell, the array and its benches follow in later releases.
+The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and draws every leaf cell of the array at the chosen sizes through DRC, LVS and extraction: the stage-1 cell `sh_cell` and its reference variant `sh_cell_ref`, the stage-2 `hold_cell`, the select straps `sel_strap_0` to `sel_strap_7`, the end cell `strap_end` and the `bias_tap`. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. The tiler that abuts the cells into the array, and the array's benches, follow in later releases.
 
 ## The stage-1 cell
 
@@ -19,7 +19,9 @@ The tool `slate` is a Rust program that sizes the cells, writes their netlists a
 | `hold` | hold node, top plate of the capacitor |
 | `out` | follower output |
 
-The array will be tiled by abutment, so the cell keeps a fixed floorplan. Its outline is the prBoundary rectangle. The rails `vdd`, `vss`, `in` and `vbp` run on Metal3 across the whole width. The `sel` and `selb` tracks run on Metal2 from the bottom edge to the top edge and stay at least 0.3 um inside the side edges, so that neighbouring columns never join their selects. The Python tests check this on the built layout.
+## The column
+
+The array will be tiled by abutment, so every cell is drawn to one column floorplan, described in `doc/floorplan.rst`. From the bottom up a column holds the select strap, the stage-1 reference cell, the stage-1 signal cell and two hold cells, the top one mirrored. Each outline is the prBoundary rectangle. The global nets run on Metal3 rails across the whole width of every cell, the routes between rows on two Metal4 lanes, and the select pair on Metal2 tracks at least 0.3 um inside the side edges, so that neighbouring columns never join their selects. The Python tests check on the built layouts that every rail and track meets its neighbour's at every shared edge of the array, and that the strap cells join each select only where they should.
 
 ## Set-up
 
@@ -30,22 +32,22 @@ make array
 make test
 ```
 
-`make array` builds `slate` and writes the netlists of every cell and of the array into `build/spice/`, and `build/gds/sh_cell.gds`. `make test` builds the cell too, runs the Rust tests, and runs the Python tests in `.venv`, which it creates from `requirements.txt` the first time. The Python tests include the comparison of the equations with ngspice, whose simulations `make accuracy` reports at about 45 s on three processes.
+`make array` builds `slate` and writes the netlists of every cell and of the array into `build/spice/`, and the layout of every cell into `build/gds/`. `make test` builds the cells too, runs the Rust tests, and runs the Python tests in `.venv`, which it creates from `requirements.txt` the first time. The Python tests include the comparison of the equations with ngspice, whose simulations `make accuracy` reports at about 45 s on three processes.
 
 ## Commands
 
 | Command | Reads | Writes |
 | --- | --- | --- |
-| `slate netlist` | `data/sizing.toml` | `build/spice/*.spice`: `sh_cell`, `sh_cell_ref` when n > 1, `hold_cell`, `bias_tap`, and `sampler_array` with the subcircuits of its cells (`--channels N`, 8 by default) |
-| `slate layout` | `data/sizing.toml` | `build/gds/sh_cell.gds` |
+| `slate netlist` | `data/sizing.toml` | `build/spice/*.spice`: `sh_cell`, `sh_cell_ref`, `hold_cell`, `bias_tap`, one `sel_strap_k` for each channel, `strap_end`, and `sampler_array` with the subcircuits of its cells (`--channels N`, 8 by default) |
+| `slate layout` | `data/sizing.toml` | `build/gds/*.gds`, every cell of the column floorplan, and with `--report FILE` the floorplan's figures |
 | `slate devices` | `data/sizing.toml`, the grid of `data/sizer.toml`, the corners of the limits file, ngspice runs | `data/devices.toml`, the device figures at every corner and size |
 | `slate equations --corner C` | `data/sizing.toml`, `data/devices.toml`, `data/stage2_split.toml` | Ron·C, acquisition, pedestal, droop, kT/C, follower, follower-driven stage-2 and start-up figures, as a table or with `--json` |
 | `slate paper --corner C` | `data/devices.toml` | the paper's 20 Ron·C clock rule for its own cell, recomputed on this kit |
 | `slate size` | `data/sizer.toml`, `data/devices.toml`, `data/accuracy.toml`, `data/stage2_split.toml`, the limits file | `data/sizing.toml`, and with `--report` its report; `--evaluate FILE` judges one sizing at every corner instead |
 
-`data/devices.toml`, `data/stage2_split.toml`, `data/accuracy.toml`, `data/sizing.toml` and `data/sizing_check.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make sizing` runs `slate size` and writes the sizing with its report `doc/sizing.rst`, and `make sizing-check` simulates the chosen sizes on channels 0 and 7 and writes the last. The sizer's grid, margins and held-back shares are set, each with its reason, in `data/sizer.toml`.
+`data/devices.toml`, `data/stage2_split.toml`, `data/accuracy.toml`, `data/sizing.toml`, `data/sizing_check.toml` and `data/coupling.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make sizing` runs `slate size` and writes the sizing with its report `doc/sizing.rst`, and `make sizing-check` simulates the chosen sizes on channels 0 and 7 and writes the last. The sizer's grid, margins and held-back shares are set, each with its reason, in `data/sizer.toml`.
 
-The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `benches/README.md` describes the decks.
+The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `make floorplan` writes the column's heights, rails and lanes to `doc/floorplan_figures.rst`, and `make coupling` extracts `sh_cell` and `hold_cell` with `signoff extract` and writes the coupling from `f1s` to the held nodes to `data/coupling.toml`. `benches/README.md` describes the decks.
 
 ## Tools
 
@@ -66,7 +68,7 @@ The data depend on one another. After a change of the grid, `make devices` comes
 make signoff
 ```
 
-This runs `signoff run signoff/sampler.toml` on the built cell. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row each with its reason. CI accepts PASS or OPEN, and prints the pending list at the end. The reports and tool logs of a run are in `build/signoff/sampler/`.
+This runs `signoff run signoff/sampler.toml` on the built cells. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row each with its reason. CI accepts PASS or OPEN, and prints the pending list at the end. The reports and tool logs of a run are in `build/signoff/sampler/`.
 
 The specification is `signoff/sampler.limits.toml`, a byte-equal copy of the locked limits file. The lock check of `signoff` compares the two, so the copy is never edited here.
 
@@ -75,12 +77,12 @@ The specification is `signoff/sampler.limits.toml`, a byte-equal copy of the loc
 | Path | Contents |
 | --- | --- |
 | `src/` | the Rust tool `slate` |
-| `data/` | the sizer's settings, the sizing and its check, the device figures, the stage-2 split fractions and the accuracy of the equations |
-| `benches/` | the ngspice runner, the decks of the equations comparison and the case studies |
+| `data/` | the sizer's settings, the sizing and its check, the device figures, the stage-2 split fractions, the accuracy of the equations and the extracted coupling of `f1s` |
+| `benches/` | the ngspice runner, the decks of the equations comparison, the case studies and the coupling report |
 | `signoff/` | the sign-off configuration, the copied limits file and the pending list |
 | `tests/` | the Rust tests of `slate` |
-| `tests/python/` | the Python tests: the floorplan of `sh_cell`, the equations against ngspice, the checks of the measurements and the case studies |
+| `tests/python/` | the Python tests: the column floorplan, the connectivity of the strap cells, the equations against ngspice, the checks of the measurements and the case studies |
 | `tests/cases/` | test inputs written by the project |
-| `doc/` | the design review findings, the bench definitions, the sizer rules and the sizing report |
+| `doc/` | the design review findings, the column floorplan, the bench definitions, the sizer rules and the sizing report |
 | `.ci/run` | the CI script |
-| `Makefile` | `array`, `test`, `devices`, `split`, `accuracy`, `sizing`, `sizing-check`, `cases`, `signoff` and `clean` |
+| `Makefile` | `array`, `floorplan`, `test`, `devices`, `split`, `accuracy`, `sizing`, `sizing-check`, `cases`, `coupling`, `signoff` and `clean` |
