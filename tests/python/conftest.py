@@ -7,7 +7,7 @@ from benches import compare
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# Hand-made cell in um, drawn to the contract with room to spare
+# A cell drawn here in um to the contract, with room to spare
 WIDTH, HEIGHT = 20.0, 12.0
 RAILS = {
     "vss": (0.0, 0.2, 20.0, 0.8),
@@ -25,32 +25,39 @@ PADS = {
 }
 
 
-def _draw(rails=None, tracks=None, unlabelled=()):
+def _draw(name="sh_cell", rails=None, tracks=None, pads=None, unlabelled=(), shapes=(), height=HEIGHT):
+    """A cell drawn here in um. An entry of None in rails, tracks or pads leaves that port out."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("sh_cell")
+    cell = layout.create_cell(name)
 
     def box(layer, left, bottom, right, top):
         cell.shapes(layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
 
-    def label(layer, name, left, bottom, right, top):
-        if name not in unlabelled:
+    def label(layer, port, left, bottom, right, top):
+        if port not in unlabelled:
             where = db.DTrans((left + right) / 2, (bottom + top) / 2)
-            cell.shapes(layout.layer(*layer)).insert(db.DText(name, where))
+            cell.shapes(layout.layer(*layer)).insert(db.DText(port, where))
 
-    box((189, 0), 0.0, 0.0, WIDTH, HEIGHT)
+    def drawn(contract, changes):
+        return {port: value for port, value in {**contract, **(changes or {})}.items() if value is not None}
 
-    for name, edges in {**RAILS, **(rails or {})}.items():
+    box((189, 0), 0.0, 0.0, WIDTH, height)
+
+    for port, edges in drawn(RAILS, rails).items():
         box((30, 0), *edges)
-        label((30, 25), name, *edges)
+        label((30, 25), port, *edges)
 
-    for name, edges in {**TRACKS, **(tracks or {})}.items():
+    for port, edges in drawn(TRACKS, tracks).items():
         box((10, 0), *edges)
-        label((10, 25), name, *edges)
+        label((10, 25), port, *edges)
 
-    for name, (metal, text, edges) in PADS.items():
+    for port, (metal, text, edges) in drawn(PADS, pads).items():
         box(metal, *edges)
-        label(text, name, *edges)
+        label(text, port, *edges)
+
+    for layer, edges in shapes:
+        box(layer, *edges)
 
     return layout
 
@@ -62,7 +69,7 @@ def draw():
 
 @pytest.fixture(scope="session")
 def built_gds():
-    return ROOT / "build" / "gds" / "sh_cell.gds"
+    return ROOT / "build" / "gds"
 
 
 @pytest.fixture(scope="session")
