@@ -1,0 +1,294 @@
+"""Coupling from each stage-1 signal follower output f1s to the held nodes that share a
+cell with it, read from the cells as `signoff extract` writes them.
+
+The extractor gives each cell flat with its wiring capacitors as lines `CwN netA netB
+farads`. The coupling of two nets is the sum of those lines in either order. For the
+stage-2 hold node outs it is also given as the step that a 0.8 V move of f1s leaves on
+the held output, and data/coupling.toml gets one entry for each cell.
+"""
+
+from __future__ import annotations
+
+import math
+import subprocess
+import sys
+import tomllib
+from collections.abc import Sequence
+from dataclasses import dataclass
+from pathlib import Path
+
+from benches.compare import value
+from benches.spice import ROOT
+
+COUPLING = ROOT / "data" / "coupling.toml"
+SIZING = ROOT / "data" / "sizing.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+COMMAND = "python -m benches.coupling"
+SIGNOFF = ("signoff",)
+CONFIG = "signoff/sampler.toml"
+TIME_OUT_S = 300
+
+# f1s moves by up to 0.8 V after a transfer while outs holds
+MOVE_V = 0.8
+
+
+class CouplingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Held:
+    net: str
+    node: str
+    steps: bool
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    f1s: str
+    held: tuple[Held, ...]
+
+
+# The mirrored hold_cell carries f1r on `in` and sh_cell_ref carries no f1s, so neither
+# is read. The stage-1 hold node h1s is the follower's own gate, bootstrapped by f1s, so
+# it is given no step.
+CELLS = (
+    Cell("sh_cell", "out", (Held("hold", "h1s", steps=False),)),
+    Cell("hold_cell", "in", (Held("hold", "outs", steps=True),)),
+)
+
+
+@dataclass(frozen=True)
+class Extracted:
+    cell: str
+    source: str
+    ports: tuple[str, ...]
+    # Wiring capacitors as (net, net, farads)
+    wiring: tuple[tuple[str, str, float], ...]
+
+
+@dataclass(frozen=True)
+class Coupling:
+    cell: str
+    f1s: str
+    held: Held
+    coupling_ff: float
+    step_mv: float | None
+
+
+# Extraction
+
+def extract(
+    cells: Sequence[str],
+    command: Sequence[str] = SIGNOFF,
+    folder: Path = EXTRACTED,
+    time_out_s: float = TIME_OUT_S,
+) -> dict[str, Path]:
+    """Runs `signoff extract` on `cells` and returns the netlist it wrote for each."""
+    paths = {cell: folder / f"{cell}.spice" for cell in cells}
+
+    # Remove the old netlists first, so that a run that writes nothing is never read from a stale file.
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+
+    line = [*command, "extract", CONFIG, *cells]
+    shown = " ".join(line)
+    try:
+        finished = subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=time_out_s)
+    except FileNotFoundError as error:
+        raise CouplingError(f"{command[0]} is missing; the project's sign-off tool extracts the cells") from error
+    except subprocess.TimeoutExpired as error:
+        raise CouplingError(f"{shown} did not end within {time_out_s:g} s") from error
+    if finished.returncode != 0:
+        message = finished.stderr.strip() or finished.stdout.strip() or "no message"
+        raise CouplingError(
+            f"{shown} failed with status {finished.returncode}: {message}; make array writes the cells it reads"
+        )
+
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    if missing:
+        raise CouplingError(f"{shown} ended without writing {', '.join(missing)}")
+    return paths
+
+
+# Parsing
+
+def farads(word: str, place: str) -> float:
+    try:
+        capacitance = float(word)
+    except ValueError:
+        raise CouplingError(f"{place}: {word!r} is not a capacitance in farads") from None
+    if not math.isfinite(capacitance) or capacitance <= 0.0:
+        raise CouplingError(f"{place}: {word!r} is not a positive capacitance in farads")
+    return capacitance
+
+
+def parse_extracted(text: str, cell: str, source: str) -> Extracted:
+    """The ports and wiring capacitors of the one subcircuit `cell` in `text`. Every line
+    is either a comment, the subcircuit's own card or a device, and anything else raises,
+    because a continuation or an unknown card could carry a capacitor that is not read."""
+    ports: tuple[str, ...] | None = None
+    ended = False
+    wiring = []
+    for number, line in enumerate(text.splitlines(), 1):
+        place = f"{source}:{number}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        card = words[0].lower()
+        if ended:
+            raise CouplingError(f"{place}: {words[0]} follows the end of {cell}")
+
+        if card == ".subckt":
+            if ports is not None:
+                raise CouplingError(f"{place}: a second subcircuit inside {cell}")
+            if len(words) < 2 or words[1] != cell:
+                raise CouplingError(f"{place}: subcircuit {' '.join(words[1:2]) or 'without a name'}, not {cell}")
+            ports = tuple(words[2:])
+        elif card == ".ends":
+            if ports is None:
+                raise CouplingError(f"{place}: .ends before .subckt {cell}")
+            ended = True
+        elif ports is None:
+            raise CouplingError(f"{place}: {words[0]} outside .subckt {cell}")
+        elif card.startswith("cw"):
+            if len(words) != 4:
+                raise CouplingError(f"{place}: a wiring capacitor needs two nets and a value, not {line.strip()!r}")
+            wiring.append((words[1], words[2], farads(words[3], place)))
+        elif card[0] not in "xcrmdq":
+            raise CouplingError(f"{place}: cannot read {line.strip()!r}")
+
+    if ports is None:
+        raise CouplingError(f"{source} has no .subckt {cell}")
+    if not ended:
+        raise CouplingError(f"{source} ends inside {cell}, without .ends")
+    return Extracted(cell, source, ports, tuple(wiring))
+
+
+def read_extracted(path: Path, cell: str) -> Extracted:
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CouplingError(f"cannot read the extracted {cell}: {error}") from error
+    return parse_extracted(text, cell, str(path))
+
+
+def coupling_ff(extracted: Extracted, first: str, second: str) -> float:
+    """The sum of the wiring capacitors between two ports, in either order, in fF. A port
+    that is missing and a pair with no capacitor both raise, because a zero read from
+    them could hide a renamed net or a dropped line."""
+    for net in (first, second):
+        if net not in extracted.ports:
+            raise CouplingError(f"{extracted.source}: {extracted.cell} has no port {net}")
+    if first == second:
+        raise CouplingError(f"{extracted.cell}: {first} cannot couple to itself")
+
+    found = [capacitance for a, b, capacitance in extracted.wiring if {a, b} == {first, second}]
+    if not found:
+        raise CouplingError(f"{extracted.source} has no wiring capacitor between {first} and {second}")
+    return sum(found) * 1e15
+
+
+# Held output
+
+def stage2_load_ff(path: Path = SIZING) -> tuple[float, float]:
+    """C2 and the decoder's load on a held output, fF, from the sizing."""
+    try:
+        stage2 = tomllib.loads(path.read_text())["stage2"]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CouplingError(f"cannot read the sizing {path}: {error}") from error
+    except KeyError:
+        raise CouplingError(f"{path} has no [stage2]") from None
+
+    load = []
+    for key in ("c2_ff", "load_ff"):
+        number = stage2.get(key)
+        if isinstance(number, bool) or not isinstance(number, (int, float)) or not number > 0.0:
+            raise CouplingError(f"{path}: [stage2] {key} = {number!r} is not a positive capacitance")
+        load.append(float(number))
+    return load[0], load[1]
+
+
+def step_mv(coupling: float, c2_ff: float, load_ff: float, move_v: float = MOVE_V) -> float:
+    """Step of a held output for a move of f1s, through `coupling` fF onto C2 and the load."""
+    return move_v * coupling / (c2_ff + load_ff + coupling) * 1e3
+
+
+# Run
+
+def couplings(
+    netlists: dict[str, Extracted], c2_ff: float, load_ff: float, cells: Sequence[Cell] = CELLS
+) -> list[Coupling]:
+    found = []
+    for cell in cells:
+        extracted = netlists[cell.name]
+        for held in cell.held:
+            coupling = coupling_ff(extracted, cell.f1s, held.net)
+            step = step_mv(coupling, c2_ff, load_ff) if held.steps else None
+            found.append(Coupling(cell.name, cell.f1s, held, coupling, step))
+    return found
+
+
+def collect() -> tuple[list[Coupling], float, float]:
+    names = [cell.name for cell in CELLS]
+    paths = extract(names)
+    netlists = {name: read_extracted(paths[name], name) for name in names}
+    c2_ff, load_ff = stage2_load_ff()
+    return couplings(netlists, c2_ff, load_ff), c2_ff, load_ff
+
+
+def toml_text(found: list[Coupling], c2_ff: float, load_ff: float, cells: Sequence[Cell] = CELLS) -> str:
+    lines = [
+        f"# Generated by `{COMMAND}`. Do not edit.",
+        "# Coupling from the stage-1 signal follower output f1s to each held node in the same",
+        "# cell, the sum of the wiring capacitors between the two nets that",
+        f"# `signoff extract {CONFIG} {' '.join(cell.name for cell in cells)}` wrote, in fF.",
+        "# Coupling through a net without a label is not counted. For the stage-2 hold node",
+        f"# outs, step_mv is the step of the held output for a {MOVE_V:g} V move of f1s,",
+        f"# {MOVE_V:g} V x C / (C2 + load + C). The stage-1 hold node h1s is the follower's",
+        "# own gate, bootstrapped by f1s, so it has no step.",
+        "",
+        f'command = "{COMMAND}"',
+        f"move_v = {value(MOVE_V)}",
+        f"c2_ff = {value(c2_ff)}",
+        f"load_ff = {value(load_ff)}",
+    ]
+    for cell in cells:
+        lines += ["", "[[cell]]", f'name = "{cell.name}"', f'f1s = "{cell.f1s}"']
+        for coupling in found:
+            if coupling.cell != cell.name:
+                continue
+            lines += [
+                "",
+                "[[cell.held]]",
+                f'net = "{coupling.held.net}"',
+                f'node = "{coupling.held.node}"',
+                f"coupling_ff = {value(coupling.coupling_ff)}",
+            ]
+            if coupling.step_mv is not None:
+                lines.append(f"step_mv = {value(coupling.step_mv)}")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main() -> int:
+    try:
+        found, c2_ff, load_ff = collect()
+    except CouplingError as error:
+        print(f"benches.coupling: {error}", file=sys.stderr)
+        return 1
+    COUPLING.write_text(toml_text(found, c2_ff, load_ff))
+
+    for coupling in found:
+        step = "" if coupling.step_mv is None else f", {coupling.step_mv:.3f} mV on a held output"
+        print(
+            f"{coupling.cell}: {coupling.f1s} to {coupling.held.net} ({coupling.held.node}) "
+            f"{coupling.coupling_ff:.4f} fF{step}"
+        )
+    print(f"C2 {c2_ff:g} fF and load {load_ff:g} fF; wrote {COUPLING.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -54,6 +54,24 @@ This runs `python -m benches.sizing_check`, which simulates the sizes of `data/s
 
 The pedestal is the held `outs - outr` less `f1s - f1r` at the sample's read instant (review V1). It is compared as a difference in millivolts and must stay within the sizer's pedestal figure after its margins. The acquisition error, the rise residue and the supply current are compared as ratios, within the tolerances of `ron_c`, `follower_settle` and `follower_slew` in `data/accuracy.toml`. Where both the simulated and the predicted acquisition error or residue lie below 1 % of their limit, no ratio is formed and the point says so. A point outside its tolerance is written with `within = false` and is a `miss:` row of `signoff/pending`, which a test keeps in step with the file. The decks run at `reltol=1e-8`, because at ngspice's default the 10 ns maximum step did not resolve the pedestal against a 1 ns step.
 
+## Coupling
+
+```
+make array
+.venv/bin/python -m benches.coupling
+```
+
+This runs `signoff extract signoff/sampler.toml sh_cell hold_cell` and writes `data/coupling.toml`, the coupling from the stage-1 signal follower output f1s to each held node in the same cell (case S2 of `doc/design_review.rst`). It is the sum of the extracted wiring capacitors `CwN` between the two nets, in either order. No ngspice run is made.
+
+| Cell | f1s | Held node | Figures |
+| --- | --- | --- | --- |
+| `sh_cell` | `out` | `hold`, h1s on C1 | coupling only. h1s is the follower's own gate, which f1s bootstraps |
+| `hold_cell` as the stage-2 signal cell | `in` | `hold`, outs on C2 | coupling, and the step of the held output for a 0.8 V move of f1s, 0.8 V × C / (C2 + load + C), with C2 and the load from `data/sizing.toml` |
+
+The mirrored `hold_cell` carries f1r on `in` and `sh_cell_ref` carries no f1s, so neither is read. Coupling through a net without a label is not counted. The figures are reported and not held to a limit here. The droop bench will account for them.
+
+The old netlists are removed before the extraction, so that a run that writes nothing fails instead of reading a stale file. A missing `signoff`, a failed run, a run over 300 s, an unwritten netlist, a missing port, a pair with no wiring capacitor between them, and an unreadable line or value each fail the bench. `tests/python/test_coupling.py` tests the parser on `tests/cases/extracted_hold_cell.spice`, two wiring capacitors between the same nets in both orders, and the step against the hand calculation 0.8 V × 0.09 fF / 140.09 fF = 0.514 mV. Each of those failures is tested as well, with stand-ins for the command.
+
 ## Bench circuits
 
 The static cell is `build/spice/sh_cell.spice` as `slate netlist` writes it (`make array`), with these bench sources.
