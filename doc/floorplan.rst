@@ -49,8 +49,8 @@ Rails
 -----
 
 Global nets run as horizontal Metal3 rails across the full width of every cell, so a cell
-abuts a copy of itself and the columns join without a wire. Every row has ``vss`` at the
-bottom and ``vdd`` at the top, both 0.6 um wide. The other rails are 0.3 um wide.
+abuts a copy of itself and the columns join without a wire. ``vss`` and ``vdd`` are 0.6 um
+wide and the other rails 0.3 um.
 
 .. list-table::
    :header-rows: 1
@@ -58,16 +58,25 @@ bottom and ``vdd`` at the top, both 0.6 um wide. The other rails are 0.3 um wide
    * - Row
      - Rails from the bottom up
    * - stage-1 reference
-     - ``vss``, ``in`` (``vref``), ``vbp``, ``vdd``
+     - ``in`` (``vref``), ``vss``, ``vbp``, ``vdd``
    * - stage-1 signal
-     - ``vss``, ``in`` (``vin``), ``vbp``, ``vdd``
+     - ``in`` (``vin``), ``vss``, ``vbp``, ``vdd``
    * - stage-2 rows
      - ``vss``, ``xferb``, ``xfer``, ``vdd``
 
-The bottom two rails of a row and the device row above them are at the same heights in
-every cell, and the ThickGateOx of each row is a band across the full width. The rows are
-as tall as their cells need, so the two stage-1 rows share one height and the two stage-2
-rows another.
+The input rail lies at the bottom of a stage-1 row, under ``vss``, so that the wide
+``vss`` rail sits between it and the hold strap under the devices. The input rail moves
+over the whole span while the other channels are sampled, and the reference cell does
+not cancel what it couples onto the hold node, because ``vref`` stays put. With the two
+rails the other way up, ``signoff extract`` of ``sh_cell`` at commit 7abe5aa gave
+0.28 fF between ``in`` and ``hold``. As drawn, ``make coupling`` gives 0.16 fF, which is
+in ``data/coupling.toml`` with the step it leaves on the hold node.
+
+``vss`` and the device row above it are at the same heights in every row, and the
+ThickGateOx of each row is a band across the full width. The stage-2 rows leave the
+input rail's place empty except for the stack that takes ``in`` off its lane. The rows
+are as tall as their cells need, so the two stage-1 rows share one height and the two
+stage-2 rows another.
 
 Upright routes
 --------------
@@ -153,7 +162,8 @@ Checks
        LVS refuses a cell without one
    * - rails and tracks meeting at every shared edge, select tracks clear of the side edges
      - ``tests/python/test_floorplan.py`` on the built GDS
-   * - coupling from ``f1s`` to the held nodes of its cells
-     - ``python -m benches.coupling``, written to ``data/coupling.toml``
+   * - coupling from ``f1s`` to the held nodes of its cells, and from the input rail to
+       the stage-1 hold node
+     - ``make coupling``, written to ``data/coupling.toml``
 
 .. include:: floorplan_figures.rst

@@ -91,9 +91,9 @@ impl RowBase {
 
 pub fn row_base(kit: &Kit) -> RowBase {
     let strap = strap_height(kit);
-    let vss = Rail::new("vss", EDGE, EDGE + SUPPLY_RAIL);
-    let signal = (vss.y1 + RAIL_GAP, vss.y1 + RAIL_GAP + SIGNAL_RAIL);
-    let row = signal.1 + RAIL_GAP + STRAP_DROP + strap;
+    let signal = (EDGE, EDGE + SIGNAL_RAIL);
+    let vss = Rail::new("vss", signal.1 + RAIL_GAP, signal.1 + RAIL_GAP + SUPPLY_RAIL);
+    let row = vss.y1 + RAIL_GAP + STRAP_DROP + strap;
     RowBase {
         vss,
         signal,

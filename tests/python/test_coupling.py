@@ -113,6 +113,44 @@ def test_written_file_reads_back(hold_cell):
     assert cell["held"] == [{"net": "hold", "node": "outs", "coupling_ff": 0.09, "step_mv": HAND_STEP_MV}]
 
 
+# Input rail to the stage-1 hold node
+
+def test_input_step_against_a_hand_calculation():
+    # 0.8 V x 0.16 fF / (300 + 0.16) fF = 0.426439 mV
+    assert coupling.input_step_mv(0.16, 300.0) == pytest.approx(0.426439, abs=1e-6)
+
+
+def test_input_coupling_reads_the_stage1_cell():
+    extracted = Extracted("sh_cell", "a test netlist", ("in", "hold", "out"), (("hold", "in", 1.6e-16), ("in", "hold", 4e-17)))
+    [found] = coupling.input_couplings({"sh_cell": extracted}, 300.0)
+    assert found.coupling_ff == pytest.approx(0.2, rel=1e-9)
+    assert found.step_mv == pytest.approx(0.8 * 0.2 / 300.2 * 1e3, rel=1e-9)
+
+
+def test_input_coupling_without_its_net_fails():
+    extracted = Extracted("sh_cell", "a test netlist", ("hold", "out"), (("hold", "out", 4e-16),))
+    with pytest.raises(CouplingError, match="no port in"):
+        coupling.input_couplings({"sh_cell": extracted}, 300.0)
+
+
+@pytest.mark.parametrize("text", ["[stage2]\nc2_ff = 80.0\n", "[hold]\nc1_ff = 0.0\n", "[hold]\nc1_ff = \"300\"\n"])
+def test_a_sizing_without_a_usable_c1_fails(tmp_path, text):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(CouplingError, match=r"\[hold\]"):
+        coupling.stage1_hold_ff(path)
+
+
+def test_written_input_reads_back():
+    entry = coupling.InputCoupling(coupling.INPUTS[0], 0.16, coupling.input_step_mv(0.16, 300.0))
+    text = coupling.toml_text([], 80.0, 20.0, cells=(), inputs=[entry], c1_ff=300.0)
+    data = tomllib.loads(text)
+    assert data["c1_ff"] == 300.0
+    assert data["input"] == [
+        {"cell": "sh_cell", "net": "in", "held": "hold", "node": "h1s", "coupling_ff": 0.16, "step_mv": 0.426439}
+    ]
+
+
 # Extraction
 
 def test_a_missing_command_fails(tmp_path):

@@ -68,9 +68,11 @@ This runs `signoff extract signoff/sampler.toml sh_cell hold_cell` and writes `d
 | `sh_cell` | `out` | `hold`, h1s on C1 | coupling only. h1s is the follower's own gate, which f1s bootstraps |
 | `hold_cell` as the stage-2 signal cell | `in` | `hold`, outs on C2 | coupling, and the step of the held output for a 0.8 V move of f1s, 0.8 V × C / (C2 + load + C), with C2 and the load from `data/sizing.toml` |
 
+It also gives the coupling of `sh_cell`'s input rail to its hold node h1s, with the step that a 0.8 V move of the rail leaves on C1, 0.8 V × C / (C1 + C). The rail moves over the span while the other channels are sampled, and `vref` in the reference cell stays put, so nothing cancels it.
+
 The mirrored `hold_cell` carries f1r on `in` and `sh_cell_ref` carries no f1s, so neither is read. Coupling through a net without a label is not counted. The figures are reported and not held to a limit here. The droop bench will account for them.
 
-The old netlists are removed before the extraction, so that a run that writes nothing fails instead of reading a stale file. A missing `signoff`, a failed run, a run over 300 s, an unwritten netlist, a missing port, a pair with no wiring capacitor between them, and an unreadable line or value each fail the bench. `tests/python/test_coupling.py` tests the parser on `tests/cases/extracted_hold_cell.spice`, two wiring capacitors between the same nets in both orders, and the step against the hand calculation 0.8 V × 0.09 fF / 140.09 fF = 0.514 mV. Each of those failures is tested as well, with stand-ins for the command.
+The old netlists are removed before the extraction, so that a run that writes nothing fails instead of reading a stale file. A missing `signoff`, a failed run, a run over 300 s, an unwritten netlist, a missing port, a pair with no wiring capacitor between them, and an unreadable line or value each fail the bench. `tests/python/test_coupling.py` tests the parser on `tests/cases/extracted_hold_cell.spice`, two wiring capacitors between the same nets in both orders, and the steps against the hand calculations 0.8 V × 0.09 fF / 140.09 fF = 0.514 mV and 0.8 V × 0.16 fF / 300.16 fF = 0.426 mV. Each of those failures is tested as well, with stand-ins for the command.
 
 ## Bench circuits
 
