@@ -4,8 +4,9 @@ Column floorplan
 The array is a row of identical columns, one for each channel, with the bias tap at the
 left end and the end cell at the right. Every wire inside the array is made by abutment.
 This note fixes what lets the cells abut: the order of the rows in a column, the height of
-every rail and the x of every upright route. `slate layout` draws every cell to it, and the
-figures at the chosen sizes are at the end, written by `make floorplan`.
+every rail, the x of every upright route and the shields between hold nodes. `slate
+layout` draws every cell to it, and the figures at the chosen sizes are at the end,
+written by `make floorplan`.
 
 Rows
 ----
@@ -40,9 +41,11 @@ while ``outs[k]`` holds, so its route should be short and pass no other cell. Wi
 reference row at the bottom, ``f1s`` goes from the stage-1 signal row straight into the
 stage-2 signal row above it. The long route is ``f1r``, which passes the stage-1 signal
 and stage-2 signal rows, but it carries the reference, which does not move from frame to
-frame. Both stage-1 rows still sit next to the strap row, so the select pair stays short.
+frame. A route may pass a cell only where it stays put while that cell's nodes hold, and
+``f1r`` is the only one that passes a cell with a hold node in it. Both stage-1 rows sit
+next to the strap row, so the select pair stays short.
 
-The outputs leave at the top edge and the select bus at the bottom, so the two never
+The outputs leave at the top edge and the select bus at the left, so the two never
 cross.
 
 Rails
@@ -73,10 +76,21 @@ rails the other way up, ``signoff extract`` of ``sh_cell`` at commit 7abe5aa gav
 in ``data/coupling.toml`` with the step it leaves on the hold node.
 
 ``vss`` and the device row above it are at the same heights in every row, and the
-ThickGateOx of each row is a band across the full width. The stage-2 rows leave the
-input rail's place empty except for the stack that takes ``in`` off its lane. The rows
-are as tall as their cells need, so the two stage-1 rows share one height and the two
-stage-2 rows another.
+ThickGateOx of each row is a band across the full width. The stage-2 rows use the input
+rail's place for the run that brings ``in`` to its lane. The two stage-1 rows share one
+height and the two stage-2 rows another.
+
+Shields
+-------
+
+The MIM top plates are the hold nodes, on TopMetal1, and they face each other across cell
+edges. The stage-1 cells therefore carry a TopMetal1 shield on ``vdd`` inside their top
+and right edges, 1.64 um wide and 1.64 um from the plate and its exit. The top shield
+stands between C1 and the C2 of the row above, and the right shield between a column's
+C1 exit and the next column's C1 (review findings F1 and F3). Each shield keeps 0.82 um
+from the cell's edges, so that TopMetal1 of neighbouring cells stays 1.64 um apart, and
+it is tied to the ``vdd`` rail through Metal4 stubs that keep clear of the lanes. Both
+stage-1 cells carry it, so that the two halves of a pair are drawn alike.
 
 Upright routes
 --------------
@@ -98,13 +112,18 @@ less the signal lane's x.
      - ``f1r`` from the stage-1 reference cell through the two rows above it into the
        stage-2 reference cell, then ``outr`` to the top edge
 
-In the stage-2 signal cell the signal lane comes in at the bottom to the switch's input and
-leaves at the top from the hold node, in two pieces that do not meet. The stage-2
-reference row is the same ``hold_cell`` mirrored left to right. Mirroring swaps the two
-lanes, so its input meets ``f1r`` and its output leaves on the reference lane, while the
-piece that was its own input now carries ``outs`` past it. One hold cell thus serves both
-stage-2 rows. ``f1s`` never runs beside ``outr``, and it meets ``outs`` only inside the
-stage-2 signal cell, where the switch joins them.
+In the hold cell the signal lane brings ``in`` up from the bottom edge only as far as the
+bottom band, where a Metal3 run takes it to the switch. C2 lies left of the lane, and the
+dummy and then the switch lie right of it, with the switch's input on its far side. The
+hold node leaves the devices upwards and reaches the lane again above the row, where the
+exit stack takes the top plate and the route to the row above. Everything of the input
+thus stays away from everything of the hold node except the switch's own contacts.
+
+The stage-2 reference row is the same ``hold_cell`` mirrored left to right. Mirroring
+swaps the two lanes. Its input comes up the reference lane from ``f1r``, its output
+leaves on the reference lane, and the lane that passed ``f1r`` through the row below now
+passes ``outs`` to the top edge. One hold cell thus serves both stage-2 rows. ``f1s``
+never runs beside ``outr``, and it meets ``outs`` only inside the stage-2 signal cell.
 
 The reference cell is drawn as its own cell at every reference scale n, because its lanes
 and select tracks differ from the signal cell's. At n = 1 its devices are the signal
@@ -116,8 +135,9 @@ Select wiring
 The bus runs along the bottom of the array in the strap row, sixteen Metal3 tracks from
 ``sel[0]`` at the bottom to ``selb[7]`` at the top. The strap of channel k drops vias from
 tracks ``sel[k]`` and ``selb[k]`` onto two Metal2 tracks that rise to its top edge. They
-run on through the stage-1 reference cell and end in the stage-1 signal cell just past
-its last via. Both keep at least 0.3 um from the side edges (finding R1), so neighbouring
+run on through the stage-1 reference cell and end in the stage-1 signal cell 0.35 um
+short of its top edge, so that both stage-1 hold nodes see the same select tracks
+(finding F5). Both keep at least 0.3 um from the side edges (finding R1), so neighbouring
 columns never touch.
 
 The end cell at the right of the array is as tall as the column. Its two Metal2 tracks take
@@ -125,9 +145,32 @@ The end cell at the right of the array is as tall as the column. Its two Metal2 
 rows. It carries every rail and bus track of the column to the array's right edge.
 
 The bias tap at the left is also as tall as the column. The master mirror sits in the
-device band of the stage-1 reference row. Three Metal2 tracks join the ``vss`` and ``vdd``
-rails of all four rows and the ``vbp`` rails of both stage-1 rows, and every rail and bus
-track passes through it to the array's left edge.
+device band of the stage-1 signal row, whose height does not change with n (finding F8).
+Three Metal2 tracks join the ``vss`` and ``vdd`` rails of all four rows and the ``vbp``
+rails of both stage-1 rows, and every rail and bus track passes through it to the array's
+left edge.
+
+Pins and ring
+-------------
+
+Every port reaches an edge of the array on metal, where the array's top cell labels it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Ports
+   * - left, through the bias tap
+     - ``sel[0:7]`` and ``selb[0:7]`` on the bus tracks, ``vin`` and ``vref`` on the
+       input rails, ``ibias`` on the ``vbp`` rails, ``vdd`` and ``vss`` on their rails
+   * - top
+     - ``outs[k]`` on the signal lane and ``outr[k]`` on the reference lane of column k
+   * - right, through the end cell
+     - the rails again, for a second supply connection
+
+The guard ring encloses the cells at least 0.3 um outside them. Nearer, the oxide bands
+that end at the bias tap's left edge break TGO.b (finding F9). The pins cross the ring on
+Metal3 and Metal4, and the ring is tied to ``vss`` where the ``vss`` rails end.
 
 Probe points
 ------------
@@ -165,5 +208,9 @@ Checks
    * - coupling from ``f1s`` to the held nodes of its cells, and from the input rail to
        the stage-1 hold node
      - ``make coupling``, written to ``data/coupling.toml``
+
+The coupling of ``make coupling`` is read inside one cell at a time. Coupling across cell
+edges, such as the plates that the shields part, is read on the extracted array when the
+tiler builds it (finding F6).
 
 .. include:: floorplan_figures.rst

@@ -18,11 +18,11 @@ use crate::corners;
 use crate::devices::{CornerFigures, Devices};
 use crate::equations::{self as eq, read_devices};
 use crate::kit::Kit;
-use crate::layout::sh_cell;
+use crate::layout::column;
 use crate::output::write_atomic;
 use crate::physics::thermal_voltage;
 use crate::settings::{self, Settings};
-use crate::sizing::{self, mim_size, Bias, Device, Hold, Sizing, Stage2, Switch};
+use crate::sizing::{self, Bias, Device, Hold, Sizing, Stage2, Switch};
 use crate::split::{self, SplitFile, REFERENCE_SCALES};
 
 pub const ACCURACY_PATH: &str = "data/accuracy.toml";
@@ -846,20 +846,15 @@ impl<'a> Sizer<'a> {
         Ok(judged)
     }
 
-    /// The sh_cell drawn at the candidate's sizes, and the area of one channel: two
-    /// stage-1 cells and two hold cells. The hold cell is not drawn yet, so it is taken
-    /// as C2's MIM at the stage-1 cell's ratio of cell to MIM area.
+    /// The column floorplan drawn at the candidate's sizes, and the area of one channel:
+    /// its column with the strap row, and its share of the bias tap and the end cell. A
+    /// candidate that the floorplan cannot draw is refused with the drawer's reason.
     fn area_um2(&self, kit: &Kit, sizing: &Sizing) -> Result<f64, String> {
-        let drawn = sh_cell::draw(kit, sizing, sh_cell::Stage1::Signal, None)
-            .map_err(|e| format!("sh_cell at the candidate's sizes: {e}"))?;
-        let plan = drawn.footprint;
-        let cell_um2 = plan.width as f64 * plan.height as f64 * 1e-6;
-        let mim = |c_ff: f64| {
-            let size = mim_size(c_ff, kit.mim_ff_per_um2, kit.grid_nm());
-            size.w as f64 * size.l as f64 * 1e-6
-        };
-        let hold_um2 = mim(sizing.stage2.c2_ff) * cell_um2 / mim(sizing.hold.c1_ff);
-        Ok(2.0 * (cell_um2 + hold_um2))
+        let channels = CHANNELS as usize;
+        let (_, plan) =
+            column::build(kit, sizing, channels).map_err(|e| format!("the column at the candidate's sizes: {e}"))?;
+        let ends = (plan.bias_width + plan.end_width) as f64 / CHANNELS;
+        Ok((plan.frame.width as f64 + ends) * plan.height as f64 * 1e-6)
     }
 }
 
@@ -998,7 +993,7 @@ fn search(sizer: &Sizer, kit: &Kit) -> Result<Search, String> {
         ));
     }
 
-    // Order the feasible candidates, drawing each distinct stage-1 cell once. A cell the
+    // Order the feasible candidates, drawing each distinct column once. A column the
     // layout generator cannot draw is never chosen.
     let area_limit = sizer.limits.area_um2 / CHANNELS;
     let mut areas: HashMap<String, Result<f64, String>> = HashMap::new();
@@ -1006,16 +1001,7 @@ fn search(sizer: &Sizer, kit: &Kit) -> Result<Search, String> {
     let mut undrawn = Vec::new();
     for verdict in feasible.iter().copied() {
         let sizing = verdict.candidate.sizing(settings);
-        let key = format!(
-            "{:?}",
-            (
-                &sizing.switch,
-                &sizing.hold,
-                &sizing.follower,
-                &sizing.load,
-                sizing.stage2.c2_ff
-            )
-        );
+        let key = format!("{sizing:?}");
         let area = areas.entry(key).or_insert_with(|| sizer.area_um2(kit, &sizing)).clone();
         match area {
             Ok(area) => keyed.push((order_key(verdict, area, area_limit, sizing.hold.c1_ff), verdict, area)),

@@ -1,5 +1,5 @@
 //! The bias tap at the left end of the rows: the master mirror, a diode-connected PMOS
-//! fed from `ibias`, drawn in the device band of the first stage-1 row. Upright tracks
+//! fed from `ibias`, drawn in the device band of the stage-1 signal row. Upright tracks
 //! join the `vss` and `vdd` rails of every row and the `vbp` rails of both stage-1 rows,
 //! and the cell carries the bus and every rail across to the array's left edge.
 
@@ -25,12 +25,20 @@ pub struct RowEdge {
     pub oxide: Option<(i64, i64)>,
 }
 
-/// Draws the tap beside `rows`, the first of which takes the master, with the strap
-/// row's `bus` under them and the column `height` tall.
-pub fn draw(kit: &Kit, sizing: &Sizing, rows: &[RowEdge], bus: &[Rail], height: i64) -> Result<Cell, String> {
+/// Draws the tap beside `rows`, with the strap row's `bus` under them and the column
+/// `height` tall. The master sits in the row `home`, whose band must not narrow with the
+/// reference scale n (review F8).
+pub fn draw(
+    kit: &Kit,
+    sizing: &Sizing,
+    rows: &[RowEdge],
+    home: usize,
+    bus: &[Rail],
+    height: i64,
+) -> Result<Cell, String> {
     let mut cell = Cell::new(NAME);
     let grid = kit.grid_nm();
-    let first = rows.first().ok_or("the bias tap needs a row")?;
+    let first = rows.get(home).ok_or("the bias tap's row is not in the column")?;
     let base = row_base(kit);
     let row = first.y + base.row;
 
@@ -75,7 +83,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, rows: &[RowEdge], bus: &[Rail], height: 
             .iter()
             .find(|rail| rail.name == name)
             .map(|rail| rail.centre())
-            .ok_or(format!("the first row has no {name} rail"))
+            .ok_or(format!("the master's row has no {name} rail"))
     };
 
     // vss: the substrate tie; vdd: source and well tie; vbp: gate and drain above the device
@@ -109,7 +117,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, rows: &[RowEdge], bus: &[Rail], height: 
         cell.label(Layer::Metal2, name, x, drawn.centre().1);
     }
 
-    // each row's oxide across the width; the master lies inside the first
+    // each row's oxide across the width; the master lies inside its own row's
     for r in rows {
         if let Some((y0, y1)) = r.oxide {
             cell.add(Layer::ThickGateOx, Rect::new(0, y0, width, y1));
@@ -117,7 +125,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, rows: &[RowEdge], bus: &[Rail], height: 
     }
     match first.oxide {
         Some((y0, y1)) if y0 <= well.y0 && y1 >= well.y1 => {}
-        _ => return Err("the master's well does not fit in the first row's oxide band".to_string()),
+        _ => return Err("the master's well does not fit in its row's oxide band".to_string()),
     }
 
     blocks::on_grid(&cell, kit)?;

@@ -1,7 +1,9 @@
 //! The stage-2 hold cell: the lone PMOS switch from the follower's output onto C2, gated
 //! by `xferb`, and its compensation dummy gated by `xfer`, in one well on `vdd`. The
-//! switch's input sits under the signal lane, which brings `in` up from below and takes
-//! the hold node on to the row above. The capacitor lies to the left of the lane.
+//! signal lane brings `in` up from below and takes the hold node on to the row above. C2
+//! lies to the left of the lane, and the dummy and then the switch to the right, so that
+//! the switch's input is reached from its far side, away from everything of the hold node
+//! (review F2).
 
 use super::blocks::{
     self, bar_between, drop_to, gate_to_rail, lane, pad_on, plate_exit, plate_ties, riser, row_base, strap_between,
@@ -17,9 +19,12 @@ pub const NAME: &str = "hold_cell";
 /// Ports in the order of the netlist's subcircuit.
 pub const PORTS: [&str; 6] = ["vdd", "vss", "in", "xfer", "xferb", "hold"];
 
-/// Space between the switch and the dummy, wide enough for the hold riser between their
+/// Space between the dummy and the switch, wide enough for the hold riser between their
 /// gate risers and for the pSD spacing between their implants.
 const PAIR_GAP: i64 = 900;
+/// Space from the signal lane to the dummy's Activ, which keeps the exit stack above the
+/// lane clear of the dummy's gate riser.
+const LANE_GAP: i64 = 600;
 
 /// Draws the cell with its input under `signal_lane`, as narrow as it goes or at the
 /// frame's width with the passing lane, or says why these sizes cannot be drawn.
@@ -35,29 +40,28 @@ pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) 
         }
     }
 
-    // switch with its input contact under the lane, then the dummy and the well tie
-    let contact_centre = kit.nm("Cnt.c") + kit.nm("Cnt.a") / 2;
-    let switch = mos(
-        &mut cell,
-        kit,
-        Polarity::P,
-        sizing.stage2_switch(),
-        signal_lane - contact_centre,
-        row,
-    );
+    // dummy beside the lane, then the switch with its input on its right side
     let dummy = mos(
         &mut cell,
         kit,
         Polarity::P,
         sizing.stage2_dummy(),
-        switch.activ.x1 + PAIR_GAP,
+        signal_lane + LANE_GAP,
+        row,
+    );
+    let switch = mos(
+        &mut cell,
+        kit,
+        Polarity::P,
+        sizing.stage2_switch(),
+        dummy.activ.x1 + PAIR_GAP,
         row,
     );
     let p_to_tie = blocks::p_to_tie(kit);
     let well_tie = Rect::new(
-        dummy.activ.x1 + p_to_tie,
+        switch.activ.x1 + p_to_tie,
         row,
-        dummy.activ.x1 + p_to_tie + kit.min_width_nm(),
+        switch.activ.x1 + p_to_tie + kit.min_width_nm(),
         row + TIE_HEIGHT,
     );
     let tie_metal = tie(&mut cell, kit, false, well_tie);
@@ -121,22 +125,29 @@ pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) 
             .centre()
     };
 
-    // in: the switch's outer side down to the lane, which comes up from the bottom edge
+    // in: the switch's right side down to the bottom band, along it to the lane and down
+    // the lane to the bottom edge
     let in_y = base.signal_y();
-    let in_stack = drop_to(&mut cell, kit, switch.left, in_y, Layer::Metal4);
-    let in_lane = lane(&mut cell, kit, signal_lane, 0, pad_on(&in_stack, Layer::Metal4).y1);
+    let in_stack = drop_to(&mut cell, kit, switch.right, in_y, Layer::Metal3);
+    let lane_stack = via_stack(&mut cell, kit, signal_lane, in_y, Layer::Metal3, Layer::Metal4);
+    bar_between(
+        &mut cell,
+        pad_on(&lane_stack, Layer::Metal3),
+        pad_on(&in_stack, Layer::Metal3),
+    );
+    let in_pad = pad_on(&in_stack, Layer::Metal3);
+    let in_lane = lane(&mut cell, kit, signal_lane, 0, pad_on(&lane_stack, Layer::Metal4).y1);
     cell.label(Layer::Metal4, "in", signal_lane, in_lane.centre().1);
 
-    // hold: switch drain straight across to the dummy at the row, and the dummy's two
-    // sides on a strap under it. Nothing of the hold node runs down beside the input's
-    // drop, which keeps their coupling to the devices' own.
-    let joined_y = (switch.right.y0.max(dummy.left.y0), switch.right.y1.min(dummy.left.y1));
+    // hold: the switch's left side straight across to the dummy at the row, and the
+    // dummy's two sides on a strap under it
+    let joined_y = (dummy.right.y0.max(switch.left.y0), dummy.right.y1.min(switch.left.y1));
     cell.add(
         Layer::Metal1,
-        Rect::new(switch.right.x0, joined_y.0, dummy.left.x1, joined_y.1),
+        Rect::new(dummy.right.x0, joined_y.0, switch.left.x1, joined_y.1),
     );
     strap_between(&mut cell, dummy.left, dummy.right, strap_y, strap);
-    let riser_x = round_up((switch.activ.x1 + dummy.activ.x0) / 2, grid);
+    let riser_x = round_up((dummy.activ.x1 + switch.activ.x0) / 2, grid);
     let riser_from = (joined_y.0 + joined_y.1) / 2;
     via_stack(&mut cell, kit, riser_x, riser_from, Layer::Metal1, Layer::Metal2);
     let riser_top = via_stack(&mut cell, kit, riser_x, hold_y, Layer::Metal2, Layer::Metal3);
@@ -184,11 +195,11 @@ pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) 
     // the reference lane passes the cell
     let mut lanes = vec![("in".to_string(), in_lane), ("out".to_string(), out_lane)];
     if let Some(frame) = frame {
-        // Only the stacks under the signal lane reach Metal4, so the passing lane need
-        // only keep clear of that lane.
+        // The passing lane must keep clear of the signal lane and of the input's run
+        // along the bottom band, the cell's only other Metal4.
         let passing = frame.reference_lane;
-        if (passing - signal_lane).abs() < LANE_CLEARANCE {
-            return Err("the passing lane comes too near the signal lane".to_string());
+        if passing > signal_lane - LANE_CLEARANCE && passing < in_pad.x1 + LANE_CLEARANCE {
+            return Err("the passing lane comes too near the signal lane or the input's run".to_string());
         }
         lanes.push(("pass".to_string(), lane(&mut cell, kit, passing, 0, height)));
     }

@@ -130,9 +130,15 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
     let capacitor = blocks::capacitor(&mut cell, kit, c1, EDGE + plate_grow, EDGE + plate_grow);
     let top_pad = primitives::stack_pad(kit, Layer::TopMetal1, Layer::Metal3, Layer::TopMetal1);
     let exit_x_min = capacitor.bottom.x1 + blocks::exit_offset(kit);
-    let beside_neighbour = top_pad / 2 + round_up(kit.nm("TM1.b") / 2, grid);
+
+    // A TopMetal1 shield on vdd runs inside the top and right edges, so that C1's plate
+    // and exit face neither the hold cell above nor the next column's C1 (review F1, F3).
+    // It keeps half of TM1.b from the edges, so that neighbours' TopMetal1 stays apart.
+    let (shield_width, shield_space) = (kit.nm("TM1.a"), kit.nm("TM1.b"));
+    let inset = round_up(shield_space / 2, grid);
+    let beside_shield = top_pad / 2 + shield_space + shield_width + inset;
     let natural = round_up(
-        (out_well.x1 + 2 * EDGE + EDGE / 2).max(exit_x_min + beside_neighbour),
+        (out_well.x1 + 2 * EDGE + EDGE / 2).max(exit_x_min + beside_shield),
         2 * grid,
     );
     let width = match frame {
@@ -146,7 +152,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
             ))
         }
     };
-    let exit_x = width - beside_neighbour;
+    let exit_x = width - beside_shield;
     if capacitor.top.height() < top_pad {
         return Err(format!(
             "the hold capacitor ({} x {} um) is too short to take its TopMetal1 exit",
@@ -162,7 +168,9 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
         .max()
         .expect("four devices");
     let hold_y = pads_top + GATE_RISE;
-    let (height, upper) = top_rails(kit, hold_y, &["vbp"], capacitor.bottom.y1)?;
+    let plate_top = capacitor.top.y1.max(hold_y + top_pad / 2);
+    let shield_needs = plate_top + shield_space + shield_width + inset - EDGE;
+    let (height, upper) = top_rails(kit, hold_y, &["vbp"], shield_needs.max(capacitor.bottom.y1))?;
     cell.outline = Rect::new(0, 0, width, height);
     let mut rails = vec![base.vss.clone(), Rail::new("in", base.signal.0, base.signal.1)];
     rails.extend(upper);
@@ -244,7 +252,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
     let selb_y = pad.centre().1 + GATE_RISE;
     cell.add(Layer::Metal1, Rect::new(pad.x0, pad.y0, pad.x1, selb_y));
     via_stack(&mut cell, kit, pad.centre().0, selb_y, Layer::Metal1, Layer::Metal3);
-    let selb_stack = via_stack(&mut cell, kit, selb_x, selb_y, Layer::Metal2, Layer::Metal3);
+    via_stack(&mut cell, kit, selb_x, selb_y, Layer::Metal2, Layer::Metal3);
     cell.add(
         Layer::Metal3,
         Rect::new(
@@ -255,10 +263,11 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
         ),
     );
 
-    // Select tracks: the reference cell passes them on to the signal cell above, where
-    // they end just past their last via.
+    // Select tracks: the reference cell passes them on to the signal cell above. There
+    // they stop one edge inset short of the top, so that both cells' hold nodes see the
+    // same tracks (review F5).
     let tracks_top = match (stage, frame) {
-        (Stage1::Signal, Some(_)) => pad_on(&selb_stack, Layer::Metal2).y1,
+        (Stage1::Signal, Some(_)) => height - EDGE,
         _ => height,
     };
     let mut tracks = Vec::new();
@@ -266,6 +275,30 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
         let drawn = track(&mut cell, kit, x, 0, tracks_top);
         cell.label(Layer::Metal2, name, x, drawn.centre().1.min(selb_y));
         tracks.push((name.to_string(), drawn));
+    }
+
+    // shield along the top and right edges, tied down to the vdd rail clear of the lanes
+    let shield_top = height - inset;
+    let shield_y0 = shield_top - shield_width;
+    cell.add(Layer::TopMetal1, Rect::new(inset, shield_y0, width - inset, shield_top));
+    cell.add(
+        Layer::TopMetal1,
+        Rect::new(width - inset - shield_width, inset, width - inset, shield_top),
+    );
+    let shield_y = (shield_y0 + shield_top) / 2;
+    let mut ties = 0;
+    let mut x = 3000;
+    while x < width - 3000 {
+        if lanes_x.iter().all(|lane| (x - lane).abs() >= LANE_CLEARANCE) {
+            via_stack(&mut cell, kit, x, vdd_y, Layer::Metal3, Layer::Metal4);
+            lane(&mut cell, kit, x, vdd_y, shield_y);
+            via_stack(&mut cell, kit, x, shield_y, Layer::Metal4, Layer::TopMetal1);
+            ties += 1;
+        }
+        x += 6000;
+    }
+    if ties == 0 {
+        return Err("the shield has no room for a tie to vdd beside the lanes".to_string());
     }
 
     // vbp: load gate up to its rail
@@ -463,8 +496,24 @@ mod tests {
         sizing.hold.c1_ff = 150.0;
         sizing.follower = Device { w: 6.0, l: 0.5 };
         let drawn = draw(&kit, &sizing, Stage1::Signal, None).unwrap();
-        let shapes: Vec<&Rect> = drawn.cell.on(Layer::TopMetal1).collect();
-        assert!(connected(&shapes), "TopMetal1 in pieces: {shapes:?}");
+
+        // plate, exit and stack pad on TopMetal1 form one piece, and the shield another
+        let plan = &drawn.footprint;
+        let inset = kit.nm("TM1.b") / 2;
+        let (shield, plate): (Vec<&Rect>, Vec<&Rect>) = drawn
+            .cell
+            .on(Layer::TopMetal1)
+            .partition(|r| r.y1 == plan.height - inset || r.x1 == plan.width - inset);
+        assert!(connected(&plate), "TopMetal1 in pieces: {plate:?}");
+        assert!(connected(&shield), "shield in pieces: {shield:?}");
+        for a in &plate {
+            for b in &shield {
+                assert!(
+                    !a.grow(kit.nm("TM1.b") - 1).overlaps(b),
+                    "{a:?} too near the shield {b:?}"
+                );
+            }
+        }
     }
 
     #[test]

@@ -209,7 +209,7 @@ def test_bus_label_off_metal_fails():
     texts = _shapes(layout, strap.METAL3_LABEL)
     label = next(shape for shape in texts.each(db.Shapes.STexts) if shape.text.string == "sel[5]")
     label.text = db.Text("sel[5]", label.text.x, label.text.y + 150)
-    _fails(strap.check_select_strap, layout, match=r"label of sel\[5\] at \(10.710, 6.100\) um lies on no Metal3")
+    _fails(strap.check_select_strap, layout, match=r"label of sel\[5\] at \([0-9.]+, 6.100\) um lies on no Metal3")
 
 
 def test_bus_label_on_via_pad_fails():
