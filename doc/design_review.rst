@@ -348,3 +348,347 @@ fractions are 0.70 of the switch's channel charge at n = 1, rising to 0.83
 at n = 4, and 0.86 of the dummy's gate charge at every n (``make split``).
 Even with them the equation reads the residual between two and three times
 high, which is why the budget is taken from simulation.
+
+Review of the column floorplan
+------------------------------
+
+This review worked from the plan ("slate-sampler architecture", sections
+Circuit, Layout, The tool, Benches and Planted faults), its design review, the
+locked limits, the requirements of the leaf-cell step and the column floorplan
+("Column floorplan", with its figures at the chosen sizes), as committed with
+the input rail under ``vss``. ``slate`` was built from those sources in a
+scratch folder. ``slate layout`` wrote the cells at the chosen sizes for 8, 16
+and 32 channels, at n = 1 and n = 4 and at the plan's starting sizes, and it
+was run over 185 other sizings, all but two of them points of the sizer's
+grid. ``slate netlist`` wrote the arrays that the assemblies were compared
+with. In scratch folders the cells were abutted in the floorplan's order with
+KLayout, the top row mirrored. Two-column assemblies went through the kit's
+KLayout DRC deck (every table but density). Eight- and sixteen-channel
+assemblies were extracted with the kit's KLayout LVS deck and compared net for
+net with the flattened netlister array by a small matching script, which is
+not a full LVS. Coupling capacitances came from Magic with the kit's
+technology file, on the hold cell alone, on flattened one-, two- and
+three-column assemblies and on trial geometries. For the hold cell and the
+input rail Magic gives the same figures as the floorplan's own coupling run.
+Magic counts only the nearest shield, so its zero behind a shield shows the
+direction of a fix and is not a figure to sign off. ngspice runs (kit models,
+``gmin=1e-15``, one thread) used the netlisted hold cell and the extracted
+one- and two-column netlists, with and without their wiring capacitors. The
+signoff command and its extraction were not run. Steps worked out by the
+capacitive divider say so, and every other step quoted was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The stage-1 signal row now lies directly under the stage-2 signal row.
+       The TopMetal1 plates of C1 and C2 face each other 2.47 um apart, and
+       Magic gives 595 aF between ``h1s[k]`` and ``outs[k]``. Only 60 aF is
+       left without C2's plate. In case S2 on the extracted column, channel 0
+       reloaded 0.8 V higher while stage 2 held, and ``outs[0]`` moved by
+       4.83 mV at tt and 5.22 mV at ff and -40 C with the bcs MIM. Without the
+       wiring capacitors it moved 0.006 and 0.035 mV. The coupling also acts
+       the other way. In a transfer that raised ``outs[0]`` by 0.8 V, the held
+       ``h1s[0]`` was kicked by 1.69 mV at tt and 1.82 mV at ff and -40 C,
+       against under 0.013 mV without the capacitors. That kick lands in
+       ``pedestal_mv``. The plan's order would not cure it, because
+       ``outs[k]`` would then kick ``h1r[k]``, and through it ``outr[k]``, in
+       the same way. More space alone helps slowly. At 1, 2 and 4 um more the
+       coupling is still 445, 357 and 211 aF.
+     - fails ``droop`` tenfold, and eats ``pedestal``
+     - Guard every edge where a stage-1 row meets a stage-2 row with a vss
+       TopMetal1 strip, at least TM1.a (1.64 um) wide and kept TM1.b clear of
+       the plates on both sides. It is drawn inside the stage-1 cell, so that
+       each cell stays clean on its own. That costs about 2.5 um of column
+       height. In a trial with the rows 2.5 um apart and such a strip between
+       them, Magic reported no coupling left. The row order may then stay.
+     - The second droop run of case S2, and a transfer of a 0.8 V change, on
+       the extracted array. The held ``outs[k]`` and ``h1s[k]`` must move by
+       no more than their budgets of F6.
+   * - F2
+     - ``f1s[k]`` couples 58.4 aF to ``outs[k]`` inside ``hold_cell`` and
+       59.3 aF in the assembled column. For a 0.8 V move of ``f1s`` the
+       divider moves a held output by 0.47 mV at tt and 0.52 mV with the bcs
+       MIM (C2 of 72 fF). The requirement's 0.09 fF was worked out for a
+       120 fF C2. At the chosen 80 fF the whole 0.5 mV row is reached at
+       63 aF (58 aF at bcs), and the 0.3 mV that the sizer's settings keep for
+       coupling (section droop) allows 37.5 aF at tt and 34.5 aF at bcs. The
+       off switch adds nothing of its own. In ngspice on the kit's models
+       alone, a 0.8 V move of its input shifted the held node by less than
+       0.01 uV at tt and ff. The coupling lies in the layout, where sharing
+       the signal lane puts the hold node's bar and exit stack over the
+       switch's input contact and its Metal1 drop. Re-extraction with shapes
+       taken out gave its parts. The two lane pieces add 1 aF. Cutting the
+       input back to the switch's own contact leaves 22 aF. With the hold
+       node's Metal2 riser removed, so that only its bar, exit stack and
+       plate count, 22 aF remain.
+     - fails ``droop`` at the ff corners, and the sizer's reserve at all
+     - Bring ``f1s`` in and take ``outs`` out at different x, at least
+       LANE_CLEARANCE apart. Put the input contact and its drop on the side
+       of the switch away from the hold riser, bar and exit stack, with a vss
+       Metal2 strap between them. State the budget in the floorplan from C2
+       at the bcs MIM and the sizer's reserve. A larger C2 raises the budget,
+       at the cost of current.
+     - Magic's extraction of the assembled column gives ``f1s[k]`` to
+       ``outs[k]`` under the budget. The second droop run of case S2 stays
+       within its share of the row.
+   * - F3
+     - Neighbouring columns couple their stage-1 hold nodes. The hold exit on
+       TopMetal1 sits 0.82 um from the cell's right edge and faces the
+       neighbour's C1 plate, which starts 1.42 um inside its left edge. Magic
+       gives 400 aF between ``h1s[k]`` and ``h1s[k+1]``, and the same between
+       the ``h1r`` nodes. On the extracted two-column array at tt, channel 1
+       reloaded 0.8 V higher and the held ``h1s[0]`` moved 1.45 mV. Of that,
+       0.42 mV is the ``vin`` move of F4, so 1.03 mV comes from the
+       neighbour. The error stays until the transfer and enters
+       ``pedestal_mv`` and ``inl_mv``. Spacing alone helps slowly, with 325
+       and 274 aF at 1 and 2 um more. Mirroring every other column gives 373
+       or 578 aF.
+     - eats a third of ``pedestal``
+     - Draw a vss TopMetal1 strip along one side edge of each stage-1 cell,
+       with TM1.b to the plates on both sides. That costs about 2.7 um of
+       column width. In a trial of that geometry, Magic reported no coupling
+       left.
+     - On the extracted array, the held ``h1s[k]`` moves by no more than its
+       budget when channel k+1 reloads 0.8 V away.
+   * - F4
+     - With the input rail under ``vss``, ``vin`` still couples 162 aF to
+       every ``h1s``, through the switches' input drops beside the hold strap.
+       On the extracted two-column array at tt, ``vin`` moved 0.8 V with no
+       select high, and the held ``h1s[0]`` and ``h1s[1]`` moved 0.42 mV.
+       ``vref`` does not move, so ``h1r`` is spared and the error is
+       differential. Each held channel carries about 0.5e-3 of the difference
+       between ``vin`` at the transfer and its own sample. That reaches the
+       interior points of ``inl_mv`` and ``pedestal_mv``.
+     - eats ``inl`` and ``pedestal`` margin
+     - Budget it with the others of F6. If the sum does not fit, put a vss
+       strap between the input drops and the hold strap.
+     - On the extracted array, a 0.8 V move of ``vin`` moves every held
+       ``h1s`` by no more than its budget.
+   * - F5
+     - The two halves of each differential pair are no longer drawn alike.
+       In stage 1 the select tracks run the full height of ``sh_cell_ref``
+       and end early in ``sh_cell``. ``selb[k]`` then couples 183 aF to
+       ``h1r[k]`` and only 134 aF to ``h1s[k]``. On the extracted column with
+       ``vin`` = ``vref`` = 1.65 V, the stage-1 differential hold step was
+       -0.66 mV at tt and -0.73 mV at ff and -40 C, against 0.001 mV without
+       the wiring capacitors. In stage 2 the ``outs`` lane crosses the
+       ``xferb`` and ``xfer`` rails of the reference row as well as its own.
+       ``outs`` sees 285 and 181 aF from ``selb[7]`` and ``sel[7]``, and
+       ``outr`` 248 and 151 aF. By the divider that adds about 0.25 mV to the
+       stage-2 differential step. This was not simulated.
+     - eats ``pedestal`` margin
+     - Give both cells of each pair the same geometry around their hold
+       nodes, including the select tracks (through both stage-1 cells or
+       through neither) and the shields of F1 and F3. Let only the follower
+       and load differ at n above 1. Let ``outr`` cross the same select rails
+       as ``outs``, or shield ``outs`` where it crosses the reference row.
+     - On the extracted column with ``vin`` = ``vref``, the differential
+       hold step of each stage stays within 0.05 mV of the schematic's.
+   * - F6
+     - The floorplan's coupling check reads the capacitors inside one cell,
+       from ``f1s`` and from the input rail only. It therefore cannot see F1,
+       F3 or F5, which lie across cell edges or between the two cells of a
+       pair.
+     - misses F1, F3 and F5
+     - Run the coupling check on an extracted three-column array, whose
+       middle column has neighbours on both sides. List every net that moves
+       while a node holds (``f1s``, ``vin``, the ``h1s`` of the same and the
+       neighbouring columns, and the select bus) against ``h1s``, ``h1r``,
+       ``outs`` and ``outr``. Give each pair a budget from C1 or C2 at the
+       bcs MIM, within the sizer's reserve.
+     - The coupling table from that extraction, with each pair under its
+       budget.
+   * - F7
+     - C2 must fit to the left of the signal lane, whose x (13.50 um) is set
+       by the stage-1 cell. So ``slate layout`` refuses 140 and 160 fF, two
+       of the five C2 values on the sizer's grid ("C2 (11.83 x 7.89 um) does
+       not fit left of the signal lane at 13.5 um"). It also refuses the
+       175 fF that the noise row would need. 64 of 128 swept sizings failed
+       for this reason. 120 fF is the largest C2 that can be drawn.
+     - blocks ``slate layout`` at sizer grid points
+     - Let C2 span the column under the lanes, as C1 does, and shield the
+       lanes by its bottom plate. Otherwise let the sizer refuse sizes the
+       floorplan cannot draw.
+     - ``slate layout`` succeeds at every point of the sizer's grid.
+   * - F8
+     - The master mirror sits in the device band of the bottom row, which is
+       now the reference row. Its band narrows with n. ``slate layout`` fails
+       ("the master's well does not fit in the first row's oxide band") at
+       mirror ratio 1.5 with n = 2 and a 2 um follower, or n = 4 with any
+       follower width, and at ratio 2.0 with n = 4 and followers of 2 or
+       4 um. That is 6 of the 45 combinations of ratio, n and follower width.
+     - blocks ``slate layout`` at sizer grid points
+     - Put the master in the signal row's band, which does not scale with n,
+       or draw the reference cell's band at the signal cell's height at
+       every n.
+     - As for F7, over the whole grid.
+   * - F9
+     - Pins and ring. The bus tracks run across the array and end only at
+       its left edge (through the bias tap) and its right edge (through the
+       end cell), with every other rail, ``xfer`` and ``xferb`` included.
+       Nothing reaches the bottom edge. The select pins can therefore sit on
+       the left edge and ``outs`` and ``outr`` on the top, but not the bus
+       at the bottom as the floorplan says. The guard ring closes. A trial
+       ring around the eight-channel assembly was DRC-clean 0.3 um outside
+       the cells. At 0.2 um it gave four TGO.b errors, where the oxide bands
+       end at the bias tap's left edge. Where the ring is tied to ``vss`` is
+       not decided, since the ``vss`` rails stop at the cells' outline.
+     - undecided, blocks the next step's ring and pins
+     - State the edge of every pin in a table. Keep the ring at least
+       0.3 um outside the cells. Tie it where the four ``vss`` rails end, by
+       carrying them on Metal3 over the ring with stacks down to its Metal1,
+       as the trial did without a DRC error. Carry the pins over the ring on
+       Metal3 and Metal4 to the outer boundary.
+     - The ring check on the built array, and DRC of the array with its
+       ring.
+   * - F10
+     - The planted faults need new wording. The plan's spacing cut moves a
+       rail inside the Metal1 spacing, but the rails are now on Metal3. The
+       plan bridges the stage-1 signal hold nodes, while this step bridges
+       the stage-2 ones. In the eight-channel assembly, three faults were
+       planted and each changed the extracted netlist. The first removed the
+       vias of ``sel_strap_3``, which leaves ``sel[3]`` and ``selb[3]``
+       connected to nothing. The second swapped the end cell's ties. The
+       third was a Metal2 bridge from the hold riser of column 3 to that of
+       column 4, 3.10 to 3.30 um above the bottom of the stage-2 signal row.
+       It was DRC-clean. The planted ``f1s`` wire of review V5 cannot be
+       told from the unfaulted array until F1 and F2 are fixed.
+     - ``spacing_cut`` and ``hold_short`` ill-defined
+     - Update the plan's fault table to a Metal3 rail and to the stage-2 hold
+       nodes. Give in the floorplan the place of each layout fault, with the
+       bridge's y and the rail pair and distance of the spacing cut (for
+       example ``vss`` to ``in``, 0.40 um cut to 0.15 um).
+     - Each fault patch applied to the built array fails the check that the
+       plan names, and nothing else.
+   * - F11
+     - The floorplan text does not match the drawn cells. In the mirrored
+       hold cell, ``outs`` is carried by the full-height passing lane, not by
+       "the piece that was its own input". The lanes are not a full shield.
+       ``f1r`` couples 51 aF to ``outs`` and 56 aF to ``h1s`` through the
+       cells its lane passes, which is harmless only because ``f1r`` does not
+       move. The figures' header names ``make array`` as the command that
+       writes them, while ``make floorplan`` does.
+     - small
+     - Correct the three passages. Say that a passing lane is safe only
+       where the nodes it passes track while it moves.
+     - Reading of the corrected floorplan.
+
+The cases below held. Two-column assemblies were DRC-clean at the chosen
+sizes, at n = 4 and at the starting sizes. They covered the bias tap, a column
+against its neighbour, the mirrored hold cell against the unmirrored one and
+against its mirrored neighbour, and the end cell, with the oxide bands, wells
+and latch-up rule LU.b at every shared edge. The extracted eight-channel
+arrays (chosen sizes, n = 4 and starting sizes) and the sixteen-channel array
+matched the netlister's array net for net in the matching script. Each
+``sel[k]`` and ``selb[k]`` reaches column k only, ``sel[7]`` also the sixteen
+dummies and ``selb[7]`` the sixteen stage-2 switches, and the lanes meet
+across the mirrored row. ``f1s[k]`` has no coupling to ``outr[k]`` or to any
+node of another column. ``f1r[k]`` couples 51 to 59 aF to ``h1s``, ``outs``
+and ``outr``, which is harmless because it moves only by the change of the
+reference sample. At 16 and 32 channels the strap row grows to 17.95 and
+35.55 um. The 32-channel column is 78.19 um tall, about 1700 um² per channel.
+
+How the column floorplan answers F1 to F11
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cells were changed for the findings at commit ffda863 and after it, and
+``doc/floorplan.rst`` describes them. The coupling figures below come from a
+second run of the review's own method (Magic on flattened one-, two- and
+three-column assemblies, and the review's ngspice decks at tt and at ff with
+-40 C, one thread) on the cells of commit ffda863, unless a row names
+``make coupling``, which reads ``signoff extract``. Magic's zero behind a
+shield shows the direction of a fix and is not a figure to sign off, so the
+rows that rest on it stay open until the array's own extraction (F6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - ID
+     - Change
+     - Test or run
+   * - F1
+     - Both stage-1 cells carry a TopMetal1 shield on ``vdd`` inside their
+       top edge, 1.64 um wide and 1.64 um from the plate, tied to the
+       ``vdd`` rail through Metal4.
+     - ``h1s[k]`` to ``outs[k]`` fell from 595 aF to zero and ``h1r[k]`` to
+       ``h1s[k]`` from 1084 aF to zero. Case S2 moved ``outs[0]`` by 0.37 mV
+       at tt and 0.40 mV at ff and -40 C, against 4.83 and 5.22 mV before.
+       A 0.8 V transfer kicked the held ``h1s[0]`` by 0.015 mV, against
+       1.69 mV. The shield's place is tested in ``src/layout/sh_cell.rs``
+       (``shield_stands_between_the_plate_and_the_top_and_right_edges``).
+       Open at array level in ``unbuilt:review:coupling_column``.
+   * - F2
+     - The hold cell reaches its switch's input from the switch's far side,
+       along the bottom band on Metal3, and the hold node leaves upwards on
+       the other side.
+     - ``make coupling``: 49 aF from ``f1s`` to ``outs`` inside
+       ``hold_cell`` (0.39 mV for a 0.8 V move), and 50 aF in the assembled
+       column. Still above the 37.5 aF of the sizer's reserve, so it stays a
+       listed miss, ``miss:coupling:hold_cell_feedthrough``, with the three
+       layouts that were tried.
+   * - F3
+     - The same shield runs inside the right edge of both stage-1 cells.
+     - ``h1s[k]`` to ``h1s[k+1]`` fell from 400 aF to zero, and so did the
+       ``h1r`` pair. With ``vin``'s own move taken out, a neighbour's 0.8 V
+       reload no longer moves a held ``h1s``. Tested with F1's test.
+   * - F4
+     - The input rail lies under ``vss``, which parts it from the hold
+       strap.
+     - ``make coupling``: 162 aF from ``in`` to ``hold`` in ``sh_cell``
+       (0.43 mV for a 0.8 V move of ``vin``), from 280 aF before, which the
+       review's deck also gives as 0.42 mV. Its share of ``inl`` and
+       ``pedestal`` is judged by the transfer bench in step 5.
+   * - F5
+     - The signal cell's select tracks end 0.35 um short of its top edge,
+       as high as the reference cell's reach.
+     - ``src/layout/sh_cell.rs`` tests where the tracks end. The stage-1
+       differential hold step on the extracted column moved from -0.66 to
+       -0.07 mV at tt, or +0.08 mV with the unused select tracks held at
+       their idle levels, which is still above the 0.05 mV target. The
+       stage-2 asymmetry, about 0.16 mV by the divider, stays open in
+       ``unbuilt:review:stage2_symmetry``.
+   * - F6
+     - None yet.
+     - ``unbuilt:review:coupling_column``: the coupling across cell edges on
+       an extracted array of three columns, once the tiler builds it.
+   * - F7
+     - The signal lane goes as far right as the hold cell's devices allow,
+       which leaves C2 the room left of it, and the sizer draws the whole
+       column for every candidate and never chooses one that cannot be
+       drawn.
+     - ``src/layout/column.rs`` tests that 160 fF is refused with the reason,
+       and ``make sizing`` kept its choice with the column's area of
+       1522 um2 a channel.
+   * - F8
+     - The master sits in the band of the stage-1 signal row.
+     - ``src/layout/column.rs`` builds the column at mirror ratio 1.5 with
+       n = 4 and a 2 um follower, one of the failing cases.
+   * - F9
+     - ``doc/floorplan.rst`` has a table of the edge of every port and
+       keeps the guard ring 0.3 um or more outside the cells.
+     - The ring check and DRC of the array, with the tiler.
+   * - F10
+     - The pending rows of ``spacing_cut`` and ``hold_short`` name a Metal3
+       rail spacing and the stage-2 hold nodes.
+     - The faults, planted with the tiler.
+   * - F11
+     - ``doc/floorplan.rst`` was corrected in the three places, and the
+       figures name ``make floorplan``.
+     - The floorplan text as committed.
+
+The second run also found the reference lane 2.3 um from the ``outs`` lane
+inside the hold cell once the shields had widened the column, with 101 aF
+between ``f1r`` and ``outs``. Moving the signal lane to the right, as F7
+does, put the lanes 11 um apart, and ``signoff extract`` of the hold cell
+with the passing lane labelled then gave 1.5 aF. The shields add to the hold
+nodes' capacitance, 3.8 fF on ``h1s``, 2.6 fF on ``h1r`` and 0.65 fF on
+``outs`` in the middle of three columns, mostly in place of coupling that
+went to ``vss`` or to the other hold node before.

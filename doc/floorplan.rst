@@ -96,9 +96,11 @@ Upright routes
 --------------
 
 Routes between rows run upright on Metal4 in two lanes, which lie under the MIM bottom
-plates and are shielded from the top plates by them. The signal lane is above the stage-1
-signal cell's output strap. The reference lane is its mirror image, at the column's width
-less the signal lane's x.
+plates and are shielded from the top plates by them. The signal lane lies as far right as
+the hold cell's devices allow, and the stage-1 cells reach it from their output straps on
+Metal4. The reference lane is its mirror image, at the column's width less the signal
+lane's x, so the two lanes lie about 11 um apart and ``f1r`` passes ``outs`` at a
+distance. Nearer, the review's second run found 101 aF between them inside the hold cell.
 
 .. list-table::
    :header-rows: 1

@@ -8,6 +8,7 @@ use std::fmt::Write as _;
 use super::bias_tap::{self, RowEdge};
 use super::blocks::{self, Footprint, Frame, Rail, LANE_CLEARANCE};
 use super::hold_cell;
+use super::primitives::round_up;
 use super::sh_cell::{self, Stage1};
 use super::strap;
 use super::Cell;
@@ -54,26 +55,25 @@ pub fn build(kit: &Kit, sizing: &Sizing, channels: usize) -> Result<(Vec<Cell>, 
     }
     let grid = kit.grid_nm();
 
-    // first pass: natural widths and the signal cell's output
+    // First pass: natural widths, and the room of the hold cell on either side of the
+    // signal lane. The lane goes as far right as the hold cell allows, which puts its
+    // mirror image, the reference lane, as far left, so that f1r passes outs at a distance.
     let signal = sh_cell::draw(kit, sizing, Stage1::Signal, None).map_err(|e| format!("{}: {e}", sh_cell::NAME))?;
     let reference =
         sh_cell::draw(kit, sizing, Stage1::Reference, None).map_err(|e| format!("{}: {e}", sh_cell::REFERENCE_NAME))?;
-    let lane = signal.out_x;
-    let (_, hold) = hold_cell::draw(kit, sizing, lane, None).map_err(|e| format!("{}: {e}", hold_cell::NAME))?;
-    let mut width = [
+    let (left, right) = hold_cell::lane_room(kit, sizing).map_err(|e| format!("{}: {e}", hold_cell::NAME))?;
+    let width = [
         signal.footprint.width,
         reference.footprint.width,
-        hold.width,
+        left + right,
+        2 * right + LANE_CLEARANCE,
         strap::end_width(),
     ]
     .into_iter()
     .max()
     .expect("widths");
-
-    // The lanes are each other's mirror image, so widen the column until they part.
-    while (2 * lane - width).abs() < LANE_CLEARANCE {
-        width += 2 * grid;
-    }
+    let width = round_up(width, 2 * grid);
+    let lane = width - right;
     let frame = Frame::new(width, lane);
 
     // second pass at the column's width

@@ -26,6 +26,15 @@ const PAIR_GAP: i64 = 900;
 /// lane clear of the dummy's gate riser.
 const LANE_GAP: i64 = 600;
 
+/// Room the cell needs left of the signal lane for C2, and right of it for the devices.
+pub fn lane_room(kit: &Kit, sizing: &Sizing) -> Result<(i64, i64), String> {
+    let c2 = sizing.c2(kit);
+    let left = EDGE + 2 * kit.nm("MIM.c") + c2.w + blocks::exit_offset(kit);
+    let far = 1_000_000;
+    let (_, footprint) = draw(kit, sizing, far, None)?;
+    Ok((round_up(left, kit.grid_nm()), footprint.width - far))
+}
+
 /// Draws the cell with its input under `signal_lane`, as narrow as it goes or at the
 /// frame's width with the passing lane, or says why these sizes cannot be drawn.
 pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) -> Result<(Cell, Footprint), String> {

@@ -422,8 +422,11 @@ mod tests {
         let plan = &drawn.footprint;
         assert_eq!(plan.width, frame.width);
         for (name, track) in &plan.tracks {
-            assert_eq!(track.y0, 0, "{name}");
-            assert!(track.y1 < plan.height, "{name} ends inside the cell");
+            assert_eq!(
+                (track.y0, track.y1),
+                (0, plan.height - EDGE),
+                "{name} ends at the edge inset"
+            );
         }
         let lanes: Vec<(&str, Rect)> = plan.lanes.iter().map(|(n, r)| (n.as_str(), *r)).collect();
         assert_eq!(lanes.len(), 2);
@@ -468,6 +471,38 @@ mod tests {
             .collect();
         assert!(connected(&metal4), "the jog meets the lane: {metal4:?}");
         assert!(metal4.iter().any(|r| r.centre().0 == reference.out_x), "{metal4:?}");
+    }
+
+    #[test]
+    fn shield_stands_between_the_plate_and_the_top_and_right_edges() {
+        let kit = Kit::from_env(KIT_NAME).unwrap();
+        for stage in [Stage1::Signal, Stage1::Reference] {
+            let drawn = draw(&kit, &starting(), stage, None).unwrap();
+            let plan = &drawn.footprint;
+            let inset = kit.nm("TM1.b") / 2;
+            let metal: Vec<&Rect> = drawn.cell.on(Layer::TopMetal1).collect();
+            let top = metal
+                .iter()
+                .find(|r| r.y1 == plan.height - inset && r.x0 == inset && r.x1 == plan.width - inset)
+                .expect("a shield along the top");
+            let right = metal
+                .iter()
+                .find(|r| r.x1 == plan.width - inset && r.y0 == inset && r.y1 == plan.height - inset)
+                .expect("a shield along the right");
+            assert!(top.height() >= kit.nm("TM1.a") && right.width() >= kit.nm("TM1.a"));
+
+            // every other piece of TopMetal1 lies below the top shield and left of the right one
+            for r in metal.iter().filter(|r| r.y1 < top.y0) {
+                assert!(r.y1 + kit.nm("TM1.b") <= top.y0, "{r:?}");
+                assert!(r.x1 + kit.nm("TM1.b") <= right.x0, "{r:?}");
+            }
+
+            // tied to the vdd rail by stacks through Metal4
+            let vdd = plan.rails.iter().find(|r| r.name == "vdd").unwrap();
+            let ties = drawn.cell.on(Layer::TopVia1).filter(|v| top.contains(v)).count();
+            assert!(ties >= 1, "{stage:?}");
+            assert!(drawn.cell.on(Layer::Via3).any(|v| v.y0 >= vdd.y0 && v.y1 <= vdd.y1));
+        }
     }
 
     #[test]
