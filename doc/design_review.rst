@@ -664,9 +664,9 @@ rows that rest on it stay open until the array's own extraction (F6).
        which leaves C2 the room left of it, and the sizer draws the whole
        column for every candidate and never chooses one that cannot be
        drawn.
-     - ``src/layout/column.rs`` tests that 160 fF is refused with the reason,
-       and ``make sizing`` kept its choice with the column's area of
-       1522 um2 a channel.
+     - ``src/layout/column.rs`` draws the column with C2 of 140, 160, 175
+       and 400 fF, the last two above the sizer's grid, and ``make sizing``
+       kept its choice with the column's area of 1522 um2 a channel.
    * - F8
      - The master sits in the band of the stage-1 signal row.
      - ``src/layout/column.rs`` builds the column at mirror ratio 1.5 with

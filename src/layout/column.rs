@@ -426,12 +426,16 @@ mod tests {
     }
 
     #[test]
-    fn sizes_the_floorplan_cannot_take_are_refused() {
-        // C2 of 160 fF is wider than the room left of the signal lane (review F7)
-        let mut wide = sizing("data/sizing.toml");
-        wide.stage2.c2_ff = 160.0;
-        let error = build(&kit(), &wide, 8).unwrap_err();
-        assert!(error.contains("does not fit left of the signal lane"), "{error}");
+    fn large_c2_and_narrow_reference_bands_are_drawn() {
+        // C2 takes the room left of the signal lane, and the column widens for it (review F7)
+        for c2_ff in [140.0, 160.0, 175.0, 400.0] {
+            let mut wide = sizing("data/sizing.toml");
+            wide.stage2.c2_ff = c2_ff;
+            let (_, column) = build(&kit(), &wide, 8).unwrap_or_else(|e| panic!("C2 of {c2_ff} fF: {e}"));
+            let (left, right) = hold_cell::lane_room(&kit(), &wide).unwrap();
+            assert!(column.frame.width >= left + right, "{c2_ff} fF");
+            assert_eq!(column.frame.signal_lane, column.frame.width - right);
+        }
 
         // The master sits in the signal row, whose band does not narrow with n (review F8)
         let mut narrow = sizing("data/sizing.toml");
