@@ -2,8 +2,10 @@ CARGO ?= cargo
 PYTHON ?= python3
 VENV := .venv
 SLATE := target/release/slate
+# The ring check needs klayout.db, from the project's venv or else the machine's Python
+LAYOUT_PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON_EXE))
 
-.PHONY: array floorplan test devices split accuracy sizing sizing-check cases coupling signoff clean
+.PHONY: array floorplan check-ring test devices split accuracy sizing sizing-check cases coupling signoff clean
 
 array:
 	$(CARGO) build --release --locked
@@ -13,6 +15,10 @@ array:
 # The column's heights, rails and lanes at the chosen sizes, for doc/floorplan.rst
 floorplan: array
 	$(SLATE) layout --report doc/floorplan_figures.rst
+
+# The guard ring of the built array, which the kit's DRC and LVS do not require
+check-ring: array
+	$(LAYOUT_PYTHON) tests/python/ring.py build/gds/sampler_array.gds
 
 # The floorplan tests read the GDS, so the cells are built first
 test: array $(VENV)/installed
@@ -50,7 +56,8 @@ sizing-check: array $(VENV)/installed
 cases: array $(VENV)/installed
 	$(VENV)/bin/python -m benches.cases
 
-# Coupling from f1s to the held nodes of its cells, extracted by signoff, written to data/coupling.toml
+# Coupling onto the held nodes, in the cells and in the whole array as signoff extracts them,
+# written to data/coupling.toml
 coupling: array $(VENV)/installed
 	$(VENV)/bin/python -m benches.coupling
 

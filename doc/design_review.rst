@@ -24,10 +24,13 @@ The figures quoted from ``make accuracy`` are those of the sizes in
      - blocks LVS
      - Each column's select pair runs vertically inside the column, clear of
        the side edges. An end cell ties ``xferb`` to ``selb[7]`` once.
-     - Cell level: the floorplan tests on the built ``sh_cell`` require the
-       ``sel`` and ``selb`` tracks to run from the bottom to the top edge at
-       least 0.3 um from either side. Array level: open, issue of the plan's
-       step 4 (tiler connectivity test and LVS of the array).
+     - Cell level: the floorplan tests on the built cells require the
+       ``sel`` and ``selb`` tracks to keep at least 0.3 um from either side
+       and to meet end to end between rows, and ``tests/python/test_strap.py``
+       checks the nets of every strap cell and the end cell. Array level: LVS
+       of ``sampler_array`` against the netlister's array in ``signoff run``
+       passes, and the faults ``strap_open_lvs`` and ``selects_swapped`` fail
+       it.
    * - R2
      - INL fitted across channels counts the follower offsets.
      - misses ``inl_mismatch``
@@ -319,8 +322,9 @@ to ``data/accuracy.toml``.
      - The select connectivity is left to LVS of the whole array against the
        independent netlister, and a planted fault swaps the two ties of the
        end cell.
-     - Open, issue of the plan's step 4 (array LVS) and step 5
-       (``selects_swapped`` fault).
+     - LVS of ``sampler_array`` passes, and ``tests/faults/selects_swapped.patch``
+       swaps the end cell's ties in a copy, which signoff's ``faults`` check
+       requires to fail that LVS.
    * - D4
      - A reference follower at 1/n of the current slews n times slower from
        power-up, and no bench started from discharged hold nodes. An
@@ -656,9 +660,13 @@ rows that rest on it stay open until the array's own extraction (F6).
        stage-2 asymmetry, about 0.16 mV by the divider, stays open in
        ``unbuilt:review:stage2_symmetry``.
    * - F6
-     - None yet.
-     - ``unbuilt:review:coupling_column``: the coupling across cell edges on
-       an extracted array of three columns, once the tiler builds it.
+     - ``make coupling`` also extracts the whole array and reads, for every
+       held node, the coupling from each net that ends its hold at another
+       level.
+     - ``data/coupling.toml``: the largest is ``f1s[k]`` to ``outs[k]``,
+       0.050 fF in every channel, and no pair between channels has a
+       wiring capacitor in Magic's extraction. The budget of each pair comes
+       with the droop and transfer benches, ``unbuilt:review:coupling_column``.
    * - F7
      - The signal lane goes as far right as the hold cell's devices allow,
        which leaves C2 the room left of it, and the sizer draws the whole
@@ -672,13 +680,20 @@ rows that rest on it stay open until the array's own extraction (F6).
      - ``src/layout/column.rs`` builds the column at mirror ratio 1.5 with
        n = 4 and a 2 um follower, one of the failing cases.
    * - F9
-     - ``doc/floorplan.rst`` has a table of the edge of every port and
-       keeps the guard ring 0.3 um or more outside the cells.
-     - The ring check and DRC of the array, with the tiler.
+     - ``doc/floorplan.rst`` has a table of the edge of every port. The
+       tiler puts the guard ring 0.5 um outside the cells and ties it to the
+       ``vss`` rails where they cross it on both sides.
+     - ``make check-ring`` (``tests/python/ring.py``, with
+       ``tests/python/test_ring.py``) passes on the built array, and DRC of
+       ``sampler_array`` in ``signoff run`` passes.
    * - F10
-     - The pending rows of ``spacing_cut`` and ``hold_short`` name a Metal3
-       rail spacing and the stage-2 hold nodes.
-     - The faults, planted with the tiler.
+     - ``spacing_cut`` brings the ``vin`` port wire 0.15 um from the ``vss``
+       rail on Metal3, and ``hold_short`` bridges the stage-2 signal hold
+       risers of channels 3 and 4 on Metal2 at the risers' foot.
+     - The patches in ``tests/faults/`` and their ``[[fault]]`` entries in
+       ``signoff/sampler.toml``. Each was also applied to a scratch copy,
+       where ``spacing_cut`` failed M3.b, ``hold_short`` failed LVS with
+       ``outs[3]`` and ``outs[4]`` shorted and stayed DRC-clean.
    * - F11
      - ``doc/floorplan.rst`` was corrected in the three places, and the
        figures name ``make floorplan``.

@@ -170,9 +170,10 @@ Every port reaches an edge of the array on metal, where the array's top cell lab
    * - right, through the end cell
      - the rails again, for a second supply connection
 
-The guard ring encloses the cells at least 0.3 um outside them. Nearer, the oxide bands
-that end at the bias tap's left edge break TGO.b (finding F9). The pins cross the ring on
-Metal3 and Metal4, and the ring is tied to ``vss`` where the ``vss`` rails end.
+The guard ring encloses the cells 0.5 um outside them. Nearer than 0.3 um, the oxide
+bands that end at the bias tap's left edge break TGO.b (finding F9). The pins cross the
+ring on Metal3 and Metal4, and the ``vss`` rails are carried over the ring on both sides
+and tied down to it.
 
 Probe points
 ------------
@@ -207,12 +208,11 @@ Checks
        LVS refuses a cell without one
    * - rails and tracks meeting at every shared edge, select tracks clear of the side edges
      - ``tests/python/test_floorplan.py`` on the built GDS
-   * - coupling from ``f1s`` to the held nodes of its cells, and from the input rail to
-       the stage-1 hold node
+   * - DRC, LVS and extraction of the whole array, whose LVS checks the select wiring
+     - ``signoff run``, the ``[[cell]]`` ``sampler_array``
+   * - the guard ring, closed, on all four layers and on ``vss``
+     - ``make check-ring``
+   * - coupling onto every held node, in the cells and across the whole array
      - ``make coupling``, written to ``data/coupling.toml``
-
-The coupling of ``make coupling`` is read inside one cell at a time. Coupling across cell
-edges, such as the plates that the shields part, is read on the extracted array when the
-tiler builds it (finding F6).
 
 .. include:: floorplan_figures.rst

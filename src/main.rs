@@ -5,7 +5,7 @@ use clap::{Args, Parser, Subcommand};
 
 use slate_sampler::devices::characterise;
 use slate_sampler::kit::{Kit, KIT_NAME};
-use slate_sampler::layout::{self, column};
+use slate_sampler::layout::{self, array};
 use slate_sampler::netlist;
 use slate_sampler::output::{prepare_dir, write_atomic};
 use slate_sampler::sizing::{self, Sizing};
@@ -101,15 +101,21 @@ fn run(cli: Cli) -> Result<(), String> {
     let out = outputs.out.clone().unwrap_or_else(|| PathBuf::from(default_out));
     let mut files: Vec<(PathBuf, Vec<u8>)> = Vec::new();
     if layout {
-        let (cells, plan) = column::build(&kit, &sizing, outputs.channels)?;
-        let known: Vec<String> = cells.iter().map(|c| c.name.clone()).collect();
+        let drawn = array::draw(&kit, &sizing, outputs.channels)?;
+        let mut known: Vec<String> = drawn.cells.iter().map(|c| c.name.clone()).collect();
+        known.push(array::NAME.to_string());
         for name in chosen_cells(&outputs.cells, &known)? {
-            let cell = cells.iter().find(|c| c.name == name).expect("a known cell");
-            let bytes = layout::gds_bytes(&layout::to_gds(&kit, &[cell]))?;
+            // The array's file holds every leaf cell beside the top cell that places them.
+            let cells: Vec<&layout::Cell> = if name == array::NAME {
+                drawn.cells.iter().chain([&drawn.top]).collect()
+            } else {
+                drawn.cells.iter().filter(|c| c.name == name).collect()
+            };
+            let bytes = layout::gds_bytes(&layout::to_gds(&kit, &cells))?;
             files.push((out.join(format!("{name}.{extension}")), bytes));
         }
         if let Some(report) = &outputs.report {
-            let text = plan.report(&outputs.sizing.display().to_string());
+            let text = drawn.column.report(&outputs.sizing.display().to_string());
             files.push((report.clone(), text.into_bytes()));
         }
     } else {

@@ -133,16 +133,25 @@ fn an_array_of_no_channel_is_refused_and_nothing_is_written() {
 }
 
 #[test]
-fn a_cell_without_a_layout_is_refused_by_slate_layout() {
-    let out = scratch("no_layout");
+fn the_array_file_holds_every_cell_it_places() {
+    let out = scratch("array");
     let output = slate(&["layout", "--cell", "sampler_array", "--out", out.to_str().unwrap()]);
-    assert!(!output.status.success());
-    assert!(
-        stderr(&output).contains("unknown cell 'sampler_array'"),
-        "{}",
-        stderr(&output)
-    );
-    assert!(!out.exists());
+    assert!(output.status.success(), "{}", stderr(&output));
+    let library = gds21::GdsLibrary::load(out.join("sampler_array.gds")).unwrap();
+    let names: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+    assert_eq!(names.len(), 3 + 8 + 2 + 1, "{names:?}");
+    let top = library.structs.iter().find(|s| s.name == "sampler_array").unwrap();
+    let placed: Vec<&str> = top
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            gds21::GdsElement::GdsStructRef(r) => Some(r.name.as_str()),
+            _ => None,
+        })
+        .collect();
+    assert_eq!(placed.len(), 8 * 5 + 2);
+    assert!(placed.iter().all(|name| names.contains(name)), "{placed:?}");
+    assert_eq!(fs::read_dir(&out).unwrap().count(), 1);
 }
 
 #[test]
@@ -150,10 +159,17 @@ fn every_cell_of_the_floorplan_is_drawn() {
     let out = scratch("floorplan");
     let output = slate(&["layout", "--out", out.to_str().unwrap()]);
     assert!(output.status.success(), "{}", stderr(&output));
-    let mut cells = vec!["sh_cell", "sh_cell_ref", "hold_cell", "strap_end", "bias_tap"]
-        .into_iter()
-        .map(String::from)
-        .collect::<Vec<_>>();
+    let mut cells = vec![
+        "sh_cell",
+        "sh_cell_ref",
+        "hold_cell",
+        "strap_end",
+        "bias_tap",
+        "sampler_array",
+    ]
+    .into_iter()
+    .map(String::from)
+    .collect::<Vec<_>>();
     cells.extend((0..8).map(|k| format!("sel_strap_{k}")));
     for cell in &cells {
         assert!(

@@ -346,6 +346,20 @@ impl Frame {
     }
 }
 
+/// The width to draw a cell at, its natural width alone or the frame's when that is
+/// wide enough.
+pub fn width_in(frame: Option<Frame>, natural: i64) -> Result<i64, String> {
+    match frame {
+        None => Ok(natural),
+        Some(frame) if frame.width >= natural => Ok(frame.width),
+        Some(frame) => Err(format!(
+            "the column is {} um wide and the cell needs {} um",
+            frame.width as f64 / 1000.0,
+            natural as f64 / 1000.0
+        )),
+    }
+}
+
 /// What the column needs to know of a drawn cell.
 #[derive(Clone, Debug)]
 pub struct Footprint {

@@ -107,17 +107,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) 
 
     // width from the well and the lanes
     let natural = round_up(ptap.x1 + 2 * EDGE, 2 * grid);
-    let width = match frame {
-        None => natural,
-        Some(frame) if frame.width >= natural => frame.width,
-        Some(frame) => {
-            return Err(format!(
-                "the column is {} um wide and the hold cell needs {} um",
-                frame.width as f64 / 1000.0,
-                natural as f64 / 1000.0
-            ))
-        }
-    };
+    let width = blocks::width_in(frame, natural)?;
 
     // height from the capacitor or the rails above the row
     let hold_y = switch.gate_pad.y1.max(dummy.gate_pad.y1) + GATE_RISE;

@@ -1,5 +1,6 @@
 //! Rectangles, cells and their GDS stream. Coordinates are integer nanometres.
 
+pub mod array;
 pub mod bias_tap;
 pub mod blocks;
 pub mod column;
@@ -8,7 +9,10 @@ pub mod primitives;
 pub mod sh_cell;
 pub mod strap;
 
-use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem,
+    GdsUnits,
+};
 
 use crate::kit::{Kit, Layer};
 
@@ -104,12 +108,24 @@ pub struct Label {
     pub y: i64,
 }
 
+/// A placed copy of another cell. A mirrored copy is turned over left to right, so that
+/// its outline of width `width` still spans `x .. x + width`.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Instance {
+    pub cell: String,
+    pub x: i64,
+    pub y: i64,
+    pub width: i64,
+    pub mirrored: bool,
+}
+
 #[derive(Clone, Debug)]
 pub struct Cell {
     pub name: String,
     pub outline: Rect,
     pub shapes: Vec<(Layer, Rect)>,
     pub labels: Vec<Label>,
+    pub instances: Vec<Instance>,
 }
 
 impl Cell {
@@ -119,6 +135,7 @@ impl Cell {
             outline: Rect::new(0, 0, 0, 0),
             shapes: Vec::new(),
             labels: Vec::new(),
+            instances: Vec::new(),
         }
     }
 
@@ -176,6 +193,25 @@ pub fn to_gds(kit: &Kit, cells: &[&Cell]) -> GdsLibrary {
         structure.elems.push(boundary(kit, Layer::PrBoundary, &cell.outline));
         for (layer, rect) in &cell.shapes {
             structure.elems.push(boundary(kit, *layer, rect));
+        }
+        for instance in &cell.instances {
+            // Reflection about the x-axis followed by a half turn mirrors left to right.
+            let (x, strans) = if instance.mirrored {
+                let strans = GdsStrans {
+                    reflected: true,
+                    angle: Some(180.0),
+                    ..Default::default()
+                };
+                (instance.x + instance.width, Some(strans))
+            } else {
+                (instance.x, None)
+            };
+            structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                name: instance.cell.clone(),
+                xy: GdsPoint::new(x as i32, instance.y as i32),
+                strans,
+                ..Default::default()
+            }));
         }
         for label in &cell.labels {
             let gds = kit.label(label.layer).expect("metal layers have label layers");

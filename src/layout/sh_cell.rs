@@ -141,17 +141,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
         (out_well.x1 + 2 * EDGE + EDGE / 2).max(exit_x_min + beside_shield),
         2 * grid,
     );
-    let width = match frame {
-        None => natural,
-        Some(frame) if frame.width >= natural => frame.width,
-        Some(frame) => {
-            return Err(format!(
-                "the column is {} um wide and the cell needs {} um",
-                frame.width as f64 / 1000.0,
-                natural as f64 / 1000.0
-            ))
-        }
-    };
+    let width = blocks::width_in(frame, natural)?;
     let exit_x = width - beside_shield;
     if capacitor.top.height() < top_pad {
         return Err(format!(

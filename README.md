@@ -2,7 +2,7 @@
 
 slate-sampler builds the serial-to-parallel sample-and-hold array that feeds a low-power analog soft-decision decoder. Channel samples arrive one after another on a single line at 1 MS/s, and the decoder core needs all eight samples of a codeword at once, held steady while it converges. Each of the eight channels samples the input and a common 1.65 V reference in a pair of stage-1 cells, so that charge injection cancels in the differential output. On the last select of a frame a stage-2 pair in every channel takes over the whole codeword and holds it for the next 8 us, while stage 1 collects the next one. Everything is drawn for IHP SG13G2 with the 3.3 V devices `sg13_hv_nmos` and `sg13_hv_pmos` and the MIM capacitor `cap_cmim`.
 
-The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and draws every leaf cell of the array at the chosen sizes through DRC, LVS and extraction: the stage-1 cell `sh_cell` and its reference variant `sh_cell_ref`, the stage-2 `hold_cell`, the select straps `sel_strap_0` to `sel_strap_7`, the end cell `strap_end` and the `bias_tap`. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. The tiler that abuts the cells into the array, and the array's benches, follow in later releases.
+The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and draws every leaf cell of the array at the chosen sizes through DRC, LVS and extraction: the stage-1 cell `sh_cell` and its reference variant `sh_cell_ref`, the stage-2 `hold_cell`, the select straps `sel_strap_0` to `sel_strap_7`, the end cell `strap_end` and the `bias_tap`. It tiles them by abutment into `sampler_array`, the whole eight-channel array inside its guard ring, which passes DRC, LVS and extraction too. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. The array's benches follow in later releases.
 
 ## The stage-1 cell
 
@@ -21,7 +21,20 @@ The tool `slate` is a Rust program that sizes the cells, writes their netlists a
 
 ## The column
 
-The array will be tiled by abutment, so every cell is drawn to one column floorplan, described in `doc/floorplan.rst`. From the bottom up a column holds the select strap, the stage-1 reference cell, the stage-1 signal cell and two hold cells, the top one mirrored. Each outline is the prBoundary rectangle. The global nets run on Metal3 rails across the whole width of every cell, the routes between rows on two Metal4 lanes, and the select pair on Metal2 tracks at least 0.3 um inside the side edges, so that neighbouring columns never join their selects. The Python tests check on the built layouts that every rail and track meets its neighbour's at every shared edge of the array, and that the strap cells join each select only where they should.
+The array is tiled by abutment, so every cell is drawn to one column floorplan, described in `doc/floorplan.rst`. From the bottom up a column holds the select strap, the stage-1 reference cell, the stage-1 signal cell and two hold cells, the top one mirrored. Each outline is the prBoundary rectangle. The global nets run on Metal3 rails across the whole width of every cell, the routes between rows on two Metal4 lanes, and the select pair on Metal2 tracks at least 0.3 um inside the side edges, so that neighbouring columns never join their selects. The Python tests check on the built layouts that every rail and track meets its neighbour's at every shared edge of the array, and that the strap cells join each select only where they should.
+
+## The array
+
+`sampler_array` places the columns side by side between the bias tap on the left and the end cell on the right, and draws no wire between cells. A p+ guard ring on Activ, pSD, Cont and Metal1, tied to `vss`, closes around them 0.5 um outside. The select bus, `vin`, `vref`, `ibias`, `vdd` and `vss` cross the ring on Metal3 to the left edge, and `outs[k]` and `outr[k]` cross it on Metal4 to the top edge. The top cell also labels the hold nodes `h1s[k]` and `h1r[k]` and the follower outputs `f1s[k]` and `f1r[k]` for the benches. LVS of the whole array against the netlister's array is the check of the select wiring, and five planted faults in `tests/faults/` must each fail the check that signoff names for them.
+
+| Port | Edge | Description |
+| --- | --- | --- |
+| `vdd`, `vss` | left | 3.3 V supply and ground |
+| `vin` | left | the serial input |
+| `vref` | left | the common 1.65 V reference |
+| `ibias` | left | the 200 nA reference current, drawn out of the master mirror's diode |
+| `sel[0:7]`, `selb[0:7]` | left | the selects of the channels and their complements; `sel[7]` and `selb[7]` also transfer the frame to stage 2 |
+| `outs[0:7]`, `outr[0:7]` | top | the held signal and reference outputs of each channel |
 
 ## Set-up
 
@@ -39,7 +52,7 @@ make test
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `slate netlist` | `data/sizing.toml` | `build/spice/*.spice`: `sh_cell`, `sh_cell_ref`, `hold_cell`, `bias_tap`, one `sel_strap_k` for each channel, `strap_end`, and `sampler_array` with the subcircuits of its cells (`--channels N`, 8 by default) |
-| `slate layout` | `data/sizing.toml` | `build/gds/*.gds`, every cell of the column floorplan, and with `--report FILE` the floorplan's figures |
+| `slate layout` | `data/sizing.toml` | `build/gds/*.gds`, every cell of the column floorplan and `sampler_array.gds`, the array with every leaf cell it places (`--channels N`), and with `--report FILE` the floorplan's figures |
 | `slate devices` | `data/sizing.toml`, the grid of `data/sizer.toml`, the corners of the limits file, ngspice runs | `data/devices.toml`, the device figures at every corner and size |
 | `slate equations --corner C` | `data/sizing.toml`, `data/devices.toml`, `data/stage2_split.toml` | Ron·C, acquisition, pedestal, droop, kT/C, follower, follower-driven stage-2 and start-up figures, as a table or with `--json` |
 | `slate paper --corner C` | `data/devices.toml` | the paper's 20 Ron·C clock rule for its own cell, recomputed on this kit |
@@ -47,7 +60,7 @@ make test
 
 `data/devices.toml`, `data/stage2_split.toml`, `data/accuracy.toml`, `data/sizing.toml`, `data/sizing_check.toml` and `data/coupling.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make sizing` runs `slate size` and writes the sizing with its report `doc/sizing.rst`, and `make sizing-check` simulates the chosen sizes on channels 0 and 7 and writes the last. The sizer's grid, margins and held-back shares are set, each with its reason, in `data/sizer.toml`.
 
-The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `make floorplan` writes the column's heights, rails and lanes to `doc/floorplan_figures.rst`, and `make coupling` extracts `sh_cell` and `hold_cell` with `signoff extract` and writes the coupling from `f1s` to the held nodes to `data/coupling.toml`. `benches/README.md` describes the decks.
+The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `make check-ring` checks the guard ring of the built array, which the kit's DRC and LVS do not require. `make floorplan` writes the column's heights, rails and lanes to `doc/floorplan_figures.rst`, and `make coupling` extracts `sh_cell` and `hold_cell` with `signoff extract` and writes the coupling from `f1s` to the held nodes to `data/coupling.toml`. `benches/README.md` describes the decks.
 
 ## Tools
 
@@ -81,8 +94,9 @@ The specification is `signoff/sampler.limits.toml`, a byte-equal copy of the loc
 | `benches/` | the ngspice runner, the decks of the equations comparison, the case studies and the coupling report |
 | `signoff/` | the sign-off configuration, the copied limits file and the pending list |
 | `tests/` | the Rust tests of `slate` |
-| `tests/python/` | the Python tests: the column floorplan, the connectivity of the strap cells, the equations against ngspice, the checks of the measurements and the case studies |
+| `tests/python/` | the Python tests: the column floorplan, the connectivity of the strap cells, the guard ring check, the equations against ngspice, the checks of the measurements and the case studies |
 | `tests/cases/` | test inputs written by the project |
+| `tests/faults/` | the planted layout faults, patches that signoff applies to a copy of the project |
 | `doc/` | the design review findings, the column floorplan, the bench definitions, the sizer rules and the sizing report |
 | `.ci/run` | the CI script |
-| `Makefile` | `array`, `floorplan`, `test`, `devices`, `split`, `accuracy`, `sizing`, `sizing-check`, `cases`, `coupling`, `signoff` and `clean` |
+| `Makefile` | `array`, `floorplan`, `check-ring`, `test`, `devices`, `split`, `accuracy`, `sizing`, `sizing-check`, `cases`, `coupling`, `signoff` and `clean` |
