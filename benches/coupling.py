@@ -5,6 +5,9 @@ The extractor gives each cell flat with its wiring capacitors as lines `CwN netA
 farads`. The coupling of two nets is the sum of those lines in either order. For the
 stage-2 hold node outs it is also given as the step that a 0.8 V move of f1s leaves on
 the held output, and data/coupling.toml gets one entry for each cell.
+
+The extracted sampler_array then gives every held node of every channel against each net
+that moves while it holds, and the file keeps the largest of each kind of pair.
 """
 
 from __future__ import annotations
@@ -88,6 +91,8 @@ class Extracted:
     ports: tuple[str, ...]
     # Wiring capacitors as (net, net, farads)
     wiring: tuple[tuple[str, str, float], ...]
+    # Nets on the terminals of the devices
+    terminals: frozenset[str] = frozenset()
 
 
 @dataclass(frozen=True)
@@ -146,6 +151,27 @@ def farads(word: str, place: str) -> float:
     return capacitance
 
 
+# Nodes of a device card ahead of its value or model, by the card's first letter
+DEVICE_NODES = {"c": 2, "r": 2, "d": 2, "q": 3, "m": 4}
+
+
+def device_terminals(words: list[str], line: str, place: str) -> list[str]:
+    """The nets on a device card. A subcircuit call names its subcircuit after its nodes
+    and before its parameters."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        readable = bool(nodes)
+    elif kind in DEVICE_NODES:
+        nodes = words[1 : 1 + DEVICE_NODES[kind]]
+        readable = len(words) > 1 + DEVICE_NODES[kind]
+    else:
+        readable = False
+    if not readable:
+        raise CouplingError(f"{place}: cannot read {line.strip()!r}")
+    return nodes
+
+
 def parse_extracted(text: str, cell: str, source: str) -> Extracted:
     """The ports and wiring capacitors of the one subcircuit `cell` in `text`. Every line
     is either a comment, the subcircuit's own card or a device, and anything else raises,
@@ -153,6 +179,7 @@ def parse_extracted(text: str, cell: str, source: str) -> Extracted:
     ports: tuple[str, ...] | None = None
     ended = False
     wiring = []
+    terminals: set[str] = set()
     for number, line in enumerate(text.splitlines(), 1):
         place = f"{source}:{number}"
         words = line.split()
@@ -178,14 +205,14 @@ def parse_extracted(text: str, cell: str, source: str) -> Extracted:
             if len(words) != 4:
                 raise CouplingError(f"{place}: a wiring capacitor needs two nets and a value, not {line.strip()!r}")
             wiring.append((words[1], words[2], farads(words[3], place)))
-        elif card[0] not in "xcrmdq":
-            raise CouplingError(f"{place}: cannot read {line.strip()!r}")
+        else:
+            terminals.update(device_terminals(words, line, place))
 
     if ports is None:
         raise CouplingError(f"{source} has no .subckt {cell}")
     if not ended:
         raise CouplingError(f"{source} ends inside {cell}, without .ends")
-    return Extracted(cell, source, ports, tuple(wiring))
+    return Extracted(cell, source, ports, tuple(wiring), frozenset(terminals))
 
 
 def read_extracted(path: Path, cell: str) -> Extracted:
@@ -266,6 +293,130 @@ def step_mv(coupling: float, c2_ff: float, load_ff: float, move_v: float = MOVE_
     return move_v * coupling / (c2_ff + load_ff + coupling) * 1e3
 
 
+# Array
+
+ARRAY = "sampler_array"
+CHANNELS = 8
+
+# Held nodes of a channel on C1, then on C2 and the load
+STAGE1 = ("h1s", "h1r")
+STAGE2 = ("outs", "outr")
+
+
+@dataclass(frozen=True)
+class Kind:
+    moving: str
+    held: str
+    # "own" or "other" channel of the held node, and None for vin
+    channel: str | None
+
+    def describe(self) -> str:
+        if self.channel is None:
+            return f"{self.moving} to {self.held}"
+        whose = "its own channel" if self.channel == "own" else "another channel"
+        return f"{self.moving} to {self.held} of {whose}"
+
+
+@dataclass(frozen=True)
+class Pair:
+    kind: Kind
+    moving: str
+    held: str
+    coupling_ff: float
+    step_mv: float
+
+
+@dataclass(frozen=True)
+class Largest:
+    pairs: int
+    coupling_ff: float
+    step_mv: float
+    # Every pair at the largest, none when no pair has a wiring capacitor
+    found: tuple[Pair, ...]
+
+
+@dataclass(frozen=True)
+class ArrayCoupling:
+    channels: int
+    pairs: tuple[Pair, ...]
+
+
+def hold_step_mv(coupling: float, hold_ff: float, move_v: float = MOVE_V) -> float:
+    """Step of a held node on `hold_ff` for a move of a net `coupling` fF away."""
+    return move_v * coupling / (hold_ff + coupling) * 1e3
+
+
+def moving_nets(held: str, channel: int, channels: int) -> list[tuple[Kind, str]]:
+    """The nets that end a hold of held[channel] at another level than they started.
+    f1s[j] and h1s[j] move when channel j samples, and vin moves throughout. A stage-1
+    node holds from one sample of its own channel to the next, so the nets of its own
+    channel do not count against it. A stage-2 node holds through the samples of every
+    channel, its own included."""
+    found = []
+    for moving in ("f1s", "h1s"):
+        for other in range(channels):
+            if other == channel and held in STAGE1:
+                continue
+            kind = Kind(moving, held, "own" if other == channel else "other")
+            found.append((kind, f"{moving}[{other}]"))
+    found.append((Kind("vin", held, None), "vin"))
+    return found
+
+
+def array_couplings(
+    extracted: Extracted, c1_ff: float, c2_ff: float, load_ff: float, channels: int = CHANNELS
+) -> ArrayCoupling:
+    """Every held node of every channel against every net that moves while it holds. A
+    pair without a wiring capacitor is zero, but a net missing from the netlist raises,
+    because a renamed or unlabelled net would read as zero as well."""
+    hold_ff = {node: c1_ff for node in STAGE1} | {node: c2_ff + load_ff for node in STAGE2}
+    wanted = [
+        (kind, moving, f"{held}[{channel}]")
+        for held in STAGE1 + STAGE2
+        for channel in range(channels)
+        for kind, moving in moving_nets(held, channel, channels)
+    ]
+
+    # Labels present
+    names = set(extracted.ports) | extracted.terminals
+    names.update(net for first, second, _ in extracted.wiring for net in (first, second))
+    asked = dict.fromkeys(net for _, moving, held in wanted for net in (moving, held))
+    missing = [net for net in asked if net not in names]
+    if missing:
+        raise CouplingError(f"{extracted.source}: {extracted.cell} has no net {', '.join(missing)}")
+
+    # Wiring by pair
+    between: dict[frozenset[str], float] = {}
+    for first, second, capacitance in extracted.wiring:
+        key = frozenset((first, second))
+        between[key] = between.get(key, 0.0) + capacitance
+
+    pairs = []
+    for kind, moving, held in wanted:
+        coupling = between.get(frozenset((moving, held)), 0.0) * 1e15
+        pairs.append(Pair(kind, moving, held, coupling, hold_step_mv(coupling, hold_ff[kind.held])))
+    return ArrayCoupling(channels, tuple(pairs))
+
+
+def largest(pairs: Sequence[Pair]) -> Largest:
+    """The largest coupling of `pairs`, and of equal couplings the larger step, with every
+    pair that reaches it."""
+    top = max((pair.coupling_ff, pair.step_mv) for pair in pairs)
+    found = tuple(pair for pair in pairs if (pair.coupling_ff, pair.step_mv) == top and pair.coupling_ff > 0.0)
+    return Largest(len(pairs), top[0], top[1], found)
+
+
+def largest_by_kind(pairs: Sequence[Pair]) -> dict[Kind, Largest]:
+    grouped: dict[Kind, list[Pair]] = {}
+    for pair in pairs:
+        grouped.setdefault(pair.kind, []).append(pair)
+    return {kind: largest(group) for kind, group in grouped.items()}
+
+
+def largest_f1s(pairs: Sequence[Pair]) -> Largest:
+    return largest([pair for pair in pairs if pair.kind.moving == "f1s"])
+
+
 # Run
 
 def couplings(
@@ -281,14 +432,15 @@ def couplings(
     return found
 
 
-def collect() -> tuple[list[Coupling], list[InputCoupling], dict[str, float]]:
-    names = [cell.name for cell in CELLS]
+def collect() -> tuple[list[Coupling], list[InputCoupling], ArrayCoupling, dict[str, float]]:
+    names = [cell.name for cell in CELLS] + [ARRAY]
     paths = extract(names)
     netlists = {name: read_extracted(paths[name], name) for name in names}
     c2_ff, load_ff = stage2_load_ff()
     c1_ff = stage1_hold_ff()
     loads = {"c1_ff": c1_ff, "c2_ff": c2_ff, "load_ff": load_ff}
-    return couplings(netlists, c2_ff, load_ff), input_couplings(netlists, c1_ff), loads
+    array = array_couplings(netlists[ARRAY], c1_ff, c2_ff, load_ff)
+    return couplings(netlists, c2_ff, load_ff), input_couplings(netlists, c1_ff), array, loads
 
 
 def toml_text(
@@ -298,18 +450,37 @@ def toml_text(
     cells: Sequence[Cell] = CELLS,
     inputs: Sequence[InputCoupling] = (),
     c1_ff: float | None = None,
+    array: ArrayCoupling | None = None,
 ) -> str:
+    extracted = [cell.name for cell in cells] + ([ARRAY] if array is not None else [])
     lines = [
         f"# Generated by `{COMMAND}`. Do not edit.",
         "# Coupling from the stage-1 signal follower output f1s to each held node in the same",
         "# cell, the sum of the wiring capacitors between the two nets that",
-        f"# `signoff extract {CONFIG} {' '.join(cell.name for cell in cells)}` wrote, in fF.",
+        f"# `signoff extract {CONFIG} {' '.join(extracted)}` wrote, in fF.",
         "# Coupling through a net without a label is not counted. For the stage-2 hold node",
         f"# outs, step_mv is the step of the held output for a {MOVE_V:g} V move of f1s,",
         f"# {MOVE_V:g} V x C / (C2 + load + C). The stage-1 hold node h1s is the follower's",
         "# own gate, bootstrapped by f1s, so it has no step. Each [[input]] is the coupling",
         "# of a stage-1 input rail to its hold node, and its step_mv the step of the hold node",
         f"# for a {SPAN_V:g} V move of the rail, {SPAN_V:g} V x C / (C1 + C).",
+    ]
+    if array is not None:
+        lines += [
+            "#",
+            f"# [array] is read from the extracted {ARRAY}. Each held node h1s[k], h1r[k], outs[k]",
+            "# and outr[k] is paired with every net that ends its hold at another level than it",
+            "# started. f1s[j] and h1s[j] move when channel j samples, and vin moves throughout.",
+            "# A stage-1 node holds from one sample of its own channel to the next, so only the",
+            "# other channels count against it. A stage-2 node holds through the samples of every",
+            "# channel, its own included. A pair with no wiring capacitor counts as zero. Each",
+            "# [[array.kind]] gives the number of pairs of one kind, their largest coupling in fF,",
+            f"# and the step it leaves for a {MOVE_V:g} V move, {MOVE_V:g} V x C / (Chold + C), with C1 as",
+            "# Chold for h1s and h1r and C2 + load for outs and outr. found lists each [moving,",
+            "# held] pair at the largest, and is empty where no pair of the kind has a wiring",
+            "# capacitor. [array.largest_f1s] is the largest coupling from any f1s to any held node.",
+        ]
+    lines += [
         "",
         f'command = "{COMMAND}"',
         f"move_v = {value(MOVE_V)}",
@@ -344,18 +515,44 @@ def toml_text(
             f"coupling_ff = {value(entry.coupling_ff)}",
             f"step_mv = {value(entry.step_mv)}",
         ]
+    if array is not None:
+        lines += ["", "[array]", f'cell = "{ARRAY}"', f"channels = {array.channels}"]
+        for kind, found in largest_by_kind(array.pairs).items():
+            lines += ["", "[[array.kind]]", f'moving = "{kind.moving}"', f'held = "{kind.held}"']
+            if kind.channel is not None:
+                lines.append(f'channel = "{kind.channel}"')
+            lines += largest_lines(found)
+        lines += ["", "[array.largest_f1s]", *largest_lines(largest_f1s(array.pairs))]
     lines.append("")
     return "\n".join(lines)
 
 
+def largest_lines(found: Largest) -> list[str]:
+    lines = [
+        f"pairs = {found.pairs}",
+        f"coupling_ff = {value(found.coupling_ff)}",
+        f"step_mv = {value(found.step_mv)}",
+    ]
+    if not found.found:
+        return [*lines, "found = []"]
+    return [*lines, "found = [", *(f'    ["{pair.moving}", "{pair.held}"],' for pair in found.found), "]"]
+
+
+def largest_text(found: Largest) -> str:
+    if not found.found:
+        return f"no wiring capacitor in {found.pairs} pairs"
+    where = ", ".join(f"{pair.moving} to {pair.held}" for pair in found.found)
+    return f"{found.coupling_ff:.4f} fF, {found.step_mv:.3f} mV, at {where} (largest of {found.pairs} pairs)"
+
+
 def main() -> int:
     try:
-        found, inputs, loads = collect()
+        found, inputs, array, loads = collect()
     except CouplingError as error:
         print(f"benches.coupling: {error}", file=sys.stderr)
         return 1
     c2_ff, load_ff = loads["c2_ff"], loads["load_ff"]
-    COUPLING.write_text(toml_text(found, c2_ff, load_ff, inputs=inputs, c1_ff=loads["c1_ff"]))
+    COUPLING.write_text(toml_text(found, c2_ff, load_ff, inputs=inputs, c1_ff=loads["c1_ff"], array=array))
 
     for coupling in found:
         step = "" if coupling.step_mv is None else f", {coupling.step_mv:.3f} mV on a held output"
@@ -368,6 +565,9 @@ def main() -> int:
             f"{entry.input.cell}: {entry.input.net} to {entry.input.held} ({entry.input.node}) "
             f"{entry.coupling_ff:.4f} fF, {entry.step_mv:.3f} mV for a {SPAN_V:g} V move of the rail"
         )
+    for kind, largest_found in largest_by_kind(array.pairs).items():
+        print(f"{ARRAY}, {kind.describe()}: {largest_text(largest_found)}")
+    print(f"{ARRAY}, f1s to any held node: {largest_text(largest_f1s(array.pairs))}")
     print(f"C1 {loads['c1_ff']:g} fF, C2 {c2_ff:g} fF and load {load_ff:g} fF; wrote {COUPLING.relative_to(ROOT)}")
     return 0
 

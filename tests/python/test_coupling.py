@@ -1,3 +1,4 @@
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from benches import coupling
-from benches.coupling import CouplingError, Extracted
+from benches.coupling import CouplingError, Extracted, Kind, Pair
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 HOLD_CELL = CASES / "extracted_hold_cell.spice"
@@ -68,6 +69,9 @@ def test_a_missing_file_fails():
         (".subckt hold_cell in hold\nCw0 in hold -1e-16\n.ends hold_cell\n", "positive"),
         (".subckt hold_cell in hold\nCw0 in hold\n+ 1e-16\n.ends hold_cell\n", "two nets and a value"),
         (".subckt hold_cell in hold\nX0 in hold a\n+ w=1u\n.ends hold_cell\n", "cannot read"),
+        (".subckt hold_cell in hold\nX0 w=1u l=1u\n.ends hold_cell\n", "cannot read"),
+        (".subckt hold_cell in hold\nM0 in hold vdd\n.ends hold_cell\n", "cannot read"),
+        (".subckt hold_cell in hold\nL0 in hold 1n\n.ends hold_cell\n", "cannot read"),
     ],
 )
 def test_an_unreadable_netlist_fails(text, message):
@@ -175,3 +179,144 @@ def test_a_command_that_hangs_fails(tmp_path):
     hangs = [sys.executable, "-c", "import time; time.sleep(30)"]
     with pytest.raises(CouplingError, match="did not end within"):
         coupling.extract(["hold_cell"], command=hangs, folder=tmp_path, time_out_s=0.5)
+
+
+# Array
+
+ARRAY_CASE = CASES / "extracted_array_two_channels.spice"
+
+# Largest coupling of each kind in the case, fF, with every [moving, held] pair at it
+ARRAY_LARGEST = {
+    ("f1s", "h1s", "other"): (0.06, {("f1s[1]", "h1s[0]")}),
+    ("h1s", "h1s", "other"): (0.03, {("h1s[1]", "h1s[0]"), ("h1s[0]", "h1s[1]")}),
+    ("vin", "h1s", None): (0.16, {("vin", "h1s[0]")}),
+    ("f1s", "h1r", "other"): (0.08, {("f1s[0]", "h1r[1]")}),
+    ("h1s", "h1r", "other"): (0.01, {("h1s[1]", "h1r[0]")}),
+    ("vin", "h1r", None): (0.02, {("vin", "h1r[0]")}),
+    ("f1s", "outs", "own"): (0.05, {("f1s[0]", "outs[0]")}),
+    ("f1s", "outs", "other"): (0.03, {("f1s[0]", "outs[1]")}),
+    ("h1s", "outs", "own"): (0.06, {("h1s[0]", "outs[0]")}),
+    ("h1s", "outs", "other"): (0.0, set()),
+    ("vin", "outs", None): (0.0, set()),
+    ("f1s", "outr", "own"): (0.0, set()),
+    ("f1s", "outr", "other"): (0.015, {("f1s[1]", "outr[0]")}),
+    ("h1s", "outr", "own"): (0.0, set()),
+    ("h1s", "outr", "other"): (0.0, set()),
+    ("vin", "outr", None): (0.0, set()),
+}
+
+# Hand calculations: 0.8 V x 0.05 fF / (80 + 20 + 0.05) fF on outs[0],
+# and 0.8 V x 0.08 fF / (300 + 0.08) fF on h1r[1]
+HAND_OUTS_STEP_MV = 0.399800
+HAND_H1R_STEP_MV = 0.213276
+
+
+def swap_channels(text):
+    return re.sub(r"\[([01])\]", lambda match: f"[{1 - int(match.group(1))}]", text)
+
+
+def array_couplings(text, channels=2):
+    extracted = coupling.parse_extracted(text, "sampler_array", "a test netlist")
+    return coupling.array_couplings(extracted, 300.0, 80.0, 20.0, channels=channels)
+
+
+@pytest.fixture(scope="module")
+def array():
+    return array_couplings(ARRAY_CASE.read_text())
+
+
+def test_array_terminals_are_the_device_nets():
+    extracted = coupling.read_extracted(ARRAY_CASE, "sampler_array")
+    assert {"h1s[0]", "f1r[1]", "outr[1]", "ibias"} <= extracted.terminals
+    assert not {"sg13_hv_pmos", "cap_cmim", "w=4u"} & extracted.terminals
+
+
+# Swapping the two channels moves the larger pair of each kind from first to last or back
+@pytest.mark.parametrize("swapped", [False, True], ids=["as written", "channels swapped"])
+def test_array_largest_of_each_kind_in_either_channel_order(swapped):
+    text = ARRAY_CASE.read_text()
+    rename = swap_channels if swapped else str
+    found = coupling.largest_by_kind(array_couplings(swap_channels(text) if swapped else text).pairs)
+
+    assert {(kind.moving, kind.held, kind.channel) for kind in found} == set(ARRAY_LARGEST)
+    for kind, largest in found.items():
+        coupling_ff, pairs = ARRAY_LARGEST[(kind.moving, kind.held, kind.channel)]
+        assert largest.coupling_ff == pytest.approx(coupling_ff, rel=1e-9, abs=1e-12), kind.describe()
+        expected = {(rename(moving), rename(held)) for moving, held in pairs}
+        assert {(pair.moving, pair.held) for pair in largest.found} == expected, kind.describe()
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["as written", "channels swapped"])
+def test_array_largest_from_f1s_leaves_out_the_followers_own_gate(swapped):
+    text = ARRAY_CASE.read_text()
+    rename = swap_channels if swapped else str
+    largest = coupling.largest_f1s(array_couplings(swap_channels(text) if swapped else text).pairs)
+
+    # f1s[0] to h1s[0] carries 0.5 fF, but h1s[0] holds only while f1s[0] stays put
+    assert largest.pairs == 12
+    assert largest.coupling_ff == pytest.approx(0.08, rel=1e-9)
+    assert [(pair.moving, pair.held) for pair in largest.found] == [(rename("f1s[0]"), rename("h1r[1]"))]
+
+
+def test_array_steps_against_hand_calculations(array):
+    found = coupling.largest_by_kind(array.pairs)
+    assert found[Kind("f1s", "outs", "own")].step_mv == pytest.approx(HAND_OUTS_STEP_MV, rel=1e-5)
+    assert found[Kind("f1s", "h1r", "other")].step_mv == pytest.approx(HAND_H1R_STEP_MV, rel=1e-5)
+
+
+def test_array_pair_without_a_wiring_capacitor_is_zero(array):
+    [pair] = [pair for pair in array.pairs if (pair.moving, pair.held) == ("f1s[1]", "outr[1]")]
+    assert (pair.coupling_ff, pair.step_mv) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["larger first", "larger last"])
+def test_largest_of_unequal_couplings_in_either_order(order):
+    kind = Kind("f1s", "outs", "other")
+    larger = Pair(kind, "f1s[0]", "outs[1]", 0.03, coupling.hold_step_mv(0.03, 100.0))
+    smaller = Pair(kind, "f1s[1]", "outs[0]", 0.02, coupling.hold_step_mv(0.02, 100.0))
+    found = coupling.largest([larger, smaller][::order])
+    assert (found.pairs, found.coupling_ff, found.found) == (2, 0.03, (larger,))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["larger step first", "larger step last"])
+def test_equal_couplings_keep_the_larger_step(order):
+    stage1 = Pair(Kind("f1s", "h1r", "other"), "f1s[1]", "h1r[0]", 0.08, coupling.hold_step_mv(0.08, 300.0))
+    stage2 = Pair(Kind("f1s", "outs", "own"), "f1s[0]", "outs[0]", 0.08, coupling.hold_step_mv(0.08, 100.0))
+    found = coupling.largest([stage2, stage1][::order])
+    assert found.found == (stage2,)
+    assert found.step_mv == pytest.approx(0.8 * 0.08 / 100.08 * 1e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("net", ["h1r[1]", "outs[0]", "f1s[1]", "vin"])
+def test_array_without_a_labelled_net_fails(net):
+    text = ARRAY_CASE.read_text().replace(net, "a_1450_2310#")
+    with pytest.raises(CouplingError, match=f"has no net {re.escape(net)}"):
+        array_couplings(text)
+
+
+def test_array_with_fewer_channels_than_asked_fails():
+    with pytest.raises(CouplingError, match=r"has no net .*h1s\[2\]"):
+        array_couplings(ARRAY_CASE.read_text(), channels=3)
+
+
+def test_written_array_reads_back(array):
+    text = coupling.toml_text([], 80.0, 20.0, cells=(), c1_ff=300.0, array=array)
+    assert "`signoff extract signoff/sampler.toml sampler_array`" in text
+
+    written = tomllib.loads(text)["array"]
+    assert (written["cell"], written["channels"], len(written["kind"])) == ("sampler_array", 2, 16)
+    assert written["kind"][6] == {
+        "moving": "f1s",
+        "held": "outs",
+        "channel": "own",
+        "pairs": 2,
+        "coupling_ff": 0.05,
+        "step_mv": HAND_OUTS_STEP_MV,
+        "found": [["f1s[0]", "outs[0]"]],
+    }
+    assert written["kind"][-1] == {
+        "moving": "vin", "held": "outr", "pairs": 2, "coupling_ff": 0.0, "step_mv": 0.0, "found": []
+    }
+    assert written["largest_f1s"] == {
+        "pairs": 12, "coupling_ff": 0.08, "step_mv": HAND_H1R_STEP_MV, "found": [["f1s[0]", "h1r[1]"]]
+    }

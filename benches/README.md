@@ -61,7 +61,7 @@ make array
 .venv/bin/python -m benches.coupling
 ```
 
-This runs `signoff extract signoff/sampler.toml sh_cell hold_cell` and writes `data/coupling.toml`, the coupling from the stage-1 signal follower output f1s to each held node in the same cell (case S2 of `doc/design_review.rst`). It is the sum of the extracted wiring capacitors `CwN` between the two nets, in either order. No ngspice run is made.
+This runs `signoff extract signoff/sampler.toml sh_cell hold_cell sampler_array` and writes `data/coupling.toml`, the coupling from the stage-1 signal follower output f1s to each held node in the same cell (case S2 of `doc/design_review.rst`). It is the sum of the extracted wiring capacitors `CwN` between the two nets, in either order. No ngspice run is made.
 
 | Cell | f1s | Held node | Figures |
 | --- | --- | --- | --- |
@@ -72,7 +72,23 @@ It also gives the coupling of `sh_cell`'s input rail to its hold node h1s, with 
 
 The mirrored `hold_cell` carries f1r on `in` and `sh_cell_ref` carries no f1s, so neither is read. Coupling through a net without a label is not counted. The figures are reported and not held to a limit here. The droop bench will account for them.
 
-The old netlists are removed before the extraction, so that a run that writes nothing fails instead of reading a stale file. A missing `signoff`, a failed run, a run over 300 s, an unwritten netlist, a missing port, a pair with no wiring capacitor between them, and an unreadable line or value each fail the bench. `tests/python/test_coupling.py` tests the parser on `tests/cases/extracted_hold_cell.spice`, two wiring capacitors between the same nets in both orders, and the steps against the hand calculations 0.8 V × 0.09 fF / 140.09 fF = 0.514 mV and 0.8 V × 0.16 fF / 300.16 fF = 0.426 mV. Each of those failures is tested as well, with stand-ins for the command.
+### Array
+
+The cells alone cannot see coupling across cell edges or between the two cells of a pair (finding F6 of `doc/design_review.rst`). The bench therefore also reads the extracted `sampler_array`, whose internal nets carry the top cell's labels, and pairs every held node of every channel, `h1s[k]`, `h1r[k]`, `outs[k]` and `outr[k]`, with each net that ends its hold at another level than it started.
+
+| Moving net | Moves when | Counted against |
+| --- | --- | --- |
+| `f1s[j]` | channel j samples | stage-1 nodes of the other channels, stage-2 nodes of every channel |
+| `h1s[j]` | channel j samples | the same |
+| `vin` | throughout | every held node |
+
+A stage-1 node holds from one sample of its own channel to the next, so its own channel's nets stay put while it holds. That also leaves out `f1s[k]` against `h1s[k]`, the follower's own gate, which the cell figures give without a step. A stage-2 node holds through the samples of every channel, its own included. The selects pulse and return to their level, and the reference nets follow `vref`, which stays put, so neither is counted.
+
+Each pair gets its coupling and the step of the held node for a 0.8 V move, 0.8 V × C / (Chold + C), with C1 as Chold for `h1s` and `h1r` and C2 plus the load for `outs` and `outr`. A pair with no wiring capacitor counts as zero. Each `[[array.kind]]` of `data/coupling.toml` is one kind of pair, for example `f1s` to `outs` of its own channel or `h1s` to `h1s` of another, with its largest coupling and step and `found`, every `[moving, held]` pair at that largest. Of equal couplings the larger step wins. `found` is empty where no pair of the kind has a wiring capacitor. `[array.largest_f1s]` is the largest coupling from any `f1s` to any held node. The bench prints the same. The array's extraction takes a few seconds.
+
+The old netlists are removed before the extraction, so that a run that writes nothing fails instead of reading a stale file. A missing `signoff`, a failed run, a run over 300 s, an unwritten netlist, a missing port, a pair of a cell with no wiring capacitor between them, a held node or moving net missing from the extracted array, and an unreadable line or value each fail the bench. `tests/python/test_coupling.py` tests the parser on `tests/cases/extracted_hold_cell.spice`, two wiring capacitors between the same nets in both orders, and the steps against the hand calculations 0.8 V × 0.09 fF / 140.09 fF = 0.514 mV and 0.8 V × 0.16 fF / 300.16 fF = 0.426 mV. Each of those failures is tested as well, with stand-ins for the command.
+
+The array is tested on `tests/cases/extracted_array_two_channels.spice`, two channels with chosen couplings. The largest of each kind is checked as written and with the two channels swapped, so that the larger pair comes first in one run and last in the other, and the largest is also tested on unequal pairs in both orders and on equal couplings with unequal steps. The steps are checked against 0.8 V × 0.05 fF / 100.05 fF = 0.3998 mV on `outs` and 0.8 V × 0.08 fF / 300.08 fF = 0.2133 mV on `h1r`. A held node or moving net renamed to an extractor's name and a channel count beyond the netlist each fail.
 
 ## Bench circuits
 
