@@ -2,7 +2,10 @@ Bench definitions
 =================
 
 The array benches are built in the plan's step 5 ("slate-sampler architecture",
-sections Benches and Order of work). They follow the plan's Benches section,
+sections Benches and Order of work). The acquisition, transfer, supply and
+start-up benches are built, each a Python command in ``benches/`` that signoff
+runs on the extracted array at every corner. The droop, noise and application
+benches are not built yet. They follow the plan's Benches section,
 with the changes below, which came from a second reading of the plan against
 the specification (cases S1 to S3) and from a review of those changes
 (findings V1 to V8). This page is what the bench issue builds. The cases and
@@ -99,3 +102,37 @@ The second droop run adds seven runs of about 24 us, and coupling capacitors
 enlarge every extracted netlist. A whole ``signoff run`` on such an
 extraction is timed on two cores (``taskset -c 0,1``) before the bench set
 lands, as finding R9 asks (V8).
+
+As built
+--------
+
+Four details of the built benches go beyond the definitions above. Every
+hold node that a bench presets is checked at the start of its run, and a node
+more than 1 mV from its preset fails the bench, because ngspice drops every
+``.ic`` when it falls back on a transient operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Detail
+   * - all
+     - The maximum step is 1.9 ns. At 2 ns the time points fell on the
+       stimulus's 5 ns grid and ngspice stopped with "Timestep too small" at
+       four corners. ``rshunt=1e15`` joins ``gmin=1e-15`` in every run, so
+       that the select nets which a layout fault leaves open have a path to
+       ground.
+   * - acquisition
+     - Two frames of 1.5 V steps between 0.9 V and 2.4 V, every channel
+       stepping up once and down once within its own select. Stage 2 starts
+       where a transfer of the stage-1 presets would leave it, taken from a
+       first run of 10 ns, so that channel 7 carries stage 2 across the span
+       as in use. Each channel's worst is printed as ``error_mv_chK``.
+   * - transfer, supply
+     - The stage-1 hold nodes are preset with stage 2, from the same
+       operating point, because with every select low ngspice found no
+       operating point for the extracted array.
+   * - start-up
+     - Ten frames at mid-span from discharged hold nodes. The project's row
+       ``startup_frames`` in ``signoff/sampler.toml`` holds it to the sizer's
+       limit of 8 frames at tt and ss_cold, the corners that review D4 names.

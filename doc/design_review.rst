@@ -36,16 +36,20 @@ The figures quoted from ``make accuracy`` are those of the sizes in
      - misses ``inl_mismatch``
      - Each channel gets both ends and one interior level, and its INL is
        taken from its own end-point line.
-     - Open, issue of the plan's step 5 (``inl`` row and the unit test of the
-       INL computation) and step 6 (``inl_mismatch`` row).
+     - The transfer bench takes each channel's INL from its own end points
+       (``benches/transfer.py``), tested on a hand-made bow and on an ideal
+       array in ``tests/python/test_transfer.py``. In the timed ``signoff run``
+       of the bench issue ``inl`` read 0.25 to 0.34 mV over the corners and
+       ``inl_mismatch`` 0.30 to 0.32 mV over 40 samples, against 4 mV.
    * - R3
      - Acquisition read at the select's 50% point includes the hold step.
      - misses ``acquisition``
      - Every sample is read when its select starts to fall, 700 ns into the
        slot.
      - The hold steps of the equations test start at that instant
-       (``benches/decks.py``). The ``acquisition`` row and its bench test are
-       open, issue of the plan's step 5.
+       (``benches/decks.py``), and so does the acquisition bench's read
+       (``benches/acquisition.py``, tested on an ideal array). The row read
+       0.002 to 0.141 mV over the corners in the timed ``signoff run``.
    * - R4
      - The default gmin of ngspice makes ``cap_cmim`` hold nodes drift by
        about 0.3 mV over 16 us.
@@ -73,9 +77,10 @@ The figures quoted from ``make accuracy`` are those of the sizes in
        differential step and the simulated stage-2 one, each after its margin
        (``doc/sizer.rst``, tested in ``src/sizer.rs``). ``make sizing-check``
        measures the summed step on channels 0 and 7 at every corner. The
-       ``pedestal`` row is open, issue of the plan's step 5, and the
-       ``pedestal_mismatch`` row, step 6. Review V1 below refines the
-       definition.
+       transfer bench reads both stages' steps as they reach the output, as
+       review V1 below defines it: ``pedestal`` read 0.50 to 0.66 mV over the
+       corners and ``pedestal_mismatch`` at most 1.02 mV over 40 samples in
+       the timed ``signoff run`` of the bench issue.
    * - R7
      - The equation reads the stage-2 hold step 1.6 times low, so a tight
        margin undersizes C2.
@@ -101,8 +106,11 @@ The figures quoted from ``make accuracy`` are those of the sizes in
      - could time out CI
      - A fixed maximum step, three frames at most, and a whole run timed on
        two cores when the bench set lands.
-     - Open, issue of the plan's step 5 (timed run). CI prints the seconds of
-       each stage from this issue on.
+     - CI prints the seconds of each stage. A whole ``signoff run`` with the
+       acquisition, transfer, supply and start-up benches took 21 min 53 s on two
+       cores (``taskset -c 0,1``), the spec check 17 min of it. The droop,
+       noise and application benches are not in it yet, so it is timed
+       again when they land (``unbuilt:run:timed_signoff``).
    * - R10
      - The noise stretch row is out of reach, and a least-current sizer moves
        away from it.
@@ -154,7 +162,8 @@ is a row of ``signoff/pending``. The sizer's rule for S1 is in
      - ``make cases``, which runs at the starting sizes. The sizer's
        full-span rise rule (``doc/sizer.rst``) binds at ss_hot at the chosen
        sizes, and ``make sizing-check`` measures the residue of the 0.8 V
-       rise there. The transfer bench is open, issue of the plan's step 5.
+       rise there. The transfer bench runs the frames in that order on the
+       extracted array at every corner (``benches/transfer.py``).
    * - S2
      - The droop bench froze stage 1, so the 0.8 V moves of ``f1s[k]`` that
        follow every transfer never happened beside a held ``outs[k]``. At tt
@@ -201,8 +210,11 @@ pages now answer them. Numbers taken from the review say so.
      - ``pedestal`` fails wrongly near 3 mV
      - ``pedestal_mv`` is the held ``outs - outr`` less ``f1s - f1r`` at the
        sample's read instant, for every channel.
-     - Open, issue of the plan's step 5, with a four-cell test in which
-       channels 0 and 7 agree within 10 uV.
+     - The transfer bench reads it so. On the ideal array of
+       ``tests/python/test_transfer.py`` channels 0 to 6 read the 5 mV of
+       stage 1 and channel 7 the 10 mV of stage 2, each within 5 uV of the
+       hand calculation. The row read 0.50 to 0.66 mV over the corners in the
+       timed ``signoff run``.
    * - V2
      - The sizer's settling rule is worst at ss_hot, where the follower's gm
        is lowest, and the node carries more than C2 and the load. The review
@@ -222,7 +234,10 @@ pages now answer them. Numbers taken from the review say so.
      - a slow transfer passes ``inl``
      - The transfer bench prints ``transfer_settle_mv``, held to 0.2 mV by
        the project.
-     - Open, issue of the plan's step 5.
+     - The project's row ``transfer_settle`` in ``signoff/sampler.toml``. It
+       reads 0.56 to 0.69 mV over the corners and stays pending: the read of
+       ``f1s`` falls 5 ns after ``vin`` steps to the next frame, whose step
+       reaches the held ``h1s`` through the input rail's coupling (F4).
    * - V4
      - An end-minus-start droop figure misses a disturbance that returns
        within the window, and alternating channel ends cancel each other.
@@ -243,14 +258,16 @@ pages now answer them. Numbers taken from the review say so.
      - "At least 20 ns" lets a late INL read pick up the next frame's loads.
      - small, on ``inl``
      - Held values are read exactly 20 ns after ``sel[7]`` has fallen.
-     - Open, issue of the plan's step 5.
+     - ``benches/array.py`` (``held_ns``), tested in
+       ``tests/python/test_array_bench.py``.
    * - V7
      - Channel 7 at the highest interior level shows its bow least, and a
        fixed preset is off by about 0.12 V across corners.
      - small, on ``inl``
      - Channel 7 takes a level near mid-span, and the preset comes from an
        operating point at each corner.
-     - Open, issue of the plan's step 5.
+     - ``benches/transfer.py`` presets both stages from an operating point at
+       the corner and fails when a preset did not take.
    * - V8
      - The second droop run and coupling capacitors add CI time.
      - could time out CI
@@ -339,8 +356,10 @@ to ``data/accuracy.toml``.
        nodes at tt at n = 4: 5 frames, against 6 from the equations (held to
        one frame). ``slate size`` caps n by ``startup.frame_limit``, and at
        the chosen n = 2 the outputs settle in at most 4 frames
-       (``doc/sizing.rst``). The array bench and the initial states are open,
-       issues of the plan's steps 5 and 6.
+       (``doc/sizing.rst``). The ``startup`` bench on the extracted array
+       gave 3 frames at tt and at ss_cold, against the project's row of 8
+       (timed ``signoff run``). The acquisition, transfer and supply benches
+       state their initial state; the application bench's is open, step 6.
 
 The issue that brought in these measurements expected a 50% split to predict
 over-compensation by a full-size dummy and the simulation to show the

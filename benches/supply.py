@@ -1,0 +1,89 @@
+"""Supply bench: the mean current drawn from vdd over one frame of the transfer stimulus,
+from the transfer bench's initial state. It includes the reference current that the
+bias tap passes to ibias.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import time as clock
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+from benches import array, transfer
+from benches.array import BenchError, Setting
+from benches.decks import FRAME_NS
+
+NAME = "supply"
+
+# The run goes a little past the frame, so that its last point lies beyond the window
+STOP_NS = FRAME_NS + 20.0
+
+# ngspice gives the current into the source's positive terminal, which is minus the
+# current the array draws
+SUPPLY = "i(vdd)"
+
+
+def supply_deck(place: Setting, ics: dict[str, float], max_step_ns: float = array.MAX_STEP_NS) -> str:
+    return array.deck(
+        f"supply at {place.corner}: the first frame of the transfer stimulus, {transfer.START}",
+        place,
+        array.input_wave(transfer.input_levels()[:1]),
+        array.select_waves(place.vdd, 1),
+        STOP_NS,
+        [SUPPLY] + [array.probe(net) for net in transfer.preset_nets()],
+        ics=ics,
+        max_step_ns=max_step_ns,
+    )
+
+
+def mean(time: np.ndarray, trace: np.ndarray, start_ns: float, stop_ns: float) -> float:
+    """The mean of a trace from start_ns to stop_ns, by the trapezoidal rule over the run's
+    own points. A window outside the run raises."""
+    if not stop_ns > start_ns:
+        raise BenchError(f"an empty window, {start_ns:g} to {stop_ns:g} ns")
+    ends = [array.at(time, trace, start_ns), array.at(time, trace, stop_ns)]
+    inside = (time > start_ns * 1e-9) & (time < stop_ns * 1e-9)
+    points = np.concatenate([[start_ns * 1e-9], time[inside], [stop_ns * 1e-9]])
+    values = np.concatenate([[ends[0]], trace[inside], [ends[1]]])
+    if not np.all(np.isfinite(values)):
+        raise BenchError("the trace is not all finite numbers")
+    return float(np.trapezoid(values, points) / (points[-1] - points[0]))
+
+
+def drawn_ua(time: np.ndarray, into_vdd: np.ndarray) -> float:
+    """The mean current drawn from vdd over the frame, uA."""
+    return -mean(time, into_vdd, 0.0, FRAME_NS) * 1e6
+
+
+def read_run(raw: Path, ics: dict[str, float]) -> float:
+    time, traces = array.waves(raw, [SUPPLY] + [array.probe(net) for net in transfer.preset_nets()])
+    transfer.check_preset(time, traces, ics)
+    return drawn_ua(time, traces[SUPPLY])
+
+
+def bench(place: Setting, max_step_ns: float = array.MAX_STEP_NS) -> dict[str, float]:
+    started = clock.monotonic()
+    ics = transfer.preset(place)
+    raw, _ = array.run(supply_deck(place, ics, max_step_ns), place, NAME)
+    print(f"{NAME}: one frame at {place.corner} in {clock.monotonic() - started:.0f} s", file=sys.stderr)
+
+    return {"current_ua": read_run(raw, ics)}
+
+
+def main(arguments: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m benches.supply", description="Supply current of the extracted array.")
+    parser.add_argument(
+        "--max-step-ns", type=float, default=array.MAX_STEP_NS, help="maximum step of the transient, to check its convergence"
+    )
+    options = parser.parse_args(arguments)
+    if not options.max_step_ns > 0:
+        parser.error(f"--max-step-ns {options.max_step_ns:g} is not a positive time")
+    return array.main(partial(bench, max_step_ns=options.max_step_ns))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

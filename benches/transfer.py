@@ -1,0 +1,295 @@
+"""Transfer bench: the hold step, INL and stage-2 settling of every channel as the decoder
+receives them (doc/benches.rst, Transfer bench).
+
+A first run takes the operating point with every select high and vin at -400 mV, and
+its stage-1 follower outputs preset stage 2 by .ic at that corner (review V7). The
+transient then runs three frames: one interior level in every channel, then -400 mV,
+then +400 mV, so that every stage 2 makes the full 0.8 V rise in the last frame (S1).
+
+The stage-1 hold nodes are preset as well, to their own values at that operating point.
+With every select low and only stage 2 held, ngspice found no operating point for the
+extracted array and fell back to ramping the sources, which drops the .ic.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import time as clock
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+from benches import array
+from benches.array import CHANNELS, REFERENCE_V, TRANSFER_SLOT, BenchError, Setting
+from benches.decks import EDGE_NS
+
+SPAN_MV = 400.0
+
+# Interior levels in mV from mid-span, channel 0 first. Channel 7 takes one near the
+# middle, where a bow of its transfer shows most (V7).
+INTERIOR_MV = (-350.0, -250.0, -150.0, -50.0, 150.0, 250.0, 350.0, 50.0)
+
+FRAMES = 3
+INTERIOR, LOW, HIGH = 0, 1, 2
+
+# f1s is read 300 ns after sel[7] has fallen, once the transfer's load has left it (V3)
+SETTLED_AFTER_NS = 300.0
+
+PRESET_STOP_NS = 10.0
+PRESET_TOLERANCE_MV = 1.0
+
+# The initial state, as the decks' titles state it
+START = (
+    "from the operating point with h1s[k] and h1r[k] held by .ic at their values for -400 mV "
+    "with every select high, and outs[k] and outr[k] at the stage-1 follower outputs there"
+)
+
+NAME = "transfer"
+
+
+@dataclass(frozen=True)
+class Samples:
+    """What the run gives, in volts, as [frame, channel]: the held outs - outr, f1s - f1r
+    at the sample's read instant, and for channels 0 to 6 outs at the read instant of
+    sel[7] and f1s after the transfer."""
+
+    held: np.ndarray
+    read: np.ndarray
+    transferred: np.ndarray
+    settled: np.ndarray
+
+
+# Stimulus
+
+def levels_mv() -> np.ndarray:
+    """The input of each sample in mV from mid-span, as [frame, channel]."""
+    interior = np.array(INTERIOR_MV)
+    return np.vstack([interior, np.full(CHANNELS, -SPAN_MV), np.full(CHANNELS, SPAN_MV)])
+
+
+def input_levels() -> list[list[float]]:
+    return (REFERENCE_V + levels_mv() / 1e3).tolist()
+
+
+def settled_ns(frame: int) -> float:
+    return array.read_ns(frame, TRANSFER_SLOT) + EDGE_NS + SETTLED_AFTER_NS
+
+
+def stop_ns() -> float:
+    return settled_ns(FRAMES - 1) + 100.0
+
+
+def outputs() -> list[str]:
+    return [f"{bus}[{k}]" for k in range(CHANNELS) for bus in ("outs", "outr")]
+
+
+def followers() -> list[str]:
+    return [f"{bus}[{k}]" for k in range(CHANNELS) for bus in ("f1s", "f1r")]
+
+
+def holds() -> list[str]:
+    return [f"{bus}[{k}]" for k in range(CHANNELS) for bus in ("h1s", "h1r")]
+
+
+def preset_nets() -> list[str]:
+    """Every hold node of both stages, each of which the transient starts from by .ic."""
+    return holds() + outputs()
+
+
+# Preset
+
+def preset_deck(place: Setting) -> str:
+    low_v = REFERENCE_V - SPAN_MV / 1e3
+    selects = {}
+    for k in range(CHANNELS):
+        selects[f"sel[{k}]"] = f"{place.vdd:g}"
+        selects[f"selb[{k}]"] = "0"
+    return array.deck(
+        f"transfer preset at {place.corner}: operating point with every select high and vin at {low_v:g} V",
+        place,
+        f"{low_v:g}",
+        selects,
+        PRESET_STOP_NS,
+        [array.probe(net) for net in holds() + followers()],
+    )
+
+
+def preset_values(time: np.ndarray, traces: dict[str, np.ndarray]) -> dict[str, float]:
+    """The .ic of each hold node at the operating point: its own value in stage 1, and in
+    stage 2 the output of the follower that drives it."""
+
+    def start(net: str) -> float:
+        return array.at(time, traces[array.probe(net)], 0.0)
+
+    ics = {net: start(net) for net in holds()}
+    for k in range(CHANNELS):
+        ics[f"outs[{k}]"] = start(f"f1s[{k}]")
+        ics[f"outr[{k}]"] = start(f"f1r[{k}]")
+    return ics
+
+
+def preset(place: Setting, program: str = "ngspice") -> dict[str, float]:
+    raw, _ = array.run(preset_deck(place), place, f"{NAME}_preset", program=program)
+    time, traces = array.waves(raw, [array.probe(net) for net in holds() + followers()])
+    return preset_values(time, traces)
+
+
+def check_preset(time: np.ndarray, traces: dict[str, np.ndarray], ics: dict[str, float]) -> None:
+    """ngspice only warns of an .ic on a node that the netlist lacks, and drops every .ic
+    when it falls back to ramping the sources, so each node is seen to start at its preset."""
+    wrong = []
+    for net, volts in ics.items():
+        start = array.at(time, traces[array.probe(net)], 0.0)
+        if not abs(start - volts) * 1e3 <= PRESET_TOLERANCE_MV:
+            wrong.append(f"{net} at {start:.4f} V, not {volts:.4f} V")
+    if wrong:
+        raise BenchError(f"the preset did not take: {', '.join(wrong)}")
+
+
+# Transient
+
+def transfer_deck(place: Setting, ics: dict[str, float], max_step_ns: float = array.MAX_STEP_NS) -> str:
+    text = array.deck(
+        f"transfer at {place.corner}: {START}, then frames of interior levels, -400 mV and +400 mV",
+        place,
+        array.input_wave(input_levels()),
+        array.select_waves(place.vdd, FRAMES),
+        stop_ns(),
+        [array.probe(net) for net in preset_nets() + followers()],
+        ics=ics,
+        max_step_ns=max_step_ns,
+    )
+    return text
+
+
+# Reading
+
+def sample(time: np.ndarray, traces: dict[str, np.ndarray]) -> Samples:
+    """Reads each figure's nodes at its instants. An instant outside the run raises."""
+
+    def node(net: str, instant_ns: float) -> float:
+        return array.at(time, traces[array.probe(net)], instant_ns)
+
+    held = np.empty((FRAMES, CHANNELS))
+    read = np.empty((FRAMES, CHANNELS))
+    transferred = np.empty((FRAMES, TRANSFER_SLOT))
+    settled = np.empty((FRAMES, TRANSFER_SLOT))
+    for frame in range(FRAMES):
+        for k in range(CHANNELS):
+            held[frame, k] = node(f"outs[{k}]", array.held_ns(frame)) - node(f"outr[{k}]", array.held_ns(frame))
+            instant = array.read_ns(frame, k)
+            read[frame, k] = node(f"f1s[{k}]", instant) - node(f"f1r[{k}]", instant)
+        for k in range(TRANSFER_SLOT):
+            transferred[frame, k] = node(f"outs[{k}]", array.read_ns(frame, TRANSFER_SLOT))
+            settled[frame, k] = node(f"f1s[{k}]", settled_ns(frame))
+    return Samples(held, read, transferred, settled)
+
+
+def read_run(raw: Path, ics: dict[str, float]) -> Samples:
+    time, traces = array.waves(raw, [array.probe(net) for net in preset_nets() + followers()])
+    check_preset(time, traces, ics)
+    return sample(time, traces)
+
+
+# Figures
+
+def pedestals_mv(held: np.ndarray, read: np.ndarray) -> np.ndarray:
+    """Held outs - outr less f1s - f1r at the read instant, for each sample (R6, V1)."""
+    if held.shape != read.shape or held.size == 0:
+        raise BenchError(f"{held.shape} held values against {read.shape} read values")
+    return (held - read) * 1e3
+
+
+def chord_mv(levels: np.ndarray, held: np.ndarray, at_mv: np.ndarray) -> np.ndarray:
+    """Each channel's line through its own held end points, mV, at the inputs at_mv."""
+    if levels.shape != held.shape or levels.shape[0] != FRAMES:
+        raise BenchError(f"levels of shape {levels.shape} against held values of shape {held.shape}")
+    width = levels[HIGH] - levels[LOW]
+    if not np.all(width > 0):
+        raise BenchError("a channel's end points are not a rising pair of levels")
+    slope = (held[HIGH] - held[LOW]) * 1e3 / width
+    return held[LOW] * 1e3 + slope * (at_mv - levels[LOW])
+
+
+def deviations_mv(levels: np.ndarray, held: np.ndarray) -> np.ndarray:
+    """Each channel's held interior value less its line, mV (R2, S3)."""
+    return held[INTERIOR] * 1e3 - chord_mv(levels, held, levels[INTERIOR])
+
+
+def offsets_mv(levels: np.ndarray, held: np.ndarray) -> np.ndarray:
+    """Each channel's line at mid-span, where outs - outr should be zero."""
+    return chord_mv(levels, held, np.zeros(held.shape[1]))
+
+
+def settle_mv(transferred: np.ndarray, settled: np.ndarray) -> np.ndarray:
+    """outs at the read instant of sel[7] less f1s after the transfer, for each sample of
+    channels 0 to 6 (V3)."""
+    if transferred.shape != settled.shape or transferred.size == 0:
+        raise BenchError(f"{transferred.shape} transferred values against {settled.shape} settled values")
+    return (transferred - settled) * 1e3
+
+
+def finite(values: np.ndarray) -> np.ndarray:
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0:
+        raise BenchError("no values to take the worst of")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a value is not a number")
+    return values
+
+
+def worst(values: np.ndarray) -> float:
+    """The largest magnitude, as the limits read it."""
+    return float(np.abs(finite(values)).max())
+
+
+def spread(values: np.ndarray) -> float:
+    values = finite(values)
+    return float(values.max() - values.min())
+
+
+def figures(levels: np.ndarray, found: Samples) -> dict[str, float]:
+    return {
+        "pedestal_mv": worst(pedestals_mv(found.held, found.read)),
+        "inl_mv": worst(deviations_mv(levels, found.held)),
+        "transfer_settle_mv": worst(settle_mv(found.transferred, found.settled)),
+        "offset_spread_mv": spread(offsets_mv(levels, found.held)),
+    }
+
+
+# Bench
+
+def measure(place: Setting, max_step_ns: float = array.MAX_STEP_NS, program: str = "ngspice") -> Samples:
+    started = clock.monotonic()
+    ics = preset(place, program)
+    raw, _ = array.run(transfer_deck(place, ics, max_step_ns), place, NAME, program=program)
+    print(
+        f"{NAME}: {FRAMES} frames at {place.corner}, maximum step {max_step_ns:g} ns, "
+        f"in {clock.monotonic() - started:.0f} s",
+        file=sys.stderr,
+    )
+    return read_run(raw, ics)
+
+
+def bench(place: Setting, max_step_ns: float = array.MAX_STEP_NS) -> dict[str, float]:
+    return figures(levels_mv(), measure(place, max_step_ns))
+
+
+def main(arguments: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m benches.transfer", description="Hold step, INL and stage-2 settling of the extracted array."
+    )
+    parser.add_argument(
+        "--max-step-ns", type=float, default=array.MAX_STEP_NS, help="maximum step of the transient, to check its convergence"
+    )
+    options = parser.parse_args(arguments)
+    if not options.max_step_ns > 0:
+        parser.error(f"--max-step-ns {options.max_step_ns:g} is not a positive time")
+    return array.main(partial(bench, max_step_ns=options.max_step_ns))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

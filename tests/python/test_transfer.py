@@ -1,0 +1,327 @@
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import array, transfer
+from benches.array import CHANNELS, BenchError
+from benches.transfer import Samples
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+IDEAL_ARRAY = CASES / "transfer_ideal_array.spice"
+
+
+def _limit(figure):
+    """The max of a figure, from the specification's rows or the project's own."""
+    rows = tomllib.loads((ROOT / "signoff" / "sampler.limits.toml").read_text()).get("spec", [])
+    rows += tomllib.loads((ROOT / "signoff" / "sampler.toml").read_text()).get("spec", [])
+    limits = {row["max"] for row in rows if row["figure"] == f"transfer.{figure}"}
+    assert len(limits) == 1, figure
+    return limits.pop()
+
+
+def _samples(held_mv=None, read_mv=None, settle_mv=None):
+    """Samples of a transfer that is ideal except where given, in mV as [frame, channel]."""
+    levels = transfer.levels_mv()
+    held = levels / 1e3 if held_mv is None else np.asarray(held_mv) / 1e3
+    read = levels / 1e3 if read_mv is None else np.asarray(read_mv) / 1e3
+    settled = np.full((transfer.FRAMES, array.TRANSFER_SLOT), 1.9)
+    transferred = settled if settle_mv is None else settled + np.asarray(settle_mv) / 1e3
+    return Samples(held, read, transferred, settled)
+
+
+def _printed(figures, capsys):
+    array.report(figures)
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def _environment(folder, netlist=IDEAL_ARRAY):
+    header = folder / "header.spice"
+    header.write_text(".option gmin=1e-15\n")
+    return {
+        "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_DIR": str(folder),
+        "SIGNOFF_CORNER": "tt",
+        "SIGNOFF_VDD": "3.3",
+    }
+
+
+# Stimulus
+
+def test_frames_carry_the_interior_levels_then_the_ends():
+    levels = transfer.levels_mv()
+    assert levels.shape == (3, CHANNELS)
+    assert np.all(levels[1] == -400.0) and np.all(levels[2] == 400.0)
+    assert len(set(levels[0])) == CHANNELS and np.all(np.abs(levels[0]) < 400.0)
+    assert abs(levels[0, 7]) <= 50.0
+    assert transfer.input_levels()[0][7] == pytest.approx(1.70)
+
+
+def test_the_run_covers_the_last_settled_read():
+    assert transfer.settled_ns(2) == 16000.0 + 7000.0 + 700.0 + 5.0 + 300.0
+    assert transfer.stop_ns() > transfer.settled_ns(2)
+
+
+def test_the_transient_deck_presets_stage_2_and_runs_three_frames(tmp_path):
+    place = array.setting(_environment(tmp_path))
+    text = transfer.transfer_deck(place, {"outs[0]": 1.95, "outr[0]": 2.35})
+    assert ".ic v(outs[0])=1.95" in text and ".ic v(outr[0])=2.35" in text
+    assert f"tran 1n {transfer.stop_ns():g}n 0 {array.MAX_STEP_NS:g}n" in text
+    assert "-400 mV" in text.splitlines()[0]
+
+
+def test_the_preset_deck_holds_every_select_high_at_the_low_end(tmp_path):
+    text = transfer.preset_deck(array.setting(_environment(tmp_path)))
+    assert "Vin vin 0 1.25" in text
+    assert "Vsel_7 sel[7] 0 3.3" in text and "Vselb_7 selb[7] 0 0" in text
+    assert "v(xdut.f1r[7])" in text
+
+
+def test_the_step_is_set_or_refused(tmp_path):
+    place = array.setting(_environment(tmp_path))
+    halved = transfer.transfer_deck(place, {}, max_step_ns=1.0)
+    assert f"tran 1n {transfer.stop_ns():g}n 0 1n" in halved and f" 0 {array.MAX_STEP_NS:g}n" not in halved
+    with pytest.raises(BenchError, match="not a positive time"):
+        transfer.transfer_deck(place, {}, max_step_ns=0.0)
+
+
+# Reading
+
+def test_each_node_is_read_at_its_own_instant():
+    # Every trace is a ramp of 1 V per us, so each value gives back the instant it was read at
+    time = np.arange(0.0, transfer.stop_ns() + 1.0) * 1e-9
+    ramp = time * 1e6
+    traces = {}
+    for k in range(CHANNELS):
+        traces[array.probe(f"outs[{k}]")] = ramp
+        traces[array.probe(f"outr[{k}]")] = np.zeros_like(time)
+        traces[array.probe(f"f1s[{k}]")] = ramp + 1.0
+        traces[array.probe(f"f1r[{k}]")] = np.full_like(time, 0.5)
+    found = transfer.sample(time, traces)
+    assert found.held[0, 3] == pytest.approx(7.725)
+    assert found.held[2, 0] == pytest.approx(23.725)
+    assert found.read[1, 3] == pytest.approx(8.0 + 3.0 + 0.7 + 0.5)
+    assert found.read[0, 7] == pytest.approx(7.7 + 0.5)
+    assert found.transferred.shape == (3, 7)
+    assert found.transferred[2, 6] == pytest.approx(23.7)
+    assert found.settled[0, 0] == pytest.approx(8.005 + 1.0)
+
+
+def test_a_run_that_stops_short_fails():
+    time = np.linspace(0.0, 20e-6, 201)
+    traces = {array.probe(net): np.zeros_like(time) for net in transfer.outputs() + transfer.followers()}
+    with pytest.raises(BenchError, match="outside the run"):
+        transfer.sample(time, traces)
+
+
+def test_a_missing_trace_fails():
+    with pytest.raises(BenchError, match=r"no trace v\(xdut.f1r\[5\]\)"):
+        transfer.read_run(CASES / "transfer_missing_trace.raw", {})
+
+
+def test_a_garbled_raw_file_fails(tmp_path):
+    garbled = CASES / "transfer_garbled.raw"
+    with pytest.raises(BenchError, match="cannot read"):
+        transfer.read_run(garbled, {})
+
+    # The same file with the value mended reads, so it was the value that failed
+    mended = tmp_path / "mended.raw"
+    mended.write_text(garbled.read_text().replace("1.9x5", "1.95"))
+    time, traces = array.waves(mended, [array.probe("f1s[3]")])
+    assert traces[array.probe("f1s[3]")][1] == pytest.approx(1.95)
+
+
+def test_an_output_that_missed_its_preset_fails():
+    time = np.array([0.0, 1e-9])
+    traces = {array.probe("outs[0]"): np.array([1.95, 1.95]), array.probe("outr[0]"): np.array([2.3, 2.3])}
+    transfer.check_preset(time, traces, {"outs[0]": 1.9505})
+    with pytest.raises(BenchError, match=r"outr\[0\] at 2.3000 V, not 2.3500 V"):
+        transfer.check_preset(time, traces, {"outs[0]": 1.95, "outr[0]": 2.35})
+
+
+# Figures
+
+def test_pedestal_is_held_less_read():
+    held = np.array([[0.105, -0.2]])
+    read = np.array([[0.1025, -0.2015]])
+    assert transfer.pedestals_mv(held, read) == pytest.approx(np.array([[2.5, 1.5]]))
+    with pytest.raises(BenchError, match="held values"):
+        transfer.pedestals_mv(held, read[:, :1])
+
+
+@pytest.mark.parametrize("values", [[-2.5, 1.0, 0.5], [0.5, 1.0, -2.5]])
+def test_the_worst_is_the_largest_magnitude_wherever_it_lies(values):
+    assert transfer.worst(np.array(values)) == 2.5
+
+
+def test_the_worst_pedestal_is_found_first_or_last():
+    levels = transfer.levels_mv()
+    first = levels.copy()
+    first[0, 0] += 2.2
+    first[2, 7] -= 1.1
+    last = levels.copy()
+    last[0, 0] += 1.1
+    last[2, 7] -= 2.2
+    assert transfer.figures(levels, _samples(held_mv=first))["pedestal_mv"] == pytest.approx(2.2)
+    assert transfer.figures(levels, _samples(held_mv=last))["pedestal_mv"] == pytest.approx(2.2)
+
+
+def test_inl_of_a_hand_made_bow():
+    # Channel 4 bows by 2e-5 / mV x (x^2 - 400^2): at its interior level of +150 mV that is
+    # 2e-5 x (22500 - 160000) = -2.75 mV. Channel 1 has a gain of 0.98 and 7 mV of offset,
+    # which its own line takes out.
+    levels = transfer.levels_mv()
+    held = levels.copy()
+    held[:, 4] += 2e-5 * (levels[:, 4] ** 2 - 400.0**2)
+    held[:, 1] = 0.98 * levels[:, 1] + 7.0
+    deviations = transfer.deviations_mv(levels, held / 1e3)
+    assert deviations[4] == pytest.approx(-2.75)
+    assert np.delete(deviations, 4) == pytest.approx(np.zeros(CHANNELS - 1), abs=1e-9)
+    assert transfer.figures(levels, _samples(held_mv=held))["inl_mv"] == pytest.approx(2.75)
+
+
+@pytest.mark.parametrize("channels", [(0, 6), (6, 0)])
+def test_the_worst_inl_is_found_first_or_last(channels):
+    larger, smaller = channels
+    levels = transfer.levels_mv()
+    held = levels.copy()
+    held[0, larger] -= 1.8
+    held[0, smaller] += 0.9
+    assert transfer.figures(levels, _samples(held_mv=held))["inl_mv"] == pytest.approx(1.8)
+
+
+def test_end_points_that_do_not_rise_fail():
+    levels = transfer.levels_mv()
+    levels[2, 3] = levels[1, 3]
+    with pytest.raises(BenchError, match="rising pair"):
+        transfer.deviations_mv(levels, levels / 1e3)
+
+
+def test_offsets_are_each_line_at_mid_span():
+    levels = transfer.levels_mv()
+    held = levels.copy()
+    held[:, 2] = 1.02 * levels[:, 2] + 3.0
+    held[:, 5] -= 1.5
+    offsets = transfer.offsets_mv(levels, held / 1e3)
+    assert offsets[2] == pytest.approx(3.0) and offsets[5] == pytest.approx(-1.5)
+    assert transfer.figures(levels, _samples(held_mv=held))["offset_spread_mv"] == pytest.approx(4.5)
+
+
+def test_settling_is_outs_less_the_settled_follower():
+    transferred = np.array([[1.9, 2.1]])
+    settled = np.array([[1.9003, 2.0999]])
+    assert transfer.settle_mv(transferred, settled) == pytest.approx(np.array([[-0.3, 0.1]]))
+
+
+@pytest.mark.parametrize("where", [(0, 0), (2, 6)])
+def test_the_worst_settling_is_found_first_or_last(where):
+    residue = np.zeros((3, 7))
+    residue[where] = -0.15
+    residue[2 - where[0], 6 - where[1]] = 0.05
+    assert transfer.figures(transfer.levels_mv(), _samples(settle_mv=residue))["transfer_settle_mv"] == pytest.approx(0.15)
+
+
+def test_a_value_that_is_no_number_fails():
+    with pytest.raises(BenchError, match="not a number"):
+        transfer.worst(np.array([0.1, np.nan]))
+    with pytest.raises(BenchError, match="no values"):
+        transfer.spread(np.array([]))
+
+
+# Limits: a figure just past its limit must print past it, and one just inside, inside
+
+@pytest.mark.parametrize("past", [True, False])
+def test_pedestal_near_its_limit(past, capsys):
+    limit = _limit("pedestal_mv")
+    step = limit + (0.001 if past else -0.001)
+    held = transfer.levels_mv().copy()
+    held[1, 3] += step
+    printed = _printed(transfer.figures(transfer.levels_mv(), _samples(held_mv=held)), capsys)
+    assert (printed["pedestal_mv"] > limit) is past
+
+
+@pytest.mark.parametrize("past", [True, False])
+def test_inl_near_its_limit(past, capsys):
+    limit = _limit("inl_mv")
+    held = transfer.levels_mv().copy()
+    held[0, 7] -= limit + (0.001 if past else -0.001)
+    printed = _printed(transfer.figures(transfer.levels_mv(), _samples(held_mv=held)), capsys)
+    assert (printed["inl_mv"] > limit) is past
+
+
+@pytest.mark.parametrize("past", [True, False])
+def test_settling_near_its_row(past, capsys):
+    limit = _limit("transfer_settle_mv")
+    residue = np.zeros((3, 7))
+    residue[2, 4] = -(limit + (0.0001 if past else -0.0001))
+    printed = _printed(transfer.figures(transfer.levels_mv(), _samples(settle_mv=residue)), capsys)
+    assert (printed["transfer_settle_mv"] > limit) is past
+
+
+# The bench on an array of ideal elements, tests/cases/transfer_ideal_array.spice, whose
+# header gives the hand calculation of every figure
+
+@pytest.fixture(scope="module")
+def ideal(tmp_path_factory):
+    place = array.setting(_environment(tmp_path_factory.mktemp("transfer")))
+    return transfer.preset(place), transfer.measure(place)
+
+
+def test_ideal_preset_is_each_follower_at_the_low_end(ideal):
+    ics, _ = ideal
+    assert ics["outs[0]"] == pytest.approx(1.25 + 0.7, abs=1e-6)
+    assert ics["outs[5]"] == pytest.approx(1.25 + 0.697, abs=1e-6)
+    assert ics["outr[7]"] == pytest.approx(1.65 + 0.7, abs=1e-6)
+
+
+def test_ideal_pedestals(ideal):
+    _, found = ideal
+    expected = np.array([5.0, 5.0, 3.5, 5.0, 5.0, 5.0, 5.0, 10.0])
+    assert transfer.pedestals_mv(found.held, found.read) == pytest.approx(np.tile(expected, (3, 1)), abs=0.005)
+
+
+def test_ideal_inl_and_offsets(ideal):
+    _, found = ideal
+    levels = transfer.levels_mv()
+    expected = np.zeros(CHANNELS)
+    expected[3] = -3.15
+    assert transfer.deviations_mv(levels, found.held) == pytest.approx(expected, abs=0.005)
+    offsets = np.array([5.0, 5.0, 3.5, 5.0, 5.0, 2.0, 5.0, 10.0])
+    assert transfer.offsets_mv(levels, found.held) == pytest.approx(offsets, abs=0.005)
+
+
+def test_ideal_settling(ideal):
+    _, found = ideal
+    expected = np.zeros((3, 7))
+    expected[:, 2] = -1.5
+    assert transfer.settle_mv(found.transferred, found.settled) == pytest.approx(expected, abs=0.005)
+
+
+def test_ideal_figures_as_the_bench_prints_them(tmp_path):
+    environment = dict(os.environ, **_environment(tmp_path))
+    finished = subprocess.run(
+        [sys.executable, "-m", "benches.transfer"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300
+    )
+    assert finished.returncode == 0, finished.stderr
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in finished.stdout.splitlines())}
+    assert printed == pytest.approx(
+        {"pedestal_mv": 10.0, "inl_mv": 3.15, "transfer_settle_mv": 1.5, "offset_spread_mv": 8.0}, abs=0.005
+    )
+
+
+def test_a_netlist_without_the_followers_fails(tmp_path):
+    netlist = tmp_path / "no_followers.spice"
+    netlist.write_text(IDEAL_ARRAY.read_text().replace("f1r[5]", "follower_r5"))
+    environment = dict(os.environ, **_environment(tmp_path, netlist))
+    finished = subprocess.run(
+        [sys.executable, "-m", "benches.transfer"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300
+    )
+    assert finished.returncode != 0
+    assert finished.stdout == ""
+    assert "no trace v(xdut.f1r[5])" in finished.stderr

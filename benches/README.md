@@ -188,3 +188,82 @@ A point outside its tolerance stays a test. It is marked as a known miss in `tes
 The same file tests the ratio limits just past and just inside a factor of 2 in both directions, the worst ratio with its values in both orders, and a missing, garbled, failed or empty ngspice output, each of which must raise. `tests/python/test_stage2_checks.py` does the same for the stage-2 terms at a factor of 1.5 and for a negative ratio. It also covers the frame count just either side of 1 mV and over outputs in both orders, the budget's largest step in both orders, the split fractions against a hand calculation and outside 0 to 1, and a missing or garbled measurement of the driven bench and a garbled split file, each of which must raise.
 
 `tests/python/test_sizing_check.py` runs the sizing check's measurements unchanged on circuits of ideal switches, resistors, capacitors and followers against hand calculations, and tests its tolerances just past and just inside, the floor just either side of 1 %, the worst over channels and directions in both orders, and a missing or garbled figure, JSON or accuracy file, each of which must raise.
+
+## Transfer bench
+
+```
+signoff sim signoff/sampler.toml transfer --corner tt --samples 0
+```
+
+signoff runs `python -m benches.transfer` at each corner on the extracted `sampler_array` (`doc/benches.rst`, Transfer bench). Without `--samples 0` it also runs the 40 mismatch samples of the `pedestal_mismatch` and `inl_mismatch` rows, eight at a time. The bench makes two ngspice runs in `$SIGNOFF_DIR`.
+
+| Run | Deck | Gives |
+| --- | --- | --- |
+| `transfer_preset` | every select high, `vin` at 1.25 V, 10 ns | the operating point of `h1s`, `h1r`, `f1s` and `f1r` of every channel |
+| `transfer` | three frames, from that operating point: `h1s[k]` and `h1r[k]` held by `.ic` at their own values, `outs[k]` and `outr[k]` at `f1s[k]` and `f1r[k]` | the figures |
+
+The stage-1 hold nodes are preset as well as stage 2 because, with every select low and only stage 2 held, ngspice found no operating point for the extracted array at tt. It fell back to ramping the sources, which drops every `.ic`, and stage 2 started near 0.1 V. The bench therefore checks that every preset node starts within 1 mV of its `.ic`, and fails otherwise.
+
+The interior levels of the first frame, in mV from 1.65 V, are -350, -250, -150, -50, +150, +250 and +350 on channels 0 to 6, and +50 on channel 7. Every figure is the largest magnitude over its samples, as the limits read it.
+
+| Figure | Read as |
+| --- | --- |
+| `pedestal_mv` | held `outs - outr`, 20 ns after `sel[7]` has fallen, less `f1s - f1r` where `sel[k]` starts to fall, over all 24 samples |
+| `inl_mv` | each channel's held interior `outs - outr` less the line through its own held values at -400 mV and +400 mV |
+| `transfer_settle_mv` | `outs` where `sel[7]` starts to fall less `f1s` 300 ns after `sel[7]` has fallen, over the 21 samples of channels 0 to 6 |
+| `offset_spread_mv` | the largest less the smallest of each channel's line at mid-span |
+
+`f1s` is read for `transfer_settle_mv` 5 ns after `vin` has reached the first level of the next frame. After the first two frames that step moves every held `h1s` through the input switches. At tt and at ff_cold the samples of channels 0 to 5 read about +0.32 mV after the first frame and -0.62 mV after the second, against -0.17 mV and -0.16 mV after the third, where `vin` stays put. At the read instant itself `outs` was within 3 uV of `f1s`.
+
+`--max-step-ns` sets the transient's maximum step, 1.9 ns by default as in `benches/array.py`, for a convergence check. signoff passes no arguments, so that check runs the module by hand with the `SIGNOFF_*` variables of a signoff run. At tt, halving the step to 0.95 ns moved `pedestal_mv` from 0.574 to 0.668 mV, `inl_mv` from 0.312 to 0.214 mV, `transfer_settle_mv` from 0.625 to 0.623 mV and `offset_spread_mv` from 0.515 to 0.517 mV, each by less than a tenth of its limit (`signoff sim signoff/sampler.toml transfer --corner tt --samples 0`, then the module by hand at 0.95 ns).
+
+`tests/python/test_transfer.py` runs both decks on `tests/cases/transfer_ideal_array.spice`, ideal switches, capacitors and voltage-controlled sources whose header gives each figure by hand. A stage-2 step of +10 mV on every `outs` and a stage-1 step of +5 mV on every `h1r` arrive only after their switches have opened, so channels 0 to 6 read a pedestal of 5 mV and channel 7, whose stage 2 opens before its stage-1 step, 10 mV. Channel 2's stage 2 tracks 1.5 mV short of `f1s`, channel 3's follower bows by -3.15 mV at its interior level, and channel 5's follower is 3 mV low. The signed figure of every sample is checked within 5 uV, and the printed figures are 10, 3.15, 1.5 and 8 mV. The file also tests each figure just past and just inside its limit in `signoff/sampler.limits.toml` or in the project's own rows of `signoff/sampler.toml`, the worst sample first and last, a hand-made bow of -2.75 mV, the instant at which each node is read, and a preset that did not take. A missing trace (`tests/cases/transfer_missing_trace.raw`), a garbled value (`transfer_garbled.raw`), a run that stops short and a netlist without `f1r[5]` each fail.
+
+## Supply bench
+
+```
+signoff sim signoff/sampler.toml supply --corner tt --samples 0
+```
+
+`python -m benches.supply` takes the transfer bench's preset, then runs the first frame of the transfer stimulus from the same initial state. `current_ua` is minus the mean of `i(vdd)` over the frame, 0 to 8 us, by the trapezoidal rule over the run's own points, since ngspice gives the current into the source's positive terminal. The run ends 20 ns after the frame so that the window lies inside it. The current includes the 200 nA that the bias tap passes to `ibias`. At tt, halving the maximum step to 0.95 ns with `--max-step-ns` moved `current_ua` from 5.9689 to 5.9687 uA.
+
+`tests/python/test_supply.py` runs the bench on `tests/cases/supply_ideal_array.spice`, which draws 3.3 uA through 1 MΩ, the bench's 200 nA through the bias resistor, and 100 uA × v(`sel[7]`) / v(`vdd`), a mean of 5 uA over the frame: 8.5 uA in all, checked within 0.5 %, which fails on a swapped sign, an instant read in place of the mean or a missing term. It also tests the mean of a ramp and of a 400 ns pulse, the current just past and just inside 12 uA, a window outside the run, a current that is not a number, a missing current (`tests/cases/supply_missing_current.raw`), a garbled value (`supply_garbled.raw`) and a preset that did not take.
+
+## Start-up bench
+
+```
+signoff sim signoff/sampler.toml startup --corner tt,ss_cold
+```
+
+`benches/startup.py` is the `startup` bench of `signoff/sampler.toml`, the array bench of finding D4. It runs on the extracted `sampler_array` through `benches/array.py`. The deck gives every hold node, `h1s[k]`, `h1r[k]`, `outs[k]` and `outr[k]`, an `.ic` of 0 V as its initial state, and holds `vin` at 1.65 V, the level of `vref`, for ten frames. Each output is read 20 ns after `sel[7]` has fallen in every frame. `frames` is the frame, counted from 1, from which every output stays within 1 mV of its value in the tenth frame, and `last_move_mv` is the largest move of an output from the ninth frame to the tenth. Ten frames are two past the limit of 8 of the project's row `startup_frames`.
+
+The bench fails and prints no figure when an output still moves by more than 0.05 mV in the last frame, when a hold node does not start within 1 mV of 0 V, and on any failure of the runner. ngspice only warns of an `.ic` on a net that the netlist lacks and starts that net from the operating point, so the start is read from the waveforms rather than trusted to the deck.
+
+Review D4 asks for the start-up at tt and ss_cold only. At the other corners the bench prints no figure, says so on its standard error and exits 0. `signoff sim` reports such a corner as a failed run, because the command never read `$SIGNOFF_NETLIST`.
+
+The bench runs at the maximum step of `benches/array.py`, 1.9 ns. `--max-step-ns` sets the step for a convergence check, run by hand with the `SIGNOFF_*` variables of a signoff run.
+
+When the bench was written the outputs settled in 3 frames at tt and at ss_cold, against 3 and 4 from the equations (`doc/sizing.rst`). The slowest was `outr[7]`, 0.04 mV from its settled value in the third frame at tt and 0.59 mV at ss_cold, and no output moved by more than 2 nV in the last frame. At tt the maximum steps of 1.9 ns (`signoff sim`, 100 s), 1 ns and 0.5 ns all gave 3 frames, with the held outputs at 1 ns and 0.5 ns within 0.04 mV of each other from the third frame on.
+
+`tests/python/test_startup.py` counts frames on held values just past and just inside 1 mV, on unequal outputs with the slowest first and last, and on an output that leaves the band and returns. Outputs still moving just over 0.05 mV in the last frame, held values that are not finite or too few, a hold node that starts charged, a missing trace, a garbled or cut-short raw file and a ramp that never settles each fail. The bench's deck runs once on `tests/cases/startup_ideal_array.spice`, in which ideal switches charge 120 fF for a signal and 280 fF for a reference to 1.65 V in the channel's select, and share that charge with 40 fF on the output, the bench's 20 fF included, while `sel[7]` is high. A signal output keeps 1/4 of its error in each frame and a reference output 1/8, so against the tenth frame the signal outputs are 1.65 V (4⁻⁵ − 4⁻¹⁰) = 1.610 mV away in frame 5 and 0.401 mV in frame 6, which gives 6 frames.
+
+## Acquisition bench
+
+```
+signoff sim signoff/sampler.toml acquisition --corner tt
+```
+
+signoff runs `python -m benches.acquisition` at each corner on the extracted `sampler_array`. `h1s[k]` starts at 2.4 V on even channels and 0.9 V on odd ones. In the first frame `vin` takes the other end of the span in slot k, and in the second frame the first end again, so every channel makes one rising and one falling 1.5 V step within its own select. `vin` also steps at the start of every slot but the first of the second frame, so a hold node that tracks outside its select still meets a step in it. `error_mv` is the largest `abs(v(h1s[k]) - v(vin))` where `sel[k]` starts to fall, over channels and frames, and `error_mv_chK` is the larger of channel K's two.
+
+| Run | Deck | Gives |
+| --- | --- | --- |
+| `acquisition_preset` | `h1s[k]` at its preset and `h1r[k]` at `vref` by `.ic`, `outs` and `outr` at 1.65 V, 10 ns | `f1s[k]` and `f1r[k]` at the operating point |
+| `acquisition` | the same stage-1 presets, `outs[k]` and `outr[k]` at those outputs, two frames | the figures |
+
+Stage 2 starts where a transfer of the presets would have left it, because channel 7 samples while stage 2 transfers, and its follower has to carry stage 2 across the span as in use. Channel 7's rising step is the worst sample at every corner. At tt its follower output rises from 1.51 V at about 4 V/us and still moves at 0.3 V/us when `sel[7]` starts to fall, and `h1s[7]` stays above `vin` while it does. The other channels read below 0.1 uV.
+
+Stage 2 is preset because, floating, it kept ngspice from finding an operating point, and the transient op it falls back on drops every `.ic`. The bench fails when a hold node starts more than 1 mV from its preset. The spice options of `signoff/sampler.toml` add `rshunt=1e15` to every run, as little as gmin gives a junction, because the select nets of a column whose strap is open have no DC path and leave the matrix singular. With `tests/faults/strap_open.patch` built into a copy of the project, channel 3 read 331 mV at tt and 461 mV at ss_cold, and the other channels at most 0.14 mV.
+
+The maximum step is that of `benches/array.py`, 1.9 ns. At 2 ns the time points fell on the stimulus's 5 ns grid, a run of whole steps ended about 2e-19 s short of a select's rise, and ngspice stopped with "Timestep too small" in the second frame at ss_hot, ff_cold, ff_hot and fs_hot. `--max-step-ns` sets the step for a convergence check, run by hand with the `SIGNOFF_*` variables of a signoff run. At tt, 0.95 ns moved `error_mv` from 0.0282 to 0.0287 mV. A corner takes about half a minute.
+
+`tests/python/test_acquisition.py` runs the bench as signoff does on `tests/cases/acquisition_ideal_array.spice`, in which an ideal 250 kΩ switch onto 200 fF + k × 20 fF tracks for 400 ns, so that channel k reads 1.5 V × exp(−400 ns / (50 + 5k) ns) after its first step, 0.503 mV on channel 0 and 13.56 mV on channel 7. The second step starts from what the first left. Every sample is checked within 0.5 % with the sign of its step, and the stage-2 presets against the ideal followers' shifts of 0.8 V and 0.9 V. The file also tests an error just past and just inside the limit of `signoff/sampler.limits.toml`, the worst channel and direction first and last, and the stimulus. A missing trace (`tests/cases/acquisition_missing_trace.raw`), a garbled or truncated raw file, a run that stops short, a preset that did not take and samples that do not pair each fail.
