@@ -9,7 +9,6 @@ error is read where the select starts to fall (finding R3).
 
 from __future__ import annotations
 
-import argparse
 import sys
 from dataclasses import dataclass
 from functools import partial
@@ -193,16 +192,12 @@ def measure(place: Setting, max_step_ns: float = MAX_STEP_NS) -> dict[str, float
 
 
 def main(arguments: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python -m benches.acquisition", description="Tracking error of every stage-1 hold node after 1.5 V steps."
+    max_step_ns = array.step_option(
+        "python -m benches.acquisition",
+        "Tracking error of every stage-1 hold node after 1.5 V steps.",
+        arguments,
     )
-    parser.add_argument(
-        "--max-step-ns", type=float, default=MAX_STEP_NS, help="maximum step of the transient, to check its convergence"
-    )
-    options = parser.parse_args(arguments)
-    if not options.max_step_ns > 0:
-        parser.error(f"--max-step-ns {options.max_step_ns:g} is not a positive time")
-    return array.main(partial(measure, max_step_ns=options.max_step_ns))
+    return array.main(partial(measure, max_step_ns=max_step_ns))
 
 
 if __name__ == "__main__":

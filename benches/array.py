@@ -8,6 +8,7 @@ the waveforms back with spicelib and prints its figures as `name = number`.
 
 from __future__ import annotations
 
+import argparse
 import os
 import shutil
 import subprocess
@@ -253,6 +254,19 @@ def report(figures: dict[str, float]) -> None:
         if not np.isfinite(number):
             raise BenchError(f"{name} is {number}, not a number")
         print(f"{name} = {number:.6g}")
+
+
+def step_option(program: str, description: str, arguments: list[str] | None = None) -> float:
+    """The maximum step that --max-step-ns asks for, the shared one by default. signoff
+    passes no argument, so only a convergence check from the command line sets it."""
+    parser = argparse.ArgumentParser(prog=program, description=description)
+    parser.add_argument(
+        "--max-step-ns", type=float, default=MAX_STEP_NS, help="maximum step of the transient, to check its convergence"
+    )
+    options = parser.parse_args(arguments)
+    if not options.max_step_ns > 0:
+        parser.error(f"--max-step-ns {options.max_step_ns:g} is not a positive time")
+    return options.max_step_ns
 
 
 def main(bench) -> int:

@@ -8,7 +8,6 @@ and ss_cold only, so at the other corners the bench prints no figure and says wh
 
 from __future__ import annotations
 
-import argparse
 import os
 import sys
 import time
@@ -31,6 +30,7 @@ from benches.array import (
     probe,
     run,
     select_waves,
+    step_option,
     waves,
 )
 from benches.decks import FRAME_NS
@@ -149,15 +149,11 @@ def bench(place: Setting, frames: int = FRAMES, max_step_ns: float = MAX_STEP_NS
 
 
 def main(arguments: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python -m benches.startup", description="Frames to settle from discharged hold nodes on the extracted array."
+    max_step_ns = step_option(
+        "python -m benches.startup",
+        "Frames to settle from discharged hold nodes on the extracted array.",
+        arguments,
     )
-    parser.add_argument(
-        "--max-step-ns", type=float, default=MAX_STEP_NS, help="maximum step of the transient, to check its convergence"
-    )
-    options = parser.parse_args(arguments)
-    if not options.max_step_ns > 0:
-        parser.error(f"--max-step-ns {options.max_step_ns:g} is not a positive time")
 
     corner = os.environ.get("SIGNOFF_CORNER")
     if corner and not served(corner):
@@ -166,7 +162,7 @@ def main(arguments: list[str] | None = None) -> int:
             file=sys.stderr,
         )
         return 0
-    return run_bench(partial(bench, max_step_ns=options.max_step_ns))
+    return run_bench(partial(bench, max_step_ns=max_step_ns))
 
 
 if __name__ == "__main__":

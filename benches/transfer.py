@@ -13,7 +13,6 @@ extracted array and fell back to ramping the sources, which drops the .ic.
 
 from __future__ import annotations
 
-import argparse
 import sys
 import time as clock
 from dataclasses import dataclass
@@ -279,16 +278,12 @@ def bench(place: Setting, max_step_ns: float = array.MAX_STEP_NS) -> dict[str, f
 
 
 def main(arguments: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python -m benches.transfer", description="Hold step, INL and stage-2 settling of the extracted array."
+    max_step_ns = array.step_option(
+        "python -m benches.transfer",
+        "Hold step, INL and stage-2 settling of the extracted array.",
+        arguments,
     )
-    parser.add_argument(
-        "--max-step-ns", type=float, default=array.MAX_STEP_NS, help="maximum step of the transient, to check its convergence"
-    )
-    options = parser.parse_args(arguments)
-    if not options.max_step_ns > 0:
-        parser.error(f"--max-step-ns {options.max_step_ns:g} is not a positive time")
-    return array.main(partial(bench, max_step_ns=options.max_step_ns))
+    return array.main(partial(bench, max_step_ns=max_step_ns))
 
 
 if __name__ == "__main__":

@@ -182,7 +182,9 @@ is a row of ``signoff/pending``. The sizer's rule for S1 is in
      - a bowed hold step passes ``inl``
      - ``inl_mv`` and ``inl_mismatch`` are read from the held outputs, 20 ns
        after ``sel[7]`` has fallen.
-     - ``make cases``. Open, issue of the plan's step 5.
+     - ``make cases``. The transfer bench reads ``inl_mv`` from the held
+       outputs at that instant (``benches/transfer.py``, ``held_ns`` of
+       ``benches/array.py``), on the extracted array at every corner.
 
 Review of the bench changes
 ---------------------------

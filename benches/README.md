@@ -215,9 +215,9 @@ The interior levels of the first frame, in mV from 1.65 V, are -350, -250, -150,
 
 `f1s` is read for `transfer_settle_mv` 5 ns after `vin` has reached the first level of the next frame. After the first two frames that step moves every held `h1s` through the input switches. At tt and at ff_cold the samples of channels 0 to 5 read about +0.32 mV after the first frame and -0.62 mV after the second, against -0.17 mV and -0.16 mV after the third, where `vin` stays put. At the read instant itself `outs` was within 3 uV of `f1s`.
 
-`--max-step-ns` sets the transient's maximum step, 1.9 ns by default as in `benches/array.py`, for a convergence check. signoff passes no arguments, so that check runs the module by hand with the `SIGNOFF_*` variables of a signoff run. At tt, halving the step to 0.95 ns moved `pedestal_mv` from 0.574 to 0.668 mV, `inl_mv` from 0.312 to 0.214 mV, `transfer_settle_mv` from 0.625 to 0.623 mV and `offset_spread_mv` from 0.515 to 0.517 mV, each by less than a tenth of its limit (`signoff sim signoff/sampler.toml transfer --corner tt --samples 0`, then the module by hand at 0.95 ns).
+`--max-step-ns` sets the transient's maximum step, 1.9 ns by default as in `benches/array.py`, for a convergence check. signoff passes no arguments, so that check runs the module from the command line with the `SIGNOFF_*` variables of a signoff run. At tt, halving the step to 0.95 ns moved `pedestal_mv` from 0.574 to 0.668 mV, `inl_mv` from 0.312 to 0.214 mV, `transfer_settle_mv` from 0.625 to 0.623 mV and `offset_spread_mv` from 0.515 to 0.517 mV, each by less than a tenth of its limit (`signoff sim signoff/sampler.toml transfer --corner tt --samples 0`, then the module from the command line at 0.95 ns).
 
-`tests/python/test_transfer.py` runs both decks on `tests/cases/transfer_ideal_array.spice`, ideal switches, capacitors and voltage-controlled sources whose header gives each figure by hand. A stage-2 step of +10 mV on every `outs` and a stage-1 step of +5 mV on every `h1r` arrive only after their switches have opened, so channels 0 to 6 read a pedestal of 5 mV and channel 7, whose stage 2 opens before its stage-1 step, 10 mV. Channel 2's stage 2 tracks 1.5 mV short of `f1s`, channel 3's follower bows by -3.15 mV at its interior level, and channel 5's follower is 3 mV low. The signed figure of every sample is checked within 5 uV, and the printed figures are 10, 3.15, 1.5 and 8 mV. The file also tests each figure just past and just inside its limit in `signoff/sampler.limits.toml` or in the project's own rows of `signoff/sampler.toml`, the worst sample first and last, a hand-made bow of -2.75 mV, the instant at which each node is read, and a preset that did not take. A missing trace (`tests/cases/transfer_missing_trace.raw`), a garbled value (`transfer_garbled.raw`), a run that stops short and a netlist without `f1r[5]` each fail.
+`tests/python/test_transfer.py` runs both decks on `tests/cases/transfer_ideal_array.spice`, ideal switches, capacitors and voltage-controlled sources whose header gives each figure as a hand calculation. A stage-2 step of +10 mV on every `outs` and a stage-1 step of +5 mV on every `h1r` arrive only after their switches have opened, so channels 0 to 6 read a pedestal of 5 mV and channel 7, whose stage 2 opens before its stage-1 step, 10 mV. Channel 2's stage 2 tracks 1.5 mV short of `f1s`, channel 3's follower bows by -3.15 mV at its interior level, and channel 5's follower is 3 mV low. The signed figure of every sample is checked within 5 uV, and the printed figures are 10, 3.15, 1.5 and 8 mV. The file also tests each figure just past and just inside its limit in `signoff/sampler.limits.toml` or in the project's own rows of `signoff/sampler.toml`, the worst sample first and last, a bow of -2.75 mV set in the samples, the instant at which each node is read, and a preset that did not take. A missing trace (`tests/cases/transfer_missing_trace.raw`), a garbled value (`transfer_garbled.raw`), a run that stops short and a netlist without `f1r[5]` each fail.
 
 ## Supply bench
 
@@ -241,7 +241,7 @@ The bench fails and prints no figure when an output still moves by more than 0.0
 
 Review D4 asks for the start-up at tt and ss_cold only. At the other corners the bench prints no figure, says so on its standard error and exits 0. `signoff sim` reports such a corner as a failed run, because the command never read `$SIGNOFF_NETLIST`.
 
-The bench runs at the maximum step of `benches/array.py`, 1.9 ns. `--max-step-ns` sets the step for a convergence check, run by hand with the `SIGNOFF_*` variables of a signoff run.
+The bench runs at the maximum step of `benches/array.py`, 1.9 ns. `--max-step-ns` sets the step for a convergence check, run from the command line with the `SIGNOFF_*` variables of a signoff run.
 
 When the bench was written the outputs settled in 3 frames at tt and at ss_cold, against 3 and 4 from the equations (`doc/sizing.rst`). The slowest was `outr[7]`, 0.04 mV from its settled value in the third frame at tt and 0.59 mV at ss_cold, and no output moved by more than 2 nV in the last frame. At tt the maximum steps of 1.9 ns (`signoff sim`, 100 s), 1 ns and 0.5 ns all gave 3 frames, with the held outputs at 1 ns and 0.5 ns within 0.04 mV of each other from the third frame on.
 
@@ -264,6 +264,6 @@ Stage 2 starts where a transfer of the presets would have left it, because chann
 
 Stage 2 is preset because, floating, it kept ngspice from finding an operating point, and the transient op it falls back on drops every `.ic`. The bench fails when a hold node starts more than 1 mV from its preset. The spice options of `signoff/sampler.toml` add `rshunt=1e15` to every run, as little as gmin gives a junction, because the select nets of a column whose strap is open have no DC path and leave the matrix singular. With `tests/faults/strap_open.patch` built into a copy of the project, channel 3 read 331 mV at tt and 461 mV at ss_cold, and the other channels at most 0.14 mV.
 
-The maximum step is that of `benches/array.py`, 1.9 ns. At 2 ns the time points fell on the stimulus's 5 ns grid, a run of whole steps ended about 2e-19 s short of a select's rise, and ngspice stopped with "Timestep too small" in the second frame at ss_hot, ff_cold, ff_hot and fs_hot. `--max-step-ns` sets the step for a convergence check, run by hand with the `SIGNOFF_*` variables of a signoff run. At tt, 0.95 ns moved `error_mv` from 0.0282 to 0.0287 mV. A corner takes about half a minute.
+The maximum step is that of `benches/array.py`, 1.9 ns. At 2 ns the time points fell on the stimulus's 5 ns grid, a run of whole steps ended about 2e-19 s short of a select's rise, and ngspice stopped with "Timestep too small" in the second frame at ss_hot, ff_cold, ff_hot and fs_hot. `--max-step-ns` sets the step for a convergence check, run from the command line with the `SIGNOFF_*` variables of a signoff run. At tt, 0.95 ns moved `error_mv` from 0.0282 to 0.0287 mV. A corner takes about half a minute.
 
 `tests/python/test_acquisition.py` runs the bench as signoff does on `tests/cases/acquisition_ideal_array.spice`, in which an ideal 250 kΩ switch onto 200 fF + k × 20 fF tracks for 400 ns, so that channel k reads 1.5 V × exp(−400 ns / (50 + 5k) ns) after its first step, 0.503 mV on channel 0 and 13.56 mV on channel 7. The second step starts from what the first left. Every sample is checked within 0.5 % with the sign of its step, and the stage-2 presets against the ideal followers' shifts of 0.8 V and 0.9 V. The file also tests an error just past and just inside the limit of `signoff/sampler.limits.toml`, the worst channel and direction first and last, and the stimulus. A missing trace (`tests/cases/acquisition_missing_trace.raw`), a garbled or truncated raw file, a run that stops short, a preset that did not take and samples that do not pair each fail.
