@@ -107,7 +107,8 @@ pub fn draw(kit: &Kit, sizing: &Sizing, channels: usize) -> Result<Array, String
             .ok_or(format!("{name} has no hold label on Metal3"))
     };
     let (signal_hold, reference_hold) = (hold_of(super::sh_cell::NAME)?, hold_of(super::sh_cell::REFERENCE_NAME)?);
-    let probe = 200;
+    // The follower probes sit just below the stage-1 cells' top edges, on their lanes
+    let below_edge = 200;
     for k in 0..channels {
         let x = first + k as i64 * width;
         for (port, lane_x) in [(format!("outs[{k}]"), signal), (format!("outr[{k}]"), reference)] {
@@ -116,8 +117,8 @@ pub fn draw(kit: &Kit, sizing: &Sizing, channels: usize) -> Result<Array, String
         }
         let signal_top = margin + signal_row.y + signal_row.height();
         let reference_top = margin + reference_row.y + reference_row.height();
-        top.label(LANE, &format!("f1s[{k}]"), x + signal, signal_top - probe);
-        top.label(LANE, &format!("f1r[{k}]"), x + reference, reference_top - probe);
+        top.label(LANE, &format!("f1s[{k}]"), x + signal, signal_top - below_edge);
+        top.label(LANE, &format!("f1r[{k}]"), x + reference, reference_top - below_edge);
         top.label(
             RAIL,
             &format!("h1s[{k}]"),
@@ -238,7 +239,7 @@ mod tests {
                     assert_eq!(labels.iter().filter(|l| **l == name).count(), 1, "{name}");
                 }
             }
-            // every label lies on a shape of its own layer in the top cell or in a placed cell
+            // every label lies inside the array's outline
             assert!(array
                 .top
                 .labels

@@ -6,7 +6,6 @@
 use super::primitives::{self, round_up, via_stack, Mim, Mos};
 use super::{Cell, Rect};
 use crate::kit::{Kit, Layer};
-use crate::sizing::MimSize;
 
 /// Inset of rails, tracks and plates from the cell's edges.
 pub const EDGE: i64 = 350;
@@ -233,11 +232,6 @@ pub fn track(cell: &mut Cell, kit: &Kit, x: i64, y0: i64, y1: i64) -> Rect {
     let route = Rect::new(x - width / 2, y0, x + width / 2, y1);
     cell.add(TRACK, route);
     route
-}
-
-/// A hold capacitor with its MIM's lower left corner at (x, y).
-pub fn capacitor(cell: &mut Cell, kit: &Kit, size: MimSize, x: i64, y: i64) -> Mim {
-    primitives::mim(cell, kit, size, x, y)
 }
 
 /// Distance from the right edge of a bottom plate to the centre of an exit stack beside it.

@@ -95,7 +95,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) 
         ));
     }
     let mim_x = mim_x - mim_x.rem_euclid(grid);
-    let capacitor = blocks::capacitor(&mut cell, kit, c2, mim_x, EDGE + plate_grow);
+    let capacitor = primitives::mim(&mut cell, kit, c2, mim_x, EDGE + plate_grow);
     let top_pad = primitives::stack_pad(kit, Layer::TopMetal1, Layer::Metal3, Layer::TopMetal1);
     if capacitor.top.height() < top_pad {
         return Err(format!(

@@ -127,7 +127,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
     // hold capacitor over the row, with its exit to the right
     let c1 = sizing.c1(kit);
     let plate_grow = kit.nm("MIM.c");
-    let capacitor = blocks::capacitor(&mut cell, kit, c1, EDGE + plate_grow, EDGE + plate_grow);
+    let capacitor = primitives::mim(&mut cell, kit, c1, EDGE + plate_grow, EDGE + plate_grow);
     let top_pad = primitives::stack_pad(kit, Layer::TopMetal1, Layer::Metal3, Layer::TopMetal1);
     let exit_x_min = capacitor.bottom.x1 + blocks::exit_offset(kit);
 
