@@ -27,7 +27,7 @@ pub const GATE_RISE: i64 = 500;
 pub const OXIDE_MARGIN: i64 = 300;
 /// Least distance from a lane to another lane or to a via stack that is not its own.
 pub const LANE_CLEARANCE: i64 = 1000;
-/// Pitch of the plate's ties to vss along the bottom rail.
+/// Pitch of the plate's ties to vss along the vss rail.
 const PLATE_TIE_PITCH: i64 = 3000;
 
 /// Global nets cross every cell on Metal3, and routes between rows run upright on Metal4.
@@ -71,7 +71,7 @@ pub fn draw_rails(cell: &mut Cell, width: i64, rails: &[Rail], labelled: bool) {
     }
 }
 
-/// The bottom of every device row: `vss`, one signal rail above it, and the height of
+/// The bottom of every device row: one signal rail, `vss` above it, and the height of
 /// the devices' Activ with the straps under it.
 #[derive(Clone, Debug)]
 pub struct RowBase {

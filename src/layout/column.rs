@@ -1,7 +1,7 @@
 //! The column of one channel and the cells at the ends of the rows, drawn to one width
 //! and one set of heights. The column is drawn twice: once to learn the widest cell and
-//! where the signal cell's output lies, and again with every cell at that width and
-//! both lanes in place.
+//! the hold cell's room on either side of the signal lane, and again with every cell at
+//! that width and both lanes in place.
 
 use std::fmt::Write as _;
 
