@@ -26,8 +26,6 @@ FRAMES = 2
 # How close a preset hold node must start to its .ic
 PRESET_TOLERANCE_MV = 1.0
 
-MAX_STEP_NS = array.MAX_STEP_NS
-
 # The first run only needs its operating point
 PRESET_RUN_NS = 10.0
 
@@ -89,7 +87,7 @@ def deck_text(place: Setting, title: str, stop: float, saves: list[str], ics: di
 
 # Runs
 
-def held_presets(place: Setting, max_step_ns: float = MAX_STEP_NS) -> dict[str, float]:
+def held_presets(place: Setting, max_step_ns: float = array.MAX_STEP_NS) -> dict[str, float]:
     """Stage 2 starts where a transfer of the presets would have left it, at each follower's
     output at the operating point. Channel 7 samples while stage 2 transfers, so its
     follower then carries stage 2 across the span in its own selects, as in use.
@@ -120,7 +118,7 @@ def held_presets(place: Setting, max_step_ns: float = MAX_STEP_NS) -> dict[str, 
     return {f"{held}[{k}]": start(f"{follower}[{k}]") for held, follower in pairs for k in range(CHANNELS)}
 
 
-def acquisition_text(place: Setting, held: dict[str, float], max_step_ns: float = MAX_STEP_NS) -> str:
+def acquisition_text(place: Setting, held: dict[str, float], max_step_ns: float = array.MAX_STEP_NS) -> str:
     return deck_text(
         place,
         "Acquisition: 1.5 V steps onto every stage-1 hold node, rising and falling",
@@ -183,7 +181,7 @@ def figures(tracking: np.ndarray) -> dict[str, float]:
 
 # Bench
 
-def measure(place: Setting, max_step_ns: float = MAX_STEP_NS) -> dict[str, float]:
+def measure(place: Setting, max_step_ns: float = array.MAX_STEP_NS) -> dict[str, float]:
     held = held_presets(place, max_step_ns)
     raw, _ = array.run(acquisition_text(place, held, max_step_ns), place, "acquisition")
     found = samples(raw)

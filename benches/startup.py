@@ -44,7 +44,6 @@ DISCHARGED_MV = 1.0
 # to stay put
 FRAMES = 10
 
-
 NAME = "startup"
 
 

@@ -61,6 +61,15 @@ impl Rail {
     }
 }
 
+/// The centre of the rail called `name`, which the cell must have.
+pub fn rail_centre(rails: &[Rail], name: &str) -> i64 {
+    rails
+        .iter()
+        .find(|r| r.name == name)
+        .unwrap_or_else(|| panic!("the cell has no {name} rail"))
+        .centre()
+}
+
 /// Draws `rails` across `width`, each labelled with its name when `labelled`.
 pub fn draw_rails(cell: &mut Cell, width: i64, rails: &[Rail], labelled: bool) {
     for rail in rails {

@@ -116,13 +116,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) 
     let mut rails = vec![base.vss.clone()];
     rails.extend(upper);
     blocks::draw_rails(&mut cell, width, &rails, true);
-    let rail_y = |name: &str| {
-        rails
-            .iter()
-            .find(|r| r.name == name)
-            .expect("a rail of the cell")
-            .centre()
-    };
+    let rail_y = |name: &str| blocks::rail_centre(&rails, name);
 
     // in: the switch's right side down to the bottom band, along it to the lane and down
     // the lane to the bottom edge

@@ -165,13 +165,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
     let mut rails = vec![base.vss.clone(), Rail::new("in", base.signal.0, base.signal.1)];
     rails.extend(upper);
     blocks::draw_rails(&mut cell, width, &rails, true);
-    let rail_y = |name: &str| {
-        rails
-            .iter()
-            .find(|r| r.name == name)
-            .expect("a rail of the cell")
-            .centre()
-    };
+    let rail_y = |name: &str| blocks::rail_centre(&rails, name);
     let (vss_y, in_y, vbp_y, vdd_y) = (rail_y("vss"), rail_y("in"), rail_y("vbp"), rail_y("vdd"));
 
     // in: the outer side of each switch down to its rail
