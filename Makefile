@@ -5,7 +5,7 @@ SLATE := target/release/slate
 # The ring check needs klayout.db, from the project's venv or else the machine's Python
 LAYOUT_PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON_EXE))
 
-.PHONY: array floorplan check-ring test devices split accuracy sizing sizing-check cases coupling signoff clean
+.PHONY: array floorplan check-ring test devices split accuracy sizing sizing-check cases coupling convergence signoff clean
 
 array:
 	$(CARGO) build --release --locked
@@ -32,12 +32,12 @@ $(VENV)/installed: requirements.txt
 
 # Split fractions of the follower-driven stage-2 step at tt, written to data/stage2_split.toml
 split: array $(VENV)/installed
-	$(VENV)/bin/python -m benches.stage2
+	$(VENV)/bin/python -m benches.design.stage2
 
 # The equations against ngspice on the static cell and the follower-driven stage 2,
 # written to data/accuracy.toml
 accuracy: array $(VENV)/installed
-	$(VENV)/bin/python -m benches.compare
+	$(VENV)/bin/python -m benches.design.compare
 
 # Device figures of the kit's models at every corner and every size of the sizer's grid,
 # written to data/devices.toml
@@ -50,16 +50,22 @@ sizing: array
 
 # The chosen sizes on channels 0 and 7 at schematic level, written to data/sizing_check.toml
 sizing-check: array $(VENV)/installed
-	$(VENV)/bin/python -m benches.sizing_check
+	$(VENV)/bin/python -m benches.design.sizing_check
 
 # The three cases of the plan's second reading, on the smallest circuits that show them
 cases: array $(VENV)/installed
-	$(VENV)/bin/python -m benches.cases
+	$(VENV)/bin/python -m benches.design.cases
 
 # Coupling onto the held nodes, in the cells and in the whole array as signoff extracts them,
 # written to data/coupling.toml
 coupling: array $(VENV)/installed
-	$(VENV)/bin/python -m benches.coupling
+	$(VENV)/bin/python -m benches.design.coupling
+
+# The convergence study of the array benches' simulator settings, written to
+# data/convergence.toml. signoff sim writes the models and netlist of each corner it uses.
+convergence: array $(VENV)/installed
+	signoff sim signoff/sampler.toml supply --corner tt,ff_hot,ss_cold --samples 0
+	$(VENV)/bin/python -m benches.array.convergence build/signoff/sampler.sim.supply/spec/supply
 
 signoff: array
 	signoff run signoff/sampler.toml

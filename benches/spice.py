@@ -134,13 +134,15 @@ def simulator(program: str = "ngspice") -> str:
     return found.group(0)
 
 
-def run(deck: Deck, runs: Path = RUNS, program: str = "ngspice") -> dict[str, float]:
-    folder = runs / deck.name
+def execute(text: str, folder: Path, program: str = "ngspice", time_out_s: float = TIME_OUT_S) -> subprocess.CompletedProcess:
+    """Runs a deck in `folder`, emptied first, beside a copy of the kit's .spiceinit, with
+    one thread. Its output stays there as ngspice.out and ngspice.err. A missing program
+    or a time-out raises; judging the run is left to the caller."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(kit_ngspice() / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.cir").write_text(deck.text())
+    (folder / "deck.cir").write_text(text)
 
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
@@ -150,15 +152,21 @@ def run(deck: Deck, runs: Path = RUNS, program: str = "ngspice") -> dict[str, fl
             env=environment,
             capture_output=True,
             text=True,
-            timeout=TIME_OUT_S,
+            timeout=time_out_s,
         )
     except FileNotFoundError as error:
-        raise SpiceError(f"{deck.name}: {program} is not on PATH") from error
+        raise SpiceError(f"{folder.name}: {program} is not on PATH") from error
     except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"{deck.name}: ngspice did not end within {TIME_OUT_S} s") from error
+        raise SpiceError(f"{folder.name}: ngspice did not end within {time_out_s:g} s") from error
 
     (folder / "ngspice.out").write_text(finished.stdout)
     (folder / "ngspice.err").write_text(finished.stderr)
+    return finished
+
+
+def run(deck: Deck, runs: Path = RUNS, program: str = "ngspice") -> dict[str, float]:
+    folder = runs / deck.name
+    finished = execute(deck.text(), folder, program)
     if finished.returncode != 0:
         raise SpiceError(f"{deck.name}: ngspice exited with {finished.returncode}, see {folder}")
     return read_output(folder, deck.figures)

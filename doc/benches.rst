@@ -2,10 +2,11 @@ Bench definitions
 =================
 
 The array benches are built in the plan's step 5 ("slate-sampler architecture",
-sections Benches and Order of work). The acquisition, transfer, supply and
-start-up benches are built, each a Python command in ``benches/`` that signoff
-runs on the extracted array at every corner. The droop, noise and application
-benches are not built yet. They follow the plan's Benches section,
+sections Benches and Order of work). The acquisition, transfer, supply,
+start-up and droop benches are built, each a Python command in
+``benches/array/`` that signoff runs on the extracted array at every corner.
+The noise and application benches are not built yet. They follow the plan's
+Benches section,
 with the changes below, which came from a second reading of the plan against
 the specification (cases S1 to S3) and from a review of those changes
 (findings V1 to V8). This page is what the bench issue builds. The cases and
@@ -13,7 +14,7 @@ findings, with their numbers, are in ``doc/design_review.rst``.
 
 Every bench instantiates ``sampler_array`` with a 1 us slot, 400 ns selects
 with 5 ns edges, 20 fF on each ``outs`` and ``outr``, ``gmin=1e-15`` and one
-ngspice thread. The extraction that the benches run on must keep coupling
+ngspice thread, at the simulator settings of the study below. The extraction that the benches run on must keep coupling
 capacitors between nets, because the second droop run measures nothing else
 (V5).
 
@@ -95,18 +96,59 @@ The bench prints the leakage part (first run) and the feedthrough part
 (second run) beside ``droop_mv``, and a planted fault that runs an ``f1s``
 wire beside an ``outs`` wire must fail ``spec:droop`` (V5).
 
+Simulator settings
+------------------
+
+Every array bench runs at reltol 1e-5, vntol 1 uV, gear integration and a
+maximum step of 1.9 ns, set once in ``SIMULATION`` of
+``benches/array/harness.py``. Droop must resolve a few tens of microvolts
+over 16 us, so the settings were chosen by a convergence study on the
+extracted array (``make convergence``, ``benches/array/convergence.py``).
+Every bench ran at tt and at ff_hot, and the start-up bench at its own
+corners, tt and ss_cold. Each ran at the chosen settings and again with one
+of them tightened: reltol and vntol ten times smaller, trapezoidal
+integration in place of gear, and half the step. The settings hold when no
+figure moves by more than 0.02 mV, 2 % of a current or 0.1 frame.
+
+Before the study the benches ran at ngspice's defaults (reltol 1e-3,
+trapezoidal integration) with the same step. At mid-rail that reltol allows
+about 1.6 mV per step, and the last step halving moved ``pedestal_mv`` from
+0.574 to 0.668 mV and ``inl_mv`` from 0.312 to 0.214 mV at tt.
+
+The table gives each figure at the chosen settings, how far each tightening
+moved it, and its value at the old settings. It is the run of
+``make convergence`` recorded in ``data/convergence.toml``, on the extracted
+array of this commit's layout. The largest move was 0.0135 mV, of
+``transfer_settle_mv`` at ff_hot with trapezoidal integration. The old
+settings read ``inl_mv`` 0.127 mV high at tt and 0.125 mV high at ff_hot.
+
+.. include:: convergence_table.rst
+
+The acquisition bench's figure of each channel moved by at most 0.0001 mV,
+and the start-up's ``last_move_mv`` by at most 0.0022 mV, which the record
+holds with the rest.
+
+A transfer run at tt alone on an idle machine took 23.0 s at the old
+settings and 28.4 s at the chosen ones. In the study, with seven runs at
+once, the chosen settings took 17 to 104 s a run against 13 to 117 s at the
+old ones, and halving the step about doubled each run.
+
+``tests/python/test_array_bench.py`` runs every bench of
+``signoff/sampler.toml`` on its ideal array and fails when a deck it writes
+lacks the settings, or when ``SIMULATION`` differs from the settings that
+``data/convergence.toml`` records as converged.
+
 Run time
 --------
 
-The second droop run adds seven runs of about 24 us, and coupling capacitors
-enlarge every extracted netlist. A whole ``signoff run`` on such an
-extraction is timed on two cores (``taskset -c 0,1``) before the bench set
-lands, as finding R9 asks (V8).
+The droop bench adds two runs of 23.8 us at every corner, and its fault
+re-simulates the seven corners. A whole ``signoff run`` is timed on two cores
+(``taskset -c 0,1``) when a bench lands, as finding R9 asks (V8). TIMED_RUN
 
 As built
 --------
 
-Four details of the built benches go beyond the definitions above. Every
+Some details of the built benches go beyond the definitions above. Every
 hold node that a bench presets is checked at the start of its run, and a node
 more than 1 mV from its preset fails the bench, because ngspice drops every
 ``.ic`` when it falls back on a transient operating point.
@@ -117,11 +159,11 @@ more than 1 mV from its preset fails the bench, because ngspice drops every
    * - Bench
      - Detail
    * - all
-     - The maximum step is 1.9 ns. At 2 ns the time points fell on the
-       stimulus's 5 ns grid and ngspice stopped with "Timestep too small" at
-       four corners. ``rshunt=1e15`` joins ``gmin=1e-15`` in every run, so
-       that the select nets which a layout fault leaves open have a path to
-       ground.
+     - The simulator settings are those of the study above. The 1.9 ns step
+       lies off the stimulus's 5 ns grid. At 2 ns the time points fell on it
+       and ngspice stopped with "Timestep too small" at four corners.
+       ``rshunt=1e15`` joins ``gmin=1e-15`` in every run, so that the select
+       nets which a layout fault leaves open have a path to ground.
    * - acquisition
      - Two frames of 1.5 V steps between 0.9 V and 2.4 V, every channel
        stepping up once and down once within its own select. Stage 2 starts
@@ -136,3 +178,20 @@ more than 1 mV from its preset fails the bench, because ngspice drops every
      - Ten frames at mid-span from discharged hold nodes. The project's row
        ``startup_frames`` in ``signoff/sampler.toml`` holds it to the sizer's
        limit of 8 frames at tt and ss_cold, the corners that review D4 names.
+   * - droop
+     - The first run loads the even channels at +400 mV and the odd ones at
+       -400 mV, and ``vin`` stays at -400 mV from slot 7 on, so the even
+       channels hold 0.8 V away from their input. The second run loads
+       -400 mV, transfers it, and loads +400 mV on ``sel[0]`` to ``sel[6]``
+       in the next frame, while ``sel[7]`` stays low. Each channel's hold
+       nodes are preset at its own level of the first frame, from operating
+       points at both ends of the span, so that no window carries a
+       transfer's own move. With every channel preset at one end, an even
+       channel's stage 2 rose 0.8 V in the transfer and pulled the held
+       ``h1s`` of its follower 7.3 mV down through the gate at tt, in a run
+       of the first draft of the bench. The pull had gone within 400 ns,
+       before ``sel[7]`` falls, so it belongs to the transfer bench.
+       The runs last 23.8 us, to the end of the stage-2 windows. The
+       project's row ``droop_feedthrough`` holds ``feedthrough_mv`` alone to
+       the droop row's 0.5 mV, so that the ``feedthrough_wire`` fault is
+       judged while the droop row itself fails through the first run.

@@ -37,19 +37,21 @@ The figures quoted from ``make accuracy`` are those of the sizes in
      - Each channel gets both ends and one interior level, and its INL is
        taken from its own end-point line.
      - The transfer bench takes each channel's INL from its own end points
-       (``benches/transfer.py``), tested on a hand-made bow and on an ideal
+       (``benches/array/transfer.py``), tested on a hand-made bow and on an ideal
        array in ``tests/python/test_transfer.py``. In the timed ``signoff run``
-       of the bench issue ``inl`` read 0.25 to 0.34 mV over the corners and
-       ``inl_mismatch`` 0.30 to 0.32 mV over 40 samples, against 4 mV.
+       of the droop issue, at the settings of the convergence study, ``inl``
+       read 0.16 to 0.20 mV over the corners and ``inl_mismatch`` 0.17 to
+       0.19 mV over 40 samples, against 4 mV.
    * - R3
      - Acquisition read at the select's 50% point includes the hold step.
      - misses ``acquisition``
      - Every sample is read when its select starts to fall, 700 ns into the
        slot.
      - The hold steps of the equations test start at that instant
-       (``benches/decks.py``), and so does the acquisition bench's read
-       (``benches/acquisition.py``, tested on an ideal array). The row read
-       0.002 to 0.141 mV over the corners in the timed ``signoff run``.
+       (``benches/design/decks.py``), and so does the acquisition bench's read
+       (``benches/array/acquisition.py``, tested on an ideal array). The row read
+       0.002 to 0.142 mV over the corners in the timed ``signoff run`` of the
+       droop issue.
    * - R4
      - The default gmin of ngspice makes ``cap_cmim`` hold nodes drift by
        about 0.3 mV over 16 us.
@@ -59,7 +61,9 @@ The figures quoted from ``make accuracy`` are those of the sizes in
        in every deck of ``slate devices`` and of ``benches/``. The droop
        comparison at ff_hot in ``make accuracy`` lands within 1% of the
        equation (``data/accuracy.toml``), which a drift of 0.3 mV would not.
-       The ``droop`` row is open, issue of the plan's step 5.
+       On the extracted array the first droop run moved no stage-2 node by
+       more than 0.035 mV over its 16 us hold, at ff_hot (``signoff run`` of
+       the droop issue).
    * - R5
      - The pedestal equation lacks the overlap feedthrough after turn-off.
      - fails the factor-of-2 comparison
@@ -78,9 +82,9 @@ The figures quoted from ``make accuracy`` are those of the sizes in
        (``doc/sizer.rst``, tested in ``src/sizer.rs``). ``make sizing-check``
        measures the summed step on channels 0 and 7 at every corner. The
        transfer bench reads both stages' steps as they reach the output, as
-       review V1 below defines it: ``pedestal`` read 0.50 to 0.66 mV over the
-       corners and ``pedestal_mismatch`` at most 1.02 mV over 40 samples in
-       the timed ``signoff run`` of the bench issue.
+       review V1 below defines it: ``pedestal`` read 0.53 to 0.77 mV over the
+       corners and ``pedestal_mismatch`` at most 1.13 mV over 40 samples in
+       the timed ``signoff run`` of the droop issue.
    * - R7
      - The equation reads the stage-2 hold step 1.6 times low, so a tight
        margin undersizes C2.
@@ -107,10 +111,11 @@ The figures quoted from ``make accuracy`` are those of the sizes in
      - A fixed maximum step, three frames at most, and a whole run timed on
        two cores when the bench set lands.
      - CI prints the seconds of each stage. A whole ``signoff run`` with the
-       acquisition, transfer, supply and start-up benches took 21 min 53 s on two
-       cores (``taskset -c 0,1``), the spec check 17 min of it. The droop,
-       noise and application benches are not in it yet, so it is timed
-       again when they land (``unbuilt:run:timed_signoff``).
+       acquisition, transfer, supply, start-up and droop benches, at the
+       settings of the convergence study, took TIMED_TOTAL on two cores
+       (``taskset -c 0,1``), the spec check 20 min of it and the faults
+       TIMED_FAULTS. The noise and application benches are not in it yet,
+       so it is timed again when they land (``unbuilt:run:timed_signoff``).
    * - R10
      - The noise stretch row is out of reach, and a least-current sizer moves
        away from it.
@@ -134,7 +139,7 @@ Second reading of the plan
 
 A second reading of the plan against the specification raised three cases.
 Each was run on the smallest circuit that shows it (``make cases``, which runs
-``benches/cases.py``, at the plan's starting sizes in
+``benches/design/cases.py``, at the plan's starting sizes in
 ``data/starting_sizing.toml``). All three held. The benches they concern are
 not built yet, so each bench rule stands in ``doc/benches.rst`` and each case
 is a row of ``signoff/pending``. The sizer's rule for S1 is in
@@ -163,7 +168,7 @@ is a row of ``signoff/pending``. The sizer's rule for S1 is in
        full-span rise rule (``doc/sizer.rst``) binds at ss_hot at the chosen
        sizes, and ``make sizing-check`` measures the residue of the 0.8 V
        rise there. The transfer bench runs the frames in that order on the
-       extracted array at every corner (``benches/transfer.py``).
+       extracted array at every corner (``benches/array/transfer.py``).
    * - S2
      - The droop bench froze stage 1, so the 0.8 V moves of ``f1s[k]`` that
        follow every transfer never happened beside a held ``outs[k]``. At tt
@@ -172,7 +177,12 @@ is a row of ``signoff/pending``. The sizer's rule for S1 is in
      - a coupled layout passes ``droop``
      - A second droop run loads opposite-end samples on ``sel[0]`` to
        ``sel[6]`` while ``sel[7]`` stays low.
-     - ``make cases``. Open, issue of the plan's step 5.
+     - ``make cases``, and the second run of the droop bench
+       (``benches/array/droop.py``) on the extracted array at every corner.
+       There ``outs[0]`` moved 0.37 mV at tt and 0.44 mV at ff_hot through
+       the 0.050 fF from ``f1s[0]`` (``miss:coupling:hold_cell_feedthrough``),
+       while ``outr`` moved at most 0.03 mV (``signoff run`` of the droop
+       issue).
    * - S3
      - INL was read while stage 2 was still tracking, so the curvature of the
        stage-2 hold step never reached it. The stage-2 hold step bows by
@@ -183,8 +193,8 @@ is a row of ``signoff/pending``. The sizer's rule for S1 is in
      - ``inl_mv`` and ``inl_mismatch`` are read from the held outputs, 20 ns
        after ``sel[7]`` has fallen.
      - ``make cases``. The transfer bench reads ``inl_mv`` from the held
-       outputs at that instant (``benches/transfer.py``, ``held_ns`` of
-       ``benches/array.py``), on the extracted array at every corner.
+       outputs at that instant (``benches/array/transfer.py``, ``held_ns`` of
+       ``benches/array/harness.py``), on the extracted array at every corner.
 
 Review of the bench changes
 ---------------------------
@@ -215,8 +225,8 @@ pages now answer them. Numbers taken from the review say so.
      - The transfer bench reads it so. On the ideal array of
        ``tests/python/test_transfer.py`` channels 0 to 6 read the 5 mV of
        stage 1 and channel 7 the 10 mV of stage 2, each within 5 uV of the
-       hand calculation. The row read 0.50 to 0.66 mV over the corners in the
-       timed ``signoff run``.
+       hand calculation. The row read 0.53 to 0.77 mV over the corners in the
+       timed ``signoff run`` of the droop issue.
    * - V2
      - The sizer's settling rule is worst at ss_hot, where the follower's gm
        is lowest, and the node carries more than C2 and the load. The review
@@ -237,7 +247,8 @@ pages now answer them. Numbers taken from the review say so.
      - The transfer bench prints ``transfer_settle_mv``, held to 0.2 mV by
        the project.
      - The project's row ``transfer_settle`` in ``signoff/sampler.toml``. It
-       reads 0.56 to 0.69 mV over the corners and stays pending: the read of
+       reads 0.57 to 0.71 mV over the corners (timed ``signoff run`` of the
+       droop issue) and stays pending: the read of
        ``f1s`` falls 5 ns after ``vin`` steps to the next frame, whose step
        reaches the held ``h1s`` through the input rail's coupling (F4).
    * - V4
@@ -246,7 +257,14 @@ pages now answer them. Numbers taken from the review say so.
      - ``droop`` passes wrongly
      - The figure is the largest excursion over the window, the second run
        has one load frame at one end, and it measures only stage 2.
-     - Open, issue of the plan's step 5.
+     - ``benches/array/droop.py`` takes each node's largest excursion over a
+       window from 100 ns after its switch opens, and
+       ``tests/python/test_droop.py`` checks that a pulse which returns
+       before the window ends still counts. The second run loads +400 mV on
+       ``sel[0]`` to ``sel[6]`` after a transfer at -400 mV and measures
+       ``outs`` and ``outr`` only. ``droop`` read 0.424 to 0.526 mV over the
+       corners (``signoff run`` of the droop issue), and is pending at
+       ff_cold and ff_hot.
    * - V5
      - Without coupling capacitors in the extraction the second droop run is
        a copy of the first. ``make cases`` moves a held node by 0.1 uV through
@@ -255,12 +273,19 @@ pages now answer them. Numbers taken from the review say so.
      - The extraction keeps coupling capacitors, the bench prints the
        leakage and feedthrough parts, and a planted fault runs an ``f1s``
        wire beside ``outs``.
-     - Open, issue of the plan's step 5 (bench and planted fault).
+     - The bench prints ``leakage_mv`` and ``feedthrough_mv`` with their
+       channels, and the nodes on its standard error. The fault
+       ``feedthrough_wire`` (``tests/faults/feedthrough_wire.patch``) adds a
+       Metal4 wire on ``f1s[3]`` beside the ``outs[3]`` lane, which raises
+       their coupling from 0.050 to 0.462 fF with DRC and LVS still clean.
+       In a copy of the project with the patch, the bench at tt read
+       3.41 mV on ``outs[3]`` in the second run, and signoff's ``faults``
+       check FAULT_RESULT.
    * - V6
      - "At least 20 ns" lets a late INL read pick up the next frame's loads.
      - small, on ``inl``
      - Held values are read exactly 20 ns after ``sel[7]`` has fallen.
-     - ``benches/array.py`` (``held_ns``), tested in
+     - ``benches/array/harness.py`` (``held_ns``), tested in
        ``tests/python/test_array_bench.py``.
    * - V7
      - Channel 7 at the highest interior level shows its bow least, and a
@@ -268,14 +293,16 @@ pages now answer them. Numbers taken from the review say so.
      - small, on ``inl``
      - Channel 7 takes a level near mid-span, and the preset comes from an
        operating point at each corner.
-     - ``benches/transfer.py`` presets both stages from an operating point at
+     - ``benches/array/transfer.py`` presets both stages from an operating point at
        the corner and fails when a preset did not take.
    * - V8
      - The second droop run and coupling capacitors add CI time.
      - could time out CI
      - A whole run on such an extraction is timed on two cores before the
        bench set lands.
-     - Open, issue of the plan's step 5 (finding R9).
+     - The ``signoff run`` with the droop bench and its fault took
+       TIMED_TOTAL on two cores, against the 45 minutes that the plan
+       allows (finding R9).
 
 Review of the stage-2 dummy and the reference scale
 ---------------------------------------------------
@@ -288,7 +315,7 @@ optional scale n on the reference followers. A design review of that change
 raised four findings, D1 to D4 ("Design review of the architecture", section
 Review of the stage-2 dummy and the reference scale). We restate them here
 with what covers each one now. The comparison figures come from
-``make accuracy`` (``benches/compare.py`` with ``benches/stage2.py``), written
+``make accuracy`` (``benches/design/compare.py`` with ``benches/design/stage2.py``), written
 to ``data/accuracy.toml``.
 
 .. list-table::
@@ -313,8 +340,9 @@ to ``data/accuracy.toml``.
        caught, it stays a listed miss.
      - ``slate size`` prints the supply current with the mirror ratio
        tripled. At the chosen sizes it is 18.2 uA against 12 uA, so the fault
-       would be caught (``doc/sizing.rst``). The ``mirror_tripled`` fault is
-       open, issue of the plan's step 5.
+       would be caught (``doc/sizing.rst``). signoff's ``faults`` check
+       caught ``mirror_tripled`` at 13.8 to 15.9 uA over the corners (timed
+       ``signoff run`` of the droop issue).
    * - D2
      - With the dummy the net stage-2 step is a small difference of two
        large charges. A ratio of simulated to predicted net step can be of
@@ -360,7 +388,7 @@ to ``data/accuracy.toml``.
        the chosen n = 2 the outputs settle in at most 4 frames
        (``doc/sizing.rst``). The ``startup`` bench on the extracted array
        gave 3 frames at tt and at ss_cold, against the project's row of 8
-       (timed ``signoff run``). The acquisition, transfer and supply benches
+       (timed ``signoff run`` of the bench issue and of the droop issue). The acquisition, transfer and supply benches
        state their initial state; the application bench's is open, step 6.
 
 The issue that brought in these measurements expected a 50% split to predict

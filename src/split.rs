@@ -1,4 +1,4 @@
-//! Split fractions of the stage-2 hold step. `python -m benches.stage2` measures them on
+//! Split fractions of the stage-2 hold step. `python -m benches.design.stage2` measures them on
 //! the bench in which the stage-1 follower drives the stage-2 switch, and the equations
 //! read them from `data/stage2_split.toml`, because a follower of about 12 fF on its own
 //! output puts far more than half of the switch's channel charge onto C2.

@@ -1,6 +1,6 @@
 # An accuracy file cut off in the middle of a figure.
 
-command = "python -m benches.compare"
+command = "python -m benches.design.compare"
 
 [[figure]]
 name = "ron_c"

@@ -2,7 +2,7 @@
 # numbers. The differential steps are 0.2 mV at -400 mV and -0.1 mV at +400 mV at n = 1,
 # and grow by 0.3 mV with each doubling of n.
 
-command = "python -m benches.compare"
+command = "python -m benches.design.compare"
 simulator = "fixture"
 
 [[figure]]

@@ -1,6 +1,6 @@
 # The three [[figure]] rows of an accuracy file that the sizing check reads.
 
-command = "python -m benches.compare"
+command = "python -m benches.design.compare"
 simulator = "ngspice-45"
 
 [[figure]]

@@ -1,6 +1,6 @@
 # An accuracy file without the follower's settling figure.
 
-command = "python -m benches.compare"
+command = "python -m benches.design.compare"
 simulator = "ngspice-45"
 
 [[figure]]

@@ -1,6 +1,6 @@
 # Split fractions for the equations tests, chosen so that hand calculations stay short.
 
-command = "python -m benches.stage2"
+command = "python -m benches.design.stage2"
 simulator = "ngspice-45"
 corner = "tt"
 vin = 1.65

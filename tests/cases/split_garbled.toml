@@ -1,6 +1,6 @@
 # Split fractions whose second scale lost its closing bracket and a value.
 
-command = "python -m benches.stage2"
+command = "python -m benches.design.stage2"
 simulator = "ngspice-45"
 corner = "tt"
 vin = 1.65

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from benches import compare
+from benches.design import compare
 
 ROOT = Path(__file__).resolve().parents[2]
 

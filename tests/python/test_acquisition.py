@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import acquisition, array
-from benches.array import BenchError
+from benches.array import acquisition, harness
+from benches.array.harness import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -27,7 +27,7 @@ LIMIT_MV = _limit_mv()
 
 def _tracking(entries):
     """Tracking errors in mV as [frame, channel], small everywhere but at the given entries."""
-    tracking = np.full((acquisition.FRAMES, array.CHANNELS), 1e-4)
+    tracking = np.full((acquisition.FRAMES, harness.CHANNELS), 1e-4)
     for (frame, channel), value in entries.items():
         tracking[frame, channel] = value
     return tracking
@@ -41,21 +41,21 @@ def test_every_sample_is_a_full_step_and_each_channel_rises_once_and_falls_once(
     assert np.abs(levels - before) == pytest.approx(np.full(levels.shape, 1.5))
 
     rising = acquisition.rising()
-    assert rising.sum(axis=0).tolist() == [1] * array.CHANNELS
-    assert rising[0].tolist() == [False, True] * (array.CHANNELS // 2)
+    assert rising.sum(axis=0).tolist() == [1] * harness.CHANNELS
+    assert rising[0].tolist() == [False, True] * (harness.CHANNELS // 2)
 
 
 def test_vin_steps_at_every_slot_but_where_the_second_frame_starts():
     serial = acquisition.levels().ravel()
     steps = np.flatnonzero(np.diff(serial)) + 1
-    assert steps.tolist() == [slot for slot in range(1, serial.size) if slot != array.CHANNELS]
+    assert steps.tolist() == [slot for slot in range(1, serial.size) if slot != harness.CHANNELS]
 
 
 # Limit
 
 @pytest.mark.parametrize("error_mv, within", [(LIMIT_MV * 1.001, False), (LIMIT_MV * 0.999, True)])
 def test_an_error_either_side_of_the_limit(error_mv, within):
-    inputs = np.full((acquisition.FRAMES, array.CHANNELS), 2.4)
+    inputs = np.full((acquisition.FRAMES, harness.CHANNELS), 2.4)
     held = inputs.copy()
     held[1, 3] -= error_mv * 1e-3
 
@@ -63,7 +63,7 @@ def test_an_error_either_side_of_the_limit(error_mv, within):
     assert found["error_mv"] == pytest.approx(error_mv, rel=1e-9)
     assert (found["error_mv"] <= LIMIT_MV) == within
     assert (found["error_mv_ch3"] <= LIMIT_MV) == within
-    assert all(found[f"error_mv_ch{k}"] == 0.0 for k in range(array.CHANNELS) if k != 3)
+    assert all(found[f"error_mv_ch{k}"] == 0.0 for k in range(harness.CHANNELS) if k != 3)
 
 
 # Worst
@@ -85,7 +85,7 @@ def test_the_worst_direction_is_picked_first_or_last(first, second):
 
 def test_figures_name_the_row_and_every_channel():
     found = acquisition.figures(_tracking({}))
-    assert list(found) == ["error_mv"] + [f"error_mv_ch{k}" for k in range(array.CHANNELS)]
+    assert list(found) == ["error_mv"] + [f"error_mv_ch{k}" for k in range(harness.CHANNELS)]
 
 
 # Failures
@@ -130,13 +130,14 @@ def test_tracking_errors_that_are_no_table_of_numbers_fail(tracking):
 # Deck
 
 def _place(tmp_path):
-    return array.Setting(IDEAL_ARRAY, IDEAL_ARRAY, tmp_path, "tt", 3.3)
+    return harness.Setting(IDEAL_ARRAY, IDEAL_ARRAY, tmp_path, "tt", 3.3)
 
 
-def test_the_deck_runs_at_the_bench_step_or_the_one_asked_for(tmp_path):
+def test_the_deck_runs_at_the_bench_settings_or_those_asked_for(tmp_path):
     stop = acquisition.stop_ns()
     assert f"tran 1n {stop:g}n 0 1.9n\n" in acquisition.acquisition_text(_place(tmp_path), {})
-    assert f"tran 1n {stop:g}n 0 0.95n\n" in acquisition.acquisition_text(_place(tmp_path), {}, max_step_ns=0.95)
+    halved = harness.Simulation(1e-5, 1e-6, "gear", 0.95)
+    assert f"tran 1n {stop:g}n 0 0.95n\n" in acquisition.acquisition_text(_place(tmp_path), {}, simulation=halved)
 
 
 @pytest.mark.parametrize("step", ["0", "-1"])
@@ -150,7 +151,7 @@ def test_a_step_that_is_no_time_is_refused(step):
 # Hand calculation: an ideal switch of 250 kOhm onto 200 fF + k x 20 fF tracks for 400 ns up
 # to the read instant and stays closed until sel[k] has fallen, 5 ns later. The first step
 # is the whole 1.5 V, and the second starts from what the first left.
-TIME_CONSTANTS_NS = np.array([0.25 * (200.0 + 20.0 * k) for k in range(array.CHANNELS)])
+TIME_CONSTANTS_NS = np.array([0.25 * (200.0 + 20.0 * k) for k in range(harness.CHANNELS)])
 FIRST_MV = 1500.0 * np.exp(-400.0 / TIME_CONSTANTS_NS)
 SECOND_MV = (1500.0 - FIRST_MV * np.exp(-5.0 / TIME_CONSTANTS_NS)) * np.exp(-400.0 / TIME_CONSTANTS_NS)
 
@@ -175,7 +176,7 @@ def ideal_run(tmp_path_factory):
         SIGNOFF_VDD="3.3",
     )
     finished = subprocess.run(
-        [sys.executable, "-m", "benches.acquisition"], cwd=ROOT, env=environment, capture_output=True, text=True
+        [sys.executable, "-m", "benches.array.acquisition"], cwd=ROOT, env=environment, capture_output=True, text=True
     )
     assert finished.returncode == 0, finished.stderr
 
@@ -195,9 +196,9 @@ def test_hand_calculation_of_the_ideal_array():
 def test_ideal_array_prints_the_hand_calculation(ideal_run):
     figures, _ = ideal_run
     worst = np.maximum(FIRST_MV, SECOND_MV)
-    assert list(figures) == ["error_mv"] + [f"error_mv_ch{k}" for k in range(array.CHANNELS)]
+    assert list(figures) == ["error_mv"] + [f"error_mv_ch{k}" for k in range(harness.CHANNELS)]
     assert figures["error_mv"] == pytest.approx(worst.max(), rel=5e-3)
-    for k in range(array.CHANNELS):
+    for k in range(harness.CHANNELS):
         assert figures[f"error_mv_ch{k}"] == pytest.approx(worst[k], rel=5e-3), k
 
 
@@ -217,5 +218,5 @@ def test_ideal_array_starts_stage_2_at_the_follower_outputs(ideal_run):
     expected = {}
     for k, level in enumerate(acquisition.presets()):
         expected[f"outs[{k}]"] = level + FOLLOWER_SHIFT_V["outs"]
-        expected[f"outr[{k}]"] = array.REFERENCE_V + FOLLOWER_SHIFT_V["outr"]
+        expected[f"outr[{k}]"] = harness.REFERENCE_V + FOLLOWER_SHIFT_V["outr"]
     assert presets == pytest.approx(expected, abs=1e-6)

@@ -1,6 +1,6 @@
 import pytest
 
-from benches import cases, compare, decks
+from benches.design import cases, compare, decks
 from benches.spice import read_corners
 
 

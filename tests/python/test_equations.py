@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import compare, stage2
+from benches.design import compare, stage2
 
 ROOT = Path(__file__).resolve().parents[2]
 PENDING = ROOT / "signoff" / "pending"

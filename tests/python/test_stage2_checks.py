@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from benches import compare, decks, spice, stage2
-from benches.compare import Differential
-from benches.slate import CompareError
+from benches import spice
+from benches.design import compare, decks, stage2
+from benches.design.compare import Differential
+from benches.design.slate import CompareError
 from benches.spice import Deck, SpiceError
 
 CASES = Path(__file__).resolve().parents[1] / "cases"

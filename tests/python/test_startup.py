@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import startup
-from benches.array import BenchError, setting
+from benches.array import startup
+from benches.array.harness import BenchError, setting
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 TARGET_V = 1.65
@@ -93,8 +93,9 @@ def test_the_deck_states_every_hold_node_discharged(tmp_path):
         for node in (f"xdut.h1s[{k}]", f"xdut.h1r[{k}]", f"outs[{k}]", f"outr[{k}]"):
             assert f".ic v({node})=0\n" in text
     assert "Vin vin 0 pwl(0n 1.65)\n" in text
-    assert f"tran 1n 80000n 0 {startup.MAX_STEP_NS:g}n\n" in text
-    assert "tran 1n 80000n 0 0.5n\n" in startup.startup_deck(place(tmp_path), max_step_ns=0.5)
+    assert f"tran 1n 80000n 0 {startup.SIMULATION.max_step_ns:g}n\n" in text
+    quartered = startup.Simulation(1e-5, 1e-6, "gear", 0.5)
+    assert "tran 1n 80000n 0 0.5n\n" in startup.startup_deck(place(tmp_path), simulation=quartered)
 
 
 # Reading the run

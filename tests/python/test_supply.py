@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import array, supply, transfer
-from benches.array import BenchError
+from benches.array import harness, supply, transfer
+from benches.array.harness import BenchError
+
+import ideal_run
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -26,26 +28,18 @@ def _limit():
     return limits.pop()
 
 
-def _environment(folder):
-    header = folder / "header.spice"
-    header.write_text(".option gmin=1e-15\n")
-    return {
-        "SIGNOFF_HEADER": str(header),
-        "SIGNOFF_NETLIST": str(IDEAL_ARRAY),
-        "SIGNOFF_DIR": str(folder),
-        "SIGNOFF_CORNER": "tt",
-        "SIGNOFF_VDD": "3.3",
-    }
+def _environment(folder, netlist=IDEAL_ARRAY):
+    return ideal_run.environment(folder, netlist)
 
 
 # Deck
 
 def test_the_deck_runs_the_first_frame_of_the_transfer_stimulus(tmp_path):
-    place = array.setting(_environment(tmp_path))
+    place = harness.setting(_environment(tmp_path))
     text = supply.supply_deck(place, {"outs[0]": 1.95})
-    assert f"tran 1n {supply.STOP_NS:g}n 0 {array.MAX_STEP_NS:g}n" in text and supply.STOP_NS > 8000.0
+    assert f"tran 1n {supply.STOP_NS:g}n 0 {harness.SIMULATION.max_step_ns:g}n" in text and supply.STOP_NS > 8000.0
     assert ".ic v(outs[0])=1.95" in text
-    assert array.input_wave(transfer.input_levels()[:1]) in text
+    assert harness.input_wave(transfer.input_levels()[:1]) in text
     assert "save i(vdd) " in text
     assert "-400 mV" in text.splitlines()[0]
 
@@ -91,7 +85,7 @@ def test_current_near_its_limit(past, capsys):
     limit = _limit()
     time = np.linspace(0.0, 8.02e-6, 5)
     drawn = limit + (0.001 if past else -0.001)
-    array.report({"current_ua": supply.drawn_ua(time, np.full_like(time, -drawn * 1e-6))})
+    harness.report({"current_ua": supply.drawn_ua(time, np.full_like(time, -drawn * 1e-6))})
     printed = float(capsys.readouterr().out.split(" = ")[1])
     assert (printed > limit) is past
 
@@ -127,7 +121,7 @@ def test_an_output_that_missed_its_preset_fails(tmp_path):
 def test_ideal_current_as_the_bench_prints_it(tmp_path):
     environment = dict(os.environ, **_environment(tmp_path))
     finished = subprocess.run(
-        [sys.executable, "-m", "benches.supply"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300
+        [sys.executable, "-m", "benches.array.supply"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300
     )
     assert finished.returncode == 0, finished.stderr
     name, value = finished.stdout.strip().split(" = ")

@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import array, transfer
-from benches.array import CHANNELS, BenchError
-from benches.transfer import Samples
+from benches.array import harness, transfer
+from benches.array.harness import CHANNELS, BenchError
+from benches.array.transfer import Samples
+
+import ideal_run
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -30,26 +32,18 @@ def _samples(held_mv=None, read_mv=None, settle_mv=None):
     levels = transfer.levels_mv()
     held = levels / 1e3 if held_mv is None else np.asarray(held_mv) / 1e3
     read = levels / 1e3 if read_mv is None else np.asarray(read_mv) / 1e3
-    settled = np.full((transfer.FRAMES, array.TRANSFER_SLOT), 1.9)
+    settled = np.full((transfer.FRAMES, harness.TRANSFER_SLOT), 1.9)
     transferred = settled if settle_mv is None else settled + np.asarray(settle_mv) / 1e3
     return Samples(held, read, transferred, settled)
 
 
 def _printed(figures, capsys):
-    array.report(figures)
+    harness.report(figures)
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 def _environment(folder, netlist=IDEAL_ARRAY):
-    header = folder / "header.spice"
-    header.write_text(".option gmin=1e-15\n")
-    return {
-        "SIGNOFF_HEADER": str(header),
-        "SIGNOFF_NETLIST": str(netlist),
-        "SIGNOFF_DIR": str(folder),
-        "SIGNOFF_CORNER": "tt",
-        "SIGNOFF_VDD": "3.3",
-    }
+    return ideal_run.environment(folder, netlist)
 
 
 # Stimulus
@@ -69,26 +63,27 @@ def test_the_run_covers_the_last_settled_read():
 
 
 def test_the_transient_deck_presets_stage_2_and_runs_three_frames(tmp_path):
-    place = array.setting(_environment(tmp_path))
+    place = harness.setting(_environment(tmp_path))
     text = transfer.transfer_deck(place, {"outs[0]": 1.95, "outr[0]": 2.35})
     assert ".ic v(outs[0])=1.95" in text and ".ic v(outr[0])=2.35" in text
-    assert f"tran 1n {transfer.stop_ns():g}n 0 {array.MAX_STEP_NS:g}n" in text
+    assert f"tran 1n {transfer.stop_ns():g}n 0 {harness.SIMULATION.max_step_ns:g}n" in text
     assert "-400 mV" in text.splitlines()[0]
 
 
 def test_the_preset_deck_holds_every_select_high_at_the_low_end(tmp_path):
-    text = transfer.preset_deck(array.setting(_environment(tmp_path)))
+    text = transfer.preset_deck(harness.setting(_environment(tmp_path)))
     assert "Vin vin 0 1.25" in text
     assert "Vsel_7 sel[7] 0 3.3" in text and "Vselb_7 selb[7] 0 0" in text
     assert "v(xdut.f1r[7])" in text
 
 
 def test_the_step_is_set_or_refused(tmp_path):
-    place = array.setting(_environment(tmp_path))
-    halved = transfer.transfer_deck(place, {}, max_step_ns=1.0)
-    assert f"tran 1n {transfer.stop_ns():g}n 0 1n" in halved and f" 0 {array.MAX_STEP_NS:g}n" not in halved
-    with pytest.raises(BenchError, match="not a positive time"):
-        transfer.transfer_deck(place, {}, max_step_ns=0.0)
+    place = harness.setting(_environment(tmp_path))
+    halved = transfer.transfer_deck(place, {}, simulation=harness.Simulation(1e-5, 1e-6, "gear", 1.0))
+    assert f"tran 1n {transfer.stop_ns():g}n 0 1n" in halved
+    assert f" 0 {harness.SIMULATION.max_step_ns:g}n" not in halved
+    with pytest.raises(BenchError, match="not a positive number"):
+        harness.Simulation(1e-5, 1e-6, "gear", 0.0)
 
 
 # Reading
@@ -99,10 +94,10 @@ def test_each_node_is_read_at_its_own_instant():
     ramp = time * 1e6
     traces = {}
     for k in range(CHANNELS):
-        traces[array.probe(f"outs[{k}]")] = ramp
-        traces[array.probe(f"outr[{k}]")] = np.zeros_like(time)
-        traces[array.probe(f"f1s[{k}]")] = ramp + 1.0
-        traces[array.probe(f"f1r[{k}]")] = np.full_like(time, 0.5)
+        traces[harness.probe(f"outs[{k}]")] = ramp
+        traces[harness.probe(f"outr[{k}]")] = np.zeros_like(time)
+        traces[harness.probe(f"f1s[{k}]")] = ramp + 1.0
+        traces[harness.probe(f"f1r[{k}]")] = np.full_like(time, 0.5)
     found = transfer.sample(time, traces)
     assert found.held[0, 3] == pytest.approx(7.725)
     assert found.held[2, 0] == pytest.approx(23.725)
@@ -115,7 +110,7 @@ def test_each_node_is_read_at_its_own_instant():
 
 def test_a_run_that_stops_short_fails():
     time = np.linspace(0.0, 20e-6, 201)
-    traces = {array.probe(net): np.zeros_like(time) for net in transfer.outputs() + transfer.followers()}
+    traces = {harness.probe(net): np.zeros_like(time) for net in transfer.outputs() + transfer.followers()}
     with pytest.raises(BenchError, match="outside the run"):
         transfer.sample(time, traces)
 
@@ -133,13 +128,13 @@ def test_a_garbled_raw_file_fails(tmp_path):
     # The same file with the value mended reads, so it was the value that failed
     mended = tmp_path / "mended.raw"
     mended.write_text(garbled.read_text().replace("1.9x5", "1.95"))
-    time, traces = array.waves(mended, [array.probe("f1s[3]")])
-    assert traces[array.probe("f1s[3]")][1] == pytest.approx(1.95)
+    time, traces = harness.waves(mended, [harness.probe("f1s[3]")])
+    assert traces[harness.probe("f1s[3]")][1] == pytest.approx(1.95)
 
 
 def test_an_output_that_missed_its_preset_fails():
     time = np.array([0.0, 1e-9])
-    traces = {array.probe("outs[0]"): np.array([1.95, 1.95]), array.probe("outr[0]"): np.array([2.3, 2.3])}
+    traces = {harness.probe("outs[0]"): np.array([1.95, 1.95]), harness.probe("outr[0]"): np.array([2.3, 2.3])}
     transfer.check_preset(time, traces, {"outs[0]": 1.9505})
     with pytest.raises(BenchError, match=r"outr\[0\] at 2.3000 V, not 2.3500 V"):
         transfer.check_preset(time, traces, {"outs[0]": 1.95, "outr[0]": 2.35})
@@ -269,7 +264,7 @@ def test_settling_near_its_row(past, capsys):
 
 @pytest.fixture(scope="module")
 def ideal(tmp_path_factory):
-    place = array.setting(_environment(tmp_path_factory.mktemp("transfer")))
+    place = harness.setting(_environment(tmp_path_factory.mktemp("transfer")))
     return transfer.preset(place), transfer.measure(place)
 
 
@@ -306,7 +301,7 @@ def test_ideal_settling(ideal):
 def test_ideal_figures_as_the_bench_prints_them(tmp_path):
     environment = dict(os.environ, **_environment(tmp_path))
     finished = subprocess.run(
-        [sys.executable, "-m", "benches.transfer"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300
+        [sys.executable, "-m", "benches.array.transfer"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300
     )
     assert finished.returncode == 0, finished.stderr
     printed = {name: float(value) for name, value in (line.split(" = ") for line in finished.stdout.splitlines())}
@@ -320,7 +315,7 @@ def test_a_netlist_without_the_followers_fails(tmp_path):
     netlist.write_text(IDEAL_ARRAY.read_text().replace("f1r[5]", "follower_r5"))
     environment = dict(os.environ, **_environment(tmp_path, netlist))
     finished = subprocess.run(
-        [sys.executable, "-m", "benches.transfer"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300
+        [sys.executable, "-m", "benches.array.transfer"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300
     )
     assert finished.returncode != 0
     assert finished.stdout == ""

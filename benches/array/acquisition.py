@@ -16,8 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import array
-from benches.array import CHANNELS, REFERENCE_V, BenchError, Setting
+from benches.array import harness
+from benches.array.harness import CHANNELS, REFERENCE_V, SIMULATION, BenchError, Setting, Simulation
 
 LOW_V = 0.9
 HIGH_V = 2.4
@@ -69,25 +69,25 @@ def stage1_presets() -> dict[str, float]:
 
 def stop_ns() -> float:
     """The run ends once the last select has fallen."""
-    return array.read_ns(FRAMES - 1, CHANNELS - 1) + array.EDGE_NS
+    return harness.read_ns(FRAMES - 1, CHANNELS - 1) + harness.EDGE_NS
 
 
-def deck_text(place: Setting, title: str, stop: float, saves: list[str], ics: dict[str, float], max_step_ns: float) -> str:
-    return array.deck(
+def deck_text(place: Setting, title: str, stop: float, saves: list[str], ics: dict[str, float], simulation: Simulation) -> str:
+    return harness.deck(
         title,
         place,
-        array.input_wave(levels().tolist()),
-        array.select_waves(place.vdd, FRAMES),
+        harness.input_wave(levels().tolist()),
+        harness.select_waves(place.vdd, FRAMES),
         stop,
-        [array.probe(net) for net in saves],
+        [harness.probe(net) for net in saves],
         ics=ics,
-        max_step_ns=max_step_ns,
+        simulation=simulation,
     )
 
 
 # Runs
 
-def held_presets(place: Setting, max_step_ns: float = array.MAX_STEP_NS) -> dict[str, float]:
+def held_presets(place: Setting, simulation: Simulation = SIMULATION) -> dict[str, float]:
     """Stage 2 starts where a transfer of the presets would have left it, at each follower's
     output at the operating point. Channel 7 samples while stage 2 transfers, so its
     follower then carries stage 2 across the span in its own selects, as in use.
@@ -104,28 +104,28 @@ def held_presets(place: Setting, max_step_ns: float = array.MAX_STEP_NS) -> dict
         PRESET_RUN_NS,
         hold_nodes + followers,
         stage1_presets() | mid_span,
-        max_step_ns,
+        simulation,
     )
-    raw, _ = array.run(text, place, "acquisition_preset")
+    raw, _ = harness.run(text, place, "acquisition_preset")
 
-    time, traces = array.waves(raw, [array.probe(net) for net in hold_nodes + followers])
+    time, traces = harness.waves(raw, [harness.probe(net) for net in hold_nodes + followers])
 
     def start(net: str) -> float:
-        return array.at(time, traces[array.probe(net)], 0.0)
+        return harness.at(time, traces[harness.probe(net)], 0.0)
 
     check_presets(np.array([start(net) for net in hold_nodes]), presets())
     pairs = (("outs", "f1s"), ("outr", "f1r"))
     return {f"{held}[{k}]": start(f"{follower}[{k}]") for held, follower in pairs for k in range(CHANNELS)}
 
 
-def acquisition_text(place: Setting, held: dict[str, float], max_step_ns: float = array.MAX_STEP_NS) -> str:
+def acquisition_text(place: Setting, held: dict[str, float], simulation: Simulation = SIMULATION) -> str:
     return deck_text(
         place,
         "Acquisition: 1.5 V steps onto every stage-1 hold node, rising and falling",
         stop_ns(),
         ["vin"] + [f"h1s[{k}]" for k in range(CHANNELS)],
         stage1_presets() | held,
-        max_step_ns,
+        simulation,
     )
 
 
@@ -134,18 +134,18 @@ def acquisition_text(place: Setting, held: dict[str, float], max_step_ns: float 
 def samples(raw: Path) -> Samples:
     """Reads every hold node and the input at each read instant. A missing trace, an
     unreadable file or a read instant outside the run raises."""
-    probes = [array.probe(f"h1s[{k}]") for k in range(CHANNELS)]
-    time, traces = array.waves(raw, [array.probe("vin")] + probes)
-    vin = traces[array.probe("vin")]
+    probes = [harness.probe(f"h1s[{k}]") for k in range(CHANNELS)]
+    time, traces = harness.waves(raw, [harness.probe("vin")] + probes)
+    vin = traces[harness.probe("vin")]
 
-    start = np.array([array.at(time, traces[probe], 0.0) for probe in probes])
+    start = np.array([harness.at(time, traces[probe], 0.0) for probe in probes])
     held = np.empty((FRAMES, CHANNELS))
     inputs = np.empty((FRAMES, CHANNELS))
     for frame in range(FRAMES):
         for k, probe in enumerate(probes):
-            instant = array.read_ns(frame, k)
-            held[frame, k] = array.at(time, traces[probe], instant)
-            inputs[frame, k] = array.at(time, vin, instant)
+            instant = harness.read_ns(frame, k)
+            held[frame, k] = harness.at(time, traces[probe], instant)
+            inputs[frame, k] = harness.at(time, vin, instant)
     return Samples(start, held, inputs)
 
 
@@ -181,21 +181,21 @@ def figures(tracking: np.ndarray) -> dict[str, float]:
 
 # Bench
 
-def measure(place: Setting, max_step_ns: float = array.MAX_STEP_NS) -> dict[str, float]:
-    held = held_presets(place, max_step_ns)
-    raw, _ = array.run(acquisition_text(place, held, max_step_ns), place, "acquisition")
+def measure(place: Setting, simulation: Simulation = SIMULATION) -> dict[str, float]:
+    held = held_presets(place, simulation)
+    raw, _ = harness.run(acquisition_text(place, held, simulation), place, "acquisition")
     found = samples(raw)
     check_presets(found.start, presets())
     return figures(tracking_mv(found.held, found.inputs))
 
 
 def main(arguments: list[str] | None = None) -> int:
-    max_step_ns = array.step_option(
-        "python -m benches.acquisition",
+    simulation = harness.simulation_option(
+        "python -m benches.array.acquisition",
         "Tracking error of every stage-1 hold node after 1.5 V steps.",
         arguments,
     )
-    return array.main(partial(measure, max_step_ns=max_step_ns))
+    return harness.main(partial(measure, simulation=simulation))
 
 
 if __name__ == "__main__":

@@ -14,14 +14,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches.spice import ROOT, Corner, Deck, SpiceError, kit_ngspice
+from benches.timing import CHANNELS, EDGE_NS, FRAME_NS, SELECT_NS, SELECT_START_NS, SETTLED_NS, SLOT_NS
 
 SIZING = ROOT / "data" / "sizing.toml"
 SH_CELL = ROOT / "build" / "spice" / "sh_cell.spice"
 
 # Bench timing, ns
-EDGE_NS = 5.0
 OPEN_NS = 100.0
-SETTLED_NS = 20.0
 STEP_NS = 20.0
 PARK_NS = 150.0
 
@@ -54,13 +53,6 @@ MIM_ASPECT = 1.5
 # as channels 0 to 6 do at the end of sel[7]
 STAGE1_OPEN_NS = 100.0
 TRANSFER_OPEN_NS = 500.0
-
-# Array timing, ns
-SLOT_NS = 1000.0
-SELECT_START_NS = 300.0
-SELECT_NS = 400.0
-CHANNELS = 8
-FRAME_NS = CHANNELS * SLOT_NS
 
 
 def read_sizing(path: Path = SIZING) -> dict:

@@ -21,9 +21,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import array
-from benches.array import CHANNELS, REFERENCE_V, TRANSFER_SLOT, BenchError, Setting
-from benches.decks import EDGE_NS
+from benches.array import harness
+from benches.array.harness import CHANNELS, REFERENCE_V, SIMULATION, TRANSFER_SLOT, BenchError, Setting, Simulation
+from benches.timing import EDGE_NS
 
 SPAN_MV = 400.0
 
@@ -74,7 +74,7 @@ def input_levels() -> list[list[float]]:
 
 
 def settled_ns(frame: int) -> float:
-    return array.read_ns(frame, TRANSFER_SLOT) + EDGE_NS + SETTLED_AFTER_NS
+    return harness.read_ns(frame, TRANSFER_SLOT) + EDGE_NS + SETTLED_AFTER_NS
 
 
 def stop_ns() -> float:
@@ -100,19 +100,20 @@ def preset_nets() -> list[str]:
 
 # Preset
 
-def preset_deck(place: Setting) -> str:
-    low_v = REFERENCE_V - SPAN_MV / 1e3
+def preset_deck(place: Setting, simulation: Simulation = SIMULATION, level_mv: float = -SPAN_MV) -> str:
+    level_v = REFERENCE_V + level_mv / 1e3
     selects = {}
     for k in range(CHANNELS):
         selects[f"sel[{k}]"] = f"{place.vdd:g}"
         selects[f"selb[{k}]"] = "0"
-    return array.deck(
-        f"transfer preset at {place.corner}: operating point with every select high and vin at {low_v:g} V",
+    return harness.deck(
+        f"preset at {place.corner}: operating point with every select high and vin at {level_v:g} V",
         place,
-        f"{low_v:g}",
+        f"{level_v:g}",
         selects,
         PRESET_STOP_NS,
-        [array.probe(net) for net in holds() + followers()],
+        [harness.probe(net) for net in holds() + followers()],
+        simulation=simulation,
     )
 
 
@@ -121,7 +122,7 @@ def preset_values(time: np.ndarray, traces: dict[str, np.ndarray]) -> dict[str, 
     stage 2 the output of the follower that drives it."""
 
     def start(net: str) -> float:
-        return array.at(time, traces[array.probe(net)], 0.0)
+        return harness.at(time, traces[harness.probe(net)], 0.0)
 
     ics = {net: start(net) for net in holds()}
     for k in range(CHANNELS):
@@ -130,9 +131,17 @@ def preset_values(time: np.ndarray, traces: dict[str, np.ndarray]) -> dict[str, 
     return ics
 
 
-def preset(place: Setting, program: str = "ngspice") -> dict[str, float]:
-    raw, _ = array.run(preset_deck(place), place, f"{NAME}_preset", program=program)
-    time, traces = array.waves(raw, [array.probe(net) for net in holds() + followers()])
+def preset(
+    place: Setting,
+    simulation: Simulation = SIMULATION,
+    program: str = "ngspice",
+    name: str = NAME,
+    level_mv: float = -SPAN_MV,
+) -> dict[str, float]:
+    """The presets of every hold node for an input at `level_mv` from mid-span, from a run
+    in the folder `name`_preset."""
+    raw, _ = harness.run(preset_deck(place, simulation, level_mv), place, f"{name}_preset", program=program)
+    time, traces = harness.waves(raw, [harness.probe(net) for net in holds() + followers()])
     return preset_values(time, traces)
 
 
@@ -141,7 +150,7 @@ def check_preset(time: np.ndarray, traces: dict[str, np.ndarray], ics: dict[str,
     when it falls back to ramping the sources, so each node is seen to start at its preset."""
     wrong = []
     for net, volts in ics.items():
-        start = array.at(time, traces[array.probe(net)], 0.0)
+        start = harness.at(time, traces[harness.probe(net)], 0.0)
         if not abs(start - volts) * 1e3 <= PRESET_TOLERANCE_MV:
             wrong.append(f"{net} at {start:.4f} V, not {volts:.4f} V")
     if wrong:
@@ -150,16 +159,16 @@ def check_preset(time: np.ndarray, traces: dict[str, np.ndarray], ics: dict[str,
 
 # Transient
 
-def transfer_deck(place: Setting, ics: dict[str, float], max_step_ns: float = array.MAX_STEP_NS) -> str:
-    text = array.deck(
+def transfer_deck(place: Setting, ics: dict[str, float], simulation: Simulation = SIMULATION) -> str:
+    text = harness.deck(
         f"transfer at {place.corner}: {START}, then frames of interior levels, -400 mV and +400 mV",
         place,
-        array.input_wave(input_levels()),
-        array.select_waves(place.vdd, FRAMES),
+        harness.input_wave(input_levels()),
+        harness.select_waves(place.vdd, FRAMES),
         stop_ns(),
-        [array.probe(net) for net in preset_nets() + followers()],
+        [harness.probe(net) for net in preset_nets() + followers()],
         ics=ics,
-        max_step_ns=max_step_ns,
+        simulation=simulation,
     )
     return text
 
@@ -170,7 +179,7 @@ def sample(time: np.ndarray, traces: dict[str, np.ndarray]) -> Samples:
     """Reads each figure's nodes at its instants. An instant outside the run raises."""
 
     def node(net: str, instant_ns: float) -> float:
-        return array.at(time, traces[array.probe(net)], instant_ns)
+        return harness.at(time, traces[harness.probe(net)], instant_ns)
 
     held = np.empty((FRAMES, CHANNELS))
     read = np.empty((FRAMES, CHANNELS))
@@ -178,17 +187,17 @@ def sample(time: np.ndarray, traces: dict[str, np.ndarray]) -> Samples:
     settled = np.empty((FRAMES, TRANSFER_SLOT))
     for frame in range(FRAMES):
         for k in range(CHANNELS):
-            held[frame, k] = node(f"outs[{k}]", array.held_ns(frame)) - node(f"outr[{k}]", array.held_ns(frame))
-            instant = array.read_ns(frame, k)
+            held[frame, k] = node(f"outs[{k}]", harness.held_ns(frame)) - node(f"outr[{k}]", harness.held_ns(frame))
+            instant = harness.read_ns(frame, k)
             read[frame, k] = node(f"f1s[{k}]", instant) - node(f"f1r[{k}]", instant)
         for k in range(TRANSFER_SLOT):
-            transferred[frame, k] = node(f"outs[{k}]", array.read_ns(frame, TRANSFER_SLOT))
+            transferred[frame, k] = node(f"outs[{k}]", harness.read_ns(frame, TRANSFER_SLOT))
             settled[frame, k] = node(f"f1s[{k}]", settled_ns(frame))
     return Samples(held, read, transferred, settled)
 
 
 def read_run(raw: Path, ics: dict[str, float]) -> Samples:
-    time, traces = array.waves(raw, [array.probe(net) for net in preset_nets() + followers()])
+    time, traces = harness.waves(raw, [harness.probe(net) for net in preset_nets() + followers()])
     check_preset(time, traces, ics)
     return sample(time, traces)
 
@@ -261,29 +270,29 @@ def figures(levels: np.ndarray, found: Samples) -> dict[str, float]:
 
 # Bench
 
-def measure(place: Setting, max_step_ns: float = array.MAX_STEP_NS, program: str = "ngspice") -> Samples:
+def measure(place: Setting, simulation: Simulation = SIMULATION, program: str = "ngspice") -> Samples:
     started = clock.monotonic()
-    ics = preset(place, program)
-    raw, _ = array.run(transfer_deck(place, ics, max_step_ns), place, NAME, program=program)
+    ics = preset(place, simulation, program)
+    raw, _ = harness.run(transfer_deck(place, ics, simulation), place, NAME, program=program)
     print(
-        f"{NAME}: {FRAMES} frames at {place.corner}, maximum step {max_step_ns:g} ns, "
+        f"{NAME}: {FRAMES} frames at {place.corner}, {simulation.describe()}, "
         f"in {clock.monotonic() - started:.0f} s",
         file=sys.stderr,
     )
     return read_run(raw, ics)
 
 
-def bench(place: Setting, max_step_ns: float = array.MAX_STEP_NS) -> dict[str, float]:
-    return figures(levels_mv(), measure(place, max_step_ns))
+def bench(place: Setting, simulation: Simulation = SIMULATION) -> dict[str, float]:
+    return figures(levels_mv(), measure(place, simulation))
 
 
 def main(arguments: list[str] | None = None) -> int:
-    max_step_ns = array.step_option(
-        "python -m benches.transfer",
+    simulation = harness.simulation_option(
+        "python -m benches.array.transfer",
         "Hold step, INL and stage-2 settling of the extracted array.",
         arguments,
     )
-    return array.main(partial(bench, max_step_ns=max_step_ns))
+    return harness.main(partial(bench, simulation=simulation))
 
 
 if __name__ == "__main__":

@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import array, transfer
-from benches.array import BenchError, Setting
-from benches.decks import FRAME_NS
+from benches.array import harness, transfer
+from benches.array.harness import SIMULATION, BenchError, Setting, Simulation
+from benches.timing import FRAME_NS
 
 NAME = "supply"
 
@@ -26,16 +26,16 @@ STOP_NS = FRAME_NS + 20.0
 SUPPLY = "i(vdd)"
 
 
-def supply_deck(place: Setting, ics: dict[str, float], max_step_ns: float = array.MAX_STEP_NS) -> str:
-    return array.deck(
+def supply_deck(place: Setting, ics: dict[str, float], simulation: Simulation = SIMULATION) -> str:
+    return harness.deck(
         f"supply at {place.corner}: the first frame of the transfer stimulus, {transfer.START}",
         place,
-        array.input_wave(transfer.input_levels()[:1]),
-        array.select_waves(place.vdd, 1),
+        harness.input_wave(transfer.input_levels()[:1]),
+        harness.select_waves(place.vdd, 1),
         STOP_NS,
-        [SUPPLY] + [array.probe(net) for net in transfer.preset_nets()],
+        [SUPPLY] + [harness.probe(net) for net in transfer.preset_nets()],
         ics=ics,
-        max_step_ns=max_step_ns,
+        simulation=simulation,
     )
 
 
@@ -44,7 +44,7 @@ def mean(time: np.ndarray, trace: np.ndarray, start_ns: float, stop_ns: float) -
     own points. A window outside the run raises."""
     if not stop_ns > start_ns:
         raise BenchError(f"an empty window, {start_ns:g} to {stop_ns:g} ns")
-    ends = [array.at(time, trace, start_ns), array.at(time, trace, stop_ns)]
+    ends = [harness.at(time, trace, start_ns), harness.at(time, trace, stop_ns)]
     inside = (time > start_ns * 1e-9) & (time < stop_ns * 1e-9)
     points = np.concatenate([[start_ns * 1e-9], time[inside], [stop_ns * 1e-9]])
     values = np.concatenate([[ends[0]], trace[inside], [ends[1]]])
@@ -59,27 +59,27 @@ def drawn_ua(time: np.ndarray, into_vdd: np.ndarray) -> float:
 
 
 def read_run(raw: Path, ics: dict[str, float]) -> float:
-    time, traces = array.waves(raw, [SUPPLY] + [array.probe(net) for net in transfer.preset_nets()])
+    time, traces = harness.waves(raw, [SUPPLY] + [harness.probe(net) for net in transfer.preset_nets()])
     transfer.check_preset(time, traces, ics)
     return drawn_ua(time, traces[SUPPLY])
 
 
-def bench(place: Setting, max_step_ns: float = array.MAX_STEP_NS) -> dict[str, float]:
+def bench(place: Setting, simulation: Simulation = SIMULATION) -> dict[str, float]:
     started = clock.monotonic()
-    ics = transfer.preset(place)
-    raw, _ = array.run(supply_deck(place, ics, max_step_ns), place, NAME)
+    ics = transfer.preset(place, simulation, name=NAME)
+    raw, _ = harness.run(supply_deck(place, ics, simulation), place, NAME)
     print(f"{NAME}: one frame at {place.corner} in {clock.monotonic() - started:.0f} s", file=sys.stderr)
 
     return {"current_ua": read_run(raw, ics)}
 
 
 def main(arguments: list[str] | None = None) -> int:
-    max_step_ns = array.step_option(
-        "python -m benches.supply",
+    simulation = harness.simulation_option(
+        "python -m benches.array.supply",
         "Supply current of the extracted array.",
         arguments,
     )
-    return array.main(partial(bench, max_step_ns=max_step_ns))
+    return harness.main(partial(bench, simulation=simulation))
 
 
 if __name__ == "__main__":

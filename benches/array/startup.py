@@ -16,12 +16,13 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.array import (
+from benches.array.harness import (
     CHANNELS,
-    MAX_STEP_NS,
     REFERENCE_V,
+    SIMULATION,
     BenchError,
     Setting,
+    Simulation,
     at,
     deck,
     held_ns,
@@ -30,10 +31,10 @@ from benches.array import (
     probe,
     run,
     select_waves,
-    step_option,
+    simulation_option,
     waves,
 )
-from benches.decks import FRAME_NS
+from benches.timing import FRAME_NS
 
 CORNERS = ("tt", "ss_cold")
 ERROR_MV = 1.0
@@ -104,7 +105,7 @@ def check_discharged(names: list[str], start: np.ndarray, limit_mv: float = DISC
 
 # Deck and reading
 
-def startup_deck(place: Setting, frames: int = FRAMES, max_step_ns: float = MAX_STEP_NS) -> str:
+def startup_deck(place: Setting, frames: int = FRAMES, simulation: Simulation = SIMULATION) -> str:
     levels = [[REFERENCE_V] * CHANNELS for _ in range(frames)]
     return deck(
         f"start-up of sampler_array from discharged hold nodes, {frames} frames at mid-span, {place.corner}",
@@ -114,7 +115,7 @@ def startup_deck(place: Setting, frames: int = FRAMES, max_step_ns: float = MAX_
         stop_ns=frames * FRAME_NS,
         saves=[probe(name) for name in hold_nodes()],
         ics={node: 0.0 for node in hold_nodes()},
-        max_step_ns=max_step_ns,
+        simulation=simulation,
     )
 
 
@@ -130,14 +131,14 @@ def held_values(raw: Path, frames: int) -> tuple[list[str], np.ndarray]:
     return names, held
 
 
-def bench(place: Setting, frames: int = FRAMES, max_step_ns: float = MAX_STEP_NS) -> dict[str, float]:
+def bench(place: Setting, frames: int = FRAMES, simulation: Simulation = SIMULATION) -> dict[str, float]:
     if not served(place.corner):
         raise BenchError(f"the start-up is simulated at {' and '.join(CORNERS)}, not at {place.corner}")
 
     started = time.monotonic()
-    raw, _ = run(startup_deck(place, frames, max_step_ns), place, NAME)
+    raw, _ = run(startup_deck(place, frames, simulation), place, NAME)
     print(
-        f"{NAME}: {frames} frames at {place.corner}, maximum step {max_step_ns:g} ns, "
+        f"{NAME}: {frames} frames at {place.corner}, {simulation.describe()}, "
         f"in {time.monotonic() - started:.0f} s",
         file=sys.stderr,
     )
@@ -148,8 +149,8 @@ def bench(place: Setting, frames: int = FRAMES, max_step_ns: float = MAX_STEP_NS
 
 
 def main(arguments: list[str] | None = None) -> int:
-    max_step_ns = step_option(
-        "python -m benches.startup",
+    simulation = simulation_option(
+        "python -m benches.array.startup",
         "Frames to settle from discharged hold nodes on the extracted array.",
         arguments,
     )
@@ -161,7 +162,7 @@ def main(arguments: list[str] | None = None) -> int:
             file=sys.stderr,
         )
         return 0
-    return run_bench(partial(bench, max_step_ns=max_step_ns))
+    return run_bench(partial(bench, simulation=simulation))
 
 
 if __name__ == "__main__":

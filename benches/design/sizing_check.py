@@ -16,15 +16,17 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches import decks, spice
-from benches.compare import value
-from benches.decks import EDGE_NS, FRAME_NS, SELECT_NS, SELECT_START_NS, SETTLED_NS, SH_CELL, SLOT_NS, Half
-from benches.slate import CompareError, slate_json
+from benches import spice
+from benches.design import decks
+from benches.design.compare import value
+from benches.design.decks import SH_CELL, Half
+from benches.timing import EDGE_NS, FRAME_NS, SELECT_NS, SELECT_START_NS, SETTLED_NS, SLOT_NS
+from benches.design.slate import CompareError, slate_json
 from benches.spice import LIMITS, ROOT, Corner, Deck, SpiceError
 
 CHECK = ROOT / "data" / "sizing_check.toml"
 ACCURACY = ROOT / "data" / "accuracy.toml"
-COMMAND = "python -m benches.sizing_check"
+COMMAND = "python -m benches.design.sizing_check"
 
 REFERENCE_V = 1.65
 
@@ -584,7 +586,7 @@ def main() -> int:
     try:
         check = collect()
     except (SpiceError, CompareError) as error:
-        print(f"benches.sizing_check: {error}", file=sys.stderr)
+        print(f"benches.design.sizing_check: {error}", file=sys.stderr)
         return 1
     CHECK.write_text(toml_text(check))
     print(table(check), end="")

@@ -17,13 +17,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches import decks, spice
-from benches.decks import Half
-from benches.slate import CompareError, equations, field, number
+from benches import spice
+from benches.design import decks
+from benches.design.decks import Half
+from benches.design.slate import CompareError, equations, field, number
 from benches.spice import ROOT, RUNS, Corner, Deck, SpiceError
 
 SPLIT = ROOT / "data" / "stage2_split.toml"
-COMMAND = "python -m benches.stage2"
+COMMAND = "python -m benches.design.stage2"
 STAGE2_RUNS = RUNS / "stage2"
 
 SCALES = (1, 2, 4)
@@ -326,7 +327,7 @@ def main() -> int:
         measured = collect_split()
         simulator = spice.simulator()
     except (SpiceError, CompareError) as error:
-        print(f"benches.stage2: {error}", file=sys.stderr)
+        print(f"benches.design.stage2: {error}", file=sys.stderr)
         return 1
     SPLIT.write_text(split_text(measured, simulator))
     for n, (switch, dummy) in measured.items():

@@ -10,8 +10,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,20 +17,59 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from benches.decks import EDGE_NS, FRAME_NS, SELECT_NS, SELECT_START_NS, SETTLED_NS, SLOT_NS
-from benches.spice import KIT, kit_ngspice
+from benches.spice import SpiceError, execute
+from benches.timing import CHANNELS, EDGE_NS, FRAME_NS, SELECT_NS, SELECT_START_NS, SETTLED_NS, SLOT_NS
 
-CHANNELS = 8
 TRANSFER_SLOT = CHANNELS - 1
 REFERENCE_V = 1.65
 LOAD_FF = 20.0
 IBIAS_NA = 200.0
 
-# A fixed maximum step, so that every corner resolves the edges alike. It lies off the
-# stimulus's 5 ns grid: with 2 ns steps the last point before a select's rise fell
-# 2e-19 s short of it, and ngspice stopped with "Timestep too small" at four corners.
-MAX_STEP_NS = 1.9
 TIME_OUT_S = 1800
+
+METHODS = ("gear", "trap")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Simulation:
+    """Tolerances, integration method and maximum step of a transient of the array."""
+
+    reltol: float
+    vntol: float
+    method: str
+    max_step_ns: float
+
+    def __post_init__(self):
+        for name in ("reltol", "vntol", "max_step_ns"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
+                raise BenchError(f"{name} = {value!r} is not a positive number")
+        if self.method not in METHODS:
+            raise BenchError(f"method {self.method!r} is none of {', '.join(METHODS)}")
+
+    def options(self) -> str:
+        return f".options reltol={self.reltol:g} vntol={self.vntol:g} method={self.method}"
+
+    def tran(self, stop_ns: float) -> str:
+        return f"tran 1n {stop_ns:g}n 0 {self.max_step_ns:g}n"
+
+    def describe(self) -> str:
+        return f"reltol {self.reltol:g}, vntol {self.vntol:g}, {self.method}, maximum step {self.max_step_ns:g} ns"
+
+
+# The settings of every array bench, chosen by the convergence study of doc/benches.rst.
+# The maximum step lies off the stimulus's 5 ns grid: with 2 ns steps the last point
+# before a select's rise fell 2e-19 s short of it, and ngspice stopped with "Timestep too
+# small" at four corners.
+SIMULATION = Simulation(reltol=1e-5, vntol=1e-6, method="gear", max_step_ns=1.9)
+
+# ngspice's own defaults with the step the benches used before the study, kept so that
+# the study can time a run at both
+DEFAULTS = Simulation(reltol=1e-3, vntol=1e-6, method="trap", max_step_ns=1.9)
 
 # What ngspice prints when a run stops short, whatever its exit status. When source
 # stepping takes over from the operating point, every .ic is dropped, so that counts too.
@@ -42,10 +79,6 @@ FAILURES = (
     "Timestep too small",
     "source stepping failed",
 )
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -102,18 +135,22 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return "pwl(" + " ".join(f"{t:g}n {v:.6g}" for t, v in points) + ")"
 
 
+def select_pair(vdd: float, rises_ns: list[float]) -> tuple[str, str]:
+    """A select high for 400 ns from each rise, with 5 ns edges, and its complement."""
+    high = [(0.0, 0.0)]
+    for rise in rises_ns:
+        fall = rise + SELECT_NS
+        high += [(rise, 0.0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0.0)]
+    return pwl(high), pwl([(t, vdd - v) for t, v in high])
+
+
 def select_waves(vdd: float, frames: int, channels: int = CHANNELS) -> dict[str, str]:
     """sel[k] high from 300 ns to 700 ns of slot k in every frame, and selb[k] its
-    complement, each as a PWL with 5 ns edges."""
+    complement."""
     waves = {}
     for k in range(channels):
-        high = [(0.0, 0.0)]
-        for frame in range(frames):
-            rise = slot_start_ns(frame, k) + SELECT_START_NS
-            fall = rise + SELECT_NS
-            high += [(rise, 0.0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0.0)]
-        waves[f"sel[{k}]"] = pwl(high)
-        waves[f"selb[{k}]"] = pwl([(t, vdd - v) for t, v in high])
+        rises = [slot_start_ns(frame, k) + SELECT_START_NS for frame in range(frames)]
+        waves[f"sel[{k}]"], waves[f"selb[{k}]"] = select_pair(vdd, rises)
     return waves
 
 
@@ -154,12 +191,11 @@ def deck(
     ics: dict[str, float] | None = None,
     control: str = "",
     channels: int = CHANNELS,
-    max_step_ns: float = MAX_STEP_NS,
+    simulation: Simulation = SIMULATION,
 ) -> str:
     """A deck of the array fed from vdd with its selects, the serial input, vref at
-    1.65 V, ibias drawing 200 nA out of the master and 20 fF on every output."""
-    if not max_step_ns > 0:
-        raise BenchError(f"a maximum step of {max_step_ns:g} ns is not a positive time")
+    1.65 V, ibias drawing 200 nA out of the master and 20 fF on every output, run at
+    the given settings."""
     lines = [
         f"* {title}",
         f".include {place.header}",
@@ -178,10 +214,11 @@ def deck(
     for net, volts in (ics or {}).items():
         lines.append(f".ic {probe(net)}={volts:.9g}")
     lines += [
+        simulation.options(),
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
-        f"tran 1n {stop_ns:g}n 0 {max_step_ns:g}n",
+        simulation.tran(stop_ns),
         control.strip(),
         "write run.raw",
         ".endc",
@@ -194,22 +231,10 @@ def run(text: str, place: Setting, name: str, program: str = "ngspice", time_out
     """Runs a deck in its own folder under the bench's and returns the raw file and the
     output. A failed run, a missing raw file or a time-out raises."""
     folder = place.folder / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_ngspice() / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.cir").write_text(text)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
-        finished = subprocess.run(
-            [program, "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True, text=True, timeout=time_out_s
-        )
-    except FileNotFoundError as error:
-        raise BenchError(f"{name}: {program} is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ngspice did not end within {time_out_s:g} s") from error
-    (folder / "ngspice.out").write_text(finished.stdout)
-    (folder / "ngspice.err").write_text(finished.stderr)
+        finished = execute(text, folder, program, time_out_s)
+    except SpiceError as error:
+        raise BenchError(str(error)) from error
     raw = folder / "run.raw"
     said = finished.stdout + finished.stderr
     if finished.returncode != 0 or any(text in said for text in FAILURES):
@@ -256,17 +281,21 @@ def report(figures: dict[str, float]) -> None:
         print(f"{name} = {number:.6g}")
 
 
-def step_option(program: str, description: str, arguments: list[str] | None = None) -> float:
-    """The maximum step that --max-step-ns asks for, the shared one by default. signoff
-    passes no argument, so only a convergence check from the command line sets it."""
+def simulation_option(program: str, description: str, arguments: list[str] | None = None) -> Simulation:
+    """The settings that the options ask for, the shared ones by default. signoff passes
+    no argument, so only the convergence study and a check from the command line set them."""
     parser = argparse.ArgumentParser(prog=program, description=description)
+    parser.add_argument("--reltol", type=float, default=SIMULATION.reltol, help="relative tolerance")
+    parser.add_argument("--vntol", type=float, default=SIMULATION.vntol, help="absolute voltage tolerance, V")
+    parser.add_argument("--method", choices=METHODS, default=SIMULATION.method, help="integration method")
     parser.add_argument(
-        "--max-step-ns", type=float, default=MAX_STEP_NS, help="maximum step of the transient, to check its convergence"
+        "--max-step-ns", type=float, default=SIMULATION.max_step_ns, help="maximum step of the transient, ns"
     )
     options = parser.parse_args(arguments)
-    if not options.max_step_ns > 0:
-        parser.error(f"--max-step-ns {options.max_step_ns:g} is not a positive time")
-    return options.max_step_ns
+    try:
+        return Simulation(options.reltol, options.vntol, options.method, options.max_step_ns)
+    except BenchError as error:
+        parser.error(str(error))
 
 
 def main(bench) -> int:

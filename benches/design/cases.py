@@ -13,8 +13,8 @@ import copy
 import subprocess
 import sys
 
-from benches import decks
-from benches.slate import SLATE
+from benches.design import decks
+from benches.design.slate import SLATE
 from benches.spice import ROOT, RUNS, Deck, SpiceError, read_corners, run_all
 
 CASE_RUNS = RUNS / "cases"

@@ -20,13 +20,13 @@ from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches.compare import value
+from benches.design.compare import value
 from benches.spice import ROOT
 
 COUPLING = ROOT / "data" / "coupling.toml"
 SIZING = ROOT / "data" / "sizing.toml"
 EXTRACTED = ROOT / "build" / "extracted"
-COMMAND = "python -m benches.coupling"
+COMMAND = "python -m benches.design.coupling"
 SIGNOFF = ("signoff",)
 CONFIG = "signoff/sampler.toml"
 TIME_OUT_S = 300
@@ -549,7 +549,7 @@ def main() -> int:
     try:
         found, inputs, array, loads = collect()
     except CouplingError as error:
-        print(f"benches.coupling: {error}", file=sys.stderr)
+        print(f"benches.design.coupling: {error}", file=sys.stderr)
         return 1
     c2_ff, load_ff = loads["c2_ff"], loads["load_ff"]
     COUPLING.write_text(toml_text(found, c2_ff, load_ff, inputs=inputs, c1_ff=loads["c1_ff"], array=array))

@@ -14,12 +14,13 @@ import sys
 import time
 from dataclasses import dataclass
 
-from benches import decks, spice, stage2
-from benches.slate import CompareError, entry_at, equations, field, number, paper
+from benches import spice
+from benches.design import decks, stage2
+from benches.design.slate import CompareError, entry_at, equations, field, number, paper
 from benches.spice import ROOT, SpiceError
 
 ACCURACY = ROOT / "data" / "accuracy.toml"
-COMMAND = "python -m benches.compare"
+COMMAND = "python -m benches.design.compare"
 PAPER_CORNER = "tt"
 PAPER_SETTLING_MULTIPLE = 10.0
 
@@ -642,7 +643,7 @@ def main() -> int:
     try:
         comparison = collect()
     except (SpiceError, CompareError) as error:
-        print(f"benches.compare: {error}", file=sys.stderr)
+        print(f"benches.design.compare: {error}", file=sys.stderr)
         return 1
     ACCURACY.write_text(toml_text(comparison))
     print(table(comparison), end="")

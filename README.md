@@ -2,7 +2,7 @@
 
 slate-sampler builds the serial-to-parallel sample-and-hold array that feeds a low-power analog soft-decision decoder. Channel samples arrive one after another on a single line at 1 MS/s, and the decoder core needs all eight samples of a codeword at once, held steady while it converges. Each of the eight channels samples the input and a common 1.65 V reference in a pair of stage-1 cells, so that charge injection cancels in the differential output. On the last select of a frame a stage-2 pair in every channel takes over the whole codeword and holds it for the next 8 us, while stage 1 collects the next one. Everything is drawn for IHP SG13G2 with the 3.3 V devices `sg13_hv_nmos` and `sg13_hv_pmos` and the MIM capacitor `cap_cmim`.
 
-The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and draws every leaf cell of the array at the chosen sizes through DRC, LVS and extraction: the stage-1 cell `sh_cell` and its reference variant `sh_cell_ref`, the stage-2 `hold_cell`, the select straps `sel_strap_0` to `sel_strap_7`, the end cell `strap_end` and the `bias_tap`. It tiles them by abutment into `sampler_array`, the whole eight-channel array inside its guard ring, which passes DRC, LVS and extraction too. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. Signoff simulates four benches on the extracted array at every corner: acquisition, transfer (pedestal, INL and the stage-2 settling), supply current and start-up, described in `doc/benches.rst` and `benches/README.md`. The droop, noise and application benches follow in later releases.
+The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and draws every leaf cell of the array at the chosen sizes through DRC, LVS and extraction: the stage-1 cell `sh_cell` and its reference variant `sh_cell_ref`, the stage-2 `hold_cell`, the select straps `sel_strap_0` to `sel_strap_7`, the end cell `strap_end` and the `bias_tap`. It tiles them by abutment into `sampler_array`, the whole eight-channel array inside its guard ring, which passes DRC, LVS and extraction too. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. Signoff simulates five benches on the extracted array at every corner: acquisition, transfer (pedestal, INL and the stage-2 settling), supply current, start-up and droop, described in `doc/benches.rst` and `benches/README.md`. They run at simulator settings chosen by a convergence study on the extracted array. The noise and application benches follow in later releases.
 
 ## The stage-1 cell
 
@@ -25,7 +25,7 @@ The array is tiled by abutment, so every cell is drawn to one column floorplan, 
 
 ## The array
 
-`sampler_array` places the columns side by side between the bias tap on the left and the end cell on the right, and draws no wire between cells. A p+ guard ring on Activ, pSD, Cont and Metal1, tied to `vss`, closes around them 0.5 um outside. The select bus, `vin`, `vref`, `ibias`, `vdd` and `vss` cross the ring on Metal3 to the left edge, and `outs[k]` and `outr[k]` cross it on Metal4 to the top edge. The top cell also labels the hold nodes `h1s[k]` and `h1r[k]` and the follower outputs `f1s[k]` and `f1r[k]` for the benches. LVS of the whole array against the netlister's array is the check of the select wiring, and five planted faults in `tests/faults/` must each fail the check that signoff names for them.
+`sampler_array` places the columns side by side between the bias tap on the left and the end cell on the right, and draws no wire between cells. A p+ guard ring on Activ, pSD, Cont and Metal1, tied to `vss`, closes around them 0.5 um outside. The select bus, `vin`, `vref`, `ibias`, `vdd` and `vss` cross the ring on Metal3 to the left edge, and `outs[k]` and `outr[k]` cross it on Metal4 to the top edge. The top cell also labels the hold nodes `h1s[k]` and `h1r[k]` and the follower outputs `f1s[k]` and `f1r[k]` for the benches. LVS of the whole array against the netlister's array is the check of the select wiring, and the planted faults in `tests/faults/` must each fail the check that signoff names for them.
 
 | Port | Edge | Description |
 | --- | --- | --- |
@@ -58,9 +58,9 @@ make test
 | `slate paper --corner C` | `data/devices.toml` | the paper's 20 Ron·C clock rule for its own cell, recomputed on this kit |
 | `slate size` | `data/sizer.toml`, `data/devices.toml`, `data/accuracy.toml`, `data/stage2_split.toml`, the limits file | `data/sizing.toml`, and with `--report` its report; `--evaluate FILE` judges one sizing at every corner instead |
 
-`data/devices.toml`, `data/stage2_split.toml`, `data/accuracy.toml`, `data/sizing.toml`, `data/sizing_check.toml` and `data/coupling.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make sizing` runs `slate size` and writes the sizing with its report `doc/sizing.rst`, and `make sizing-check` simulates the chosen sizes on channels 0 and 7 and writes the last. The sizer's grid, margins and held-back shares are set, each with its reason, in `data/sizer.toml`.
+`data/devices.toml`, `data/stage2_split.toml`, `data/accuracy.toml`, `data/sizing.toml`, `data/sizing_check.toml`, `data/coupling.toml` and `data/convergence.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make sizing` runs `slate size` and writes the sizing with its report `doc/sizing.rst`, and `make sizing-check` simulates the chosen sizes on channels 0 and 7 and writes the last. The sizer's grid, margins and held-back shares are set, each with its reason, in `data/sizer.toml`.
 
-The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `make check-ring` checks the guard ring of the built array, which the kit's DRC and LVS do not require. `make floorplan` writes the column's heights, rails and lanes to `doc/floorplan_figures.rst`, and `make coupling` extracts `sh_cell` and `hold_cell` with `signoff extract` and writes the coupling from `f1s` to the held nodes to `data/coupling.toml`. `benches/README.md` describes the decks.
+The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `make check-ring` checks the guard ring of the built array, which the kit's DRC and LVS do not require. `make floorplan` writes the column's heights, rails and lanes to `doc/floorplan_figures.rst`, and `make coupling` extracts `sh_cell` and `hold_cell` with `signoff extract` and writes the coupling from `f1s` to the held nodes to `data/coupling.toml`. `make convergence` runs every array bench on the extracted array at the chosen simulator settings and with each of them tightened, and writes `data/convergence.toml` and the table `doc/convergence_table.rst`. It takes about ten minutes on seven processes. `benches/README.md` describes the decks.
 
 ## Tools
 
@@ -90,13 +90,13 @@ The specification is `signoff/sampler.limits.toml`, a byte-equal copy of the loc
 | Path | Contents |
 | --- | --- |
 | `src/` | the Rust tool `slate` |
-| `data/` | the sizer's settings, the sizing and its check, the device figures, the stage-2 split fractions, the accuracy of the equations and the extracted coupling of `f1s` |
-| `benches/` | the ngspice runner, the decks of the equations comparison, the case studies, the coupling report and the array benches that signoff runs |
+| `data/` | the sizer's settings, the sizing and its check, the device figures, the stage-2 split fractions, the accuracy of the equations, the extracted coupling of `f1s` and the convergence study of the bench settings |
+| `benches/` | the ngspice runner, and two packages: `design/`, with the equations comparison, the case studies, the sizing check and the coupling report, and `array/`, with the benches that signoff runs and the convergence study of their settings |
 | `signoff/` | the sign-off configuration, the copied limits file and the pending list |
 | `tests/` | the Rust tests of `slate` |
 | `tests/python/` | the Python tests: the column floorplan, the connectivity of the strap cells, the guard ring check, the array benches on ideal arrays, the equations against ngspice, the checks of the measurements and the case studies |
 | `tests/cases/` | test inputs written by the project |
-| `tests/faults/` | the planted layout faults, patches that signoff applies to a copy of the project |
+| `tests/faults/` | the planted faults, patches that signoff applies to a copy of the project |
 | `doc/` | the design review findings, the column floorplan, the bench definitions, the sizer rules and the sizing report |
 | `.ci/run` | the CI script |
-| `Makefile` | `array`, `floorplan`, `check-ring`, `test`, `devices`, `split`, `accuracy`, `sizing`, `sizing-check`, `cases`, `coupling`, `signoff` and `clean` |
+| `Makefile` | `array`, `floorplan`, `check-ring`, `test`, `devices`, `split`, `accuracy`, `sizing`, `sizing-check`, `cases`, `coupling`, `convergence`, `signoff` and `clean` |

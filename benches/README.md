@@ -1,34 +1,36 @@
 # Benches
 
-The benches run ngspice on the kit's models. This release has one set of them, the comparison of the equations of `slate equations` and `slate paper` with simulation. It runs on one static stage-1 cell, a stage-2 switch drawn in the bench, stage-1 cells driving stage-2 switches as the array does, and the paper's own cell ("An Analog Decoder for (8,4) Hamming Code with Serial Input Interface", Section 4). The array benches of step 5 of the plan ("slate-sampler architecture", Order of work) will run on the same runner.
-
-```
-make accuracy
-```
-
-This runs `python -m benches.compare`, prints predicted, simulated and their ratio for every point, and writes `data/accuracy.toml`. The same comparison runs inside `make test` as `tests/python/test_equations.py`, which also fails when `data/accuracy.toml` or `data/stage2_split.toml` no longer matches the run. `make accuracy` prints how long its ngspice runs took, about 45 s on three processes, most of it in the fourteen follower-driven stage-2 decks.
-
-```
-make split
-```
-
-This runs `python -m benches.stage2`, which measures the split fractions of the follower-driven stage-2 step at tt and writes `data/stage2_split.toml`, which `slate equations` reads. It runs again whenever the sizing changes, before `make accuracy`.
+The benches run ngspice on the kit's models, and they come in two packages. `benches/design/` holds the simulations behind the sizing, which `make` runs: the comparison of the equations of `slate equations` and `slate paper` with simulation (`compare`, `decks`, `stage2`), the case studies of the plan's second reading (`cases`), the sizing check (`sizing_check`), the coupling report (`coupling`) and the reader of `slate`'s JSON (`slate`). The comparison runs on one static stage-1 cell, a stage-2 switch drawn in the bench, stage-1 cells driving stage-2 switches as the array does, and the paper's own cell ("An Analog Decoder for (8,4) Hamming Code with Serial Input Interface", Section 4). `benches/array/` holds the benches that signoff runs on the extracted array, their shared `harness` and the convergence study of their simulator settings. Both packages run ngspice through `benches/spice.py` and take the array's slot and select timing from `benches/timing.py`.
 
 ## Runner
 
-`benches/spice.py` runs a deck in its own folder, `build/benches/NAME/`, which is emptied first. The kit's `.spiceinit` is copied beside the deck, and ngspice runs as `ngspice -b` with `PDK=ihp-sg13g2`, `OMP_NUM_THREADS=1` and `set num_threads=1`. Each deck loads `.lib cornerMOShv.lib mos_P` and `.lib cornerCAP.lib cap_M` for its corner of `signoff/sampler.limits.toml`, where M is the MIM corner the limits file names (`wcs` or `bcs`) and `typ` where it names none, sets `.temp` from the corner, and runs at `gmin=1e-15` (finding R4 of "Design review of the architecture", whose findings are cited below by number). At most three ngspice processes run at once, because the machine is shared.
+`benches/spice.py` runs a deck in its own folder, `build/benches/NAME/`, which is emptied first. The kit's `.spiceinit` is copied beside the deck, and ngspice runs as `ngspice -b` with `PDK=ihp-sg13g2`, `OMP_NUM_THREADS=1` and `set num_threads=1`. The array benches run their decks through the same function, `execute`, and judge the run by its raw file instead of its printed figures (Array benches below). Each deck loads `.lib cornerMOShv.lib mos_P` and `.lib cornerCAP.lib cap_M` for its corner of `signoff/sampler.limits.toml`, where M is the MIM corner the limits file names (`wcs` or `bcs`) and `typ` where it names none, sets `.temp` from the corner, and runs at `gmin=1e-15` (finding R4 of "Design review of the architecture", whose findings are cited below by number). At most three ngspice processes run at once, because the machine is shared.
 
 A deck prints its figures as `name = number`, with `meas`, `print` or `echo`. The runner raises when ngspice exits with an error, prints nothing, prints a line with `error` or `failed`, or misses a figure, and when a `name = value` line does not hold a number. A failed run is never read as zero. The output of each run stays in its folder as `ngspice.out` and `ngspice.err`.
 
 `meas` keeps only seven digits of what it prints, which is 1 uV on a node near 1.25 V. The decks therefore measure a node less its starting voltage.
 
-## Cases
+## Design benches
+
+```
+make accuracy
+```
+
+This runs `python -m benches.design.compare`, prints predicted, simulated and their ratio for every point, and writes `data/accuracy.toml`. The same comparison runs inside `make test` as `tests/python/test_equations.py`, which also fails when `data/accuracy.toml` or `data/stage2_split.toml` no longer matches the run. `make accuracy` prints how long its ngspice runs took, about 45 s on three processes, most of it in the fourteen follower-driven stage-2 decks.
+
+```
+make split
+```
+
+This runs `python -m benches.design.stage2`, which measures the split fractions of the follower-driven stage-2 step at tt and writes `data/stage2_split.toml`, which `slate equations` reads. It runs again whenever the sizing changes, before `make accuracy`.
+
+### Cases
 
 ```
 make cases
 ```
 
-This runs `python -m benches.cases`, the three cases of the plan's second reading (S1 to S3 of `doc/design_review.rst`), each on the smallest circuit that shows it. The cases run at the plan's starting sizes in `data/starting_sizing.toml`, not at the sizer's choice, so that their figures stay those that the design review quotes. `slate netlist` writes the starting cell beside the case runs. `tests/python/test_cases.py` runs them inside `make test`.
+This runs `python -m benches.design.cases`, the three cases of the plan's second reading (S1 to S3 of `doc/design_review.rst`), each on the smallest circuit that shows it. The cases run at the plan's starting sizes in `data/starting_sizing.toml`, not at the sizer's choice, so that their figures stay those that the design review quotes. `slate netlist` writes the starting cell beside the case runs. `tests/python/test_cases.py` runs them inside `make test`.
 
 | Case | Circuit | Read as |
 | --- | --- | --- |
@@ -36,13 +38,13 @@ This runs `python -m benches.cases`, the three cases of the plan's second readin
 | S2, feedthrough into a held node | the stage-2 bench, switch open at 500 ns, then its input ramps up by 0.8 V, with 0, 0.09 or 0.2 fF between input and hold node | the largest excursion of the hold node from 600 ns to 4 us, held against the capacitive divider within 5 % |
 | S3, bowed hold step | the stage-2 pedestal deck of the comparison at 2.0, 2.4 and 2.8 V, at tt and ff_cold | the middle step less the mean of the outer two |
 
-## Sizing check
+### Sizing check
 
 ```
 make sizing-check
 ```
 
-This runs `python -m benches.sizing_check`, which simulates the sizes of `data/sizing.toml` on channels 0 and 7 at schematic level at every corner and compares them with `slate size --evaluate`. Each channel has a signal and a reference stage-1 cell driving its stage-2 switch and dummy onto C2 and 20 fF, all on one master mirror fed 200 nA, with the array's timing. The selects start high and open at 100 ns, so that the operating point has every node tracking. One deck of six frames per corner gives every figure.
+This runs `python -m benches.design.sizing_check`, which simulates the sizes of `data/sizing.toml` on channels 0 and 7 at schematic level at every corner and compares them with `slate size --evaluate`. Each channel has a signal and a reference stage-1 cell driving its stage-2 switch and dummy onto C2 and 20 fF, all on one master mirror fed 200 nA, with the array's timing. The selects start high and open at 100 ns, so that the operating point has every node tracking. One deck of six frames per corner gives every figure.
 
 | Frame | Signal input | Figure |
 | --- | --- | --- |
@@ -54,11 +56,11 @@ This runs `python -m benches.sizing_check`, which simulates the sizes of `data/s
 
 The pedestal is the held `outs - outr` less `f1s - f1r` at the sample's read instant (review V1). It is compared as a difference in millivolts and must stay within the sizer's pedestal figure after its margins. The acquisition error, the rise residue and the supply current are compared as ratios, within the tolerances of `ron_c`, `follower_settle` and `follower_slew` in `data/accuracy.toml`. Where both the simulated and the predicted acquisition error or residue lie below 1 % of their limit, no ratio is formed and the point says so. A point outside its tolerance is written with `within = false` and is a `miss:` row of `signoff/pending`, which a test keeps in step with the file. The decks run at `reltol=1e-8`, because at ngspice's default the 10 ns maximum step did not resolve the pedestal against a 1 ns step.
 
-## Coupling
+### Coupling
 
 ```
 make array
-.venv/bin/python -m benches.coupling
+.venv/bin/python -m benches.design.coupling
 ```
 
 This runs `signoff extract signoff/sampler.toml sh_cell hold_cell sampler_array` and writes `data/coupling.toml`, the coupling from the stage-1 signal follower output f1s to each held node in the same cell (case S2 of `doc/design_review.rst`). It is the sum of the extracted wiring capacitors `CwN` between the two nets, in either order. No ngspice run is made.
@@ -72,7 +74,7 @@ It also gives the coupling of `sh_cell`'s input rail to its hold node h1s, with 
 
 The mirrored `hold_cell` carries f1r on `in` and `sh_cell_ref` carries no f1s, so neither is read. Coupling through a net without a label is not counted. The figures are reported and not held to a limit here. The droop bench will account for them.
 
-### Array
+#### Array
 
 The cells alone cannot see coupling across cell edges or between the two cells of a pair (finding F6 of `doc/design_review.rst`). The bench therefore also reads the extracted `sampler_array`, whose internal nets carry the top cell's labels, and pairs every held node of every channel, `h1s[k]`, `h1r[k]`, `outs[k]` and `outr[k]`, with each net that ends its hold at another level than it started.
 
@@ -90,7 +92,7 @@ The old netlists are removed before the extraction, so that a run that writes no
 
 The array is tested on `tests/cases/extracted_array_two_channels.spice`, two channels with chosen couplings. The largest of each kind is checked as written and with the two channels swapped, so that the larger pair comes first in one run and last in the other, and the largest is also tested on unequal pairs in both orders and on equal couplings with unequal steps. The steps are checked against 0.8 V × 0.05 fF / 100.05 fF = 0.3998 mV on `outs` and 0.8 V × 0.08 fF / 300.08 fF = 0.2133 mV on `h1r`. A held node or moving net renamed to an extractor's name and a channel count beyond the netlist each fail.
 
-## Bench circuits
+### Bench circuits
 
 The static cell is `build/spice/sh_cell.spice` as `slate netlist` writes it (`make array`), with these bench sources.
 
@@ -103,7 +105,7 @@ The static cell is `build/spice/sh_cell.spice` as `slate netlist` writes it (`ma
 
 The hold cell is not built yet, so the stage-2 benches draw its circuit from `data/sizing.toml`. It is a lone `sg13_hv_pmos` switch at the stage-2 size with its n-well on `vdd` and its gate on `selb`, onto a `cap_cmim` of C2 drawn as the netlister draws C1, plus an ideal 20 fF for the decoder's load. The paper's cell is a transmission gate of two 1.8/0.6 um switches onto a 200 fF `cap_cmim`, switched on.
 
-### Stage 2 as the array drives it
+#### Stage 2 as the array drives it
 
 In the follower-driven bench a stage-1 cell drives each stage-2 switch, as in the array, instead of an ideal source. Five such half-channels share one master mirror fed 200 nA through `vbp`: signal cells at 1.25, 1.65 and 2.05 V, and reference cells at 1.65 V scaled by n = 2 and 4. At n = 1 the reference cell is the signal cell at mid-span. A reference cell at n is `sh_cell` with its follower and load drawn at 1/n of their widths and the same lengths. The reference variant is not drawn yet, so the bench divides the two widths of the netlist that `slate netlist` wrote.
 
@@ -119,7 +121,7 @@ Each corner runs twice, once without the dummy and once with it. The step withou
 
 The start-up deck has channels 0 and 7, each with a signal cell and a reference cell at n = 4, all at 1.65 V, with every hold node discharged by `.ic`. It runs ten frames of 8 us with the array's timing. Channel 0 samples on `sel[0]` and channel 7 on `sel[7]`, which is also `xfer`.
 
-## Decks
+### Decks
 
 | Figure | Points | Deck | Read as |
 | --- | --- | --- | --- |
@@ -146,7 +148,7 @@ The noise integral stops at 10 GHz, about a hundred times above the switch's pol
 
 The droop of the reverse pair is a few microvolts over 16 us. When the deck was written, runs of it with maximum steps from 10 ns to 1 us read values up to 15 % apart. That is well inside the factor of 2 it is held to, and the `.op` leakage is compared as well.
 
-## Tolerances
+### Tolerances
 
 A ratio is simulated over predicted, and it passes when it is positive and within the tolerance either way. Ron·C, pedestal, leakage and droop must land within a factor of 2, as the plan requires ("slate-sampler architecture", Equations). For the other figures we chose a tolerance from what the equation leaves out, each tight enough to catch a factor of 2 or a swapped sign.
 
@@ -168,7 +170,7 @@ With the dummy, the net stage-2 step is a small difference of two large charges,
 
 A point outside its tolerance stays a test. It is marked as a known miss in `tests/python/test_equations.py` (a strict xfail, which fails once the point is met), with a reason that is its row `miss:equations:KEY` in `signoff/pending`. A test checks that each known miss has its row and each such row its known miss.
 
-## Own checks
+### Own checks
 
 `tests/python/test_compare_checks.py` runs every measurement unchanged on a circuit of ideal elements whose answer a hand calculation gives, and reads the follower's bias a second way on the real cell.
 
@@ -189,13 +191,23 @@ The same file tests the ratio limits just past and just inside a factor of 2 in 
 
 `tests/python/test_sizing_check.py` runs the sizing check's measurements unchanged on circuits of ideal switches, resistors, capacitors and followers against hand calculations, and tests its tolerances just past and just inside, the floor just either side of 1 %, the worst over channels and directions in both orders, and a missing or garbled figure, JSON or accuracy file, each of which must raise.
 
-## Transfer bench
+## Array benches
+
+Every array bench is a Python command in `benches/array/` that signoff runs once for each corner on the extracted `sampler_array`, with the corner's models in `$SIGNOFF_HEADER` and the netlist in `$SIGNOFF_NETLIST`. `benches/array/harness.py` holds what they share: the stimulus, the deck, the run in its own folder under `$SIGNOFF_DIR` and the spicelib reader. A run fails when ngspice exits with an error, prints "Timestep too small" or "no simulations run", falls back on source stepping, or writes no raw file. Every bench states its initial state in its decks' titles and checks at t = 0 that each preset took.
+
+### Simulator settings
+
+Every deck of an array bench runs at the settings of `SIMULATION` in `benches/array/harness.py`: reltol 1e-5, vntol 1 uV, gear integration and a maximum step of 1.9 ns. The convergence study below chose them. `tests/python/test_array_bench.py` runs every bench of `signoff/sampler.toml` on its ideal array and fails when a deck it writes lacks the settings, and also when they differ from those that `data/convergence.toml` records as converged.
+
+The step lies off the stimulus's 5 ns grid. At 2 ns the time points fell on that grid, a run of whole steps ended about 2e-19 s short of a select's rise, and ngspice stopped with "Timestep too small" at ss_hot, ff_cold, ff_hot and fs_hot. Each bench takes `--reltol`, `--vntol`, `--method` and `--max-step-ns` for the study. signoff passes no argument, so a run at other settings is the module run from the command line with the `SIGNOFF_*` variables of a signoff run.
+
+### Transfer bench
 
 ```
 signoff sim signoff/sampler.toml transfer --corner tt --samples 0
 ```
 
-signoff runs `python -m benches.transfer` at each corner on the extracted `sampler_array` (`doc/benches.rst`, Transfer bench). Without `--samples 0` it also runs the 40 mismatch samples of the `pedestal_mismatch` and `inl_mismatch` rows, eight at a time. The bench makes two ngspice runs in `$SIGNOFF_DIR`.
+signoff runs `python -m benches.array.transfer` at each corner on the extracted `sampler_array` (`doc/benches.rst`, Transfer bench). Without `--samples 0` it also runs the 40 mismatch samples of the `pedestal_mismatch` and `inl_mismatch` rows, eight at a time. The bench makes two ngspice runs in `$SIGNOFF_DIR`.
 
 | Run | Deck | Gives |
 | --- | --- | --- |
@@ -215,45 +227,42 @@ The interior levels of the first frame, in mV from 1.65 V, are -350, -250, -150,
 
 `f1s` is read for `transfer_settle_mv` 5 ns after `vin` has reached the first level of the next frame. After the first two frames that step moves every held `h1s` through the input switches. At tt and at ff_cold the samples of channels 0 to 5 read about +0.32 mV after the first frame and -0.62 mV after the second, against -0.17 mV and -0.16 mV after the third, where `vin` stays put. At the read instant itself `outs` was within 3 uV of `f1s`.
 
-`--max-step-ns` sets the transient's maximum step, 1.9 ns by default as in `benches/array.py`, for a convergence check. signoff passes no arguments, so that check runs the module from the command line with the `SIGNOFF_*` variables of a signoff run. At tt, halving the step to 0.95 ns moved `pedestal_mv` from 0.574 to 0.668 mV, `inl_mv` from 0.312 to 0.214 mV, `transfer_settle_mv` from 0.625 to 0.623 mV and `offset_spread_mv` from 0.515 to 0.517 mV, each by less than a tenth of its limit (`signoff sim signoff/sampler.toml transfer --corner tt --samples 0`, then the module from the command line at 0.95 ns).
 
 `tests/python/test_transfer.py` runs both decks on `tests/cases/transfer_ideal_array.spice`, ideal switches, capacitors and voltage-controlled sources whose header gives each figure as a hand calculation. A stage-2 step of +10 mV on every `outs` and a stage-1 step of +5 mV on every `h1r` arrive only after their switches have opened, so channels 0 to 6 read a pedestal of 5 mV and channel 7, whose stage 2 opens before its stage-1 step, 10 mV. Channel 2's stage 2 tracks 1.5 mV short of `f1s`, channel 3's follower bows by -3.15 mV at its interior level, and channel 5's follower is 3 mV low. The signed figure of every sample is checked within 5 uV, and the printed figures are 10, 3.15, 1.5 and 8 mV. The file also tests each figure just past and just inside its limit in `signoff/sampler.limits.toml` or in the project's own rows of `signoff/sampler.toml`, the worst sample first and last, a bow of -2.75 mV set in the samples, the instant at which each node is read, and a preset that did not take. A missing trace (`tests/cases/transfer_missing_trace.raw`), a garbled value (`transfer_garbled.raw`), a run that stops short and a netlist without `f1r[5]` each fail.
 
-## Supply bench
+### Supply bench
 
 ```
 signoff sim signoff/sampler.toml supply --corner tt --samples 0
 ```
 
-`python -m benches.supply` takes the transfer bench's preset, then runs the first frame of the transfer stimulus from the same initial state. `current_ua` is minus the mean of `i(vdd)` over the frame, 0 to 8 us, by the trapezoidal rule over the run's own points, since ngspice gives the current into the source's positive terminal. The run ends 20 ns after the frame so that the window lies inside it. The current includes the 200 nA that the bias tap passes to `ibias`. At tt, halving the maximum step to 0.95 ns with `--max-step-ns` moved `current_ua` from 5.9689 to 5.9687 uA.
+`python -m benches.array.supply` takes the transfer bench's preset, then runs the first frame of the transfer stimulus from the same initial state. `current_ua` is minus the mean of `i(vdd)` over the frame, 0 to 8 us, by the trapezoidal rule over the run's own points, since ngspice gives the current into the source's positive terminal. The run ends 20 ns after the frame so that the window lies inside it. The current includes the 200 nA that the bias tap passes to `ibias`.
 
 `tests/python/test_supply.py` runs the bench on `tests/cases/supply_ideal_array.spice`, which draws 3.3 uA through 1 MΩ, the bench's 200 nA through the bias resistor, and 100 uA × v(`sel[7]`) / v(`vdd`), a mean of 5 uA over the frame: 8.5 uA in all, checked within 0.5 %, which fails on a swapped sign, an instant read in place of the mean or a missing term. It also tests the mean of a ramp and of a 400 ns pulse, the current just past and just inside 12 uA, a window outside the run, a current that is not a number, a missing current (`tests/cases/supply_missing_current.raw`), a garbled value (`supply_garbled.raw`) and a preset that did not take.
 
-## Start-up bench
+### Start-up bench
 
 ```
 signoff sim signoff/sampler.toml startup --corner tt,ss_cold
 ```
 
-`benches/startup.py` is the `startup` bench of `signoff/sampler.toml`, the array bench of finding D4. It runs on the extracted `sampler_array` through `benches/array.py`. The deck gives every hold node, `h1s[k]`, `h1r[k]`, `outs[k]` and `outr[k]`, an `.ic` of 0 V as its initial state, and holds `vin` at 1.65 V, the level of `vref`, for ten frames. Each output is read 20 ns after `sel[7]` has fallen in every frame. `frames` is the frame, counted from 1, from which every output stays within 1 mV of its value in the tenth frame, and `last_move_mv` is the largest move of an output from the ninth frame to the tenth. Ten frames are two past the limit of 8 of the project's row `startup_frames`.
+`benches/array/startup.py` is the `startup` bench of `signoff/sampler.toml`, the array bench of finding D4. The deck gives every hold node, `h1s[k]`, `h1r[k]`, `outs[k]` and `outr[k]`, an `.ic` of 0 V as its initial state, and holds `vin` at 1.65 V, the level of `vref`, for ten frames. Each output is read 20 ns after `sel[7]` has fallen in every frame. `frames` is the frame, counted from 1, from which every output stays within 1 mV of its value in the tenth frame, and `last_move_mv` is the largest move of an output from the ninth frame to the tenth. Ten frames are two past the limit of 8 of the project's row `startup_frames`.
 
 The bench fails and prints no figure when an output still moves by more than 0.05 mV in the last frame, when a hold node does not start within 1 mV of 0 V, and on any failure of the runner. ngspice only warns of an `.ic` on a net that the netlist lacks and starts that net from the operating point, so the start is read from the waveforms rather than trusted to the deck.
 
 Review D4 asks for the start-up at tt and ss_cold only. At the other corners the bench prints no figure, says so on its standard error and exits 0. `signoff sim` reports such a corner as a failed run, because the command never read `$SIGNOFF_NETLIST`.
 
-The bench runs at the maximum step of `benches/array.py`, 1.9 ns. `--max-step-ns` sets the step for a convergence check, run from the command line with the `SIGNOFF_*` variables of a signoff run.
-
-When the bench was written the outputs settled in 3 frames at tt and at ss_cold, against 3 and 4 from the equations (`doc/sizing.rst`). The slowest was `outr[7]`, 0.04 mV from its settled value in the third frame at tt and 0.59 mV at ss_cold, and no output moved by more than 2 nV in the last frame. At tt the maximum steps of 1.9 ns (`signoff sim`, 100 s), 1 ns and 0.5 ns all gave 3 frames, with the held outputs at 1 ns and 0.5 ns within 0.04 mV of each other from the third frame on.
+When the bench was written, at ngspice's default tolerances, the outputs settled in 3 frames at tt and at ss_cold, against 3 and 4 from the equations (`doc/sizing.rst`). The slowest was `outr[7]`, 0.04 mV from its settled value in the third frame at tt and 0.59 mV at ss_cold, and no output moved by more than 2 nV in the last frame. At tt the maximum steps of 1.9 ns (`signoff sim`, 100 s), 1 ns and 0.5 ns all gave 3 frames, with the held outputs at 1 ns and 0.5 ns within 0.04 mV of each other from the third frame on.
 
 `tests/python/test_startup.py` counts frames on held values just past and just inside 1 mV, on unequal outputs with the slowest first and last, and on an output that leaves the band and returns. Outputs still moving just over 0.05 mV in the last frame, held values that are not finite or too few, a hold node that starts charged, a missing trace, a garbled or cut-short raw file and a ramp that never settles each fail. The bench's deck runs once on `tests/cases/startup_ideal_array.spice`, in which ideal switches charge 120 fF for a signal and 280 fF for a reference to 1.65 V in the channel's select, and share that charge with 40 fF on the output, the bench's 20 fF included, while `sel[7]` is high. A signal output keeps 1/4 of its error in each frame and a reference output 1/8, so against the tenth frame the signal outputs are 1.65 V (4⁻⁵ − 4⁻¹⁰) = 1.610 mV away in frame 5 and 0.401 mV in frame 6, which gives 6 frames.
 
-## Acquisition bench
+### Acquisition bench
 
 ```
 signoff sim signoff/sampler.toml acquisition --corner tt
 ```
 
-signoff runs `python -m benches.acquisition` at each corner on the extracted `sampler_array`. `h1s[k]` starts at 2.4 V on even channels and 0.9 V on odd ones. In the first frame `vin` takes the other end of the span in slot k, and in the second frame the first end again, so every channel makes one rising and one falling 1.5 V step within its own select. `vin` also steps at the start of every slot but the first of the second frame, so a hold node that tracks outside its select still meets a step in it. `error_mv` is the largest `abs(v(h1s[k]) - v(vin))` where `sel[k]` starts to fall, over channels and frames, and `error_mv_chK` is the larger of channel K's two.
+signoff runs `python -m benches.array.acquisition` at each corner on the extracted `sampler_array`. `h1s[k]` starts at 2.4 V on even channels and 0.9 V on odd ones. In the first frame `vin` takes the other end of the span in slot k, and in the second frame the first end again, so every channel makes one rising and one falling 1.5 V step within its own select. `vin` also steps at the start of every slot but the first of the second frame, so a hold node that tracks outside its select still meets a step in it. `error_mv` is the largest `abs(v(h1s[k]) - v(vin))` where `sel[k]` starts to fall, over channels and frames, and `error_mv_chK` is the larger of channel K's two.
 
 | Run | Deck | Gives |
 | --- | --- | --- |
@@ -264,6 +273,43 @@ Stage 2 starts where a transfer of the presets would have left it, because chann
 
 Stage 2 is preset because, floating, it kept ngspice from finding an operating point, and the transient op it falls back on drops every `.ic`. The bench fails when a hold node starts more than 1 mV from its preset. The spice options of `signoff/sampler.toml` add `rshunt=1e15` to every run, as little as gmin gives a junction, because the select nets of a column whose strap is open have no DC path and leave the matrix singular. With `tests/faults/strap_open.patch` built into a copy of the project, channel 3 read 331 mV at tt and 461 mV at ss_cold, and the other channels at most 0.14 mV.
 
-The maximum step is that of `benches/array.py`, 1.9 ns. At 2 ns the time points fell on the stimulus's 5 ns grid, a run of whole steps ended about 2e-19 s short of a select's rise, and ngspice stopped with "Timestep too small" in the second frame at ss_hot, ff_cold, ff_hot and fs_hot. `--max-step-ns` sets the step for a convergence check, run from the command line with the `SIGNOFF_*` variables of a signoff run. At tt, 0.95 ns moved `error_mv` from 0.0282 to 0.0287 mV. A corner takes about half a minute.
 
 `tests/python/test_acquisition.py` runs the bench as signoff does on `tests/cases/acquisition_ideal_array.spice`, in which an ideal 250 kΩ switch onto 200 fF + k × 20 fF tracks for 400 ns, so that channel k reads 1.5 V × exp(−400 ns / (50 + 5k) ns) after its first step, 0.503 mV on channel 0 and 13.56 mV on channel 7. The second step starts from what the first left. Every sample is checked within 0.5 % with the sign of its step, and the stage-2 presets against the ideal followers' shifts of 0.8 V and 0.9 V. The file also tests an error just past and just inside the limit of `signoff/sampler.limits.toml`, the worst channel and direction first and last, and the stimulus. A missing trace (`tests/cases/acquisition_missing_trace.raw`), a garbled or truncated raw file, a run that stops short, a preset that did not take and samples that do not pair each fail.
+
+### Droop bench
+
+```
+signoff sim signoff/sampler.toml droop --corner tt
+```
+
+signoff runs `python -m benches.array.droop` at each corner on the extracted `sampler_array` (`doc/benches.rst`, Droop bench). The bench makes four ngspice runs in `$SIGNOFF_DIR`.
+
+| Run | Deck | Gives |
+| --- | --- | --- |
+| `droop_low_preset`, `droop_high_preset` | every select high, `vin` at -400 mV or +400 mV, 10 ns | every hold node and follower output at the operating point, at each end of the span |
+| `droop_leakage` | even channels load +400 mV and odd ones -400 mV, `sel[7]` transfers the frame, then every select stays low with `vin` at -400 mV | the excursion of every `h1s`, `h1r`, `outs` and `outr` |
+| `droop_feedthrough` | every channel loads -400 mV and `sel[7]` transfers it, then `sel[0]` to `sel[6]` load +400 mV with `sel[7]` low and `vin` left there | the excursion of every `outs` and `outr` |
+
+Each channel's hold nodes start at its own level of the first frame, taken from the preset run at that end: the stage-1 nodes at their own values and the stage-2 nodes at the follower outputs. Every node is seen at t = 0 to start within 1 mV of its preset. A node's window starts 100 ns after its switch opens, at the end of the falling edge of its select, or of `sel[7]` for stage 2, and lasts 16 us. Its excursion is the largest `abs(V(t) - V(start))` over the window, with both ends interpolated, so a disturbance that returns before the window ends still counts.
+
+| Figure | Read as |
+| --- | --- |
+| `droop_mv` | the larger of `leakage_mv` and `feedthrough_mv` |
+| `leakage_mv`, `leakage_channel` | the largest excursion of the first run, and its channel |
+| `feedthrough_mv`, `feedthrough_channel` | the largest excursion of the second run, and its channel |
+
+`droop_mv` is held to the 0.5 mV of the specification's droop row, and `feedthrough_mv` to the same limit by the project's row `droop_feedthrough`, which judges the `feedthrough_wire` fault while the droop row fails without it. The node of each worst goes to the standard error, for example `droop: leakage worst on h1s[0], 0.4695 mV; feedthrough worst on outs[0], 0.3711 mV` at tt.
+
+`tests/python/test_droop.py` runs the bench on `tests/cases/droop_ideal_array.spice`, ideal switches and followers whose header gives three figures as hand calculations. 50 pA leaves `h1s[2]`, which falls 50 pA × 16 us / 1 pF = 0.800 mV over its window. 10 pA leaves `outr[6]`, which falls 1.600 mV over 100 fF. A 0.5 fF capacitor joins `f1s[5]` to `outs[5]`, which steps by 0.8 V × 0.5 / 100.5 = 3.980 mV when `f1s[5]` rises in the second run. Each is checked within 0.5 %, and the bench prints 3.980 mV on channel 5 as `droop_mv`, 1.600 mV on channel 6 as `leakage_mv` and names both nodes. A window of the wrong length or the runs swapped would miss them, and a read of the end point alone fails the pulse below. The file also tests a ramp over the window, a pulse that returns before the window ends, a move before the window starts, a move within the last step, an excursion just either side of the 0.5 mV row, the worst node and the worse run in both orders, windows outside the run, and a node that is not held. A missing trace (`tests/cases/droop_missing_trace.raw`), a garbled value (`droop_garbled.raw`), a run too short for its windows and a netlist without the label `h1s[2]` each fail.
+
+### Convergence study
+
+```
+make convergence
+```
+
+This runs `signoff sim` of the supply bench at tt, ff_hot and ss_cold for the models and the extracted netlist of each corner, then `python -m benches.array.convergence`. Every array bench runs at the settings of `SIMULATION` and again with one of them tightened (reltol and vntol divided by ten, the other integration method, half the step), at tt and ff_hot, and the start-up bench at tt and ss_cold. A sixth run at ngspice's defaults with the old 1.9 ns step gives the timing and what the old settings read. Each run is in its own folder, `build/convergence/POINT/CORNER/BENCH/`, which keeps its figures in `figures.json`, and `--reuse` reads those instead of simulating again. `--workers` sets how many ngspice runs go at once, one thread each.
+
+A figure holds when the tightened run moves it by at most 0.02 mV, 2 % of a current or 0.1 frame. A channel number is not judged. The study writes every figure, its timing and the largest move to `data/convergence.toml`, and the table of `doc/benches.rst` to `doc/convergence_table.rst`. It exits 1 when a figure moved by more than that. A failed run or an unknown figure stops it before it writes either file, and the figures kept so far stay for `--reuse`.
+
+`tests/python/test_convergence.py` tests each tolerance just past and just inside, the largest share of its tolerance in both orders, the points, the record read back, kept figures at other settings, and a missing run, a missing figure, a figure that is not a number, a missing header, garbled kept figures and a table without a run, each of which must fail.
