@@ -143,7 +143,12 @@ Run time
 
 The droop bench adds two runs of 23.8 us at every corner, and its fault
 re-simulates the seven corners. A whole ``signoff run`` is timed on two cores
-(``taskset -c 0,1``) when a bench lands, as finding R9 asks (V8). TIMED_RUN
+(``taskset -c 0,1``) when a bench lands, as finding R9 asks (V8). With the
+droop bench and both entries of its fault it took 37 min 40 s, against the
+45 minutes that the plan allows. The spec check took 21 min 46 s, the faults
+15 min 52 s and DRC, LVS and extraction 69 s. That run went on the sources of
+the droop issue while a CI run of the same commit used the other six cores
+of the machine.
 
 As built
 --------

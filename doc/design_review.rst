@@ -112,9 +112,9 @@ The figures quoted from ``make accuracy`` are those of the sizes in
        two cores when the bench set lands.
      - CI prints the seconds of each stage. A whole ``signoff run`` with the
        acquisition, transfer, supply, start-up and droop benches, at the
-       settings of the convergence study, took TIMED_TOTAL on two cores
-       (``taskset -c 0,1``), the spec check 20 min of it and the faults
-       TIMED_FAULTS. The noise and application benches are not in it yet,
+       settings of the convergence study, took 37 min 40 s on two cores
+       (``taskset -c 0,1``), the spec check 22 min of it and the faults
+       16 min. The noise and application benches are not in it yet,
        so it is timed again when they land (``unbuilt:run:timed_signoff``).
    * - R10
      - The noise stretch row is out of reach, and a least-current sizer moves
@@ -279,8 +279,13 @@ pages now answer them. Numbers taken from the review say so.
        Metal4 wire on ``f1s[3]`` beside the ``outs[3]`` lane, which raises
        their coupling from 0.050 to 0.462 fF with DRC and LVS still clean.
        In a copy of the project with the patch, the bench at tt read
-       3.41 mV on ``outs[3]`` in the second run, and signoff's ``faults``
-       check FAULT_RESULT.
+       3.41 mV on ``outs[3]`` in the second run. The droop row fails at
+       ff_cold and ff_hot without the fault, so signoff's ``faults`` check
+       cannot judge the entry against ``spec:droop``, and it stays pending.
+       A second entry holds the same patch to the project's row
+       ``droop_feedthrough``, which it failed at 3.18 to 3.72 mV on
+       ``outs[3]`` over the corners (timed ``signoff run`` of the droop
+       issue).
    * - V6
      - "At least 20 ns" lets a late INL read pick up the next frame's loads.
      - small, on ``inl``
@@ -300,9 +305,9 @@ pages now answer them. Numbers taken from the review say so.
      - could time out CI
      - A whole run on such an extraction is timed on two cores before the
        bench set lands.
-     - The ``signoff run`` with the droop bench and its fault took
-       TIMED_TOTAL on two cores, against the 45 minutes that the plan
-       allows (finding R9).
+     - The ``signoff run`` with the droop bench and both entries of its
+       fault took 37 min 40 s on two cores, against the 45 minutes that the
+       plan allows (finding R9).
 
 Review of the stage-2 dummy and the reference scale
 ---------------------------------------------------

@@ -21,9 +21,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.array import acquisition, droop, harness, startup, supply, transfer
+from benches.array import acquisition, droop, startup, supply, transfer
 from benches.array.harness import DEFAULTS, SIMULATION, BenchError, Setting, Simulation
-from benches.spice import ROOT
+from benches.spice import ROOT, SpiceError, read_corners
 
 COMMAND = "python -m benches.array.convergence"
 RECORD = ROOT / "data" / "convergence.toml"
@@ -33,7 +33,6 @@ RUNS = ROOT / "build" / "convergence"
 # The corners of the study. The start-up bench runs only at its own two.
 CORNERS = ("tt", "ff_hot")
 STARTUP_CORNERS = startup.CORNERS
-VDD = 3.3
 
 # How far a figure may move when one setting is tightened
 MOVE_MV = 0.02
@@ -146,7 +145,11 @@ def place(headers: Path, corner: str, point: str, bench: str) -> Setting:
     for name in ("header.spice", "cells.spice"):
         if not (source / name).is_file():
             raise StudyError(f"{source / name} is missing; `signoff sim` at {corner} writes it")
-    return Setting(source / "header.spice", source / "cells.spice", RUNS / point / corner / bench, corner, VDD)
+    try:
+        vdd = read_corners()[corner].vdd
+    except (SpiceError, KeyError) as error:
+        raise StudyError(f"no supply for the corner {corner}: {error}") from error
+    return Setting(source / "header.spice", source / "cells.spice", RUNS / point / corner / bench, corner, vdd)
 
 
 @dataclass(frozen=True)

@@ -174,3 +174,15 @@ def test_a_table_without_a_run_fails():
     del found[("droop", "ff_hot", "before")]
     with pytest.raises(StudyError, match="droop at ff_hot, before"):
         convergence.document_table(found)
+
+
+def test_a_corner_that_the_limits_do_not_name_fails(tmp_path):
+    (tmp_path / "hot").mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / "hot" / name).write_text("*\n")
+    with pytest.raises(StudyError, match="no supply for the corner hot"):
+        convergence.place(tmp_path, "hot", "chosen", "droop")
+    (tmp_path / "tt").mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / "tt" / name).write_text("*\n")
+    assert convergence.place(tmp_path, "tt", "chosen", "droop").vdd == 3.3
