@@ -96,6 +96,51 @@ The bench prints the leakage part (first run) and the feedthrough part
 (second run) beside ``droop_mv``, and a planted fault that runs an ``f1s``
 wire beside an ``outs`` wire must fail ``spec:droop`` (V5).
 
+The table gives the droop at every corner from the timed ``signoff run`` of
+the droop issue. Every worst lies on ``h1s[0]`` in the first run and on
+``outs[0]`` in the second. The first run is mostly the input rail's coupling
+onto ``h1s`` (review F4), which holds 0.38 to 0.46 mV for the whole window,
+and the rising edge of ``sel[7]`` adds a spike of about 0.06 mV that has gone
+within 50 ns. No stage-2 node moved by more than 0.035 mV in that run. The
+second run is the 0.050 fF from ``f1s`` to ``outs`` (F2), while ``outr``
+moved by at most 0.031 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``droop_mv``
+     - ``leakage_mv``
+     - ``feedthrough_mv``
+   * - tt
+     - 0.469
+     - 0.469
+     - 0.371
+   * - ss_cold
+     - 0.424
+     - 0.424
+     - 0.345
+   * - ss_hot
+     - 0.432
+     - 0.432
+     - 0.368
+   * - ff_cold
+     - 0.515, missed
+     - 0.515
+     - 0.401
+   * - ff_hot
+     - 0.526, missed
+     - 0.526
+     - 0.436
+   * - sf_cold
+     - 0.466
+     - 0.466
+     - 0.371
+   * - fs_hot
+     - 0.473
+     - 0.473
+     - 0.397
+
 Simulator settings
 ------------------
 
@@ -117,8 +162,9 @@ about 1.6 mV per step, and the last step halving moved ``pedestal_mv`` from
 
 The table gives each figure at the chosen settings, how far each tightening
 moved it, and its value at the old settings. It is the run of
-``make convergence`` recorded in ``data/convergence.toml``, on the extracted
-array of this commit's layout. The largest move was 0.0135 mV, of
+``make convergence`` recorded in ``data/convergence.toml``, on the array as
+``signoff sim`` extracted it from the layout of commit 9b32399, which the
+droop issue leaves unchanged. The largest move was 0.0135 mV, of
 ``transfer_settle_mv`` at ff_hot with trapezoidal integration. The old
 settings read ``inl_mv`` 0.127 mV high at tt and 0.125 mV high at ff_hot.
 
@@ -128,7 +174,7 @@ The acquisition bench's figure of each channel moved by at most 0.0001 mV,
 and the start-up's ``last_move_mv`` by at most 0.0022 mV, which the record
 holds with the rest.
 
-A transfer run at tt alone on an idle machine took 23.0 s at the old
+A transfer run at tt with nothing else running took 23.0 s at the old
 settings and 28.4 s at the chosen ones. In the study, with seven runs at
 once, the chosen settings took 17 to 104 s a run against 13 to 117 s at the
 old ones, and halving the step about doubled each run.
@@ -141,8 +187,8 @@ lacks the settings, or when ``SIMULATION`` differs from the settings that
 Run time
 --------
 
-The droop bench adds two runs of 23.8 us at every corner, and its fault
-re-simulates the seven corners. A whole ``signoff run`` is timed on two cores
+The droop bench adds two runs of 23.8 us at every corner, and each of the two
+entries of its fault simulates the seven corners again. A whole ``signoff run`` is timed on two cores
 (``taskset -c 0,1``) when a bench lands, as finding R9 asks (V8). With the
 droop bench and both entries of its fault it took 37 min 40 s, against the
 45 minutes that the plan allows. The spec check took 21 min 46 s, the faults
