@@ -225,7 +225,7 @@ The interior levels of the first frame, in mV from 1.65 V, are -350, -250, -150,
 | `transfer_settle_mv` | `outs` where `sel[7]` starts to fall less `f1s` 300 ns after `sel[7]` has fallen, over the 21 samples of channels 0 to 6 |
 | `offset_spread_mv` | the largest less the smallest of each channel's line at mid-span |
 
-`f1s` is read for `transfer_settle_mv` 5 ns after `vin` has reached the first level of the next frame. After the first two frames that step moves every held `h1s` through the input switches. At tt and at ff_cold the samples of channels 0 to 5 read about +0.32 mV after the first frame and -0.62 mV after the second, against -0.17 mV and -0.16 mV after the third, where `vin` stays put. At the read instant itself `outs` was within 3 uV of `f1s`.
+`f1s` is read for `transfer_settle_mv` 5 ns after `vin` has reached the first level of the next frame. After the first two frames that step moves every held `h1s` through the input switches. In the `signoff run` of the bench issue, at the settings before the convergence study, the samples of channels 0 to 5 read about +0.32 mV after the first frame and -0.62 mV after the second at tt and at ff_cold, against -0.17 mV and -0.16 mV after the third, where `vin` stays put. At the read instant itself `outs` was within 3 uV of `f1s`.
 
 
 `tests/python/test_transfer.py` runs both decks on `tests/cases/transfer_ideal_array.spice`, ideal switches, capacitors and voltage-controlled sources whose header gives each figure as a hand calculation. A stage-2 step of +10 mV on every `outs` and a stage-1 step of +5 mV on every `h1r` arrive only after their switches have opened, so channels 0 to 6 read a pedestal of 5 mV and channel 7, whose stage 2 opens before its stage-1 step, 10 mV. Channel 2's stage 2 tracks 1.5 mV short of `f1s`, channel 3's follower bows by -3.15 mV at its interior level, and channel 5's follower is 3 mV low. The signed figure of every sample is checked within 5 uV, and the printed figures are 10, 3.15, 1.5 and 8 mV. The file also tests each figure just past and just inside its limit in `signoff/sampler.limits.toml` or in the project's own rows of `signoff/sampler.toml`, the worst sample first and last, a bow of -2.75 mV set in the samples, the instant at which each node is read, and a preset that did not take. A missing trace (`tests/cases/transfer_missing_trace.raw`), a garbled value (`transfer_garbled.raw`), a run that stops short and a netlist without `f1r[5]` each fail.
