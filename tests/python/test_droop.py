@@ -208,9 +208,15 @@ FEEDTHROUGH_MV = 0.8e3 * 0.5 / 100.5
 
 
 @pytest.fixture(scope="module")
-def ideal(tmp_path_factory):
+def measured(tmp_path_factory):
     folder = tmp_path_factory.mktemp("droop")
-    return droop.measure(harness.setting(_environment(folder)))
+    place = harness.setting(_environment(folder))
+    return place, droop.measure(place)
+
+
+@pytest.fixture(scope="module")
+def ideal(measured):
+    return measured[1]
 
 
 def test_the_ideal_array_gives_each_hand_calculation(ideal):
@@ -222,6 +228,19 @@ def test_the_ideal_array_gives_each_hand_calculation(ideal):
 
     untouched = [node for node in leakage if node not in HAND_MV]
     assert max(leakage[node] for node in untouched) < 0.005
+
+
+def test_a_hold_node_that_starts_away_from_its_preset_fails(measured):
+    place, _ = measured
+    run = droop.feedthrough_run()
+    raw = place.folder / run.name / "run.raw"
+    time, traces = harness.waves(raw, [harness.probe("outs[0]")])
+    start = harness.at(time, traces[harness.probe("outs[0]")], 0.0)
+
+    # The run reads at the level where outs[0] started, and not 10 mV away from it
+    assert "outs[0]" in droop.read_run(raw, run, {"outs[0]": start})
+    with pytest.raises(BenchError, match=r"the preset did not take: outs\[0\] at"):
+        droop.read_run(raw, run, {"outs[0]": start + 0.010})
 
 
 def test_the_bench_prints_the_worst_of_each_run(tmp_path):
