@@ -5,7 +5,7 @@ SLATE := target/release/slate
 # The ring check needs klayout.db, from the project's venv or else the machine's Python
 LAYOUT_PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON_EXE))
 
-.PHONY: array floorplan check-ring test devices split accuracy sizing sizing-check cases coupling convergence signoff clean
+.PHONY: array floorplan check-ring test devices split accuracy sizing sizing-check cases coupling pieces convergence signoff clean
 
 array:
 	$(CARGO) build --release --locked
@@ -60,6 +60,10 @@ cases: array $(VENV)/installed
 # written to data/coupling.toml
 coupling: array $(VENV)/installed
 	$(VENV)/bin/python -m benches.design.coupling
+
+# The hold cell's coupling from f1s to outs, split between the pieces of the two nets
+pieces: array $(VENV)/installed
+	$(VENV)/bin/python -m benches.design.pieces benches/design/splits/hold_cell.toml
 
 # The convergence study of the array benches' simulator settings, written to
 # data/convergence.toml. signoff sim writes the models and netlist of each corner it uses.

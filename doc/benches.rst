@@ -96,14 +96,18 @@ The bench prints the leakage part (first run) and the feedthrough part
 (second run) beside ``droop_mv``, and a planted fault that runs an ``f1s``
 wire beside an ``outs`` wire must fail ``spec:droop`` (V5).
 
-The table gives the droop at every corner from the timed ``signoff run`` of
-the droop issue. Every worst lies on ``h1s[0]`` in the first run and on
-``outs[0]`` in the second. The first run is mostly the input rail's coupling
-onto ``h1s`` (review F4), which holds 0.38 to 0.46 mV for the whole window,
-and the rising edge of ``sel[7]`` adds a spike of about 0.06 mV that has gone
-within 50 ns. No stage-2 node moved by more than 0.035 mV in that run. The
-second run is the 0.050 fF from ``f1s`` to ``outs`` (F2), while ``outr``
-moved by at most 0.031 mV.
+The table gives the droop at every corner from the ``signoff run`` of the
+hold-cell feedthrough issue. Every worst of the first run lies on ``h1s[0]``,
+and it is mostly the input rail's coupling onto ``h1s`` (review F4). In the
+droop issue's run that coupling held 0.38 to 0.46 mV for the whole window,
+and the rising edge of ``sel[7]`` added a spike of about 0.06 mV that was gone
+within 50 ns. The second run's worst lies on ``outs`` of channel 0, 1, 2 or 4.
+The hold cell's shields (``doc/floorplan.rst``, Shields) leave 2.2 aF from
+``f1s`` to ``outs``, about 0.018 mV for a 0.8 V move, and the hot corners add
+the hold node's leakage. Read again from the same runs with the bench's own
+excursion, the stage-2 nodes moved at most 0.039 mV in the first run at
+ff_hot and less than 0.001 mV at the cold corners, and ``outr``, beside which
+nothing moves, at most 0.032 mV in the second run.
 
 .. list-table::
    :header-rows: 1
@@ -113,33 +117,37 @@ moved by at most 0.031 mV.
      - ``leakage_mv``
      - ``feedthrough_mv``
    * - tt
-     - 0.469
-     - 0.469
-     - 0.371
+     - 0.461
+     - 0.461
+     - 0.016
    * - ss_cold
-     - 0.424
-     - 0.424
-     - 0.345
+     - 0.416
+     - 0.416
+     - 0.016
    * - ss_hot
-     - 0.432
-     - 0.432
-     - 0.368
+     - 0.423
+     - 0.423
+     - 0.042
    * - ff_cold
-     - 0.515, missed
-     - 0.515
-     - 0.401
+     - 0.507, missed
+     - 0.507
+     - 0.018
    * - ff_hot
-     - 0.526, missed
-     - 0.526
-     - 0.436
+     - 0.513, missed
+     - 0.513
+     - 0.057
    * - sf_cold
-     - 0.466
-     - 0.466
-     - 0.371
+     - 0.458
+     - 0.458
+     - 0.017
    * - fs_hot
-     - 0.473
-     - 0.473
-     - 0.397
+     - 0.463
+     - 0.463
+     - 0.046
+
+Before the shields, in the timed ``signoff run`` of the droop issue, the
+second run read 0.345 to 0.436 mV, worst at ff_hot, through 0.050 fF from
+``f1s`` to ``outs``.
 
 Simulator settings
 ------------------

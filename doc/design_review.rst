@@ -180,8 +180,9 @@ is a row of ``signoff/pending``. The sizer's rule for S1 is in
      - ``make cases``, and the second run of the droop bench
        (``benches/array/droop.py``) on the extracted array at every corner.
        There ``outs[0]`` moved 0.37 mV at tt and 0.44 mV at ff_hot through
-       the 0.050 fF from ``f1s[0]`` (``miss:coupling:hold_cell_feedthrough``),
-       while ``outr`` moved at most 0.03 mV (``signoff run`` of the droop
+       0.050 fF from ``f1s[0]`` in the layout of the droop issue. With the
+       hold cell's shields (F2) the worst stage-2 node moves 0.016 mV at tt
+       and 0.057 mV at ff_hot (``signoff run`` of the hold-cell feedthrough
        issue).
    * - S3
      - INL was read while stage 2 was still tracking, so the curvature of the
@@ -276,16 +277,15 @@ pages now answer them. Numbers taken from the review say so.
      - The bench prints ``leakage_mv`` and ``feedthrough_mv`` with their
        channels, and the nodes on its standard error. The fault
        ``feedthrough_wire`` (``tests/faults/feedthrough_wire.patch``) adds a
-       Metal4 wire on ``f1s[3]`` beside the ``outs[3]`` lane, which raises
-       their coupling from 0.050 to 0.462 fF with DRC and LVS still clean.
-       In a copy of the project with the patch, the bench at tt read
-       3.41 mV on ``outs[3]`` in the second run. The droop row fails at
-       ff_cold and ff_hot without the fault, so signoff's ``faults`` check
-       cannot judge the entry against ``spec:droop``, and it stays pending.
-       A second entry holds the same patch to the project's row
-       ``droop_feedthrough``, which it failed at 3.18 to 3.72 mV on
-       ``outs[3]`` over the corners (timed ``signoff run`` of the droop
-       issue).
+       Metal4 wire on ``f1s[3]`` beside the ``outs[3]`` lane. With the hold
+       cell's shields it raises their coupling from 0.002 to 0.384 fF, with
+       DRC and LVS of the array still clean in a copy of the project with
+       the patch. The droop row fails at ff_cold and ff_hot without the
+       fault, so signoff's ``faults`` check cannot judge the entry against
+       ``spec:droop``, and it stays pending. A second entry holds the same
+       patch to the project's row ``droop_feedthrough``, which it failed at
+       2.63 to 3.09 mV over the corners (``signoff run`` of the hold-cell
+       feedthrough issue), against 0.016 to 0.057 mV without it.
    * - V6
      - "At least 20 ns" lets a late INL read pick up the next frame's loads.
      - small, on ``inl``
@@ -685,13 +685,20 @@ rows that rest on it stay open until the array's own extraction (F6).
        Open at array level in ``unbuilt:review:coupling_column``.
    * - F2
      - The hold cell reaches its switch's input from the switch's far side,
-       along the bottom band on Metal3, and the hold node leaves upwards on
-       the other side.
-     - ``make coupling``: 49 aF from ``f1s`` to ``outs`` inside
-       ``hold_cell`` (0.39 mV for a 0.8 V move), and 50 aF in the assembled
-       column. Still above the 37.5 aF of the sizer's reserve, so it stays a
-       listed miss, ``miss:coupling:hold_cell_feedthrough``, with the three
-       layouts that were tried.
+       along the bottom band on Metal3. The hold node leaves from the
+       dummy's far side at the lane, and ``vss`` stands between the two nets
+       as a Metal1 wall over the switch's gate and down the input's side, a
+       stack across the lane and Metal5 over the input's run.
+     - ``make coupling``: 1.6 aF from ``f1s`` to ``outs`` inside
+       ``hold_cell`` and 2.2 aF in the array, 0.018 mV with every net that
+       moves while ``outs[k]`` holds, against the sizer's 0.3 mV. It was
+       49 aF and 50 aF before. Each shield was extracted in turn and is
+       recorded in ``data/coupling.toml``, with the split of the 49 aF
+       between the pieces of the two nets (``doc/floorplan.rst``, Shields).
+       The second droop run reads 0.016 to 0.057 mV over the corners
+       (``signoff run`` of the hold-cell feedthrough issue), from 0.35 to
+       0.44 mV.
+       ``src/layout/hold_cell.rs`` tests the wall and the cover.
    * - F3
      - The same shield runs inside the right edge of both stage-1 cells.
      - ``h1s[k]`` to ``h1s[k+1]`` fell from 400 aF to zero, and so did the
@@ -743,11 +750,17 @@ rows that rest on it stay open until the array's own extraction (F6).
    * - F10
      - ``spacing_cut`` brings the ``vin`` port wire 0.15 um from the ``vss``
        rail on Metal3, and ``hold_short`` bridges the stage-2 signal hold
-       risers of channels 3 and 4 on Metal2 at the risers' foot.
+       nodes of channels 3 and 4 on Metal3 between their exit stacks.
      - The patches in ``tests/faults/`` and their ``[[fault]]`` entries in
        ``signoff/sampler.toml``. Each was also applied to a scratch copy,
        where ``spacing_cut`` failed M3.b, ``hold_short`` failed LVS with
-       ``outs[3]`` and ``outs[4]`` shorted and stayed DRC-clean.
+       ``outs[3]`` and ``outs[4]`` shorted and stayed DRC-clean. The first
+       ``hold_short`` bridged the hold risers at their lowest Metal1 via.
+       Once the hold node rose at the lane, the lowest via at that x was
+       the ``vss`` stack of the shields, so the bridge joined ``vss`` to
+       ``vss`` and LVS passed (``signoff run`` of the hold-cell feedthrough
+       issue). The patch now takes the hold label's own Metal3 pad, and the
+       scratch copy failed LVS with ``outs[3]`` and ``outs[4]`` shorted.
    * - F11
      - ``doc/floorplan.rst`` was corrected in the three places, and the
        figures name ``make floorplan``.

@@ -92,6 +92,104 @@ from the cell's edges, so that TopMetal1 of neighbouring cells stays 1.64 um apa
 it is tied to the ``vdd`` rail through Metal4 stubs that keep clear of the lanes. Both
 stage-1 cells carry it, so that the two halves of a pair are drawn alike.
 
+The hold cell shields its input from its hold node. After a transfer ``f1s[k]`` follows
+every new stage-1 sample of its channel while ``outs[k]`` holds for 16 us, and the sizer
+leaves 0.3 mV of the droop row for such coupling (review finding F2). Three ``vss``
+shapes stand between the two nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shield
+     - Where it stands
+   * - Metal1 wall, 0.16 um wide
+     - over the switch's gate between its two terminals, 0.18 um from each, and down the
+       input's side to a Metal1 strip along the ``vss`` rail
+   * - stack from Metal1 to Metal5 on the ``vss`` rail
+     - on the signal lane between the input's piece of the lane and the hold node's, and
+       tying the strip and the cover to the rail
+   * - Metal5 cover
+     - over the input's run along the bottom band, joined to C2's bottom plate
+
+The switch's gate length sets the room for the wall. At the least length of 0.4 um the
+two terminals are 0.52 um apart, which takes the wall at the least Metal1 width and
+spacing, and a shorter switch is refused. The wall and the cover are tested in
+``src/layout/hold_cell.rs``.
+
+Each shield was added in turn and extracted with ``signoff extract``, and
+``python -m benches.design.coupling --attempt`` recorded each layout in
+``data/coupling.toml``. The table gives the coupling from ``f1s`` to ``outs`` in the
+hold cell and in the array, in aF, and the step that the nets moving while ``outs[k]``
+holds leave on it together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - ``hold_cell``
+     - array
+     - stage-2 node, mV
+   * - as drawn for F2, the hold node rising between the dummy and the switch
+     - 48.9
+     - 50.1
+     - 0.400
+   * - the wall and the strip, tied to ``vss`` at the lane on Metal3
+     - 11.8
+     - 13.0
+     - 0.104
+   * - the tie carried up to Metal5 across the lane
+     - 5.1
+     - 5.7
+     - 0.046
+   * - the hold node leaving from the dummy's far side at the lane
+     - 3.4
+     - 4.1
+     - 0.033
+   * - the Metal5 cover
+     - 1.6
+     - 2.2
+     - 0.018
+
+The pieces of the two nets tell where the coupling lay. ``python -m
+benches.design.pieces`` cuts the vias between the pieces, labels each piece and extracts
+the copy with ``signoff extract`` (``benches/README.md``). In the F2 layout the pieces
+held 48.5 aF of the cell's 48.9 aF (plan ``benches/design/splits/hold_cell_f2.toml``,
+recorded with the first attempt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece of the input
+     - Piece of the hold node
+     - aF
+   * - switch contact and its Metal1 run down
+     - Metal1 of the row, the switch's other terminal and the dummy
+     - 34.7
+   * - lane up to the bottom band
+     - lane above the exit stack
+     - 5.4
+   * - Metal3 run along the bottom band
+     - Metal1 of the row
+     - 2.3
+   * - lane up to the bottom band
+     - C2 with its Metal5 and TopMetal1 exit
+     - 2.0
+   * - Metal3 run along the bottom band
+     - C2 with its exit
+     - 1.7
+   * - switch contact and its run down
+     - riser between the dummy and the switch with its Metal3 run
+     - 1.4
+   * - switch contact and its run down
+     - C2 with its exit
+     - 1.1
+
+With 0.18 um of the input's Metal1 also cleared under the switch's contact (plan
+``hold_cell_f2_contact.toml``), the first row parts into 17.5 aF from the contact itself
+and 14.1 aF from the run down, of 44.1 aF in all pieces. In the layout as drawn now the
+pieces hold 1.1 aF, all of it between the input's Metal1 and C2 with its exit
+(``make pieces``), of the 1.6 aF of the whole cell.
+
 Upright routes
 --------------
 
@@ -115,11 +213,12 @@ distance. Nearer, the review's second run found 101 aF between them inside the h
        stage-2 reference cell, then ``outr`` to the top edge
 
 In the hold cell the signal lane brings ``in`` up from the bottom edge only as far as the
-bottom band, where a Metal3 run takes it to the switch. C2 lies left of the lane, and the
-dummy and then the switch lie right of it, with the switch's input on its far side. The
-hold node leaves the devices upwards and reaches the lane again above the row, where the
-exit stack takes the top plate and the route to the row above. Everything of the input
-thus stays away from everything of the hold node except the switch's own contacts.
+bottom band, where a Metal3 run takes it to the switch and Metal1 rises to the switch's
+far contact. C2 lies left of the lane, and the dummy and then the switch lie right of it.
+The hold node joins the switch to the dummy at the row and leaves from the dummy's far
+side along the row to the lane. There one stack from Metal1 to TopMetal1 takes the top
+plate and the route to the row above. The input and the hold node thus meet only across
+the switch, and a ``vss`` wall stands between them even there (see Shields).
 
 The stage-2 reference row is the same ``hold_cell`` mirrored left to right. Mirroring
 swaps the two lanes. Its input comes up the reference lane from ``f1r``, its output
@@ -212,7 +311,10 @@ Checks
      - ``signoff run``, the ``[[cell]]`` ``sampler_array``
    * - the guard ring, closed, on all four layers and on ``vss``
      - ``make check-ring``
-   * - coupling onto every held node, in the cells and across the whole array
+   * - coupling onto every held node, in the cells and across the whole array, against the
+       sizer's coupling share of the droop row
      - ``make coupling``, written to ``data/coupling.toml``
+   * - the hold cell's coupling from ``f1s`` to ``outs``, piece by piece
+     - ``make pieces``
 
 .. include:: floorplan_figures.rst

@@ -7,11 +7,16 @@ stage-2 hold node outs it is also given as the step that a 0.8 V move of f1s lea
 the held output, and data/coupling.toml gets one entry for each cell.
 
 The extracted sampler_array then gives every held node of every channel against each net
-that moves while it holds, and the file keeps the largest of each kind of pair.
+that moves while it holds, and the file keeps the largest of each kind of pair. Each step
+is judged against the share of the droop row that data/sizer.toml holds back for coupling.
+The file also keeps a record of the layouts tried, one [[attempt]] each, which a run with
+--attempt adds to and every other run carries over.
 """
 
 from __future__ import annotations
 
+import argparse
+import json
 import math
 import subprocess
 import sys
@@ -25,6 +30,7 @@ from benches.spice import ROOT
 
 COUPLING = ROOT / "data" / "coupling.toml"
 SIZING = ROOT / "data" / "sizing.toml"
+SIZER = ROOT / "data" / "sizer.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 COMMAND = "python -m benches.design.coupling"
 SIGNOFF = ("signoff",)
@@ -111,18 +117,22 @@ def extract(
     command: Sequence[str] = SIGNOFF,
     folder: Path = EXTRACTED,
     time_out_s: float = TIME_OUT_S,
+    config: str = CONFIG,
+    root: Path = ROOT,
 ) -> dict[str, Path]:
-    """Runs `signoff extract` on `cells` and returns the netlist it wrote for each."""
+    """Runs `signoff extract` on `cells` from `root` and returns the netlist it wrote for each."""
     paths = {cell: folder / f"{cell}.spice" for cell in cells}
 
     # Remove the old netlists first, so that a run that writes nothing is never read from a stale file.
     for path in paths.values():
         path.unlink(missing_ok=True)
 
-    line = [*command, "extract", CONFIG, *cells]
+    line = [*command, "extract", config, *cells]
+    if folder != EXTRACTED:
+        line += ["--to", str(folder)]
     shown = " ".join(line)
     try:
-        finished = subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=time_out_s)
+        finished = subprocess.run(line, cwd=root, capture_output=True, text=True, timeout=time_out_s)
     except FileNotFoundError as error:
         raise CouplingError(f"{command[0]} is missing; the project's sign-off tool extracts the cells") from error
     except subprocess.TimeoutExpired as error:
@@ -241,36 +251,46 @@ def coupling_ff(extracted: Extracted, first: str, second: str) -> float:
 
 # Held output
 
+def positive(path: Path, table: str, keys: Sequence[str], what: str, kind: str) -> list[float]:
+    """The positive numbers under `keys` of [table] in the TOML file `path`, which is
+    `what` for the messages, each of them a `kind`."""
+    try:
+        found = tomllib.loads(path.read_text())[table]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CouplingError(f"cannot read {what} {path}: {error}") from error
+    except KeyError:
+        raise CouplingError(f"{path} has no [{table}]") from None
+
+    numbers = []
+    for key in keys:
+        number = found.get(key)
+        if isinstance(number, bool) or not isinstance(number, (int, float)) or not number > 0.0:
+            raise CouplingError(f"{path}: [{table}] {key} = {number!r} is not a positive {kind}")
+        numbers.append(float(number))
+    return numbers
+
+
 def stage2_load_ff(path: Path = SIZING) -> tuple[float, float]:
     """C2 and the decoder's load on a held output, fF, from the sizing."""
-    try:
-        stage2 = tomllib.loads(path.read_text())["stage2"]
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CouplingError(f"cannot read the sizing {path}: {error}") from error
-    except KeyError:
-        raise CouplingError(f"{path} has no [stage2]") from None
-
-    load = []
-    for key in ("c2_ff", "load_ff"):
-        number = stage2.get(key)
-        if isinstance(number, bool) or not isinstance(number, (int, float)) or not number > 0.0:
-            raise CouplingError(f"{path}: [stage2] {key} = {number!r} is not a positive capacitance")
-        load.append(float(number))
-    return load[0], load[1]
+    c2_ff, load_ff = positive(path, "stage2", ("c2_ff", "load_ff"), "the sizing", "capacitance")
+    return c2_ff, load_ff
 
 
 def stage1_hold_ff(path: Path = SIZING) -> float:
     """C1 on the stage-1 hold node, fF, from the sizing."""
-    try:
-        hold = tomllib.loads(path.read_text())["hold"]
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CouplingError(f"cannot read the sizing {path}: {error}") from error
-    except KeyError:
-        raise CouplingError(f"{path} has no [hold]") from None
-    number = hold.get("c1_ff")
-    if isinstance(number, bool) or not isinstance(number, (int, float)) or not number > 0.0:
-        raise CouplingError(f"{path}: [hold] c1_ff = {number!r} is not a positive capacitance")
-    return float(number)
+    return positive(path, "hold", ("c1_ff",), "the sizing", "capacitance")[0]
+
+
+def feedthrough_budget_mv(path: Path = SIZER) -> float:
+    """The part of the droop row that the sizer holds back for coupling onto a held node, mV."""
+    return positive(path, "droop", ("feedthrough_mv",), "the sizer's settings", "step")[0]
+
+
+def within(step: float, budget_mv: float) -> bool:
+    """A step within the budget. A step that is no number is refused rather than judged."""
+    if not math.isfinite(step):
+        raise CouplingError(f"a step of {step!r} mV cannot be judged")
+    return step <= budget_mv
 
 
 def input_step_mv(coupling: float, c1_ff: float, span_v: float = SPAN_V) -> float:
@@ -302,6 +322,11 @@ CHANNELS = 8
 STAGE1 = ("h1s", "h1r")
 STAGE2 = ("outs", "outr")
 
+# The reference follower's output stays put while vref does, so it moves no held node. Its
+# couplings to the stage-2 nodes are read all the same, so that a layout change that moves
+# coupling from f1s onto f1r is seen.
+STILL = ("f1r",)
+
 
 @dataclass(frozen=True)
 class Kind:
@@ -309,6 +334,10 @@ class Kind:
     held: str
     # "own" or "other" channel of the held node, and None for vin
     channel: str | None
+
+    @property
+    def moves(self) -> bool:
+        return self.moving not in STILL
 
     def describe(self) -> str:
         if self.channel is None:
@@ -346,12 +375,12 @@ def hold_step_mv(coupling: float, hold_ff: float, move_v: float = MOVE_V) -> flo
     return move_v * coupling / (hold_ff + coupling) * 1e3
 
 
-def moving_nets(held: str, channel: int, channels: int) -> list[tuple[Kind, str]]:
-    """The nets that end a hold of held[channel] at another level than they started.
-    f1s[j] and h1s[j] move when channel j samples, and vin moves throughout. A stage-1
-    node holds from one sample of its own channel to the next, so the nets of its own
-    channel do not count against it. A stage-2 node holds through the samples of every
-    channel, its own included."""
+def paired_nets(held: str, channel: int, channels: int) -> list[tuple[Kind, str]]:
+    """The nets that end a hold of held[channel] at another level than they started, and
+    for a stage-2 node the still f1r of every channel. f1s[j] and h1s[j] move when channel
+    j samples, and vin moves throughout. A stage-1 node holds from one sample of its own
+    channel to the next, so the nets of its own channel do not count against it. A stage-2
+    node holds through the samples of every channel, its own included."""
     found = []
     for moving in ("f1s", "h1s"):
         for other in range(channels):
@@ -360,6 +389,10 @@ def moving_nets(held: str, channel: int, channels: int) -> list[tuple[Kind, str]
             kind = Kind(moving, held, "own" if other == channel else "other")
             found.append((kind, f"{moving}[{other}]"))
     found.append((Kind("vin", held, None), "vin"))
+    if held in STAGE2:
+        for still in STILL:
+            for other in range(channels):
+                found.append((Kind(still, held, "own" if other == channel else "other"), f"{still}[{other}]"))
     return found
 
 
@@ -374,7 +407,7 @@ def array_couplings(
         (kind, moving, f"{held}[{channel}]")
         for held in STAGE1 + STAGE2
         for channel in range(channels)
-        for kind, moving in moving_nets(held, channel, channels)
+        for kind, moving in paired_nets(held, channel, channels)
     ]
 
     # Labels present
@@ -417,6 +450,28 @@ def largest_f1s(pairs: Sequence[Pair]) -> Largest:
     return largest([pair for pair in pairs if pair.kind.moving == "f1s"])
 
 
+@dataclass(frozen=True)
+class NodeTotal:
+    held: str
+    # Nets that move while the node holds, and the sum of the steps they leave on it
+    pairs: int
+    step_mv: float
+
+
+def worst_node(pairs: Sequence[Pair], stage: Sequence[str]) -> NodeTotal:
+    """The held node of `stage` with the largest sum of steps from the nets that move while
+    it holds, each taken as a full move in the same direction, with the first of equal
+    sums. The still f1r is left out."""
+    totals: dict[str, list[float]] = {}
+    for pair in pairs:
+        if pair.kind.moves and pair.kind.held in stage:
+            totals.setdefault(pair.held, []).append(pair.step_mv)
+    if not totals:
+        raise CouplingError(f"no pair has a held node of {', '.join(stage)}")
+    node = max(totals, key=lambda held: sum(totals[held]))
+    return NodeTotal(node, len(totals[node]), sum(totals[node]))
+
+
 # Run
 
 def couplings(
@@ -443,6 +498,139 @@ def collect() -> tuple[list[Coupling], list[InputCoupling], ArrayCoupling, dict[
     return couplings(netlists, c2_ff, load_ff), input_couplings(netlists, c1_ff), array, loads
 
 
+# Judgement against the budget
+
+@dataclass(frozen=True)
+class Judged:
+    # The entry's name in the file and in its pending row miss:coupling:KEY
+    key: str
+    step_mv: float
+    within: bool
+
+
+def judged(
+    found: Sequence[Coupling],
+    inputs: Sequence[InputCoupling],
+    array: ArrayCoupling | None,
+    budget_mv: float,
+) -> dict[str, Judged]:
+    """Every step that the droop row's coupling share must hold: each cell's step on a held
+    output, each input rail's on its hold node, and the worst node of each stage in the
+    array with the steps of every net that moves while it holds."""
+    entries = [
+        (f"{coupling.cell}_feedthrough", coupling.step_mv) for coupling in found if coupling.step_mv is not None
+    ]
+    entries += [(f"{entry.input.cell}_input", entry.step_mv) for entry in inputs]
+    if array is not None:
+        for name, stage in (("stage1", STAGE1), ("stage2", STAGE2)):
+            entries.append((f"array_{name}_node", worst_node(array.pairs, stage).step_mv))
+    return {key: Judged(key, step, within(step, budget_mv)) for key, step in entries}
+
+
+# Record of the layouts tried
+
+@dataclass(frozen=True)
+class Piece:
+    first: str
+    second: str
+    coupling_ff: float
+
+
+@dataclass(frozen=True)
+class Attempt:
+    change: str
+    hold_cell_ff: float
+    array_ff: float
+    stage2_node_mv: float
+    within_budget: bool
+    pieces: tuple[Piece, ...] = ()
+
+
+def attempt_of(
+    change: str,
+    found: Sequence[Coupling],
+    array: ArrayCoupling,
+    judgements: dict[str, Judged],
+    pieces: Sequence[Piece] = (),
+) -> Attempt:
+    """The figures of the layout just extracted, as one attempt of the record."""
+    [hold_cell] = [coupling for coupling in found if coupling.cell == "hold_cell"]
+    own = largest_by_kind(array.pairs)[Kind("f1s", "outs", "own")]
+    keys = ("hold_cell_feedthrough", "array_stage2_node")
+    return Attempt(
+        change,
+        hold_cell.coupling_ff,
+        own.coupling_ff,
+        judgements["array_stage2_node"].step_mv,
+        all(judgements[key].within for key in keys),
+        tuple(pieces),
+    )
+
+
+def _number(entry: dict, key: str, place: str) -> float:
+    number = entry.get(key)
+    if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+        raise CouplingError(f"{place}: {key} = {number!r} is not a number")
+    return float(number)
+
+
+def read_attempts(path: Path = COUPLING) -> tuple[Attempt, ...]:
+    """The attempts already recorded in `path`, none where the file does not exist yet."""
+    if not path.exists():
+        return ()
+    try:
+        entries = tomllib.loads(path.read_text()).get("attempt", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CouplingError(f"cannot carry over the attempts of {path}: {error}") from error
+
+    attempts = []
+    for number, entry in enumerate(entries, 1):
+        place = f"{path}, attempt {number}"
+        change, within_budget = entry.get("change"), entry.get("within_budget")
+        if not isinstance(change, str) or not change.strip():
+            raise CouplingError(f"{place}: change = {change!r} does not say what was changed")
+        if not isinstance(within_budget, bool):
+            raise CouplingError(f"{place}: within_budget = {within_budget!r} is not true or false")
+        pieces = []
+        for piece in entry.get("piece", []):
+            first, second = piece.get("first"), piece.get("second")
+            if not isinstance(first, str) or not isinstance(second, str):
+                raise CouplingError(f"{place}: a piece without its two nets")
+            pieces.append(Piece(first, second, _number(piece, "coupling_ff", place)))
+        attempts.append(
+            Attempt(
+                change,
+                _number(entry, "hold_cell_ff", place),
+                _number(entry, "array_ff", place),
+                _number(entry, "stage2_node_mv", place),
+                within_budget,
+                tuple(pieces),
+            )
+        )
+    return tuple(attempts)
+
+
+def attempt_lines(attempt: Attempt) -> list[str]:
+    lines = [
+        "",
+        "[[attempt]]",
+        f"change = {json.dumps(attempt.change)}",
+        f"hold_cell_ff = {value(attempt.hold_cell_ff)}",
+        f"array_ff = {value(attempt.array_ff)}",
+        f"stage2_node_mv = {value(attempt.stage2_node_mv)}",
+        f"within_budget = {str(attempt.within_budget).lower()}",
+    ]
+    for piece in attempt.pieces:
+        lines += [
+            "",
+            "[[attempt.piece]]",
+            f'first = "{piece.first}"',
+            f'second = "{piece.second}"',
+            f"coupling_ff = {value(piece.coupling_ff)}",
+        ]
+    return lines
+
+
 def toml_text(
     found: list[Coupling],
     c2_ff: float,
@@ -451,8 +639,11 @@ def toml_text(
     inputs: Sequence[InputCoupling] = (),
     c1_ff: float | None = None,
     array: ArrayCoupling | None = None,
+    budget_mv: float | None = None,
+    attempts: Sequence[Attempt] = (),
 ) -> str:
     extracted = [cell.name for cell in cells] + ([ARRAY] if array is not None else [])
+    judgements = judged(found, inputs, array, budget_mv) if budget_mv is not None else {}
     lines = [
         f"# Generated by `{COMMAND}`. Do not edit.",
         "# Coupling from the stage-1 signal follower output f1s to each held node in the same",
@@ -465,6 +656,13 @@ def toml_text(
         "# of a stage-1 input rail to its hold node, and its step_mv the step of the hold node",
         f"# for a {SPAN_V:g} V move of the rail, {SPAN_V:g} V x C / (C1 + C).",
     ]
+    if judgements:
+        lines += [
+            "#",
+            "# Each step is judged against budget_mv, the share of the droop row that",
+            "# data/sizer.toml holds back for coupling, and a step over it is a row",
+            "# miss:coupling:KEY of signoff/pending.",
+        ]
     if array is not None:
         lines += [
             "#",
@@ -473,12 +671,26 @@ def toml_text(
             "# started. f1s[j] and h1s[j] move when channel j samples, and vin moves throughout.",
             "# A stage-1 node holds from one sample of its own channel to the next, so only the",
             "# other channels count against it. A stage-2 node holds through the samples of every",
-            "# channel, its own included. A pair with no wiring capacitor counts as zero. Each",
-            "# [[array.kind]] gives the number of pairs of one kind, their largest coupling in fF,",
-            f"# and the step it leaves for a {MOVE_V:g} V move, {MOVE_V:g} V x C / (Chold + C), with C1 as",
-            "# Chold for h1s and h1r and C2 + load for outs and outr. found lists each [moving,",
-            "# held] pair at the largest, and is empty where no pair of the kind has a wiring",
-            "# capacitor. [array.largest_f1s] is the largest coupling from any f1s to any held node.",
+            "# channel, its own included, and is also paired with f1r[j], which stays put but is",
+            "# read so that coupling moved onto it is seen. A pair with no wiring capacitor counts",
+            "# as zero. Each [[array.kind]] gives the number of pairs of one kind, their largest",
+            f"# coupling in fF, and the step it leaves for a {MOVE_V:g} V move, {MOVE_V:g} V x C / (Chold + C),",
+            "# with C1 as Chold for h1s and h1r and C2 + load for outs and outr. found lists each",
+            "# [moving, held] pair at the largest, and is empty where no pair of the kind has a",
+            "# wiring capacitor. [array.largest_f1s] is the largest coupling from any f1s to any",
+            "# held node. [array.stage1_node] and [array.stage2_node] are the held nodes of each",
+            "# stage with the largest sum of steps from the nets that move while they hold, each",
+            "# taken as a full move in the same direction.",
+        ]
+    if attempts:
+        lines += [
+            "#",
+            "# Each [[attempt]] is a layout of the hold cell that was tried, with the coupling",
+            "# from f1s to outs in hold_cell and in the array and the array's stage-2 node total",
+            "# as they were extracted then. A run with --attempt adds the layout just built, and",
+            "# every other run carries the record over unchanged. [[attempt.piece]] splits the",
+            "# coupling between the pieces of the two nets that `python -m benches.design.pieces`",
+            "# parts them into.",
         ]
     lines += [
         "",
@@ -490,6 +702,14 @@ def toml_text(
     ]
     if c1_ff is not None:
         lines.append(f"c1_ff = {value(c1_ff)}")
+    if budget_mv is not None:
+        lines.append(f"budget_mv = {value(budget_mv)}")
+
+    def judgement(key: str) -> list[str]:
+        if key not in judgements:
+            return []
+        return [f'key = "{key}"', f"within_budget = {str(judgements[key].within).lower()}"]
+
     for cell in cells:
         lines += ["", "[[cell]]", f'name = "{cell.name}"', f'f1s = "{cell.f1s}"']
         for coupling in found:
@@ -504,6 +724,7 @@ def toml_text(
             ]
             if coupling.step_mv is not None:
                 lines.append(f"step_mv = {value(coupling.step_mv)}")
+                lines += judgement(f"{coupling.cell}_feedthrough")
     for entry in inputs:
         lines += [
             "",
@@ -514,15 +735,28 @@ def toml_text(
             f'node = "{entry.input.node}"',
             f"coupling_ff = {value(entry.coupling_ff)}",
             f"step_mv = {value(entry.step_mv)}",
+            *judgement(f"{entry.input.cell}_input"),
         ]
     if array is not None:
         lines += ["", "[array]", f'cell = "{ARRAY}"', f"channels = {array.channels}"]
-        for kind, found in largest_by_kind(array.pairs).items():
+        for kind, found_kind in largest_by_kind(array.pairs).items():
             lines += ["", "[[array.kind]]", f'moving = "{kind.moving}"', f'held = "{kind.held}"']
             if kind.channel is not None:
                 lines.append(f'channel = "{kind.channel}"')
-            lines += largest_lines(found)
+            lines += largest_lines(found_kind)
         lines += ["", "[array.largest_f1s]", *largest_lines(largest_f1s(array.pairs))]
+        for name, stage in (("stage1", STAGE1), ("stage2", STAGE2)):
+            node = worst_node(array.pairs, stage)
+            lines += [
+                "",
+                f"[array.{name}_node]",
+                f'held = "{node.held}"',
+                f"pairs = {node.pairs}",
+                f"step_mv = {value(node.step_mv)}",
+                *judgement(f"array_{name}_node"),
+            ]
+    for attempt in attempts:
+        lines += attempt_lines(attempt)
     lines.append("")
     return "\n".join(lines)
 
@@ -545,14 +779,56 @@ def largest_text(found: Largest) -> str:
     return f"{found.coupling_ff:.4f} fF, {found.step_mv:.3f} mV, at {where} (largest of {found.pairs} pairs)"
 
 
-def main() -> int:
+def arguments(given: list[str] | None = None) -> argparse.Namespace:
+    parser = argparse.ArgumentParser(
+        prog=COMMAND,
+        description="Extracts the cells and the array and writes their coupling onto the held nodes to "
+        "data/coupling.toml.",
+    )
+    parser.add_argument(
+        "--attempt", metavar="CHANGE", help="record the layout just built as an attempt, with what was changed"
+    )
+    parser.add_argument(
+        "--pieces", metavar="PLAN", type=Path, help="split the attempt's coupling with a plan of benches.design.pieces"
+    )
+    parsed = parser.parse_args(given)
+    if parsed.pieces is not None and parsed.attempt is None:
+        parser.error("--pieces splits an attempt, so it needs --attempt")
+    if parsed.attempt is not None and not parsed.attempt.strip():
+        parser.error("--attempt needs the change that was made")
+    return parsed
+
+
+def main(given: list[str] | None = None) -> int:
+    options = arguments(given)
     try:
+        attempts = read_attempts()
         found, inputs, array, loads = collect()
+        budget_mv = feedthrough_budget_mv()
+        judgements = judged(found, inputs, array, budget_mv)
+        if options.attempt is not None:
+            pieces = ()
+            if options.pieces is not None:
+                from benches.design import pieces as split
+
+                pieces = split.split(options.pieces)
+            attempts += (attempt_of(options.attempt, found, array, judgements, pieces),)
     except CouplingError as error:
         print(f"benches.design.coupling: {error}", file=sys.stderr)
         return 1
     c2_ff, load_ff = loads["c2_ff"], loads["load_ff"]
-    COUPLING.write_text(toml_text(found, c2_ff, load_ff, inputs=inputs, c1_ff=loads["c1_ff"], array=array))
+    COUPLING.write_text(
+        toml_text(
+            found,
+            c2_ff,
+            load_ff,
+            inputs=inputs,
+            c1_ff=loads["c1_ff"],
+            array=array,
+            budget_mv=budget_mv,
+            attempts=attempts,
+        )
+    )
 
     for coupling in found:
         step = "" if coupling.step_mv is None else f", {coupling.step_mv:.3f} mV on a held output"
@@ -568,7 +844,14 @@ def main() -> int:
     for kind, largest_found in largest_by_kind(array.pairs).items():
         print(f"{ARRAY}, {kind.describe()}: {largest_text(largest_found)}")
     print(f"{ARRAY}, f1s to any held node: {largest_text(largest_f1s(array.pairs))}")
+    for name, stage in (("stage-1", STAGE1), ("stage-2", STAGE2)):
+        node = worst_node(array.pairs, stage)
+        print(f"{ARRAY}, worst {name} node: {node.held}, {node.step_mv:.3f} mV from {node.pairs} moving nets")
     print(f"C1 {loads['c1_ff']:g} fF, C2 {c2_ff:g} fF and load {load_ff:g} fF; wrote {COUPLING.relative_to(ROOT)}")
+
+    for entry in judgements.values():
+        verdict = "within" if entry.within else "over"
+        print(f"{entry.key}: {entry.step_mv:.3f} mV, {verdict} the budget of {budget_mv:g} mV")
     return 0
 
 

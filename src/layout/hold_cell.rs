@@ -2,14 +2,16 @@
 //! by `xferb`, and its compensation dummy gated by `xfer`, in one well on `vdd`. The
 //! signal lane brings `in` up from below and takes the hold node on to the row above. C2
 //! lies to the left of the lane, and the dummy and then the switch to the right, so that
-//! the switch's input is reached from its far side, away from everything of the hold node
-//! (review F2).
+//! the switch's input is reached from its far side, away from everything of the hold node.
+//! The hold node rises at the lane itself, on the dummy's side away from the switch, and
+//! a wall on `vss` runs between the switch's two terminals and down the input's side, so
+//! that `f1s` reaches the held `outs` through as little wiring as we can draw (review F2).
 
 use super::blocks::{
     self, bar_between, drop_to, gate_to_rail, lane, pad_on, plate_exit, plate_ties, riser, row_base, strap_between,
     top_rails, well_around, Footprint, Frame, EDGE, GATE_RISE, LANE_CLEARANCE, TIE_HEIGHT,
 };
-use super::primitives::{self, mos, round_up, tie, via_stack, Polarity};
+use super::primitives::{self, mos, round_down, round_up, tie, via_stack, Mos, Polarity};
 use super::{Cell, Rect};
 use crate::kit::{Kit, Layer};
 use crate::sizing::Sizing;
@@ -19,8 +21,8 @@ pub const NAME: &str = "hold_cell";
 /// Ports in the order of the netlist's subcircuit.
 pub const PORTS: [&str; 6] = ["vdd", "vss", "in", "xfer", "xferb", "hold"];
 
-/// Space between the dummy and the switch, wide enough for the hold riser between their
-/// gate risers and for the pSD spacing between their implants.
+/// Space between the dummy and the switch, wide enough for the pSD spacing between their
+/// implants and the via pads of their gate risers.
 const PAIR_GAP: i64 = 900;
 /// Space from the signal lane to the dummy's Activ, which keeps the exit stack above the
 /// lane clear of the dummy's gate riser.
@@ -42,7 +44,6 @@ pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) 
     let grid = kit.grid_nm();
     let base = row_base(kit);
     let (row, strap_y, strap) = (base.row, base.strap_y, base.strap);
-    let track_width = kit.nm("Mn.a");
     if let Some(frame) = frame {
         if frame.signal_lane != signal_lane {
             return Err("the hold cell's lane is not the column's signal lane".to_string());
@@ -140,23 +141,21 @@ pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) 
         Rect::new(dummy.right.x0, joined_y.0, switch.left.x1, joined_y.1),
     );
     strap_between(&mut cell, dummy.left, dummy.right, strap_y, strap);
-    let riser_x = round_up((dummy.activ.x1 + switch.activ.x0) / 2, grid);
-    let riser_from = (joined_y.0 + joined_y.1) / 2;
-    via_stack(&mut cell, kit, riser_x, riser_from, Layer::Metal1, Layer::Metal2);
-    let riser_top = via_stack(&mut cell, kit, riser_x, hold_y, Layer::Metal2, Layer::Metal3);
-    cell.add(
-        Layer::Metal2,
-        Rect::new(riser_x - track_width / 2, riser_from, riser_x + track_width / 2, hold_y),
-    );
 
-    // hold: over to the exit stack under the lane, which takes the top plate and the
-    // route to the row above
-    let exit_stack = plate_exit(&mut cell, kit, &capacitor, signal_lane, hold_y);
-    bar_between(
-        &mut cell,
-        pad_on(&riser_top, Layer::Metal3),
-        pad_on(&exit_stack, Layer::Metal3),
+    // hold: from the dummy's far side along the row to the lane, and up a stack there that
+    // takes the top plate and the route to the row above
+    let exit_pad = primitives::stack_pad(kit, Layer::Metal1, Layer::Metal1, Layer::Metal3);
+    let exit_x = signal_lane - exit_pad / 2;
+    cell.add(
+        Layer::Metal1,
+        Rect::new(exit_x, dummy.left.y0, dummy.left.x1, dummy.left.y1),
     );
+    cell.add(
+        Layer::Metal1,
+        Rect::new(exit_x, dummy.left.y0, exit_x + exit_pad, hold_y),
+    );
+    via_stack(&mut cell, kit, signal_lane, hold_y, Layer::Metal1, Layer::Metal3);
+    let exit_stack = plate_exit(&mut cell, kit, &capacitor, signal_lane, hold_y);
     let out_lane = lane(
         &mut cell,
         kit,
@@ -164,7 +163,15 @@ pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) 
         pad_on(&exit_stack, Layer::Metal4).y0,
         height,
     );
-    cell.label(Layer::Metal3, "hold", riser_x, hold_y);
+    cell.label(Layer::Metal3, "hold", signal_lane, hold_y);
+
+    // vss wall between the switch's terminals and down the input's side to the vss rail,
+    // a stack on the lane between the input and the hold node, and Metal5 over the input
+    shield(&mut cell, kit, &switch, signal_lane, rail_y("vss"))?;
+    cell.add(
+        Layer::Metal5,
+        Rect::new(capacitor.bottom.x1, capacitor.bottom.y0, in_pad.x1, base.vss.y1),
+    );
 
     // gates and the well tie up to their rails
     gate_to_rail(&mut cell, kit, switch.gate_pad, rail_y("xferb"));
@@ -212,4 +219,125 @@ pub fn draw(kit: &Kit, sizing: &Sizing, signal_lane: i64, frame: Option<Frame>) 
             oxide: Some(oxide),
         },
     ))
+}
+
+/// Draws the `vss` shield of the input: a Metal1 wall over the switch's gate between its
+/// two terminals, running down the input's side to a strip on the vss rail, and a stack
+/// from Metal1 to Metal5 on the rail at the lane, which parts the input's piece of the
+/// lane from the hold node's. The strip also lies between the input's run along the
+/// bottom band and the row, and the stack ties the Metal5 cover over that run.
+fn shield(cell: &mut Cell, kit: &Kit, switch: &Mos, lane_x: i64, vss_y: i64) -> Result<(), String> {
+    let grid = kit.grid_nm();
+    let (width, space) = (kit.nm("M1.a"), kit.nm("M1.b"));
+    let centre = round_down((switch.gate.x0 + switch.gate.x1) / 2, grid);
+    let (x0, x1) = (centre - width / 2, centre - width / 2 + width);
+    if x0 - switch.left.x1 < space || switch.right.x0 - x1 < space {
+        return Err("the switch's terminals leave no room for the vss wall between them".to_string());
+    }
+    let top = switch.gate_pad.y0 - space;
+    if top < switch.left.y1.max(switch.right.y1) {
+        return Err("the vss wall does not reach the top of the switch's terminals".to_string());
+    }
+
+    let strap = blocks::strap_height(kit);
+    let stack_pad = primitives::stack_pad(kit, Layer::Metal1, Layer::Metal1, Layer::Metal5);
+    let strip = Rect::new(lane_x - stack_pad / 2, vss_y - strap / 2, x1, vss_y - strap / 2 + strap);
+    cell.add(Layer::Metal1, strip);
+    cell.add(Layer::Metal1, Rect::new(x0, strip.y0, x1, top));
+    via_stack(cell, kit, lane_x, vss_y, Layer::Metal1, Layer::Metal5);
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::KIT_NAME;
+
+    fn sizing(path: &str) -> Sizing {
+        let text = std::fs::read_to_string(format!("{}/{path}", env!("CARGO_MANIFEST_DIR"))).unwrap();
+        toml::from_str(&text).unwrap()
+    }
+
+    fn drawn(kit: &Kit, sizing: &Sizing) -> Cell {
+        let (left, _) = lane_room(kit, sizing).unwrap();
+        draw(kit, sizing, left, None).unwrap().0
+    }
+
+    /// The upright Metal1 wall, the only Metal1 of least width taller than a micron.
+    fn wall(kit: &Kit, cell: &Cell) -> Rect {
+        let walls: Vec<&Rect> = cell
+            .on(Layer::Metal1)
+            .filter(|r| r.width() == kit.nm("M1.a") && r.height() > 1000)
+            .collect();
+        assert_eq!(walls.len(), 1, "{walls:?}");
+        *walls[0]
+    }
+
+    #[test]
+    fn the_vss_wall_parts_the_switch_terminals_and_reaches_the_vss_rail() {
+        let kit = Kit::from_env(KIT_NAME).unwrap();
+        for path in ["data/sizing.toml", "data/starting_sizing.toml"] {
+            let sizes = sizing(path);
+            let cell = drawn(&kit, &sizes);
+            let wall = wall(&kit, &cell);
+
+            // a source or drain contact on either side of the wall, within the switch's reach
+            let row = row_base(&kit).row;
+            let top = row + sizes.stage2_switch().w;
+            let contacts: Vec<&Rect> = cell
+                .on(Layer::Cont)
+                .filter(|c| c.y0 >= row && c.y1 <= top && (c.centre().0 - wall.centre().0).abs() < 700)
+                .collect();
+            assert!(
+                contacts.iter().any(|c| c.x1 < wall.x0),
+                "{path}: no terminal left of the wall"
+            );
+            assert!(
+                contacts.iter().any(|c| c.x0 > wall.x1),
+                "{path}: no terminal right of the wall"
+            );
+            for contact in &contacts {
+                assert!(
+                    wall.y0 < contact.y0 && wall.y1 >= contact.y1 + kit.nm("M1.c1"),
+                    "{path}"
+                );
+            }
+
+            // the wall stands on the strip along the vss rail
+            let vss_y = row_base(&kit).vss.centre();
+            assert!(
+                cell.on(Layer::Metal1)
+                    .any(|r| r.centre().1 == vss_y && r.overlaps(&wall) && r.x0 < wall.x0),
+                "{path}: the wall is not tied to the vss strip"
+            );
+        }
+    }
+
+    #[test]
+    fn the_input_run_lies_under_metal5_on_vss() {
+        let kit = Kit::from_env(KIT_NAME).unwrap();
+        let cell = drawn(&kit, &sizing("data/sizing.toml"));
+        let base = row_base(&kit);
+        let run = cell
+            .on(Layer::Metal3)
+            .filter(|r| r.y1 <= base.vss.y0)
+            .max_by_key(|r| r.width())
+            .copied()
+            .expect("the input's run along the bottom band");
+        assert!(
+            cell.on(Layer::Metal5)
+                .any(|r| r.x0 <= run.x0 && r.x1 >= run.x1 && r.y0 <= base.signal.0 && r.y1 >= base.vss.y1),
+            "no Metal5 covers the input's run {run:?} up to the vss rail"
+        );
+    }
+
+    #[test]
+    fn a_switch_too_short_for_the_wall_is_refused() {
+        let kit = Kit::from_env(KIT_NAME).unwrap();
+        let mut short = sizing("data/sizing.toml");
+        short.stage2.switch_l = 0.35;
+        let (left, _) = lane_room(&kit, &short).unwrap_or((20_000, 0));
+        let error = draw(&kit, &short, left, None).unwrap_err();
+        assert!(error.contains("no room for the vss wall"), "{error}");
+    }
 }

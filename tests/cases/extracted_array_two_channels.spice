@@ -52,4 +52,8 @@ Cw22 f1s[0] vdd 1e-15
 Cw23 h1s[1] vss 3.7e-15
 Cw24 outs[1] vss 4.1e-15
 Cw25 vin vss 8e-15
+Cw26 f1r[0] outr[0] 4e-17
+Cw27 outr[1] f1r[1] 3e-17
+Cw28 f1r[1] outs[1] 1.2e-17
+Cw29 f1r[1] outr[0] 7e-18
 .ends sampler_array

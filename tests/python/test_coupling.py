@@ -203,12 +203,19 @@ ARRAY_LARGEST = {
     ("h1s", "outr", "own"): (0.0, set()),
     ("h1s", "outr", "other"): (0.0, set()),
     ("vin", "outr", None): (0.0, set()),
+    ("f1r", "outs", "own"): (0.012, {("f1r[1]", "outs[1]")}),
+    ("f1r", "outs", "other"): (0.0, set()),
+    ("f1r", "outr", "own"): (0.04, {("f1r[0]", "outr[0]")}),
+    ("f1r", "outr", "other"): (0.007, {("f1r[1]", "outr[0]")}),
 }
 
 # Hand calculations: 0.8 V x 0.05 fF / (80 + 20 + 0.05) fF on outs[0],
 # and 0.8 V x 0.08 fF / (300 + 0.08) fF on h1r[1]
 HAND_OUTS_STEP_MV = 0.399800
 HAND_H1R_STEP_MV = 0.213276
+
+# 0.8 V x 0.007 fF / (80 + 20 + 0.007) fF on outr[0]
+HAND_F1R_STEP_MV = 0.0559961
 
 
 def swap_channels(text):
@@ -304,7 +311,7 @@ def test_written_array_reads_back(array):
     assert "`signoff extract signoff/sampler.toml sampler_array`" in text
 
     written = tomllib.loads(text)["array"]
-    assert (written["cell"], written["channels"], len(written["kind"])) == ("sampler_array", 2, 16)
+    assert (written["cell"], written["channels"], len(written["kind"])) == ("sampler_array", 2, 20)
     assert written["kind"][6] == {
         "moving": "f1s",
         "held": "outs",
@@ -314,9 +321,207 @@ def test_written_array_reads_back(array):
         "step_mv": HAND_OUTS_STEP_MV,
         "found": [["f1s[0]", "outs[0]"]],
     }
-    assert written["kind"][-1] == {
+    assert written["kind"][-3] == {
         "moving": "vin", "held": "outr", "pairs": 2, "coupling_ff": 0.0, "step_mv": 0.0, "found": []
+    }
+    assert written["kind"][-1] == {
+        "moving": "f1r",
+        "held": "outr",
+        "channel": "other",
+        "pairs": 2,
+        "coupling_ff": 0.007,
+        "step_mv": HAND_F1R_STEP_MV,
+        "found": [["f1r[1]", "outr[0]"]],
     }
     assert written["largest_f1s"] == {
         "pairs": 12, "coupling_ff": 0.08, "step_mv": HAND_H1R_STEP_MV, "found": [["f1s[0]", "h1r[1]"]]
     }
+
+
+def test_array_without_any_f1s_label_fails():
+    text = re.sub(r"f1s\[(\d)\]", r"a_\1_f1#", ARRAY_CASE.read_text())
+    with pytest.raises(CouplingError, match=r"has no net f1s\[1\], f1s\[0\]$"):
+        array_couplings(text)
+
+
+def test_hold_cell_without_its_f1s_label_fails():
+    text = HOLD_CELL.read_text().replace(" in ", " a_1_2# ").replace(" in\n", " a_1_2#\n")
+    extracted = coupling.parse_extracted(text, "hold_cell", "a test netlist")
+    with pytest.raises(CouplingError, match="no port in"):
+        coupling.couplings({"hold_cell": extracted}, 80.0, 20.0, cells=coupling.CELLS[1:])
+
+
+# Worst node of each stage
+
+# Hand calculations from the case, each step 0.8 V x C / (Chold + C):
+#   outs[0]: f1s[0] 0.05 fF, f1s[1] 0.01 fF and h1s[0] 0.06 fF on 100 fF
+#   h1s[0]: f1s[1] 0.06 fF, h1s[1] 0.03 fF and vin 0.16 fF on 300 fF
+HAND_OUTS0_TOTAL_MV = 0.399800 + 0.079992 + 0.479712
+HAND_H1S0_TOTAL_MV = 0.159968 + 0.079992 + 0.426439
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["as written", "channels swapped"])
+def test_worst_node_of_each_stage_in_either_channel_order(swapped):
+    text = ARRAY_CASE.read_text()
+    rename = swap_channels if swapped else str
+    pairs = array_couplings(swap_channels(text) if swapped else text).pairs
+
+    stage2 = coupling.worst_node(pairs, coupling.STAGE2)
+    assert (stage2.held, stage2.pairs) == (rename("outs[0]"), 5)
+    assert stage2.step_mv == pytest.approx(HAND_OUTS0_TOTAL_MV, rel=1e-5)
+
+    stage1 = coupling.worst_node(pairs, coupling.STAGE1)
+    assert (stage1.held, stage1.pairs) == (rename("h1s[0]"), 3)
+    assert stage1.step_mv == pytest.approx(HAND_H1S0_TOTAL_MV, rel=1e-5)
+
+
+def test_the_still_f1r_adds_nothing_to_a_node(array):
+    # f1r[0] couples 0.04 fF onto outr[0], whose only moving net is f1s[1] at 0.015 fF
+    outr0 = [pair for pair in array.pairs if pair.held == "outr[0]" and pair.kind.moves and pair.coupling_ff > 0.0]
+    assert [(pair.moving, pair.coupling_ff) for pair in outr0] == [("f1s[1]", pytest.approx(0.015))]
+    assert Kind("f1r", "outr", "own") in coupling.largest_by_kind(array.pairs)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["larger first", "larger last"])
+def test_worst_node_of_unequal_totals_in_either_order(order):
+    kind = Kind("f1s", "outs", "other")
+    pairs = [
+        Pair(kind, "f1s[1]", "outs[0]", 0.02, 0.16),
+        Pair(kind, "f1s[2]", "outs[0]", 0.02, 0.16),
+        Pair(kind, "f1s[0]", "outs[1]", 0.03, 0.31),
+    ][::order]
+    found = coupling.worst_node(pairs, coupling.STAGE2)
+    assert (found.held, found.pairs, found.step_mv) == ("outs[0]", 2, pytest.approx(0.32))
+
+
+def test_worst_node_of_a_stage_without_pairs_fails():
+    pair = Pair(Kind("f1s", "outs", "own"), "f1s[0]", "outs[0]", 0.02, 0.16)
+    with pytest.raises(CouplingError, match="no pair has a held node of h1s, h1r"):
+        coupling.worst_node([pair], coupling.STAGE1)
+
+
+# Budget
+
+def test_the_budget_is_the_sizers_feedthrough_share():
+    assert coupling.feedthrough_budget_mv() == 0.3
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("[droop]\nfeedthrough_mv = 0.0\n", "not a positive step"),
+        ('[droop]\nfeedthrough_mv = "0.3"\n', "not a positive step"),
+        ("[droop]\nfeedthrough_mv = true\n", "not a positive step"),
+        ("[startup]\nframe_limit = 8\n", r"has no \[droop\]"),
+        ("[droop\nfeedthrough_mv = 0.3\n", "cannot read"),
+    ],
+)
+def test_an_unusable_budget_fails(tmp_path, text, message):
+    path = tmp_path / "sizer.toml"
+    path.write_text(text)
+    with pytest.raises(CouplingError, match=message):
+        coupling.feedthrough_budget_mv(path)
+
+
+@pytest.mark.parametrize("step, inside", [(0.2999, True), (0.3, True), (0.3001, False)])
+def test_a_step_just_either_side_of_the_budget(step, inside):
+    assert coupling.within(step, 0.3) is inside
+
+
+def test_a_step_that_is_no_number_is_not_judged():
+    with pytest.raises(CouplingError, match="cannot be judged"):
+        coupling.within(float("nan"), 0.3)
+
+
+@pytest.mark.parametrize("coupling_ff, inside", [(0.0375, True), (0.0376, False)])
+def test_hold_cell_just_either_side_of_the_budget(coupling_ff, inside):
+    # 0.8 V x 0.0375 fF / 100.0375 fF = 0.29989 mV and 0.8 V x 0.0376 fF / 100.0376 fF = 0.30069 mV
+    extracted = Extracted("hold_cell", "a test netlist", ("in", "hold"), (("in", "hold", coupling_ff * 1e-15),))
+    found = coupling.couplings({"hold_cell": extracted}, 80.0, 20.0, cells=coupling.CELLS[1:])
+    judgements = coupling.judged(found, [], None, 0.3)
+    assert list(judgements) == ["hold_cell_feedthrough"]
+    assert judgements["hold_cell_feedthrough"].within is inside
+
+
+def test_written_judgements_read_back(array):
+    entry = coupling.InputCoupling(coupling.INPUTS[0], 0.16, coupling.input_step_mv(0.16, 300.0))
+    text = coupling.toml_text([], 80.0, 20.0, cells=(), inputs=[entry], c1_ff=300.0, array=array, budget_mv=0.3)
+    data = tomllib.loads(text)
+    assert data["budget_mv"] == 0.3
+    assert (data["input"][0]["key"], data["input"][0]["within_budget"]) == ("sh_cell_input", False)
+    assert data["array"]["stage2_node"] == {
+        "held": "outs[0]",
+        "pairs": 5,
+        "step_mv": pytest.approx(HAND_OUTS0_TOTAL_MV, rel=1e-5),
+        "key": "array_stage2_node",
+        "within_budget": False,
+    }
+    assert data["array"]["stage1_node"]["key"] == "array_stage1_node"
+
+
+def test_every_step_over_the_budget_has_its_pending_row():
+    root = Path(__file__).resolve().parents[2]
+    data = tomllib.loads(coupling.COUPLING.read_text())
+    entries = [held for cell in data["cell"] for held in cell["held"]] + data["input"]
+    entries += [data["array"]["stage1_node"], data["array"]["stage2_node"]]
+    judged = [entry for entry in entries if "within_budget" in entry]
+    assert len(judged) == 4, "every step of the file is judged"
+    over = {f"miss:coupling:{entry['key']}" for entry in judged if not entry["within_budget"]}
+
+    pending = (root / "signoff" / "pending").read_text()
+    rows = {line.split()[0] for line in pending.splitlines() if line.startswith("miss:coupling:")}
+    assert over <= rows, f"signoff/pending lacks {sorted(over - rows)}"
+    assert rows <= over, f"signoff/pending keeps {sorted(rows - over)}, which data/coupling.toml meets"
+
+
+# Record of the layouts tried
+
+ATTEMPTS = (
+    coupling.Attempt("the first layout", 0.049, 0.050, 0.4, False, (coupling.Piece("in_switch", "hold_row", 0.035),)),
+    coupling.Attempt('a wall on "vss"', 0.0016, 0.0022, 0.018, True),
+)
+
+
+def test_attempts_are_carried_over(tmp_path):
+    path = tmp_path / "coupling.toml"
+    path.write_text(coupling.toml_text([], 80.0, 20.0, cells=(), attempts=ATTEMPTS))
+    assert coupling.read_attempts(path) == ATTEMPTS
+    assert coupling.read_attempts(tmp_path / "none.toml") == ()
+
+
+def test_an_attempt_takes_the_figures_of_the_layout_just_extracted(hold_cell, array):
+    found = coupling.couplings({"hold_cell": hold_cell}, 80.0, 20.0, cells=coupling.CELLS[1:])
+    judgements = coupling.judged(found, [], array, 0.3)
+    attempt = coupling.attempt_of("a change", found, array, judgements)
+    assert (attempt.hold_cell_ff, attempt.array_ff) == (pytest.approx(0.09), pytest.approx(0.05))
+    assert attempt.stage2_node_mv == pytest.approx(HAND_OUTS0_TOTAL_MV, rel=1e-5)
+    assert attempt.within_budget is False
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ('[[attempt]]\nhold_cell_ff = 0.1\narray_ff = 0.1\nstage2_node_mv = 0.1\nwithin_budget = true\n', "change"),
+        ('[[attempt]]\nchange = "x"\nhold_cell_ff = 0.1\narray_ff = 0.1\nstage2_node_mv = 0.1\nwithin_budget = 1\n', "within_budget"),
+        ('[[attempt]]\nchange = "x"\nhold_cell_ff = "0.1"\narray_ff = 0.1\nstage2_node_mv = 0.1\nwithin_budget = true\n', "hold_cell_ff"),
+        ('[[attempt]]\nchange = "x"\nhold_cell_ff = 0.1\narray_ff = 0.1\nwithin_budget = true\n', "stage2_node_mv"),
+        (
+            '[[attempt]]\nchange = "x"\nhold_cell_ff = 0.1\narray_ff = 0.1\nstage2_node_mv = 0.1\nwithin_budget = true\n'
+            '[[attempt.piece]]\nfirst = "in"\ncoupling_ff = 0.1\n',
+            "two nets",
+        ),
+        ('[[attempt]]\nchange = "x"\nhold_cell_ff = 0.1\n[[attempt\n', "cannot carry over"),
+    ],
+)
+def test_a_garbled_record_fails(tmp_path, text, message):
+    path = tmp_path / "coupling.toml"
+    path.write_text(text)
+    with pytest.raises(CouplingError, match=message):
+        coupling.read_attempts(path)
+
+
+@pytest.mark.parametrize("given", [["--pieces", "plan.toml"], ["--attempt", " "]])
+def test_a_split_without_its_attempt_or_an_empty_change_is_refused(given, capsys):
+    with pytest.raises(SystemExit):
+        coupling.arguments(given)
+    assert "--attempt" in capsys.readouterr().err

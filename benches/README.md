@@ -72,25 +72,45 @@ This runs `signoff extract signoff/sampler.toml sh_cell hold_cell sampler_array`
 
 It also gives the coupling of `sh_cell`'s input rail to its hold node h1s, with the step that a 0.8 V move of the rail leaves on C1, 0.8 V × C / (C1 + C). The rail moves over the span while the other channels are sampled, and `vref` in the reference cell stays put, so nothing cancels it.
 
-The mirrored `hold_cell` carries f1r on `in` and `sh_cell_ref` carries no f1s, so neither is read. Coupling through a net without a label is not counted. The figures are reported and not held to a limit here. The droop bench will account for them.
+The mirrored `hold_cell` carries f1r on `in` and `sh_cell_ref` carries no f1s, so neither is read as a cell. Coupling through a net without a label is not counted.
+
+#### Budget
+
+Every step is judged against `feedthrough_mv` of `[droop]` in `data/sizer.toml`, the 0.3 mV of the droop row that the sizer holds back for coupling. A step at the budget is within it. Each judged entry of `data/coupling.toml` carries its `key` and `within_budget`, and a step over the budget is the row `miss:coupling:KEY` of `signoff/pending`, which a test keeps in step with the file. The judged steps are the hold cell's (`hold_cell_feedthrough`), the input rail's (`sh_cell_input`) and the worst node of each stage in the array (`array_stage1_node`, `array_stage2_node`). The run still writes the file and ends with status 0 when a step is over, and prints each verdict.
 
 #### Array
 
 The cells alone cannot see coupling across cell edges or between the two cells of a pair (finding F6 of `doc/design_review.rst`). The bench therefore also reads the extracted `sampler_array`, whose internal nets carry the top cell's labels, and pairs every held node of every channel, `h1s[k]`, `h1r[k]`, `outs[k]` and `outr[k]`, with each net that ends its hold at another level than it started.
 
-| Moving net | Moves when | Counted against |
+| Net | Moves when | Paired with |
 | --- | --- | --- |
 | `f1s[j]` | channel j samples | stage-1 nodes of the other channels, stage-2 nodes of every channel |
 | `h1s[j]` | channel j samples | the same |
 | `vin` | throughout | every held node |
+| `f1r[j]` | never, while `vref` stays put | stage-2 nodes of every channel, read and not counted |
 
-A stage-1 node holds from one sample of its own channel to the next, so its own channel's nets stay put while it holds. That also leaves out `f1s[k]` against `h1s[k]`, the follower's own gate, which the cell figures give without a step. A stage-2 node holds through the samples of every channel, its own included. The selects pulse and return to their level, and the reference nets follow `vref`, which stays put, so neither is counted.
+A stage-1 node holds from one sample of its own channel to the next, so its own channel's nets stay put while it holds. That also leaves out `f1s[k]` against `h1s[k]`, the follower's own gate, which the cell figures give without a step. A stage-2 node holds through the samples of every channel, its own included. The selects pulse and return to their level, so they are not paired. `f1r[j]` is read against the stage-2 nodes because the mirrored hold cell draws `f1r` to `outr` as the other draws `f1s` to `outs`, and a change of layout that moved coupling from one pair to the other should be seen.
 
-Each pair gets its coupling and the step of the held node for a 0.8 V move, 0.8 V × C / (Chold + C), with C1 as Chold for `h1s` and `h1r` and C2 plus the load for `outs` and `outr`. A pair with no wiring capacitor counts as zero. Each `[[array.kind]]` of `data/coupling.toml` is one kind of pair, for example `f1s` to `outs` of its own channel or `h1s` to `h1s` of another, with its largest coupling and step and `found`, every `[moving, held]` pair at that largest. Of equal couplings the larger step wins. `found` is empty where no pair of the kind has a wiring capacitor. `[array.largest_f1s]` is the largest coupling from any `f1s` to any held node. The bench prints the same. The array's extraction takes a few seconds.
+Each pair gets its coupling and the step of the held node for a 0.8 V move, 0.8 V × C / (Chold + C), with C1 as Chold for `h1s` and `h1r` and C2 plus the load for `outs` and `outr`. A pair with no wiring capacitor counts as zero. Each `[[array.kind]]` of `data/coupling.toml` is one kind of pair, for example `f1s` to `outs` of its own channel or `h1s` to `h1s` of another, with its largest coupling and step and `found`, every `[moving, held]` pair at that largest. Of equal couplings the larger step wins. `found` is empty where no pair of the kind has a wiring capacitor. `[array.largest_f1s]` is the largest coupling from any `f1s` to any held node. `[array.stage1_node]` and `[array.stage2_node]` are the nodes of each stage whose moving nets add up to the largest step, each net taken as a full move in the same direction, and `f1r` left out. Of equal sums the first node wins. The bench prints the same. The array's extraction takes a few seconds.
 
-The old netlists are removed before the extraction, so that a run that writes nothing fails instead of reading a stale file. A missing `signoff`, a failed run, a run over 300 s, an unwritten netlist, a missing port, a pair of a cell with no wiring capacitor between them, a held node or moving net missing from the extracted array, and an unreadable line or value each fail the bench. `tests/python/test_coupling.py` tests the parser on `tests/cases/extracted_hold_cell.spice`, two wiring capacitors between the same nets in both orders, and the steps against the hand calculations 0.8 V × 0.09 fF / 140.09 fF = 0.514 mV and 0.8 V × 0.16 fF / 300.16 fF = 0.426 mV. Each of those failures is tested as well, with stand-ins for the command.
+#### Attempts and pieces
 
-The array is tested on `tests/cases/extracted_array_two_channels.spice`, two channels with chosen couplings. The largest of each kind is checked as written and with the two channels swapped, so that the larger pair comes first in one run and last in the other, and the largest is also tested on unequal pairs in both orders and on equal couplings with unequal steps. The steps are checked against 0.8 V × 0.05 fF / 100.05 fF = 0.3998 mV on `outs` and 0.8 V × 0.08 fF / 300.08 fF = 0.2133 mV on `h1r`. A held node or moving net renamed to an extractor's name and a channel count beyond the netlist each fail.
+`data/coupling.toml` keeps a record of the hold cell's layouts, one `[[attempt]]` each, with the coupling from `f1s` to `outs` in `hold_cell` and in the array and the array's stage-2 node total as they were extracted. A run with `--attempt CHANGE` adds the layout just built with what was changed, and every other run carries the record over unchanged, so `make coupling` never loses it. A record that cannot be read fails the run before anything is written.
+
+```
+.venv/bin/python -m benches.design.coupling --attempt "what was changed" --pieces benches/design/splits/hold_cell.toml
+make pieces
+```
+
+`--pieces PLAN` also splits the attempt's coupling piece by piece, into `[[attempt.piece]]`, and `make pieces` prints the split of the hold cell as built now. `benches.design.pieces` copies the cell, cuts the vias that join the pieces of `in` and of `hold`, labels every piece, and runs `signoff extract` on the copy against the plan's own schematic, whose ports are the labels. Every pair of pieces then has its own wiring capacitor. A plan is drawn for one layout: `benches/design/splits/hold_cell.toml` for the hold cell as drawn now, and `hold_cell_f2.toml` and `hold_cell_f2_contact.toml` for the layout of finding F2, which the second also parts at the switch's contact by clearing 0.18 um of the input's Metal1. A cut or label that finds no shape, a label to remove that the layout lacks, an unknown layer, a plan without a cut and an extraction that does not match each fail. Cutting a via takes a little coupling away, about 0.4 aF of the 49 aF of the F2 layout and 0.5 aF of the 1.6 aF of today's.
+
+#### Tests
+
+The old netlists are removed before the extraction, so that a run that writes nothing fails instead of reading a stale file. A missing `signoff`, a failed run, a run over 300 s, an unwritten netlist, a missing port, a pair of a cell with no wiring capacitor between them, a held node or moving net missing from the extracted array, and an unreadable line or value each fail the bench. `tests/python/test_coupling.py` tests the parser on `tests/cases/extracted_hold_cell.spice`, two wiring capacitors between the same nets in both orders, and the steps against the hand calculations 0.8 V × 0.09 fF / 140.09 fF = 0.514 mV and 0.8 V × 0.16 fF / 300.16 fF = 0.426 mV. Each of those failures is tested as well, with stand-ins for the command. The budget is tested with steps of 0.2999, 0.3 and 0.3001 mV and with hold-cell couplings of 0.0375 and 0.0376 fF, just either side of it, and a step that is no number and an unreadable budget each fail.
+
+The array is tested on `tests/cases/extracted_array_two_channels.spice`, two channels with chosen couplings. The largest of each kind and the worst node of each stage are checked as written and with the two channels swapped, so that the larger comes first in one run and last in the other, and both are also tested on unequal values in both orders. The steps are checked against 0.8 V × 0.05 fF / 100.05 fF = 0.3998 mV on `outs`, 0.8 V × 0.08 fF / 300.08 fF = 0.2133 mV on `h1r` and 0.8 V × 0.007 fF / 100.007 fF = 0.0560 mV from `f1r` on `outr`, and the node totals against the sums of such steps, 0.9595 mV on `outs[0]` and 0.6664 mV on `h1s[0]`. A held node or moving net renamed to an extractor's name, every `f1s` label missing at once, the hold cell without its `in`, and a channel count beyond the netlist each fail. The record is read back, and a record without its change, with a verdict that is not true or false, with a figure that is no number or with a piece without its nets fails.
+
+`tests/python/test_pieces.py` parts a two-wire layout drawn in the test and checks the cut and the labels, reads every committed plan, and fails on each garbled plan and on each plan for another layout, the plans of the F2 layout among them against the hold cell built now. Pieces of one pair are summed in either order and listed largest first. The plan of the hold cell runs on the built cell, and its pieces add up to the cell's whole coupling within 1 aF.
 
 ### Bench circuits
 
@@ -300,7 +320,7 @@ Each channel's hold nodes start at its own level of the first frame, taken from 
 
 `droop_mv` is held to the 0.5 mV of the specification's droop row, and `feedthrough_mv` to the same limit by the project's row `droop_feedthrough`, which judges the `feedthrough_wire` fault while the droop row fails without it. The node of each worst goes to the standard error, for example `droop: leakage worst on h1s[0], 0.4695 mV; feedthrough worst on outs[0], 0.3711 mV` at tt.
 
-`tests/python/test_droop.py` runs the bench on `tests/cases/droop_ideal_array.spice`, ideal switches and followers whose header gives three figures as hand calculations. 50 pA leaves `h1s[2]`, which falls 50 pA × 16 us / 1 pF = 0.800 mV over its window. 10 pA leaves `outr[6]`, which falls 1.600 mV over 100 fF. A 0.5 fF capacitor joins `f1s[5]` to `outs[5]`, which steps by 0.8 V × 0.5 / 100.5 = 3.980 mV when `f1s[5]` rises in the second run. Each is checked within 0.5 %, and the bench prints 3.980 mV on channel 5 as `droop_mv`, 1.600 mV on channel 6 as `leakage_mv` and names both nodes. A window of the wrong length or the runs swapped would miss them, and a read of the end point alone fails the pulse below. The file also tests a ramp over the window, a pulse that returns before the window ends, a move before the window starts, a move within the last step, an excursion just either side of the 0.5 mV row, the worst node and the worse run in both orders, windows outside the run, and a node that is not held. A missing trace (`tests/cases/droop_missing_trace.raw`), a garbled value (`droop_garbled.raw`), a run too short for its windows and a netlist without the label `h1s[2]` each fail.
+`tests/python/test_droop.py` runs the bench on `tests/cases/droop_ideal_array.spice`, ideal switches and followers whose header gives three figures as hand calculations. 50 pA leaves `h1s[2]`, which falls 50 pA × 16 us / 1 pF = 0.800 mV over its window. 10 pA leaves `outr[6]`, which falls 1.600 mV over 100 fF. A 0.5 fF capacitor joins `f1s[5]` to `outs[5]`, which steps by 0.8 V × 0.5 / 100.5 = 3.980 mV when `f1s[5]` rises in the second run. Each is checked within 0.5 %, and the bench prints 3.980 mV on channel 5 as `droop_mv`, 1.600 mV on channel 6 as `leakage_mv` and names both nodes. A window of the wrong length or the runs swapped would miss them, and a read of the end point alone fails the pulse below. The file also tests a ramp over the window, a pulse that returns before the window ends, a move before the window starts, a move within the last step, an excursion just either side of the 0.5 mV row, the worst node and the worse run in both orders, windows outside the run, and a node that is not held. A missing trace (`tests/cases/droop_missing_trace.raw`), a garbled value (`droop_garbled.raw`), a run too short for its windows and a netlist without the label `h1s[2]` each fail, and so does the ideal array's second run read with the preset of `outs[0]` 10 mV away from where the node started, with the preset message.
 
 ### Convergence study
 
