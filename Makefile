@@ -67,9 +67,10 @@ pieces: array $(VENV)/installed
 
 # The convergence study of the array benches' simulator settings, written to
 # data/convergence.toml. signoff sim writes the models and netlist of each corner it uses.
+STUDY_WORKERS ?= 3
 convergence: array $(VENV)/installed
 	signoff sim signoff/sampler.toml supply --corner tt,ff_hot,ss_cold --samples 0
-	$(VENV)/bin/python -m benches.array.convergence build/signoff/sampler.sim.supply/spec/supply
+	$(VENV)/bin/python -m benches.array.convergence build/signoff/sampler.sim.supply/spec/supply --workers $(STUDY_WORKERS)
 
 signoff: array
 	signoff run signoff/sampler.toml

@@ -171,15 +171,18 @@ about 1.6 mV per step, and the last step halving moved ``pedestal_mv`` from
 The table gives each figure at the chosen settings, how far each tightening
 moved it, and its value at the old settings. It is the run of
 ``make convergence`` recorded in ``data/convergence.toml``, on the array as
-``signoff sim`` extracted it from the layout of commit 9b32399, which the
-droop issue leaves unchanged. The largest move was 0.0135 mV, of
-``transfer_settle_mv`` at ff_hot with trapezoidal integration. The old
-settings read ``inl_mv`` 0.127 mV high at tt and 0.125 mV high at ff_hot.
+``signoff sim`` extracted it from the layout of the hold-cell feedthrough
+issue, with seven runs at once. The largest move was 0.0109 mV, of
+``transfer_settle_mv`` at ff_hot with trapezoidal integration. The second
+droop run moved by at most 0.0002 mV at tt, and by 0.0022 mV at ff_hot with
+trapezoidal integration and 0.0018 mV with half the step, so its figure at
+ff_hot is good to about 0.002 mV. The old settings read ``inl_mv`` 0.168 mV
+high at tt and 0.155 mV high at ff_hot.
 
 .. include:: convergence_table.rst
 
 The acquisition bench's figure of each channel moved by at most 0.0001 mV,
-and the start-up's ``last_move_mv`` by at most 0.0022 mV, which the record
+and the start-up's ``last_move_mv`` by at most 0.0019 mV, which the record
 holds with the rest.
 
 A transfer run at tt with nothing else running took 23.0 s at the old

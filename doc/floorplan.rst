@@ -150,6 +150,10 @@ holds leave on it together.
      - 2.2
      - 0.018
 
+The mirrored stage-2 reference row carries the same shields, and ``f1r[k]`` to
+``outr[k]`` fell with them from 49.6 to 2.1 aF in the array. No ``f1s`` couples to the
+``outs`` or ``outr`` of another column, or to its own ``outr``, in any of these layouts.
+
 The pieces of the two nets tell where the coupling lay. ``python -m
 benches.design.pieces`` cuts the vias between the pieces, labels each piece and extracts
 the copy with ``signoff extract`` (``benches/README.md``). In the F2 layout the pieces

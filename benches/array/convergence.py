@@ -141,7 +141,9 @@ def largest(found: list[Move]) -> Move:
 # Runs
 
 def place(headers: Path, corner: str, point: str, bench: str) -> Setting:
-    source = headers / corner
+    # The decks run in their own folders and include these files, so a relative folder
+    # such as the one `make convergence` names is made absolute first.
+    source = (headers / corner).resolve()
     for name in ("header.spice", "cells.spice"):
         if not (source / name).is_file():
             raise StudyError(f"{source / name} is missing; `signoff sim` at {corner} writes it")

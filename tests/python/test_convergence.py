@@ -1,5 +1,6 @@
 import json
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -186,3 +187,13 @@ def test_a_corner_that_the_limits_do_not_name_fails(tmp_path):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / "tt" / name).write_text("*\n")
     assert convergence.place(tmp_path, "tt", "chosen", "droop").vdd == 3.3
+
+
+def test_a_relative_folder_gives_decks_that_include_absolute_files(tmp_path, monkeypatch):
+    (tmp_path / "sim" / "tt").mkdir(parents=True)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / "sim" / "tt" / name).write_text("*\n")
+    monkeypatch.chdir(tmp_path)
+    where = convergence.place(Path("sim"), "tt", "chosen", "droop")
+    assert where.header == tmp_path / "sim" / "tt" / "header.spice"
+    assert where.netlist.is_absolute()
