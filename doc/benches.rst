@@ -36,15 +36,27 @@ Transfer bench
 Stage 2 is preset by ``.ic`` to the stage-1 follower output for -400 mV at
 the corner being run, taken from an operating point. The design review found
 that output about 0.25 V apart between the corners, so a fixed preset would
-give each corner a different first step (V7). The three frames then carry,
-in every channel, one interior level, then -400 mV, then +400 mV. The eight
-interior levels are spread over the span, and channel 7 gets one near the
-middle of it, where a bow of its transfer shows most (V7).
+give each corner a different first step (V7). Five frames follow. The first
+carries +400 mV in every channel and the second -400 mV. The third and fourth
+take the same two ends in channels 0 to 6 with channel 7 at the other end, and
+the last carries one interior level in every channel. The eight interior
+levels are spread over the span, and channel 7 gets one near the middle of it,
+where a bow of its transfer shows most (V7).
 
-With this order every channel's stage 2 makes the full 0.8 V rise from
--400 mV to +400 mV in frame C, the slowest transfer a codeword can ask for
+In the first frame every channel's stage 2 makes the full 0.8 V rise from the
+preset at -400 mV to +400 mV, the slowest transfer a codeword can ask for
 (S1). With the plan's earlier order the largest rise was 711 mV, and a
 follower too slow for a full-span rise passed.
+
+While channel k holds its stage-1 sample, ``vin`` carries the samples of
+every later channel, so any coupling from the input onto ``h1s[k]`` makes the
+value that channel k hands to stage 2 depend on another channel's sample.
+Frames whose channels all take one level cannot show this, because ``vin``
+then stays put after channel k has sampled. The third and fourth frames move
+``vin`` by the whole span in channel 7's slot instead, after channels 0 to 6
+have sampled. Each of them follows a frame whose channels 0 to 6 sat at the
+same end as those before its uniform partner, so the two frames of a pair
+differ in channel 7's sample alone.
 
 .. list-table::
    :header-rows: 1
@@ -53,23 +65,37 @@ follower too slow for a full-span rise passed.
      - Definition
    * - ``pedestal_mv``
      - For each sample of channel k, ``outs - outr`` held, minus
-       ``f1s - f1r`` at the read instant of ``sel[k]``, worst over samples.
-       This is the hold step of both stages as it reaches the decoder
-       (finding R6). Channel 7 is taken the same way, because its two
-       stages open on one edge and only a small part of its stage-1 step
-       reaches stage 2 (V1).
+       ``f1s - f1r`` at the read instant of ``sel[k]``, worst over the
+       samples of every frame, the mixed ones included, since the decoder
+       receives those values too. This is the hold step of both stages as it
+       reaches the decoder (finding R6). Channel 7 is taken the same way,
+       because its two stages open on one edge and only a small part of its
+       stage-1 step reaches stage 2 (V1).
    * - ``inl_mv``
      - For each channel, the deviation of its held interior ``outs - outr``
        from the line through its own held end points, worst over channels
        (finding R2, S3).
+   * - ``crosstalk_mv``
+     - For each of channels 0 to 6, the held ``outs - outr`` with channel 7
+       at the other end of the span, minus the same with channel 7 at its
+       own end, at both ends, worst over the 14 differences. The project
+       holds it to 0.2 mV in its own configuration.
    * - ``transfer_settle_mv``
      - For each sample of channels 0 to 6, ``outs`` at the read instant of
-       ``sel[7]`` minus ``f1s`` 300 ns after ``sel[7]`` has fallen, worst
+       ``sel[7]`` minus ``f1s`` 290 ns after ``sel[7]`` has fallen, worst
        over samples. It shows a stage-2 transfer that has not settled, which
        otherwise reaches only the INL row, at about half weight (V3). The
        project holds it to 0.2 mV in its own configuration.
    * - offset spread
      - Printed beside them for the datasheet. It is not INL.
+
+``f1s`` is read for ``transfer_settle_mv`` 5 ns before ``vin`` leaves the
+frame's last level. It used to be read 300 ns after ``sel[7]`` had fallen,
+5 ns after ``vin`` had stepped to the next frame's first level. That step
+reached every held ``h1s`` through the input's coupling (review F4), and the
+figure read 0.570 to 0.701 mV over the corners in the ``signoff run`` of the
+hold-cell feedthrough issue. In a run of the droop issue at tt, ``outs`` lay
+within 3 uV of ``f1s`` at the read instant itself.
 
 Droop bench
 -----------

@@ -275,6 +275,7 @@ SHOWN = (
     ("acquisition", "error_mv"),
     ("transfer", "pedestal_mv"),
     ("transfer", "inl_mv"),
+    ("transfer", "crosstalk_mv"),
     ("transfer", "transfer_settle_mv"),
     ("transfer", "offset_spread_mv"),
     ("supply", "current_ua"),

@@ -1,10 +1,10 @@
-"""Transfer bench: the hold step, INL and stage-2 settling of every channel as the decoder
-receives them (doc/benches.rst, Transfer bench).
+"""Transfer bench: the hold step, INL, cross-talk and stage-2 settling of every channel
+as the decoder receives them (doc/benches.rst, Transfer bench).
 
 A first run takes the operating point with every select high and vin at -400 mV, and
 its stage-1 follower outputs preset stage 2 by .ic at that corner (review V7). The
-transient then runs three frames: one interior level in every channel, then -400 mV,
-then +400 mV, so that every stage 2 makes the full 0.8 V rise in the last frame (S1).
+transient then runs five frames: both ends of the span in every channel, the same ends
+with channel 7 at the other one, and one interior level in every channel.
 
 The stage-1 hold nodes are preset as well, to their own values at that operating point.
 With every select low and only stage 2 held, ngspice found no operating point for the
@@ -31,11 +31,16 @@ SPAN_MV = 400.0
 # middle, where a bow of its transfer shows most (V7).
 INTERIOR_MV = (-350.0, -250.0, -150.0, -50.0, 150.0, 250.0, 350.0, 50.0)
 
-FRAMES = 3
-INTERIOR, LOW, HIGH = 0, 1, 2
+# Each frame with channel 7 at the other end follows a frame whose channels 0 to 6 sit
+# where those of its uniform partner's predecessor sit, so that the pair differs only in
+# channel 7's sample. The first frame rises the full span from the preset (S1).
+FRAMES = 5
+HIGH, LOW, HIGH_MIXED, LOW_MIXED, INTERIOR = range(FRAMES)
+MIXED_PAIRS = ((LOW, LOW_MIXED), (HIGH, HIGH_MIXED))
 
-# f1s is read 300 ns after sel[7] has fallen, once the transfer's load has left it (V3)
-SETTLED_AFTER_NS = 300.0
+# f1s is read 290 ns after sel[7] has fallen, once the transfer's load has left it (V3),
+# and 5 ns before vin leaves the frame's last level for the next frame's first
+SETTLED_AFTER_NS = 290.0
 
 PRESET_STOP_NS = 10.0
 PRESET_TOLERANCE_MV = 1.0
@@ -45,6 +50,7 @@ START = (
     "from the operating point with h1s[k] and h1r[k] held by .ic at their values for -400 mV "
     "with every select high, and outs[k] and outr[k] at the stage-1 follower outputs there"
 )
+FRAME_TEXT = "frames of +400 mV, -400 mV, both with channel 7 at the other end, and interior levels"
 
 NAME = "transfer"
 
@@ -65,8 +71,15 @@ class Samples:
 
 def levels_mv() -> np.ndarray:
     """The input of each sample in mV from mid-span, as [frame, channel]."""
-    interior = np.array(INTERIOR_MV)
-    return np.vstack([interior, np.full(CHANNELS, -SPAN_MV), np.full(CHANNELS, SPAN_MV)])
+    levels = np.empty((FRAMES, CHANNELS))
+    levels[HIGH] = SPAN_MV
+    levels[LOW] = -SPAN_MV
+    levels[HIGH_MIXED] = SPAN_MV
+    levels[HIGH_MIXED, TRANSFER_SLOT] = -SPAN_MV
+    levels[LOW_MIXED] = -SPAN_MV
+    levels[LOW_MIXED, TRANSFER_SLOT] = SPAN_MV
+    levels[INTERIOR] = INTERIOR_MV
+    return levels
 
 
 def input_levels() -> list[list[float]]:
@@ -161,7 +174,7 @@ def check_preset(time: np.ndarray, traces: dict[str, np.ndarray], ics: dict[str,
 
 def transfer_deck(place: Setting, ics: dict[str, float], simulation: Simulation = SIMULATION) -> str:
     text = harness.deck(
-        f"transfer at {place.corner}: {START}, then frames of interior levels, -400 mV and +400 mV",
+        f"transfer at {place.corner}: {START}, then {FRAME_TEXT}",
         place,
         harness.input_wave(input_levels()),
         harness.select_waves(place.vdd, FRAMES),
@@ -227,6 +240,23 @@ def deviations_mv(levels: np.ndarray, held: np.ndarray) -> np.ndarray:
     return held[INTERIOR] * 1e3 - chord_mv(levels, held, levels[INTERIOR])
 
 
+def crosstalks_mv(levels: np.ndarray, held: np.ndarray) -> np.ndarray:
+    """The held outs - outr of channels 0 to 6 with channel 7 at the other end, less the
+    same with channel 7 at theirs, mV, as [end, channel] with the low end first."""
+    if levels.shape != held.shape or levels.shape[0] != FRAMES:
+        raise BenchError(f"levels of shape {levels.shape} against held values of shape {held.shape}")
+    shifts = []
+    for uniform, mixed in MIXED_PAIRS:
+        if not (
+            np.all(levels[mixed, :TRANSFER_SLOT] == levels[uniform, :TRANSFER_SLOT])
+            and np.all(levels[uniform] == levels[uniform, 0])
+            and levels[mixed, TRANSFER_SLOT] == -levels[uniform, TRANSFER_SLOT] != 0.0
+        ):
+            raise BenchError(f"frames {uniform} and {mixed} are not a pair that differs in channel 7 alone")
+        shifts.append((held[mixed, :TRANSFER_SLOT] - held[uniform, :TRANSFER_SLOT]) * 1e3)
+    return np.array(shifts)
+
+
 def offsets_mv(levels: np.ndarray, held: np.ndarray) -> np.ndarray:
     """Each channel's line at mid-span, where outs - outr should be zero."""
     return chord_mv(levels, held, np.zeros(held.shape[1]))
@@ -263,6 +293,7 @@ def figures(levels: np.ndarray, found: Samples) -> dict[str, float]:
     return {
         "pedestal_mv": worst(pedestals_mv(found.held, found.read)),
         "inl_mv": worst(deviations_mv(levels, found.held)),
+        "crosstalk_mv": worst(crosstalks_mv(levels, found.held)),
         "transfer_settle_mv": worst(settle_mv(found.transferred, found.settled)),
         "offset_spread_mv": spread(offsets_mv(levels, found.held)),
     }
@@ -289,7 +320,7 @@ def bench(place: Setting, simulation: Simulation = SIMULATION) -> dict[str, floa
 def main(arguments: list[str] | None = None) -> int:
     simulation = harness.simulation_option(
         "python -m benches.array.transfer",
-        "Hold step, INL and stage-2 settling of the extracted array.",
+        "Hold step, INL, cross-talk and stage-2 settling of the extracted array.",
         arguments,
     )
     return harness.main(partial(bench, simulation=simulation))

@@ -232,23 +232,24 @@ signoff runs `python -m benches.array.transfer` at each corner on the extracted 
 | Run | Deck | Gives |
 | --- | --- | --- |
 | `transfer_preset` | every select high, `vin` at 1.25 V, 10 ns | the operating point of `h1s`, `h1r`, `f1s` and `f1r` of every channel |
-| `transfer` | three frames, from that operating point: `h1s[k]` and `h1r[k]` held by `.ic` at their own values, `outs[k]` and `outr[k]` at `f1s[k]` and `f1r[k]` | the figures |
+| `transfer` | five frames, from that operating point: `h1s[k]` and `h1r[k]` held by `.ic` at their own values, `outs[k]` and `outr[k]` at `f1s[k]` and `f1r[k]` | the figures |
 
 The stage-1 hold nodes are preset as well as stage 2 because, with every select low and only stage 2 held, ngspice found no operating point for the extracted array at tt. It fell back to ramping the sources, which drops every `.ic`, and stage 2 started near 0.1 V. The bench therefore checks that every preset node starts within 1 mV of its `.ic`, and fails otherwise.
 
-The interior levels of the first frame, in mV from 1.65 V, are -350, -250, -150, -50, +150, +250 and +350 on channels 0 to 6, and +50 on channel 7. Every figure is the largest magnitude over its samples, as the limits read it.
+The frames carry, in mV from 1.65 V, +400 on every channel, -400 on every channel, +400 on channels 0 to 6 with -400 on channel 7, -400 on channels 0 to 6 with +400 on channel 7, and the interior levels -350, -250, -150, -50, +150, +250 and +350 on channels 0 to 6 with +50 on channel 7. Every figure is the largest magnitude over its samples, as the limits read it.
 
 | Figure | Read as |
 | --- | --- |
-| `pedestal_mv` | held `outs - outr`, 20 ns after `sel[7]` has fallen, less `f1s - f1r` where `sel[k]` starts to fall, over all 24 samples |
+| `pedestal_mv` | held `outs - outr`, 20 ns after `sel[7]` has fallen, less `f1s - f1r` where `sel[k]` starts to fall, over all 40 samples |
 | `inl_mv` | each channel's held interior `outs - outr` less the line through its own held values at -400 mV and +400 mV |
-| `transfer_settle_mv` | `outs` where `sel[7]` starts to fall less `f1s` 300 ns after `sel[7]` has fallen, over the 21 samples of channels 0 to 6 |
+| `crosstalk_mv` | held `outs - outr` of channels 0 to 6 in the third frame less the first, and in the fourth less the second, over the 14 differences |
+| `transfer_settle_mv` | `outs` where `sel[7]` starts to fall less `f1s` 290 ns after `sel[7]` has fallen, 5 ns before `vin` leaves the frame's last level, over the 35 samples of channels 0 to 6 |
 | `offset_spread_mv` | the largest less the smallest of each channel's line at mid-span |
 
-`f1s` is read for `transfer_settle_mv` 5 ns after `vin` has reached the first level of the next frame. After the first two frames that step moves every held `h1s` through the input switches. In the `signoff run` of the bench issue, at the settings before the convergence study, the samples of channels 0 to 5 read about +0.32 mV after the first frame and -0.62 mV after the second at tt and at ff_cold, against -0.17 mV and -0.16 mV after the third, where `vin` stays put. At the read instant itself `outs` was within 3 uV of `f1s`.
+`inl_mv` and `offset_spread_mv` read the first, second and last frames. `doc/benches.rst` says why the mixed frames are ordered as they are and why `f1s` is read before `vin` moves.
 
 
-`tests/python/test_transfer.py` runs both decks on `tests/cases/transfer_ideal_array.spice`, ideal switches, capacitors and voltage-controlled sources whose header gives each figure as a hand calculation. A stage-2 step of +10 mV on every `outs` and a stage-1 step of +5 mV on every `h1r` arrive only after their switches have opened, so channels 0 to 6 read a pedestal of 5 mV and channel 7, whose stage 2 opens before its stage-1 step, 10 mV. Channel 2's stage 2 tracks 1.5 mV short of `f1s`, channel 3's follower bows by -3.15 mV at its interior level, and channel 5's follower is 3 mV low. The signed figure of every sample is checked within 5 uV, and the printed figures are 10, 3.15, 1.5 and 8 mV. The file also tests each figure just past and just inside its limit in `signoff/sampler.limits.toml` or in the project's own rows of `signoff/sampler.toml`, the worst sample first and last, a bow of -2.75 mV set in the samples, the instant at which each node is read, and a preset that did not take. A missing trace (`tests/cases/transfer_missing_trace.raw`), a garbled value (`transfer_garbled.raw`), a run that stops short and a netlist without `f1r[5]` each fail.
+`tests/python/test_transfer.py` runs both decks on `tests/cases/transfer_ideal_array.spice`, ideal switches, capacitors and voltage-controlled sources whose header gives each figure as a hand calculation. A stage-2 step of +10 mV on every `outs` and a stage-1 step of +5 mV on every `h1r` arrive only after their switches have opened, so channels 0 to 6 read a pedestal of 5 mV and channel 7, whose stage 2 opens before its stage-1 step, 10 mV. Channel 2's stage 2 tracks 1.5 mV short of `f1s`, channel 3's follower bows by -3.15 mV at its interior level, and channel 5's follower is 3 mV low. The signed figure of every sample is checked within 5 uV, and the printed figures are 10, 3.15, 0, 1.5 and 8 mV. The same array with 2 fF from `vin` onto `h1s[4]` gives channel 4 a cross-talk of 0.8 V x 2 fF / 1002 fF = 1.597 mV, up at the low end and down at the high end, and the other channels none. The file also tests each figure just past and just inside its limit in `signoff/sampler.limits.toml` or in the project's own rows of `signoff/sampler.toml`, the worst sample first and last, the worst cross-talk at either end, a bow of -2.75 mV set in the samples, frames that do not differ in channel 7 alone, the instant at which each node is read, and a preset that did not take. A missing trace (`tests/cases/transfer_missing_trace.raw`), a garbled value (`transfer_garbled.raw`), a run that stops short and a netlist without `f1r[5]` each fail.
 
 ### Supply bench
 
