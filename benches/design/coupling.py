@@ -530,6 +530,34 @@ def judged(
 # Record of the layouts tried
 
 @dataclass(frozen=True)
+class Subject:
+    """The pair of a cell's nets that an attempt at its layout works on, the kind of pair
+    they make in the array, the stage whose node total they add to, and the judgements
+    that the attempt must pass."""
+
+    cell: str
+    moving: str
+    held: str
+    kind: Kind
+    stage: int
+    keys: tuple[str, ...]
+
+
+SUBJECTS = (
+    Subject("hold_cell", "in", "hold", Kind("f1s", "outs", "own"), 2, ("hold_cell_feedthrough", "array_stage2_node")),
+    Subject("sh_cell", "in", "hold", Kind("vin", "h1s", None), 1, ("sh_cell_input", "array_stage1_node")),
+)
+
+
+def subject_of(cell: str, place: str = "an attempt") -> Subject:
+    for subject in SUBJECTS:
+        if subject.cell == cell:
+            return subject
+    known = ", ".join(subject.cell for subject in SUBJECTS)
+    raise CouplingError(f"{place}: {cell!r} is not a cell whose attempts the report extracts ({known})")
+
+
+@dataclass(frozen=True)
 class Piece:
     first: str
     second: str
@@ -539,32 +567,55 @@ class Piece:
 @dataclass(frozen=True)
 class Attempt:
     change: str
-    hold_cell_ff: float
+    subject: Subject
+    # The pair in the cell, the largest of its kind in the array, and the stage's node total
+    cell_ff: float
     array_ff: float
-    stage2_node_mv: float
+    node_mv: float
     within_budget: bool
     pieces: tuple[Piece, ...] = ()
 
 
 def attempt_of(
     change: str,
+    subject: Subject,
     found: Sequence[Coupling],
+    inputs: Sequence[InputCoupling],
     array: ArrayCoupling,
     judgements: dict[str, Judged],
     pieces: Sequence[Piece] = (),
 ) -> Attempt:
     """The figures of the layout just extracted, as one attempt of the record."""
-    [hold_cell] = [coupling for coupling in found if coupling.cell == "hold_cell"]
-    own = largest_by_kind(array.pairs)[Kind("f1s", "outs", "own")]
-    keys = ("hold_cell_feedthrough", "array_stage2_node")
+    in_cell = {(entry.cell, entry.f1s, entry.held.net): entry.coupling_ff for entry in found}
+    in_cell |= {(entry.input.cell, entry.input.net, entry.input.held): entry.coupling_ff for entry in inputs}
+    pair = (subject.cell, subject.moving, subject.held)
+    if pair not in in_cell:
+        raise CouplingError(f"the report does not read {subject.moving} to {subject.held} in {subject.cell}")
+    in_array = largest_by_kind(array.pairs).get(subject.kind)
+    if in_array is None:
+        raise CouplingError(f"the array holds no pair of {subject.kind.describe()}")
+    missing = [key for key in subject.keys if key not in judgements]
+    if missing:
+        raise CouplingError(f"the attempt of {subject.cell} needs the judgements {', '.join(missing)}")
     return Attempt(
         change,
-        hold_cell.coupling_ff,
-        own.coupling_ff,
-        judgements["array_stage2_node"].step_mv,
-        all(judgements[key].within for key in keys),
+        subject,
+        in_cell[pair],
+        in_array.coupling_ff,
+        judgements[f"array_stage{subject.stage}_node"].step_mv,
+        all(judgements[key].within for key in subject.keys),
         tuple(pieces),
     )
+
+
+def plan_fits(plan, subject: Subject) -> None:
+    """Refuses a plan of benches.design.pieces that parts another cell or other nets than
+    the attempt's, since its pieces would then be recorded against the wrong pair."""
+    if (plan.cell, plan.first, plan.second) != (subject.cell, subject.moving, subject.held):
+        raise CouplingError(
+            f"{plan.source} parts {plan.first} and {plan.second} of {plan.cell}, and the attempt is of "
+            f"{subject.moving} and {subject.held} of {subject.cell}"
+        )
 
 
 def _number(entry: dict, key: str, place: str) -> float:
@@ -572,6 +623,42 @@ def _number(entry: dict, key: str, place: str) -> float:
     if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
         raise CouplingError(f"{place}: {key} = {number!r} is not a number")
     return float(number)
+
+
+def _agrees(entry: dict, key: str, expected: object, place: str) -> None:
+    found = entry.get(key)
+    if found != expected:
+        raise CouplingError(f"{place}: {key} = {found!r}, where an attempt of {entry['cell']} has {expected!r}")
+
+
+def read_attempt(entry: dict, place: str) -> Attempt:
+    change, within_budget, cell = entry.get("change"), entry.get("within_budget"), entry.get("cell")
+    if not isinstance(change, str) or not change.strip():
+        raise CouplingError(f"{place}: change = {change!r} does not say what was changed")
+    if not isinstance(within_budget, bool):
+        raise CouplingError(f"{place}: within_budget = {within_budget!r} is not true or false")
+    if not isinstance(cell, str):
+        raise CouplingError(f"{place}: cell = {cell!r} does not name the cell")
+    subject = subject_of(cell, place)
+    _agrees(entry, "pair", [subject.moving, subject.held], place)
+    _agrees(entry, "array_pair", [subject.kind.moving, subject.kind.held], place)
+    _agrees(entry, "stage", subject.stage, place)
+
+    pieces = []
+    for piece in entry.get("piece", []):
+        first, second = piece.get("first"), piece.get("second")
+        if not isinstance(first, str) or not isinstance(second, str):
+            raise CouplingError(f"{place}: a piece without its two nets")
+        pieces.append(Piece(first, second, _number(piece, "coupling_ff", place)))
+    return Attempt(
+        change,
+        subject,
+        _number(entry, "cell_ff", place),
+        _number(entry, "array_ff", place),
+        _number(entry, "node_mv", place),
+        within_budget,
+        tuple(pieces),
+    )
 
 
 def read_attempts(path: Path = COUPLING) -> tuple[Attempt, ...]:
@@ -582,42 +669,22 @@ def read_attempts(path: Path = COUPLING) -> tuple[Attempt, ...]:
         entries = tomllib.loads(path.read_text()).get("attempt", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CouplingError(f"cannot carry over the attempts of {path}: {error}") from error
-
-    attempts = []
-    for number, entry in enumerate(entries, 1):
-        place = f"{path}, attempt {number}"
-        change, within_budget = entry.get("change"), entry.get("within_budget")
-        if not isinstance(change, str) or not change.strip():
-            raise CouplingError(f"{place}: change = {change!r} does not say what was changed")
-        if not isinstance(within_budget, bool):
-            raise CouplingError(f"{place}: within_budget = {within_budget!r} is not true or false")
-        pieces = []
-        for piece in entry.get("piece", []):
-            first, second = piece.get("first"), piece.get("second")
-            if not isinstance(first, str) or not isinstance(second, str):
-                raise CouplingError(f"{place}: a piece without its two nets")
-            pieces.append(Piece(first, second, _number(piece, "coupling_ff", place)))
-        attempts.append(
-            Attempt(
-                change,
-                _number(entry, "hold_cell_ff", place),
-                _number(entry, "array_ff", place),
-                _number(entry, "stage2_node_mv", place),
-                within_budget,
-                tuple(pieces),
-            )
-        )
-    return tuple(attempts)
+    return tuple(read_attempt(entry, f"{path}, attempt {number}") for number, entry in enumerate(entries, 1))
 
 
 def attempt_lines(attempt: Attempt) -> list[str]:
+    subject = attempt.subject
     lines = [
         "",
         "[[attempt]]",
         f"change = {json.dumps(attempt.change)}",
-        f"hold_cell_ff = {value(attempt.hold_cell_ff)}",
+        f'cell = "{subject.cell}"',
+        f'pair = ["{subject.moving}", "{subject.held}"]',
+        f'array_pair = ["{subject.kind.moving}", "{subject.kind.held}"]',
+        f"stage = {subject.stage}",
+        f"cell_ff = {value(attempt.cell_ff)}",
         f"array_ff = {value(attempt.array_ff)}",
-        f"stage2_node_mv = {value(attempt.stage2_node_mv)}",
+        f"node_mv = {value(attempt.node_mv)}",
         f"within_budget = {str(attempt.within_budget).lower()}",
     ]
     for piece in attempt.pieces:
@@ -685,12 +752,15 @@ def toml_text(
     if attempts:
         lines += [
             "#",
-            "# Each [[attempt]] is a layout of the hold cell that was tried, with the coupling",
-            "# from f1s to outs in hold_cell and in the array and the array's stage-2 node total",
-            "# as they were extracted then. A run with --attempt adds the layout just built, and",
-            "# every other run carries the record over unchanged. [[attempt.piece]] splits the",
-            "# coupling between the pieces of the two nets that `python -m benches.design.pieces`",
-            "# parts them into.",
+            "# Each [[attempt]] is a layout of one cell that was tried, for the pair of the cell's",
+            "# nets that it works on. That is in to hold in hold_cell, f1s to outs in the array",
+            "# and stage 2, or in to hold in sh_cell, vin to h1s in the array and stage 1.",
+            "# cell_ff is the coupling of the pair in the cell, array_ff the largest of its kind",
+            "# in the array, and node_mv the array's node total for the stage, as they were",
+            "# extracted then. A run with --attempt adds the layout just built, and every other",
+            "# run carries the record over unchanged. [[attempt.piece]] splits the coupling",
+            "# between the pieces of the two nets that `python -m benches.design.pieces` parts",
+            "# them into.",
         ]
     lines += [
         "",
@@ -789,11 +859,19 @@ def arguments(given: list[str] | None = None) -> argparse.Namespace:
         "--attempt", metavar="CHANGE", help="record the layout just built as an attempt, with what was changed"
     )
     parser.add_argument(
+        "--cell",
+        choices=[subject.cell for subject in SUBJECTS],
+        help=f"the cell whose layout the attempt is, {SUBJECTS[0].cell} unless given",
+    )
+    parser.add_argument(
         "--pieces", metavar="PLAN", type=Path, help="split the attempt's coupling with a plan of benches.design.pieces"
     )
     parsed = parser.parse_args(given)
-    if parsed.pieces is not None and parsed.attempt is None:
-        parser.error("--pieces splits an attempt, so it needs --attempt")
+    for option in ("cell", "pieces"):
+        if getattr(parsed, option) is not None and parsed.attempt is None:
+            parser.error(f"--{option} belongs to an attempt, so it needs --attempt")
+    if parsed.cell is None:
+        parsed.cell = SUBJECTS[0].cell
     if parsed.attempt is not None and not parsed.attempt.strip():
         parser.error("--attempt needs the change that was made")
     return parsed
@@ -801,18 +879,19 @@ def arguments(given: list[str] | None = None) -> argparse.Namespace:
 
 def main(given: list[str] | None = None) -> int:
     options = arguments(given)
+    subject = subject_of(options.cell)
     try:
         attempts = read_attempts()
+        if options.pieces is not None:
+            from benches.design import pieces as split
+
+            plan_fits(split.read_plan(options.pieces), subject)
         found, inputs, array, loads = collect()
         budget_mv = feedthrough_budget_mv()
         judgements = judged(found, inputs, array, budget_mv)
         if options.attempt is not None:
-            pieces = ()
-            if options.pieces is not None:
-                from benches.design import pieces as split
-
-                pieces = split.split(options.pieces)
-            attempts += (attempt_of(options.attempt, found, array, judgements, pieces),)
+            pieces = split.split(options.pieces) if options.pieces is not None else ()
+            attempts += (attempt_of(options.attempt, subject, found, inputs, array, judgements, pieces),)
     except CouplingError as error:
         print(f"benches.design.coupling: {error}", file=sys.stderr)
         return 1
@@ -852,6 +931,13 @@ def main(given: list[str] | None = None) -> int:
     for entry in judgements.values():
         verdict = "within" if entry.within else "over"
         print(f"{entry.key}: {entry.step_mv:.3f} mV, {verdict} the budget of {budget_mv:g} mV")
+    if options.attempt is not None:
+        attempt = attempts[-1]
+        verdict = "within" if attempt.within_budget else "over"
+        print(
+            f"attempt {len(attempts)}, {subject.cell}: {attempt.cell_ff:.5f} fF in the cell, {attempt.array_ff:.5f} fF "
+            f"in the array, stage-{subject.stage} node {attempt.node_mv:.3f} mV, {verdict} the budget"
+        )
     return 0
 
 

@@ -476,52 +476,135 @@ def test_every_step_over_the_budget_has_its_pending_row():
 
 # Record of the layouts tried
 
+HOLD_CELL_SUBJECT = coupling.subject_of("hold_cell")
+SH_CELL_SUBJECT = coupling.subject_of("sh_cell")
+
 ATTEMPTS = (
-    coupling.Attempt("the first layout", 0.049, 0.050, 0.4, False, (coupling.Piece("in_switch", "hold_row", 0.035),)),
-    coupling.Attempt('a wall on "vss"', 0.0016, 0.0022, 0.018, True),
+    coupling.Attempt(
+        "the first layout", HOLD_CELL_SUBJECT, 0.049, 0.050, 0.4, False, (coupling.Piece("in_switch", "hold_row", 0.035),)
+    ),
+    coupling.Attempt('a wall on "vss"', HOLD_CELL_SUBJECT, 0.0016, 0.0022, 0.018, True),
+    coupling.Attempt(
+        "a vss strap between the input drops and the hold strap",
+        SH_CELL_SUBJECT,
+        0.021,
+        0.022,
+        0.06,
+        True,
+        (coupling.Piece("in_drop", "hold_strap", 0.012),),
+    ),
 )
 
+RECORD = """
+[[attempt]]
+change = "x"
+cell = "sh_cell"
+pair = ["in", "hold"]
+array_pair = ["vin", "h1s"]
+stage = 1
+cell_ff = 0.1
+array_ff = 0.1
+node_mv = 0.1
+within_budget = true
+"""
 
-def test_attempts_are_carried_over(tmp_path):
+
+def test_attempts_of_either_cell_are_carried_over(tmp_path):
     path = tmp_path / "coupling.toml"
     path.write_text(coupling.toml_text([], 80.0, 20.0, cells=(), attempts=ATTEMPTS))
     assert coupling.read_attempts(path) == ATTEMPTS
     assert coupling.read_attempts(tmp_path / "none.toml") == ()
 
+    written = tomllib.loads(path.read_text())["attempt"]
+    assert [(entry["cell"], entry["pair"], entry["array_pair"], entry["stage"]) for entry in written] == [
+        ("hold_cell", ["in", "hold"], ["f1s", "outs"], 2),
+        ("hold_cell", ["in", "hold"], ["f1s", "outs"], 2),
+        ("sh_cell", ["in", "hold"], ["vin", "h1s"], 1),
+    ]
 
-def test_an_attempt_takes_the_figures_of_the_layout_just_extracted(hold_cell, array):
+
+def test_the_committed_record_reads():
+    attempts = coupling.read_attempts()
+    assert attempts, "data/coupling.toml keeps the layouts tried"
+    assert attempts[0].subject == HOLD_CELL_SUBJECT
+    assert (attempts[0].cell_ff, attempts[0].array_ff, attempts[0].node_mv) == (0.04889, 0.05005, 0.4002)
+
+
+def test_a_hold_cell_attempt_takes_the_figures_of_the_layout_just_extracted(hold_cell, array):
     found = coupling.couplings({"hold_cell": hold_cell}, 80.0, 20.0, cells=coupling.CELLS[1:])
     judgements = coupling.judged(found, [], array, 0.3)
-    attempt = coupling.attempt_of("a change", found, array, judgements)
-    assert (attempt.hold_cell_ff, attempt.array_ff) == (pytest.approx(0.09), pytest.approx(0.05))
-    assert attempt.stage2_node_mv == pytest.approx(HAND_OUTS0_TOTAL_MV, rel=1e-5)
+    attempt = coupling.attempt_of("a change", HOLD_CELL_SUBJECT, found, [], array, judgements)
+    assert (attempt.cell_ff, attempt.array_ff) == (pytest.approx(0.09), pytest.approx(0.05))
+    assert attempt.node_mv == pytest.approx(HAND_OUTS0_TOTAL_MV, rel=1e-5)
     assert attempt.within_budget is False
 
 
+def test_a_sh_cell_attempt_takes_the_figures_of_the_layout_just_extracted(array):
+    extracted = Extracted("sh_cell", "a test netlist", ("in", "hold", "out"), (("in", "hold", 1.6e-16),))
+    inputs = coupling.input_couplings({"sh_cell": extracted}, 300.0)
+    judgements = coupling.judged([], inputs, array, 0.3)
+    attempt = coupling.attempt_of("a change", SH_CELL_SUBJECT, [], inputs, array, judgements)
+    assert (attempt.cell_ff, attempt.array_ff) == (pytest.approx(0.16), pytest.approx(0.16))
+    assert attempt.node_mv == pytest.approx(HAND_H1S0_TOTAL_MV, rel=1e-5)
+    assert attempt.within_budget is False
+
+
+def test_an_attempt_of_a_pair_the_report_did_not_read_fails(array):
+    judgements = coupling.judged([], [], array, 0.3)
+    with pytest.raises(CouplingError, match="does not read in to hold in sh_cell"):
+        coupling.attempt_of("a change", SH_CELL_SUBJECT, [], [], array, judgements)
+
+
 @pytest.mark.parametrize(
-    "text, message",
+    "old, new, message",
     [
-        ('[[attempt]]\nhold_cell_ff = 0.1\narray_ff = 0.1\nstage2_node_mv = 0.1\nwithin_budget = true\n', "change"),
-        ('[[attempt]]\nchange = "x"\nhold_cell_ff = 0.1\narray_ff = 0.1\nstage2_node_mv = 0.1\nwithin_budget = 1\n', "within_budget"),
-        ('[[attempt]]\nchange = "x"\nhold_cell_ff = "0.1"\narray_ff = 0.1\nstage2_node_mv = 0.1\nwithin_budget = true\n', "hold_cell_ff"),
-        ('[[attempt]]\nchange = "x"\nhold_cell_ff = 0.1\narray_ff = 0.1\nwithin_budget = true\n', "stage2_node_mv"),
-        (
-            '[[attempt]]\nchange = "x"\nhold_cell_ff = 0.1\narray_ff = 0.1\nstage2_node_mv = 0.1\nwithin_budget = true\n'
-            '[[attempt.piece]]\nfirst = "in"\ncoupling_ff = 0.1\n',
-            "two nets",
-        ),
-        ('[[attempt]]\nchange = "x"\nhold_cell_ff = 0.1\n[[attempt\n', "cannot carry over"),
+        ('change = "x"\n', "", "change"),
+        ("within_budget = true", "within_budget = 1", "within_budget"),
+        ("cell_ff = 0.1", 'cell_ff = "0.1"', "cell_ff"),
+        ("node_mv = 0.1\n", "", "node_mv"),
+        ("stage = 1", "stage = 2", "stage = 2"),
+        ('pair = ["in", "hold"]', 'pair = ["out", "hold"]', "pair"),
+        ('array_pair = ["vin", "h1s"]', 'array_pair = ["vin", "h1r"]', "array_pair"),
+        ('cell = "sh_cell"\n', "", "does not name the cell"),
+        ('cell = "sh_cell"', 'cell = "sh_cell_ref"', "not a cell whose attempts the report extracts"),
+        ("within_budget = true", 'within_budget = true\n[[attempt.piece]]\nfirst = "in"\ncoupling_ff = 0.1', "two nets"),
+        ("within_budget = true", "within_budget = true\n[[attempt", "cannot carry over"),
     ],
 )
-def test_a_garbled_record_fails(tmp_path, text, message):
+def test_a_garbled_record_fails(tmp_path, old, new, message):
+    assert old in RECORD
     path = tmp_path / "coupling.toml"
-    path.write_text(text)
+    path.write_text(RECORD)
+    assert len(coupling.read_attempts(path)) == 1
+    path.write_text(RECORD.replace(old, new))
     with pytest.raises(CouplingError, match=message):
         coupling.read_attempts(path)
 
 
-@pytest.mark.parametrize("given", [["--pieces", "plan.toml"], ["--attempt", " "]])
-def test_a_split_without_its_attempt_or_an_empty_change_is_refused(given, capsys):
+def test_an_attempt_of_either_cell_is_taken_from_the_command_line():
+    assert coupling.arguments(["--attempt", "a wall"]).cell == "hold_cell"
+    assert coupling.arguments(["--attempt", "a strap", "--cell", "sh_cell"]).cell == "sh_cell"
+
+
+@pytest.mark.parametrize(
+    "given, message",
+    [
+        (["--pieces", "plan.toml"], "--attempt"),
+        (["--cell", "sh_cell"], "--attempt"),
+        (["--attempt", " "], "--attempt"),
+        (["--attempt", "a strap", "--cell", "sh_cell_ref"], "invalid choice: 'sh_cell_ref'"),
+    ],
+)
+def test_a_wrong_command_line_is_refused(given, message, capsys):
     with pytest.raises(SystemExit):
         coupling.arguments(given)
-    assert "--attempt" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
+
+
+def test_a_plan_of_another_cell_is_refused():
+    from benches.design import pieces
+
+    plan = pieces.read_plan(coupling.ROOT / "benches" / "design" / "splits" / "hold_cell.toml")
+    coupling.plan_fits(plan, HOLD_CELL_SUBJECT)
+    with pytest.raises(CouplingError, match="parts in and hold of hold_cell, and the attempt is of in and hold of sh_cell"):
+        coupling.plan_fits(plan, SH_CELL_SUBJECT)

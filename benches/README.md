@@ -95,10 +95,11 @@ Each pair gets its coupling and the step of the held node for a 0.8 V move, 0.8 
 
 #### Attempts and pieces
 
-`data/coupling.toml` keeps a record of the hold cell's layouts, one `[[attempt]]` each, with the coupling from `f1s` to `outs` in `hold_cell` and in the array and the array's stage-2 node total as they were extracted. A run with `--attempt CHANGE` adds the layout just built with what was changed, and every other run carries the record over unchanged, so `make coupling` never loses it. A record that cannot be read fails the run before anything is written.
+`data/coupling.toml` keeps a record of the layouts tried, one `[[attempt]]` each. An attempt of `hold_cell` works on `in` to `hold`, which is `f1s` to `outs` in the array, and an attempt of `sh_cell` on `in` to `hold`, which is `vin` to `h1s`. Each record names the cell, the pair in the cell and in the array, and the stage, with the coupling of the pair in the cell, the largest of its kind in the array and the array's node total for the stage, as they were extracted. A run with `--attempt CHANGE` adds the layout just built with what was changed, for `hold_cell` unless `--cell sh_cell` is given, and every other run carries the record over unchanged, so `make coupling` never loses it. A record that cannot be read, names a cell whose attempts the report does not extract, or gives another pair or stage than its cell's fails the run before anything is written, and so does a plan of `--pieces` that parts another cell or other nets than the attempt's.
 
 ```
 .venv/bin/python -m benches.design.coupling --attempt "what was changed" --pieces benches/design/splits/hold_cell.toml
+.venv/bin/python -m benches.design.coupling --attempt "what was changed" --cell sh_cell
 make pieces
 ```
 
