@@ -194,6 +194,45 @@ and 14.1 aF from the run down, of 44.1 aF in all pieces. In the layout as drawn 
 pieces hold 1.1 aF, all of it between the input's Metal1 and C2 with its exit
 (``make pieces``), of the 1.6 aF of the whole cell.
 
+Coupling budgets
+----------------
+
+``make coupling`` gives each pair of a held node and a net that moves while it holds a
+budget of its own (review finding F6). The 0.3 mV that the sizer holds back in the droop
+row is shared out between the kinds of moving net, and the net drawn in the node's own
+cell takes the largest share, ``vin`` half of a stage-1 node's and ``f1s`` 0.4 of a
+stage-2 node's. Each budget is taken on C1, or on C2 and the 20 fF load, at the bcs MIM,
+where ``cap_cmim`` has 0.9 of its typical capacitance. ``benches/README.md`` gives the
+shares and every budget. In the layout as drawn, ``data/coupling.toml`` gives these
+figures, and no other moving pair of the array has a wiring capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Coupling, aF
+     - Step at bcs, mV
+     - Budget, mV
+     - Budget, aF
+   * - ``vin`` to every ``h1s[k]``
+     - 162.4
+     - 0.481
+     - 0.15
+     - 50.6
+   * - ``f1s[k]`` to ``outs[k]``
+     - 2.2
+     - 0.019
+     - 0.12
+     - 13.8
+
+The selects are judged at the edge that ends a node's own tracking, where the signal and
+the reference node see the same swing through different couplings. By the capacitive
+divider, that edge leaves at most 0.090 mV of differential step in stage 1 (``h1s[0]``
+against ``h1r[0]``) and 0.170 mV in stage 2 (``outs[0]`` against ``outr[0]``) at the bcs
+MIM, against the 0.05 mV of review finding F5. The divider is an upper bound of what
+stays once the switch has opened, and the transfer bench on the extracted array measures
+the real step.
+
 Upright routes
 --------------
 
@@ -315,8 +354,9 @@ Checks
      - ``signoff run``, the ``[[cell]]`` ``sampler_array``
    * - the guard ring, closed, on all four layers and on ``vss``
      - ``make check-ring``
-   * - coupling onto every held node, in the cells and across the whole array, against the
-       sizer's coupling share of the droop row
+   * - coupling onto every held node, in the cells and across the whole array, each kind of
+       pair against its budget at the bcs MIM, and the differential step of each stage's
+       own selects
      - ``make coupling``, written to ``data/coupling.toml``
    * - the hold cell's coupling from ``f1s`` to ``outs``, piece by piece
      - ``make pieces``

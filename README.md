@@ -60,7 +60,7 @@ make test
 
 `data/devices.toml`, `data/stage2_split.toml`, `data/accuracy.toml`, `data/sizing.toml`, `data/sizing_check.toml`, `data/coupling.toml` and `data/convergence.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make sizing` runs `slate size` and writes the sizing with its report `doc/sizing.rst`, and `make sizing-check` simulates the chosen sizes on channels 0 and 7 and writes the last. The sizer's grid, margins and held-back shares are set, each with its reason, in `data/sizer.toml`.
 
-The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `make check-ring` checks the guard ring of the built array, which the kit's DRC and LVS do not require. `make floorplan` writes the column's heights, rails and lanes to `doc/floorplan_figures.rst`, and `make coupling` extracts `sh_cell`, `hold_cell` and the array with `signoff extract` and writes the coupling onto the held nodes to `data/coupling.toml`, each step judged against the share of the droop row that `data/sizer.toml` holds back for coupling. The file also keeps the record of the layouts tried for `sh_cell` and `hold_cell`, and `make pieces` splits the hold cell's coupling from `f1s` to `outs` between the pieces of the two nets. `make convergence` runs every array bench on the extracted array at the chosen simulator settings and with each of them tightened, and writes `data/convergence.toml` and the table `doc/convergence_table.rst`. It runs three ngspice processes at once, or `STUDY_WORKERS`, and took about fifteen minutes with `STUDY_WORKERS=7`. `benches/README.md` describes the decks.
+The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `make check-ring` checks the guard ring of the built array, which the kit's DRC and LVS do not require. `make floorplan` writes the column's heights, rails and lanes to `doc/floorplan_figures.rst`, and `make coupling` extracts `sh_cell`, `hold_cell` and the array with `signoff extract` and writes the coupling onto the held nodes to `data/coupling.toml`, each kind of pair judged at the bcs MIM against its budget from the share of the droop row that `data/sizer.toml` holds back for coupling, and the differential step that each stage's own selects leave against 0.05 mV. The file also keeps the record of the layouts tried for `sh_cell` and `hold_cell`, and `make pieces` splits the hold cell's coupling from `f1s` to `outs` between the pieces of the two nets. `make convergence` runs every array bench on the extracted array at the chosen simulator settings and with each of them tightened, and writes `data/convergence.toml` and the table `doc/convergence_table.rst`. It runs three ngspice processes at once, or `STUDY_WORKERS`, and took about fifteen minutes with `STUDY_WORKERS=7`. `benches/README.md` describes the decks.
 
 ## Tools
 
@@ -90,7 +90,7 @@ The specification is `signoff/sampler.limits.toml`, a byte-equal copy of the loc
 | Path | Contents |
 | --- | --- |
 | `src/` | the Rust tool `slate` |
-| `data/` | the sizer's settings, the sizing and its check, the device figures, the stage-2 split fractions, the accuracy of the equations, the extracted coupling of `f1s` and the convergence study of the bench settings |
+| `data/` | the sizer's settings, the sizing and its check, the device figures, the stage-2 split fractions, the accuracy of the equations, the extracted coupling onto the held nodes with its budgets and the convergence study of the bench settings |
 | `benches/` | the ngspice runner, and two packages: `design/`, with the equations comparison, the case studies, the sizing check, the coupling report and its split of the hold cell, and `array/`, with the benches that signoff runs and the convergence study of their settings |
 | `signoff/` | the sign-off configuration, the copied limits file and the pending list |
 | `tests/` | the Rust tests of `slate` |

@@ -68,15 +68,11 @@ This runs `signoff extract signoff/sampler.toml sh_cell hold_cell sampler_array`
 | Cell | f1s | Held node | Figures |
 | --- | --- | --- | --- |
 | `sh_cell` | `out` | `hold`, h1s on C1 | coupling only. h1s is the follower's own gate, which f1s bootstraps |
-| `hold_cell` as the stage-2 signal cell | `in` | `hold`, outs on C2 | coupling, and the step of the held output for a 0.8 V move of f1s, 0.8 V × C / (C2 + load + C), with C2 and the load from `data/sizing.toml` |
+| `hold_cell` as the stage-2 signal cell | `in` | `hold`, outs on C2 | coupling, and the step of the held output for a 0.8 V move of f1s, 0.8 V × C / (C2 + load + C), with C2 and the load from `data/sizing.toml`, at the typical and the bcs MIM |
 
-It also gives the coupling of `sh_cell`'s input rail to its hold node h1s, with the step that a 0.8 V move of the rail leaves on C1, 0.8 V × C / (C1 + C). The rail moves over the span while the other channels are sampled, and `vref` in the reference cell stays put, so nothing cancels it.
+It also gives the coupling of `sh_cell`'s input rail to its hold node h1s, with the step that a 0.8 V move of the rail leaves on C1, 0.8 V × C / (C1 + C), at both MIM corners. The rail moves over the span while the other channels are sampled, and `vref` in the reference cell stays put, so nothing cancels it.
 
 The mirrored `hold_cell` carries f1r on `in` and `sh_cell_ref` carries no f1s, so neither is read as a cell. Coupling through a net without a label is not counted.
-
-#### Budget
-
-Every step is judged against `feedthrough_mv` of `[droop]` in `data/sizer.toml`, the 0.3 mV of the droop row that the sizer holds back for coupling. A step at the budget is within it. Each judged entry of `data/coupling.toml` carries its `key` and `within_budget`, and a step over the budget is the row `miss:coupling:KEY` of `signoff/pending`, which a test keeps in step with the file. The judged steps are the hold cell's (`hold_cell_feedthrough`), the input rail's (`sh_cell_input`) and the worst node of each stage in the array (`array_stage1_node`, `array_stage2_node`). The run still writes the file and ends with status 0 when a step is over, and prints each verdict.
 
 #### Array
 
@@ -86,16 +82,49 @@ The cells alone cannot see coupling across cell edges or between the two cells o
 | --- | --- | --- |
 | `f1s[j]` | channel j samples | stage-1 nodes of the other channels, stage-2 nodes of every channel |
 | `h1s[j]` | channel j samples | the same |
+| `outs[j]` | the last channel's select is high | stage-1 nodes of every channel but the last |
 | `vin` | throughout | every held node |
-| `f1r[j]` | never, while `vref` stays put | stage-2 nodes of every channel, read and not counted |
+| `f1r[j]` | never, while `vref` stays put | stage-2 nodes of every channel, read and not budgeted |
 
-A stage-1 node holds from one sample of its own channel to the next, so its own channel's nets stay put while it holds. That also leaves out `f1s[k]` against `h1s[k]`, the follower's own gate, which the cell figures give without a step. A stage-2 node holds through the samples of every channel, its own included. The selects pulse and return to their level, so they are not paired. `f1r[j]` is read against the stage-2 nodes because the mirrored hold cell draws `f1r` to `outr` as the other draws `f1s` to `outs`, and a change of layout that moved coupling from one pair to the other should be seen.
+A stage-1 node holds from one sample of its own channel to the next, so its own channel's `f1s` and `h1s` stay put while it holds. That also leaves out `f1s[k]` against `h1s[k]`, the follower's own gate, which the cell figures give without a step. The transfer moves every `outs[j]` while the stage-1 nodes of channels 0 to 6 hold, and while those of channel 7 track. A stage-2 node holds through the samples of every channel, its own included. `f1r[j]` is read against the stage-2 nodes because the mirrored hold cell draws `f1r` to `outr` as the other draws `f1s` to `outs`, and a change of layout that moved coupling from one pair to the other should be seen. A moving net's channel is the held node's own, a neighbour (the column beside it) or far.
 
-Each pair gets its coupling and the step of the held node for a 0.8 V move, 0.8 V × C / (Chold + C), with C1 as Chold for `h1s` and `h1r` and C2 plus the load for `outs` and `outr`. A pair with no wiring capacitor counts as zero. Each `[[array.kind]]` of `data/coupling.toml` is one kind of pair, for example `f1s` to `outs` of its own channel or `h1s` to `h1s` of another, with its largest coupling and step and `found`, every `[moving, held]` pair at that largest. Of equal couplings the larger step wins. `found` is empty where no pair of the kind has a wiring capacitor. `[array.largest_f1s]` is the largest coupling from any `f1s` to any held node. `[array.stage1_node]` and `[array.stage2_node]` are the nodes of each stage whose moving nets add up to the largest step, each net taken as a full move in the same direction, and `f1r` left out. Of equal sums the first node wins. The bench prints the same. The array's extraction takes a few seconds.
+Each pair gets its coupling and the step of the held node for a 0.8 V move, 0.8 V × C / (Chold + C), with C1 as Chold for `h1s` and `h1r` and C2 plus the load for `outs` and `outr`, at the typical MIM (`step_mv`) and at the bcs MIM (`bcs_step_mv`). A pair with no wiring capacitor counts as zero. Each `[[array.kind]]` of `data/coupling.toml` is one kind of pair, for example `f1s` to `outs` of its own channel or `h1s` to `h1s` of a neighbouring one, with its largest coupling and steps and `found`, every `[moving, held]` pair at that largest. Of equal couplings the larger step wins. `found` is empty where no pair of the kind has a wiring capacitor. `[array.largest_f1s]` is the largest coupling from any `f1s` to any held node. `[array.stage1_node]` and `[array.stage2_node]` are the nodes of each stage whose moving nets add up to the largest bcs step, each net taken as a full move in the same direction, and `f1r` left out. Of equal sums the first node wins. The bench prints the same. The array's extraction takes a few seconds.
+
+#### Budgets
+
+`feedthrough_mv` of `[droop]` in `data/sizer.toml` holds back 0.3 mV of the droop row for the coupling onto a held node. Each stage shares that reserve out between the kinds of net that move while its nodes hold. The net drawn in the node's own cell takes the largest share. The other nets of the node's own column stand behind the shields of finding F1 and take a tenth each. The neighbouring columns, behind the shield of F3, take a quarter together, and the columns further away 0.15, each split equally between their kinds.
+
+| Kind of moving net | Share for `h1s`, `h1r` | Share for `outs`, `outr` |
+| --- | --- | --- |
+| `vin` | 0.5, its rail runs through every stage-1 cell | 0.1 |
+| `f1s` of the node's own channel | not paired | 0.4, the hold cell's input |
+| `h1s` of the node's own channel | not paired | 0.1 |
+| `outs` of the node's own channel | 0.1 | not paired |
+| `f1s`, `h1s` and `outs` of a neighbouring channel | a third of 0.25 each | `f1s` and `h1s`, half of 0.25 each |
+| the same of a channel further away | a third of 0.15 each | half of 0.15 each |
+
+A kind's share is split equally between its pairs at the node that has the most of them, two neighbours or six channels further away in the eight-channel array, into the budget of each pair. The budgets of one node therefore add up to no more than the reserve when every net that moves while it holds makes its full move in the same direction. The budget is taken at the bcs MIM, where the kit's ngspice models (`cornerCAP.lib`, section `cap_bcs` against `cap_typ`) give `cap_cmim` 0.9 of its typical capacitance per area, which the bench reads from the kit. C1 and C2 are scaled as area capacitance, the load is not, and the fringe term of the model, which the corner does not scale, is left out, so the bcs step comes out a little large. Each budget is given in mV and as the coupling that leaves it, in fF.
+
+| Pair, eight channels | Budget, mV | Budget, fF |
+| --- | --- | --- |
+| `vin` to `h1s` or `h1r` | 0.15 | 0.0506 |
+| `outs[k]` to `h1s[k]` or `h1r[k]` | 0.03 | 0.0101 |
+| a neighbour's `f1s`, `h1s` or `outs` to `h1s` or `h1r` | 0.0125 | 0.0042 |
+| a further channel's `f1s`, `h1s` or `outs` to `h1s` or `h1r` | 0.0025 | 0.00084 |
+| `f1s[k]` to `outs[k]` or `outr[k]` | 0.12 | 0.0138 |
+| `h1s[k]` or `vin` to `outs[k]` or `outr[k]` | 0.03 | 0.00345 |
+| a neighbour's `f1s` or `h1s` to `outs` or `outr` | 0.01875 | 0.00216 |
+| a further channel's `f1s` or `h1s` to `outs` or `outr` | 0.00375 | 0.00043 |
+
+The hold cell's step is judged against the budget of `f1s` to `outs` of its own channel (`hold_cell_feedthrough`), the input rail's against that of `vin` to `h1s` (`sh_cell_input`), the largest of each moving kind in the array against its own (`array_vin_h1s`, `array_f1s_outs_own` and so on), and the worst node of each stage against the whole reserve (`array_stage1_node`, `array_stage2_node`). A step at the budget is within it. Each judged entry of `data/coupling.toml` carries its `key` and `within_budget`, and a step over the budget is the row `miss:coupling:KEY` of `signoff/pending`, which a test keeps in step with the file. The run still writes the file and ends with status 0 when a step is over, and prints each verdict with its budget.
+
+#### Selects
+
+A select of another channel pulses and returns while a node holds, so it leaves no lasting step and is not paired. What the selects leave is set at the edge that ends a node's own tracking, where `sel` falls and `selb` rises by 3.3 V: `sel[k]` and `selb[k]` for `h1s[k]` and `h1r[k]`, and `sel[7]` and `selb[7]`, which the end cell ties to the `xfer` and `xferb` rails, for `outs[k]` and `outr[k]`. The signal and the reference node of a channel see that edge alike except for the difference of their couplings. Each `[[array.select.pair]]` gives the coupling of both nodes to the falling and the rising select and the differential step, signal minus reference, by the capacitive divider 3.3 V × (Crise − Cfall) / (Chold + Cfall + Crise) at the typical and the bcs MIM. `[array.select_stage1]` and `[array.select_stage2]` are the channels of each stage with the largest bcs differential step of either sign, judged against the 0.05 mV that finding F5 allows for the differential hold step of each stage (`array_select_stage1`, `array_select_stage2`). The divider figure is an upper bound of what the edge leaves once the switch has opened, because the switch still conducts during part of the edge. The transfer bench on the extracted array measures the real step.
 
 #### Attempts and pieces
 
-`data/coupling.toml` keeps a record of the layouts tried, one `[[attempt]]` each. An attempt of `hold_cell` works on `in` to `hold`, which is `f1s` to `outs` in the array, and an attempt of `sh_cell` on `in` to `hold`, which is `vin` to `h1s`. Each record names the cell, the pair in the cell and in the array, and the stage, with the coupling of the pair in the cell, the largest of its kind in the array and the array's node total for the stage, as they were extracted. A run with `--attempt CHANGE` adds the layout just built with what was changed, for `hold_cell` unless `--cell sh_cell` is given, and every other run carries the record over unchanged, so `make coupling` never loses it. A record that cannot be read, names a cell whose attempts the report does not extract, or gives another pair or stage than its cell's fails the run before anything is written, and so does a plan of `--pieces` that parts another cell or other nets than the attempt's.
+`data/coupling.toml` keeps a record of the layouts tried, one `[[attempt]]` each. An attempt of `hold_cell` works on `in` to `hold`, which is `f1s` to `outs` in the array, and an attempt of `sh_cell` on `in` to `hold`, which is `vin` to `h1s`. Each record names the cell, the pair in the cell and in the array, and the stage, with the coupling of the pair in the cell, the largest of its kind in the array and the array's node total for the stage at the typical MIM, as they were extracted, with the verdict of that run. A run with `--attempt CHANGE` adds the layout just built with what was changed, for `hold_cell` unless `--cell sh_cell` is given, and every other run carries the record over unchanged, so `make coupling` never loses it. A record that cannot be read, names a cell whose attempts the report does not extract, or gives another pair or stage than its cell's fails the run before anything is written, and so does a plan of `--pieces` that parts another cell or other nets than the attempt's.
 
 ```
 .venv/bin/python -m benches.design.coupling --attempt "what was changed" --pieces benches/design/splits/hold_cell.toml
@@ -107,9 +136,11 @@ make pieces
 
 #### Tests
 
-The old netlists are removed before the extraction, so that a run that writes nothing fails instead of reading a stale file. A missing `signoff`, a failed run, a run over 300 s, an unwritten netlist, a missing port, a pair of a cell with no wiring capacitor between them, a held node or moving net missing from the extracted array, and an unreadable line or value each fail the bench. `tests/python/test_coupling.py` tests the parser on `tests/cases/extracted_hold_cell.spice`, two wiring capacitors between the same nets in both orders, and the steps against the hand calculations 0.8 V × 0.09 fF / 140.09 fF = 0.514 mV and 0.8 V × 0.16 fF / 300.16 fF = 0.426 mV. Each of those failures is tested as well, with stand-ins for the command. The budget is tested with steps of 0.2999, 0.3 and 0.3001 mV and with hold-cell couplings of 0.0375 and 0.0376 fF, just either side of it, and a step that is no number and an unreadable budget each fail.
+The old netlists are removed before the extraction, so that a run that writes nothing fails instead of reading a stale file. A missing `signoff`, a failed run, a run over 300 s, an unwritten netlist, a missing port, a pair of a cell with no wiring capacitor between them, a held node, moving net or select missing from the extracted array, and an unreadable line or value each fail the bench, and so do a missing or unreadable `cornerCAP.lib`, one without either section or its `cap_carea`, and a `cap_carea` that is not a positive product of numbers. `tests/python/test_coupling.py` tests the parser on `tests/cases/extracted_hold_cell.spice`, two wiring capacitors between the same nets in both orders, and the steps against the hand calculations 0.8 V × 0.09 fF / 140.09 fF = 0.514 mV (0.562 mV on 128.09 fF at the bcs MIM) and 0.8 V × 0.16 fF / 300.16 fF = 0.426 mV. Each of those failures is tested as well, with stand-ins for the command. The kit's bcs MIM is read as 0.9 of the typical.
 
-The array is tested on `tests/cases/extracted_array_two_channels.spice`, two channels with chosen couplings. The largest of each kind and the worst node of each stage are checked as written and with the two channels swapped, so that the larger comes first in one run and last in the other, and both are also tested on unequal values in both orders. The steps are checked against 0.8 V × 0.05 fF / 100.05 fF = 0.3998 mV on `outs`, 0.8 V × 0.08 fF / 300.08 fF = 0.2133 mV on `h1r` and 0.8 V × 0.007 fF / 100.007 fF = 0.0560 mV from `f1r` on `outr`, and the node totals against the sums of such steps, 0.9595 mV on `outs[0]` and 0.6664 mV on `h1s[0]`. A held node or moving net renamed to an extractor's name, every `f1s` label missing at once, the hold cell without its `in`, and a channel count beyond the netlist each fail. The record is read back, and a record without its change, with a verdict that is not true or false, with a figure that is no number or with a piece without its nets fails.
+The budgets are tested for their shares and for fitting in the reserve at every node of the eight-channel array, and shares over the whole reserve or a kind without a share fail. Each budget is tested just either side: the input rail at 0.0506 and 0.0507 fF against 0.15 mV, the hold cell at 0.0138 and 0.0139 fF against 0.12 mV, a far pair of the three-channel case at 0.00506 and 0.00507 fF against 0.015 mV, a stage-1 select at 0.00409 and 0.0041 fF against 0.05 mV, and steps of 0.2999, 0.3 and 0.3001 mV against 0.3 mV. A step that is no number and an unreadable reserve each fail.
+
+The array is tested on `tests/cases/extracted_array_two_channels.spice`, two channels with chosen couplings, and on `tests/cases/extracted_array_three_channels.spice`, whose middle channel has a neighbour on either side. The largest of each kind and the worst node of each stage are checked as written and with the channels swapped or reversed, so that the larger comes first in one run and last in the other, and both are also tested on unequal values in both orders, as is the worst select step, of either sign. The steps are checked against 0.8 V × 0.05 fF / 100.05 fF = 0.3998 mV on `outs`, 0.8 V × 0.08 fF / 300.08 fF = 0.2133 mV on `h1r` and 0.8 V × 0.007 fF / 100.007 fF = 0.0560 mV from `f1r` on `outr`, each also at the bcs MIM, and the node totals against the sums of such steps, 0.9595 mV on `outs[0]` and 0.8264 mV on `h1s[0]`. The select steps are checked against the divider by hand, 3.3 V × (0.19 − 0.018) fF / 270.208 fF − 3.3 V × (0.183 − 0.018) fF / 270.201 fF = 0.0854 mV in stage 1 and 0.1804 mV in stage 2. A held node, moving net or select renamed to an extractor's name, every `f1s` label missing at once, the hold cell without its `in`, and a channel count beyond the netlist each fail. Records of both cells are written and read back, and a record without its change, with a verdict that is not true or false, with a figure that is no number, with another pair or stage than its cell's, of a cell the report does not extract or with a piece without its nets fails, as do `--cell` without `--attempt`, a cell the report does not extract on the command line, and a plan of `--pieces` for another cell.
 
 `tests/python/test_pieces.py` parts a two-wire layout drawn in the test and checks the cut and the labels, reads every committed plan, and fails on each garbled plan and on each plan for another layout, the plans of the F2 layout among them against the hold cell built now. Pieces of one pair are summed in either order and listed largest first. The plan of the hold cell runs on the built cell, and its pieces add up to the cell's whole coupling within 1 aF.
 
