@@ -8,7 +8,7 @@ use super::blocks::{
     strap_between, top_rails, track, well_around, Footprint, Frame, Rail, EDGE, GATE_RISE, LANE_CLEARANCE, SEL_TRACK,
     SIGNAL_RAIL, TIE_HEIGHT, TRACK_PITCH,
 };
-use super::primitives::{self, mos, round_down, round_up, tie, via_stack, Polarity};
+use super::primitives::{self, mos, round_down, round_up, tie, via_stack, Mim, Mos, Polarity};
 use super::{Cell, Rect};
 use crate::kit::{Kit, Layer};
 use crate::sizing::{MosSize, Sizing};
@@ -48,7 +48,6 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
     let mut cell = Cell::new(stage.name());
     let grid = kit.grid_nm();
     let tie_width = kit.min_width_nm();
-    let track_width = kit.nm("Mn.a");
     let base = row_base(kit);
     let (row, strap_y, strap) = (base.row, base.strap_y, base.strap);
 
@@ -168,10 +167,11 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
     let rail_y = |name: &str| blocks::rail_centre(&rails, name);
     let (vss_y, in_y, vbp_y, vdd_y) = (rail_y("vss"), rail_y("in"), rail_y("vbp"), rail_y("vdd"));
 
-    // in: the outer side of each switch down to its rail
+    // in: the outer side of each switch down to its rail, behind a vss wall
     for terminal in [switch_n.left, switch_p.right] {
         drop_to(&mut cell, kit, terminal, in_y, Layer::Metal3);
     }
+    input_shield(&mut cell, kit, &switch_n, &switch_p, vss_y)?;
 
     // vss: substrate tie, follower drain and the bottom plate
     drop_to(&mut cell, kit, ptap_metal, vss_y, Layer::Metal3);
@@ -182,70 +182,20 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
     };
     plate_ties(&mut cell, kit, capacitor.bottom, vss_y, &lanes_x)?;
 
-    // hold: inner sides of the switch joined under the row, then up to the Metal3 hold route
-    let hold_strap = strap_between(&mut cell, switch_n.right, switch_p.left, strap_y, strap);
-    let riser_x = round_up((switch_n.activ.x1 + switch_p.activ.x0) / 2, grid);
-    via_stack(
+    // hold: the switches' inner sides, the follower's gate and the capacitor's top plate
+    hold_route(
         &mut cell,
         kit,
-        riser_x,
-        hold_strap.centre().1,
-        Layer::Metal1,
-        Layer::Metal2,
-    );
-    via_stack(&mut cell, kit, riser_x, hold_y, Layer::Metal2, Layer::Metal3);
-    cell.add(
-        Layer::Metal2,
-        Rect::new(
-            riser_x - track_width / 2,
-            hold_strap.centre().1,
-            riser_x + track_width / 2,
-            hold_y,
-        ),
-    );
-    cell.add(
-        Layer::Metal3,
-        Rect::new(riser_x, hold_y - SIGNAL_RAIL / 2, exit_x, hold_y + SIGNAL_RAIL / 2),
-    );
-    cell.label(Layer::Metal3, "hold", (riser_x + exit_x) / 2, hold_y);
-
-    // hold: follower gate and the capacitor's top plate
-    let (gate_x, _) = follower.gate_pad.centre();
-    cell.add(
-        Layer::Metal1,
-        Rect::new(follower.gate_pad.x0, follower.gate_pad.y0, follower.gate_pad.x1, hold_y),
-    );
-    let gate_stack = via_stack(&mut cell, kit, gate_x, hold_y, Layer::Metal1, Layer::Metal3);
-    let exit_stack = plate_exit(&mut cell, kit, &capacitor, exit_x, hold_y);
-    bar_between(
-        &mut cell,
-        pad_on(&gate_stack, Layer::Metal3),
-        pad_on(&exit_stack, Layer::Metal3),
+        [&switch_n, &switch_p],
+        &follower,
+        &capacitor,
+        strap_y,
+        hold_y,
+        exit_x,
     );
 
-    // sel: nmos gate along Metal1 to its track
-    let pad = switch_n.gate_pad;
-    cell.add(
-        Layer::Metal1,
-        Rect::new(sel_x - pad.height() / 2, pad.y0, pad.x1, pad.y1),
-    );
-    via_stack(&mut cell, kit, sel_x, pad.centre().1, Layer::Metal1, Layer::Metal2);
-
-    // selb: pmos gate up, then along Metal3 to its track
-    let pad = switch_p.gate_pad;
-    let selb_y = pad.centre().1 + GATE_RISE;
-    cell.add(Layer::Metal1, Rect::new(pad.x0, pad.y0, pad.x1, selb_y));
-    via_stack(&mut cell, kit, pad.centre().0, selb_y, Layer::Metal1, Layer::Metal3);
-    via_stack(&mut cell, kit, selb_x, selb_y, Layer::Metal2, Layer::Metal3);
-    cell.add(
-        Layer::Metal3,
-        Rect::new(
-            selb_x,
-            selb_y - SIGNAL_RAIL / 2,
-            pad.centre().0,
-            selb_y + SIGNAL_RAIL / 2,
-        ),
-    );
+    // selects to their tracks
+    let selb_y = select_routes(&mut cell, kit, &switch_n, &switch_p, sel_x, selb_x);
 
     // Select tracks: the reference cell passes them on to the signal cell above. There
     // they stop one edge inset short of the top, so that both cells' hold nodes see the
@@ -262,28 +212,7 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
     }
 
     // shield along the top and right edges, tied down to the vdd rail clear of the lanes
-    let shield_top = height - inset;
-    let shield_y0 = shield_top - shield_width;
-    cell.add(Layer::TopMetal1, Rect::new(inset, shield_y0, width - inset, shield_top));
-    cell.add(
-        Layer::TopMetal1,
-        Rect::new(width - inset - shield_width, inset, width - inset, shield_top),
-    );
-    let shield_y = (shield_y0 + shield_top) / 2;
-    let mut ties = 0;
-    let mut x = 3000;
-    while x < width - 3000 {
-        if lanes_x.iter().all(|lane| (x - lane).abs() >= LANE_CLEARANCE) {
-            via_stack(&mut cell, kit, x, vdd_y, Layer::Metal3, Layer::Metal4);
-            lane(&mut cell, kit, x, vdd_y, shield_y);
-            via_stack(&mut cell, kit, x, shield_y, Layer::Metal4, Layer::TopMetal1);
-            ties += 1;
-        }
-        x += 6000;
-    }
-    if ties == 0 {
-        return Err("the shield has no room for a tie to vdd beside the lanes".to_string());
-    }
+    edge_shield(&mut cell, kit, width, height, vdd_y, &lanes_x)?;
 
     // vbp: load gate up to its rail
     gate_to_rail(&mut cell, kit, load.gate_pad, vbp_y);
@@ -342,6 +271,160 @@ pub fn draw(kit: &Kit, sizing: &Sizing, stage: Stage1, frame: Option<Frame>) -> 
         out_x,
     })
 }
+/// Draws the TopMetal1 shield on `vdd` inside the top and right edges, half of TM1.b in
+/// from them, with stacks down to the vdd rail every 6 um that keep clear of the lanes.
+fn edge_shield(cell: &mut Cell, kit: &Kit, width: i64, height: i64, vdd_y: i64, lanes_x: &[i64]) -> Result<(), String> {
+    let (shield_width, shield_space) = (kit.nm("TM1.a"), kit.nm("TM1.b"));
+    let inset = round_up(shield_space / 2, kit.grid_nm());
+    let shield_top = height - inset;
+    let shield_y0 = shield_top - shield_width;
+    cell.add(Layer::TopMetal1, Rect::new(inset, shield_y0, width - inset, shield_top));
+    cell.add(
+        Layer::TopMetal1,
+        Rect::new(width - inset - shield_width, inset, width - inset, shield_top),
+    );
+
+    // ties beside the lanes
+    let shield_y = (shield_y0 + shield_top) / 2;
+    let mut ties = 0;
+    let mut x = 3000;
+    while x < width - 3000 {
+        if lanes_x.iter().all(|lane| (x - lane).abs() >= LANE_CLEARANCE) {
+            via_stack(cell, kit, x, vdd_y, Layer::Metal3, Layer::Metal4);
+            lane(cell, kit, x, vdd_y, shield_y);
+            via_stack(cell, kit, x, shield_y, Layer::Metal4, Layer::TopMetal1);
+            ties += 1;
+        }
+        x += 6000;
+    }
+    if ties == 0 {
+        return Err("the shield has no room for a tie to vdd beside the lanes".to_string());
+    }
+    Ok(())
+}
+
+/// Joins the inner sides of the two switches under the row and takes the hold node up a
+/// Metal2 riser between them to a Metal3 route over the row, which meets the follower's
+/// gate and the capacitor's exit at `exit_x`.
+#[allow(clippy::too_many_arguments)]
+fn hold_route(
+    cell: &mut Cell,
+    kit: &Kit,
+    [switch_n, switch_p]: [&Mos; 2],
+    follower: &Mos,
+    capacitor: &Mim,
+    strap_y: i64,
+    hold_y: i64,
+    exit_x: i64,
+) {
+    let grid = kit.grid_nm();
+    let track_width = kit.nm("Mn.a");
+    let strap = blocks::strap_height(kit);
+
+    // riser from the strap
+    let hold_strap = strap_between(cell, switch_n.right, switch_p.left, strap_y, strap);
+    let riser_x = round_up((switch_n.activ.x1 + switch_p.activ.x0) / 2, grid);
+    via_stack(cell, kit, riser_x, hold_strap.centre().1, Layer::Metal1, Layer::Metal2);
+    via_stack(cell, kit, riser_x, hold_y, Layer::Metal2, Layer::Metal3);
+    cell.add(
+        Layer::Metal2,
+        Rect::new(
+            riser_x - track_width / 2,
+            hold_strap.centre().1,
+            riser_x + track_width / 2,
+            hold_y,
+        ),
+    );
+    cell.add(
+        Layer::Metal3,
+        Rect::new(riser_x, hold_y - SIGNAL_RAIL / 2, exit_x, hold_y + SIGNAL_RAIL / 2),
+    );
+    cell.label(Layer::Metal3, "hold", (riser_x + exit_x) / 2, hold_y);
+
+    // follower gate and top plate
+    let (gate_x, _) = follower.gate_pad.centre();
+    cell.add(
+        Layer::Metal1,
+        Rect::new(follower.gate_pad.x0, follower.gate_pad.y0, follower.gate_pad.x1, hold_y),
+    );
+    let gate_stack = via_stack(cell, kit, gate_x, hold_y, Layer::Metal1, Layer::Metal3);
+    let exit_stack = plate_exit(cell, kit, capacitor, exit_x, hold_y);
+    bar_between(
+        cell,
+        pad_on(&gate_stack, Layer::Metal3),
+        pad_on(&exit_stack, Layer::Metal3),
+    );
+}
+
+/// Draws the `vss` shield between each switch's input drop and the hold node: a Metal1
+/// wall over the gate between the switch's two terminals, from above the terminals down
+/// to a strip on the vss rail under the hold strap, tied to the rail between the switches.
+fn input_shield(cell: &mut Cell, kit: &Kit, switch_n: &Mos, switch_p: &Mos, vss_y: i64) -> Result<(), String> {
+    let grid = kit.grid_nm();
+    let (width, space) = (kit.nm("M1.a"), kit.nm("M1.b"));
+    let strap = blocks::strap_height(kit);
+    let mut walls = Vec::new();
+    for (switch, input, hold) in [
+        (switch_n, switch_n.left, switch_n.right),
+        (switch_p, switch_p.right, switch_p.left),
+    ] {
+        let centre = round_down((switch.gate.x0 + switch.gate.x1) / 2, grid);
+        let (x0, x1) = (centre - width / 2, centre - width / 2 + width);
+        let (left, right) = if input.x0 < hold.x0 {
+            (input, hold)
+        } else {
+            (hold, input)
+        };
+        if x0 - left.x1 < space || right.x0 - x1 < space {
+            return Err("a stage-1 switch's terminals leave no room for the vss wall between them".to_string());
+        }
+        let top = switch.gate_pad.y0 - space;
+        if top < input.y1.max(hold.y1) {
+            return Err("the vss wall does not reach the top of a stage-1 switch's terminals".to_string());
+        }
+        walls.push(Rect::new(x0, vss_y - strap / 2, x1, top));
+    }
+
+    // strip under the hold strap, tied to the rail midway
+    let strip = Rect::new(walls[0].x0, vss_y - strap / 2, walls[1].x1, vss_y - strap / 2 + strap);
+    for wall in &walls {
+        cell.add(Layer::Metal1, *wall);
+    }
+    cell.add(Layer::Metal1, strip);
+    let tie_x = round_down((switch_n.activ.x1 + switch_p.activ.x0) / 2, grid);
+    via_stack(cell, kit, tie_x, vss_y, Layer::Metal1, Layer::Metal3);
+    Ok(())
+}
+
+/// Takes the NMOS gate along Metal1 to the sel track and the PMOS gate up and along Metal3
+/// to the selb track, and gives the height of the selb route.
+fn select_routes(cell: &mut Cell, kit: &Kit, switch_n: &Mos, switch_p: &Mos, sel_x: i64, selb_x: i64) -> i64 {
+    // sel on Metal1
+    let pad = switch_n.gate_pad;
+    cell.add(
+        Layer::Metal1,
+        Rect::new(sel_x - pad.height() / 2, pad.y0, pad.x1, pad.y1),
+    );
+    via_stack(cell, kit, sel_x, pad.centre().1, Layer::Metal1, Layer::Metal2);
+
+    // selb up to Metal3
+    let pad = switch_p.gate_pad;
+    let selb_y = pad.centre().1 + GATE_RISE;
+    cell.add(Layer::Metal1, Rect::new(pad.x0, pad.y0, pad.x1, selb_y));
+    via_stack(cell, kit, pad.centre().0, selb_y, Layer::Metal1, Layer::Metal3);
+    via_stack(cell, kit, selb_x, selb_y, Layer::Metal2, Layer::Metal3);
+    cell.add(
+        Layer::Metal3,
+        Rect::new(
+            selb_x,
+            selb_y - SIGNAL_RAIL / 2,
+            pad.centre().0,
+            selb_y + SIGNAL_RAIL / 2,
+        ),
+    );
+    selb_y
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -533,6 +616,83 @@ mod tests {
                 );
             }
         }
+    }
+
+    /// The upright Metal1 walls, the only Metal1 of least width taller than a micron.
+    fn walls(kit: &Kit, cell: &Cell) -> Vec<Rect> {
+        cell.on(Layer::Metal1)
+            .filter(|r| r.width() == kit.nm("M1.a") && r.height() > 1000)
+            .copied()
+            .collect()
+    }
+
+    #[test]
+    fn vss_walls_part_each_switch_and_stand_on_a_tied_strip() {
+        let kit = Kit::from_env(KIT_NAME).unwrap();
+        let chosen: Sizing =
+            toml::from_str(&std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/data/sizing.toml")).unwrap())
+                .unwrap();
+        for sizing in [starting(), chosen] {
+            for stage in [Stage1::Signal, Stage1::Reference] {
+                let drawn = draw(&kit, &sizing, stage, None).unwrap();
+                let walls = walls(&kit, &drawn.cell);
+                assert_eq!(walls.len(), 2, "{stage:?}: {walls:?}");
+                let base = row_base(&kit);
+                let vss_y = base.vss.centre();
+                for wall in &walls {
+                    // a terminal contact on each side, and the wall above them all
+                    let contacts: Vec<&Rect> = drawn
+                        .cell
+                        .on(Layer::Cont)
+                        .filter(|c| c.y0 >= base.row && c.y1 <= base.row + 300)
+                        .filter(|c| (c.centre().0 - wall.centre().0).abs() < 700)
+                        .collect();
+                    assert!(
+                        contacts.iter().any(|c| c.x1 < wall.x0),
+                        "{stage:?}: none left of {wall:?}"
+                    );
+                    assert!(
+                        contacts.iter().any(|c| c.x0 > wall.x1),
+                        "{stage:?}: none right of {wall:?}"
+                    );
+                    for contact in &contacts {
+                        assert!(
+                            wall.y1 >= contact.y1 + kit.nm("M1.c1"),
+                            "{stage:?}: {wall:?} under {contact:?}"
+                        );
+                    }
+                    assert!(wall.y0 <= vss_y, "{stage:?}: {wall:?} stops above the vss rail");
+                }
+
+                // one strip joins both walls and reaches the rail through a via
+                let strip = drawn
+                    .cell
+                    .on(Layer::Metal1)
+                    .find(|r| r.centre().1 == vss_y && r.x0 <= walls[0].x0 && r.x1 >= walls[1].x1)
+                    .copied()
+                    .expect("a strip along the vss rail under both walls");
+                assert!(
+                    drawn.cell.on(Layer::Via1).any(|v| strip.contains(v)),
+                    "{stage:?}: strip not tied"
+                );
+                assert!(
+                    drawn
+                        .cell
+                        .on(Layer::Via2)
+                        .any(|v| strip.contains(v) && v.y0 >= base.vss.y0 && v.y1 <= base.vss.y1),
+                    "{stage:?}: strip not carried up to the vss rail"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn a_switch_too_short_for_the_wall_is_refused() {
+        let kit = Kit::from_env(KIT_NAME).unwrap();
+        let mut sizing = starting();
+        sizing.switch.pmos_l = 0.35;
+        let error = draw(&kit, &sizing, Stage1::Signal, None).unwrap_err();
+        assert!(error.contains("no room for the vss wall"), "{error}");
     }
 
     #[test]

@@ -62,6 +62,12 @@ def test_the_committed_plans_read(name):
     assert ".subckt hold_cell" in plan.schematic
 
 
+def test_the_plan_of_the_signal_cell_reads():
+    plan = pieces.read_plan(SPLITS / "sh_cell.toml")
+    assert (plan.cell, plan.first, plan.second) == ("sh_cell", "in", "hold")
+    assert ".subckt sh_cell" in plan.schematic
+
+
 @pytest.mark.parametrize(
     "change, message",
     [
@@ -168,3 +174,15 @@ def test_the_pieces_of_the_built_hold_cell_add_up_to_its_whole(tmp_path):
 
     # Cutting a via takes a little of the coupling away, about 0.5 aF of 1.6 aF here
     assert sum(piece.coupling_ff for piece in found) == pytest.approx(whole, abs=0.001)
+
+
+def test_the_pieces_of_the_built_signal_cell_add_up_to_its_whole(tmp_path):
+    found = pieces.split(SPLITS / "sh_cell.toml")
+    assert {piece.first for piece in found} <= {"in", "in_n", "in_p"}
+    assert {piece.second for piece in found} <= {"hold", "hold_row", "hold_riser", "hold_plate"}
+
+    whole_path = coupling.extract(["sh_cell"], folder=tmp_path)["sh_cell"]
+    whole = coupling.coupling_ff(coupling.read_extracted(whole_path, "sh_cell"), "in", "hold")
+
+    # The cuts take about 1.2 aF of the 9 aF away
+    assert sum(piece.coupling_ff for piece in found) == pytest.approx(whole, abs=0.002)
