@@ -250,6 +250,20 @@ The interior levels of the first frame, in mV from 1.65 V, are -350, -250, -150,
 
 `tests/python/test_transfer.py` runs both decks on `tests/cases/transfer_ideal_array.spice`, ideal switches, capacitors and voltage-controlled sources whose header gives each figure as a hand calculation. A stage-2 step of +10 mV on every `outs` and a stage-1 step of +5 mV on every `h1r` arrive only after their switches have opened, so channels 0 to 6 read a pedestal of 5 mV and channel 7, whose stage 2 opens before its stage-1 step, 10 mV. Channel 2's stage 2 tracks 1.5 mV short of `f1s`, channel 3's follower bows by -3.15 mV at its interior level, and channel 5's follower is 3 mV low. The signed figure of every sample is checked within 5 uV, and the printed figures are 10, 3.15, 1.5 and 8 mV. The file also tests each figure just past and just inside its limit in `signoff/sampler.limits.toml` or in the project's own rows of `signoff/sampler.toml`, the worst sample first and last, a bow of -2.75 mV set in the samples, the instant at which each node is read, and a preset that did not take. A missing trace (`tests/cases/transfer_missing_trace.raw`), a garbled value (`transfer_garbled.raw`), a run that stops short and a netlist without `f1r[5]` each fail.
 
+#### Offsets by stage
+
+```
+python -m benches.array.offset parts build/signoff/sampler.sim.transfer/spec/transfer/tt
+python -m benches.array.offset run build/signoff/sampler.sim.transfer/spec/transfer/tt --to build/offset/end_cell \
+    --tie 'f1s[7]:sel[7],selb[7]:1:0' --tie 'outs[7],outr[7]:sel[7],selb[7]:1:0'
+```
+
+`parts` reads the two runs that the transfer bench left in a folder and prints each channel's offset at mid-span with its two parts. The stage-1 part is the line through `f1s - f1r` at the channel's own read instants, less the input. The stage-2 part is the rest, held `outs - outr` less that, so for channels 0 to 6 it also carries the stage-1 hold step, which reaches stage 2 whole, while channel 7's stage 2 opens on the same edge as its stage 1.
+
+`run` takes the models and the extracted netlist that `signoff sim` left in a corner's folder, writes a copy of the netlist into `--to`, runs the transfer bench's decks on it there and prints the same table. Each `--tie KEPT:CUT[:SHARE[:CHANNEL]]` moves the capacitors between the nets of the two groups to `vss` at the end of the first group, so that those nets keep their load and lose the coupling. SHARE moves only that fraction, and CHANNEL moves only what each capacitor has above the one from the like-named net of that channel to the same net. `--reltol` and `--max-step-ns` set those two settings.
+
+`tests/python/test_offset.py` splits samples with a stage-1 offset and a stage-2 step given per channel, and runs both commands on `tests/cases/transfer_ideal_array.spice`, where channel 7's stage-2 part is the 10 mV of the outputs' step and the other channels' 5 mV, the stage-1 step of `h1r` taken off. Tying channel 0's step source to `vss` leaves its stage-2 part at -5 mV, and half of it at 0 mV. It also tests the share and channel just inside and past their limits, the excess over a smaller and over a larger capacitor, and a missing net, a tie that meets no capacitor, two ties on one capacitor, a garbled tie or capacitor line, a folder without runs and a garbled raw file, each of which fails.
+
 ### Supply bench
 
 ```
