@@ -61,9 +61,10 @@ cases: array $(VENV)/installed
 coupling: array $(VENV)/installed
 	$(VENV)/bin/python -m benches.design.coupling
 
-# The hold cell's coupling from f1s to outs, split between the pieces of the two nets
+# The coupling of each cell's input to its hold node, split between the pieces of the two nets
 pieces: array $(VENV)/installed
 	$(VENV)/bin/python -m benches.design.pieces benches/design/splits/hold_cell.toml
+	$(VENV)/bin/python -m benches.design.pieces benches/design/splits/sh_cell.toml
 
 # The convergence study of the array benches' simulator settings, written to
 # data/convergence.toml. signoff sim writes the models and netlist of each corner it uses.

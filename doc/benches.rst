@@ -97,6 +97,26 @@ figure read 0.570 to 0.701 mV over the corners in the ``signoff run`` of the
 hold-cell feedthrough issue. In a run of the droop issue at tt, ``outs`` lay
 within 3 uV of ``f1s`` at the read instant itself.
 
+The offset spread comes almost entirely from channel 7. In the ``signoff
+run`` of the cross-talk issue it read 0.258 to 0.329 mV over the corners. At
+tt, ``python -m benches.array.offset parts`` on that run gives offsets of
+1.922 to 1.960 mV in channels 0 to 6 and 1.673 mV in channel 7, with a
+stage-1 part of 1.724 mV in every channel, as on the schematic. The spread is
+therefore made where stage 2 holds, at the fall of ``sel[7]``. On the
+schematic the offsets are 1.244 and 1.194 mV, a spread of 0.050 mV (the
+offset study's run at tt on a137494). There channels 0 to 6 carry their whole
+stage-1 hold step into stage 2, while channel 7, whose two stages open on one
+edge, catches only part of its own. On the extraction, column 7 is also the
+only column whose nets couple to wiring that moves on that edge besides the
+``xfer`` rails. Its own select pair passes ``f1r[7]``, and the end cell's
+tracks run beside ``f1s[7]`` and ``outs[7]``. With the part of these
+capacitors above channel 0's moved to ``vss`` by ``python -m
+benches.array.offset run``, channel 7's offset rose by 0.079 mV for the
+select pair and by 0.110 mV for the end cell. With every capacitor of a
+select net moved to ``vss`` the spread fell to 0.047 mV. In the offset
+study's runs on a137494, none of these figures moved by more than 0.005 mV at
+reltol 1e-6 or at a 0.95 ns maximum step.
+
 Droop bench
 -----------
 
@@ -123,17 +143,16 @@ The bench prints the leakage part (first run) and the feedthrough part
 wire beside an ``outs`` wire must fail ``spec:droop`` (V5).
 
 The table gives the droop at every corner from the ``signoff run`` of the
-hold-cell feedthrough issue. Every worst of the first run lies on ``h1s[0]``,
-and it is mostly the input rail's coupling onto ``h1s`` (review F4). In the
-droop issue's run that coupling held 0.38 to 0.46 mV for the whole window,
-and the rising edge of ``sel[7]`` added a spike of about 0.06 mV that was gone
-within 50 ns. The second run's worst lies on ``outs`` of channel 0, 1, 2 or 4.
-The hold cell's shields (``doc/floorplan.rst``, Shields) leave 2.2 aF from
-``f1s`` to ``outs``, about 0.018 mV for a 0.8 V move, and the hot corners add
-the hold node's leakage. Read again from the same runs with the bench's own
-excursion, the stage-2 nodes moved at most 0.039 mV in the first run at
-ff_hot and less than 0.001 mV at the cold corners, and ``outr``, beside which
-nothing moves, at most 0.032 mV in the second run.
+cross-talk issue, on the stage-1 cells with their ``vss`` walls
+(``doc/floorplan.rst``, Shields). The first run's worst lies on ``h1s[6]`` at
+five corners, on ``h1s[5]`` at ss_cold and on ``h1s[3]`` at ff_cold. At
+ff_hot it is a spike at the fall of ``sel[7]``, gone within 10 ns. There
+``h1s[6]`` peaked at 0.104 mV, 2.7 ns into the fall, and sat at -0.025 mV
+before and after it, the step that ``vin``'s 0.8 V move in slot 7 leaves
+through the 9 aF of coupling that the walls leave. The second run's worst
+lies on ``outs`` of channel 0, 1, 2, 3 or 6. The hold cell's shields leave
+2.2 aF from ``f1s`` to ``outs``, about 0.018 mV for a 0.8 V move, and the hot
+corners add the hold node's leakage.
 
 .. list-table::
    :header-rows: 1
@@ -143,37 +162,40 @@ nothing moves, at most 0.032 mV in the second run.
      - ``leakage_mv``
      - ``feedthrough_mv``
    * - tt
-     - 0.461
-     - 0.461
+     - 0.084
+     - 0.084
      - 0.016
    * - ss_cold
-     - 0.416
-     - 0.416
-     - 0.016
+     - 0.068
+     - 0.068
+     - 0.015
    * - ss_hot
-     - 0.423
-     - 0.423
+     - 0.075
+     - 0.075
      - 0.042
    * - ff_cold
-     - 0.507, missed
-     - 0.507
+     - 0.093
+     - 0.093
      - 0.018
    * - ff_hot
-     - 0.513, missed
-     - 0.513
+     - 0.104
+     - 0.104
      - 0.057
    * - sf_cold
-     - 0.458
-     - 0.458
+     - 0.081
+     - 0.081
      - 0.017
    * - fs_hot
-     - 0.463
-     - 0.463
+     - 0.087
+     - 0.087
      - 0.046
 
-Before the shields, in the timed ``signoff run`` of the droop issue, the
-second run read 0.345 to 0.436 mV, worst at ff_hot, through 0.050 fF from
-``f1s`` to ``outs``.
+Before the walls, in the ``signoff run`` of the hold-cell feedthrough issue,
+the first run read 0.416 to 0.513 mV, over the row at ff_cold and ff_hot.
+Every worst lay on ``h1s[0]``, which the input rail's 0.16 fF moved by 0.38
+to 0.46 mV for the whole window in the droop issue's run. Before the hold cell's
+shields, in the timed ``signoff run`` of the droop issue, the second run read
+0.345 to 0.436 mV, worst at ff_hot, through 0.050 fF from ``f1s`` to ``outs``.
 
 Simulator settings
 ------------------
@@ -197,24 +219,26 @@ about 1.6 mV per step, and the last step halving moved ``pedestal_mv`` from
 The table gives each figure at the chosen settings, how far each tightening
 moved it, and its value at the old settings. It is the run of
 ``make convergence`` recorded in ``data/convergence.toml``, on the array as
-``signoff sim`` extracted it from the layout of the hold-cell feedthrough
-issue, with seven runs at once. The largest move was 0.0109 mV, of
-``transfer_settle_mv`` at ff_hot with trapezoidal integration. The second
-droop run moved by at most 0.0002 mV at tt, and by 0.0022 mV at ff_hot with
+``signoff sim`` extracted it from the layout of the cross-talk issue, with
+seven runs at once. The largest move was 0.0106 mV, of ``crosstalk_mv`` at
+ff_hot with trapezoidal integration, and the other tightenings moved it by at
+most 0.0059 mV, so the figure is good to about 0.01 mV. The second droop run
+moved by at most 0.0002 mV at tt, and by 0.0022 mV at ff_hot with
 trapezoidal integration and 0.0018 mV with half the step, so its figure at
-ff_hot is good to about 0.002 mV. The old settings read ``inl_mv`` 0.168 mV
-high at tt and 0.155 mV high at ff_hot.
+ff_hot is good to about 0.002 mV. The old settings read ``inl_mv`` 0.152 mV
+high at tt and 0.151 mV high at ff_hot.
 
 .. include:: convergence_table.rst
 
 The acquisition bench's figure of each channel moved by at most 0.0001 mV,
-and the start-up's ``last_move_mv`` by at most 0.0019 mV, which the record
+and the start-up's ``last_move_mv`` by at most 0.0052 mV, which the record
 holds with the rest.
 
 A transfer run at tt with nothing else running took 23.0 s at the old
-settings and 28.4 s at the chosen ones. In the study, with seven runs at
-once, the chosen settings took 17 to 104 s a run against 13 to 117 s at the
-old ones, and halving the step about doubled each run.
+settings and 28.4 s at the chosen ones, with three frames. In the study of
+the cross-talk issue, with seven runs at once, the chosen settings took 17 to
+170 s a run against 16 to 119 s at the old ones, and halving the step made
+each run 1.5 to 1.8 times as long.
 
 ``tests/python/test_array_bench.py`` runs every bench of
 ``signoff/sampler.toml`` on its ideal array and fails when a deck it writes
@@ -281,5 +305,5 @@ more than 1 mV from its preset fails the bench, because ngspice drops every
        before ``sel[7]`` falls, so it belongs to the transfer bench.
        The runs last 23.8 us, to the end of the stage-2 windows. The
        project's row ``droop_feedthrough`` holds ``feedthrough_mv`` alone to
-       the droop row's 0.5 mV, so that the ``feedthrough_wire`` fault is
-       judged while the droop row itself fails through the first run.
+       the droop row's 0.5 mV, so that the ``feedthrough_wire`` fault is also
+       judged on the second run apart from the first.

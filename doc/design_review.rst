@@ -248,10 +248,12 @@ pages now answer them. Numbers taken from the review say so.
      - The transfer bench prints ``transfer_settle_mv``, held to 0.2 mV by
        the project.
      - The project's row ``transfer_settle`` in ``signoff/sampler.toml``. It
-       reads 0.57 to 0.71 mV over the corners (timed ``signoff run`` of the
-       droop issue) and stays pending: the read of
-       ``f1s`` falls 5 ns after ``vin`` steps to the next frame, whose step
-       reaches the held ``h1s`` through the input rail's coupling (F4).
+       read 0.57 to 0.71 mV over the corners (timed ``signoff run`` of the
+       droop issue), because ``f1s`` was read 5 ns after ``vin`` had stepped
+       to the next frame, and that step reached the held ``h1s`` through the
+       input rail's coupling (F4). ``f1s`` is now read 5 ns before ``vin``
+       moves, and the row reads 0.152 to 0.176 mV (``signoff run`` of the
+       cross-talk issue).
    * - V4
      - An end-minus-start droop figure misses a disturbance that returns
        within the window, and alternating channel ends cancel each other.
@@ -682,7 +684,9 @@ rows that rest on it stay open until the array's own extraction (F6).
        A 0.8 V transfer kicked the held ``h1s[0]`` by 0.015 mV, against
        1.69 mV. The shield's place is tested in ``src/layout/sh_cell.rs``
        (``shield_stands_between_the_plate_and_the_top_and_right_edges``).
-       Open at array level in ``unbuilt:review:coupling_column``.
+       In the whole array, ``make coupling`` finds no wiring capacitor from
+       any ``outs`` to a stage-1 hold node, against a budget of 10.1 aF
+       (0.03 mV at the bcs MIM) for each pair of its own column.
    * - F2
      - The hold cell reaches its switch's input from the switch's far side,
        along the bottom band on Metal3. The hold node leaves from the
@@ -706,28 +710,61 @@ rows that rest on it stay open until the array's own extraction (F6).
        reload no longer moves a held ``h1s``. Tested with F1's test.
    * - F4
      - The input rail lies under ``vss``, which parts it from the hold
-       strap.
-     - ``make coupling``: 162 aF from ``in`` to ``hold`` in ``sh_cell``
-       (0.43 mV for a 0.8 V move of ``vin``), from 280 aF before, which the
-       review's deck also gives as 0.42 mV. Its share of ``inl`` and
-       ``pedestal`` is judged by the transfer bench in step 5.
+       strap. A ``vss`` wall on Metal1 stands over the gate of each stage-1
+       switch between its two terminals and runs down to a strip on the
+       ``vss`` rail under the hold strap, as in the hold cell
+       (``doc/floorplan.rst``, Shields).
+     - ``make coupling``: 9.0 aF from ``in`` to ``hold`` in ``sh_cell`` and
+       from ``vin`` to every ``h1s`` in the array, 0.024 mV for a 0.8 V move
+       of ``vin``, or 0.027 mV at the bcs MIM against its budget of
+       0.15 mV. The rail under ``vss`` alone left 162 aF (0.43 mV), and the
+       first layout 280 aF. Both stage-1 layouts are recorded in
+       ``data/coupling.toml`` with their pieces. The transfer bench's
+       ``crosstalk_mv``, the change of a held channel when channel 7 takes
+       the other end of the span, read 0.023 to 0.033 mV over the corners
+       in the ``signoff run`` of the cross-talk issue, against 0.383 to
+       0.467 mV before the walls (``signoff sim`` of the transfer bench on
+       the extraction of a137494). ``inl_mv`` fell from 0.161 to 0.199 mV
+       (``signoff run`` of the hold-cell feedthrough issue) to 0.034 to
+       0.076 mV, and the first droop run from 0.416 to 0.513 mV to 0.068 to
+       0.104 mV. ``src/layout/sh_cell.rs`` tests the walls.
    * - F5
      - The signal cell's select tracks end 0.35 um short of its top edge,
        as high as the reference cell's reach.
      - ``src/layout/sh_cell.rs`` tests where the tracks end. The stage-1
        differential hold step on the extracted column moved from -0.66 to
        -0.07 mV at tt, or +0.08 mV with the unused select tracks held at
-       their idle levels, which is still above the 0.05 mV target. The
-       stage-2 asymmetry, about 0.16 mV by the divider, stays open in
-       ``unbuilt:review:stage2_symmetry``.
+       their idle levels, which is still above the 0.05 mV target.
+       ``make coupling`` now judges each node pair's coupling to its own
+       selects. By the capacitive divider the difference leaves at most
+       0.090 mV in stage 1 and 0.170 mV in stage 2 at the bcs MIM, both over
+       the 0.05 mV (``miss:coupling:array_select_stage1`` and
+       ``array_select_stage2``). The transfer bench measures the steps as
+       they reach the decoder. At tt in the ``signoff run`` of the cross-talk
+       issue, each channel's offset splits into a stage-1 part of 1.724 mV,
+       as on the schematic, and a stage-2 part that carries both hold steps,
+       0.198 to 0.236 mV in channels 0 to 6 and -0.054 mV in channel 7,
+       against -0.480 and -0.536 mV on the schematic (``python -m
+       benches.array.offset``, doc/benches.rst, Transfer bench). With every
+       capacitor of a select net moved to ``vss`` the stage-2 part of
+       channels 0 to 6 fell to 0.026 mV, so 0.21 mV of the 0.72 mV
+       difference runs through the selects' wiring. Where the other 0.5 mV
+       comes from was not traced. ``pedestal_mv`` reads 0.466 to 0.674 mV
+       against its 3 mV.
    * - F6
      - ``make coupling`` also extracts the whole array and reads, for every
        held node, the coupling from each net that ends its hold at another
        level.
-     - ``data/coupling.toml``: the largest is ``f1s[k]`` to ``outs[k]``,
-       0.050 fF in every channel, and no pair between channels has a
-       wiring capacitor in Magic's extraction. The budget of each pair comes
-       with the droop and transfer benches, ``unbuilt:review:coupling_column``.
+     - ``data/coupling.toml`` gives every kind of pair that F6 names,
+       ``f1s``, ``vin``, ``outs`` and the ``h1s`` of the same, the
+       neighbouring and the further columns against ``h1s``, ``h1r``,
+       ``outs`` and ``outr``, a budget from C1 or C2 at the bcs MIM. The
+       budgets of one node add up to no more than the sizer's 0.3 mV
+       (``doc/floorplan.rst``, Coupling budgets). Every kind is within its
+       budget. The largest are ``vin`` to ``h1s``, 9.0 aF against 50.6 aF,
+       and ``f1s[k]`` to ``outs[k]``, 2.2 aF against 13.8 aF, and no pair
+       between channels has a wiring capacitor. The selects are judged at
+       their own edge, as F5 gives.
    * - F7
      - The signal lane goes as far right as the hold cell's devices allow,
        which leaves C2 the room left of it, and the sizer draws the whole

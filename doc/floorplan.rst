@@ -194,6 +194,64 @@ and 14.1 aF from the run down, of 44.1 aF in all pieces. In the layout as drawn 
 pieces hold 1.1 aF, all of it between the input's Metal1 and C2 with its exit
 (``make pieces``), of the 1.6 aF of the whole cell.
 
+The stage-1 cells shield their input in the same way. While channel k holds, ``vin``
+carries the samples of every later channel, so coupling from the input onto ``h1s[k]``
+makes the value that channel k hands to stage 2 depend on another channel's sample
+(review finding F4). Each switch takes the input at its outer terminal and drops it on
+Metal1 to the input rail along the bottom band, and the inner terminals join in the hold
+strap under the row. A ``vss`` wall, 0.16 um wide, stands over the gate of each switch
+between its two terminals, as in the hold cell, and runs down to a Metal1 strip along the
+``vss`` rail under the hold strap. A stack between the switches ties the strip to the
+rail. The least gate lengths of the sizer's grid, 0.45 um for the NMOS and 0.4 um for the
+PMOS, leave the wall at least 0.18 um from each terminal, and a shorter switch is
+refused. The reference cell is drawn alike, so that the two halves of a pair stay the
+same. ``src/layout/sh_cell.rs`` tests the walls.
+
+The pieces of plan ``benches/design/splits/sh_cell.toml`` show where the input's
+coupling lay and what the walls left. Both layouts were extracted with ``signoff
+extract`` and recorded with ``python -m benches.design.coupling --attempt --cell
+sh_cell``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece of the input
+     - Piece of the hold node
+     - As drawn for F4, aF
+     - With the walls, aF
+   * - NMOS terminal and its drop
+     - the inner terminals and the hold strap
+     - 71.5
+     - 0
+   * - PMOS terminal and its drop
+     - the inner terminals and the hold strap
+     - 79.1
+     - 0
+   * - NMOS terminal and its drop
+     - Metal2 riser
+     - 3.3
+     - 3.2
+   * - PMOS terminal and its drop
+     - Metal2 riser
+     - 3.5
+     - 3.4
+   * - input rail
+     - the inner terminals and the hold strap
+     - 1.8
+     - 0
+   * - input rail
+     - C1 with its TopMetal1
+     - 1.2
+     - 1.2
+   * - whole cell, uncut
+     -
+     - 162.4
+     - 9.0
+
+The step that every net moving while ``h1s[0]`` holds leaves on it fell from 0.433 to
+0.024 mV at the typical MIM. ``vin`` couples to no ``h1r``, ``outs`` or ``outr`` in
+either layout.
+
 Coupling budgets
 ----------------
 
@@ -215,8 +273,8 @@ figures, and no other moving pair of the array has a wiring capacitor.
      - Budget, mV
      - Budget, aF
    * - ``vin`` to every ``h1s[k]``
-     - 162.4
-     - 0.481
+     - 9.0
+     - 0.027
      - 0.15
      - 50.6
    * - ``f1s[k]`` to ``outs[k]``
@@ -358,7 +416,7 @@ Checks
        pair against its budget at the bcs MIM, and the differential step of each stage's
        own selects
      - ``make coupling``, written to ``data/coupling.toml``
-   * - the hold cell's coupling from ``f1s`` to ``outs``, piece by piece
+   * - the coupling of each cell's input to its hold node, piece by piece
      - ``make pieces``
 
 .. include:: floorplan_figures.rst

@@ -2,7 +2,7 @@
 
 slate-sampler builds the serial-to-parallel sample-and-hold array that feeds a low-power analog soft-decision decoder. Channel samples arrive one after another on a single line at 1 MS/s, and the decoder core needs all eight samples of a codeword at once, held steady while it converges. Each of the eight channels samples the input and a common 1.65 V reference in a pair of stage-1 cells, so that charge injection cancels in the differential output. On the last select of a frame a stage-2 pair in every channel takes over the whole codeword and holds it for the next 8 us, while stage 1 collects the next one. Everything is drawn for IHP SG13G2 with the 3.3 V devices `sg13_hv_nmos` and `sg13_hv_pmos` and the MIM capacitor `cap_cmim`.
 
-The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and draws every leaf cell of the array at the chosen sizes through DRC, LVS and extraction: the stage-1 cell `sh_cell` and its reference variant `sh_cell_ref`, the stage-2 `hold_cell`, the select straps `sel_strap_0` to `sel_strap_7`, the end cell `strap_end` and the `bias_tap`. It tiles them by abutment into `sampler_array`, the whole eight-channel array inside its guard ring, which passes DRC, LVS and extraction too. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. Signoff simulates five benches on the extracted array at every corner: acquisition, transfer (pedestal, INL and the stage-2 settling), supply current, start-up and droop, described in `doc/benches.rst` and `benches/README.md`. They run at simulator settings chosen by a convergence study on the extracted array. The noise and application benches follow in later releases.
+The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and draws every leaf cell of the array at the chosen sizes through DRC, LVS and extraction: the stage-1 cell `sh_cell` and its reference variant `sh_cell_ref`, the stage-2 `hold_cell`, the select straps `sel_strap_0` to `sel_strap_7`, the end cell `strap_end` and the `bias_tap`. It tiles them by abutment into `sampler_array`, the whole eight-channel array inside its guard ring, which passes DRC, LVS and extraction too. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. Signoff simulates five benches on the extracted array at every corner: acquisition, transfer (pedestal, INL, cross-talk between channels and the stage-2 settling), supply current, start-up and droop, described in `doc/benches.rst` and `benches/README.md`. They run at simulator settings chosen by a convergence study on the extracted array. The noise and application benches follow in later releases.
 
 ## The stage-1 cell
 
@@ -60,7 +60,7 @@ make test
 
 `data/devices.toml`, `data/stage2_split.toml`, `data/accuracy.toml`, `data/sizing.toml`, `data/sizing_check.toml`, `data/coupling.toml` and `data/convergence.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make sizing` runs `slate size` and writes the sizing with its report `doc/sizing.rst`, and `make sizing-check` simulates the chosen sizes on channels 0 and 7 and writes the last. The sizer's grid, margins and held-back shares are set, each with its reason, in `data/sizer.toml`.
 
-The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `make check-ring` checks the guard ring of the built array, which the kit's DRC and LVS do not require. `make floorplan` writes the column's heights, rails and lanes to `doc/floorplan_figures.rst`, and `make coupling` extracts `sh_cell`, `hold_cell` and the array with `signoff extract` and writes the coupling onto the held nodes to `data/coupling.toml`, each kind of pair judged at the bcs MIM against its budget from the share of the droop row that `data/sizer.toml` holds back for coupling, and the differential step that each stage's own selects leave against 0.05 mV. The file also keeps the record of the layouts tried for `sh_cell` and `hold_cell`, and `make pieces` splits the hold cell's coupling from `f1s` to `outs` between the pieces of the two nets. `make convergence` runs every array bench on the extracted array at the chosen simulator settings and with each of them tightened, and writes `data/convergence.toml` and the table `doc/convergence_table.rst`. It runs three ngspice processes at once, or `STUDY_WORKERS`, and took about fifteen minutes with `STUDY_WORKERS=7`. `benches/README.md` describes the decks.
+The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `make check-ring` checks the guard ring of the built array, which the kit's DRC and LVS do not require. `make floorplan` writes the column's heights, rails and lanes to `doc/floorplan_figures.rst`, and `make coupling` extracts `sh_cell`, `hold_cell` and the array with `signoff extract` and writes the coupling onto the held nodes to `data/coupling.toml`, each kind of pair judged at the bcs MIM against its budget from the share of the droop row that `data/sizer.toml` holds back for coupling, and the differential step that each stage's own selects leave against 0.05 mV. The file also keeps the record of the layouts tried for `sh_cell` and `hold_cell`, and `make pieces` splits the coupling of each cell's input to its hold node, `f1s` to `outs` in the hold cell and `vin` to `h1s` in `sh_cell`, between the pieces of the two nets. `make convergence` runs every array bench on the extracted array at the chosen simulator settings and with each of them tightened, and writes `data/convergence.toml` and the table `doc/convergence_table.rst`. It runs three ngspice processes at once, or `STUDY_WORKERS`, and took about fifteen minutes with `STUDY_WORKERS=7`. `benches/README.md` describes the decks.
 
 ## Tools
 
