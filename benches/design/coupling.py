@@ -796,7 +796,6 @@ def judged(
     return {key: Judged(key, step, budget, within(step, budget)) for key, step, budget in entries}
 
 
-
 # Record of the layouts tried
 
 @dataclass(frozen=True)
