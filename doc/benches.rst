@@ -3,9 +3,9 @@ Bench definitions
 
 The array benches are built in the plan's step 5 ("slate-sampler architecture",
 sections Benches and Order of work). The acquisition, transfer, supply,
-start-up and droop benches are built, each a Python command in
+start-up, droop and noise benches are built, each a Python command in
 ``benches/array/`` that signoff runs on the extracted array at every corner.
-The noise and application benches are not built yet. They follow the plan's
+The application bench is not built yet. They follow the plan's
 Benches section,
 with the changes below, which came from a second reading of the plan against
 the specification (cases S1 to S3) and from a review of those changes
@@ -196,6 +196,159 @@ Every worst lay on ``h1s[0]``, which the input rail's 0.16 fF moved by 0.38
 to 0.46 mV for the whole window in the droop issue's run. Before the hold cell's
 shields, in the timed ``signoff run`` of the droop issue, the second run read
 0.345 to 0.436 mV, worst at ff_hot, through 0.050 fF from ``f1s`` to ``outs``.
+
+Noise bench
+-----------
+
+When a switch opens, its hold node keeps whatever noise it carried at that
+instant. The sampled noise of a stage is therefore the noise of its hold node
+in track mode, integrated over frequency, and the bench takes it from ngspice
+``.noise`` runs on the extracted array rather than from a transient.
+
+The bench runs channel 0. Channels 0 to 6 are one schematic. Each samples
+on its own select, holds while the later channels sample, and hands over to
+stage 2 on ``sel[7]``, so its output carries the whole sampled noise of both
+stages. Channel 7 opens both of its stages on one edge, and stage 2 then
+keeps only the part of the stage-1 noise that the follower has passed at that
+instant, so it is quieter. With ``--channel`` the bench runs any of channels
+0 to 6. At tt on the extraction of the cross-talk issue channel 0 read
+355.639 uVrms and channels 1 to 6 read 355.595 uVrms each.
+
+Each input level takes two runs with the selects held at DC.
+
+- In the stage-1 run ``sel[0]`` is high and ``sel[7]`` low, and the noise is
+  integrated at ``h1s[0]`` and at ``h1r[0]``. The same run reads each
+  follower's DC gain with ngspice's ``tf``.
+- In the stage-2 run ``sel[7]`` is high and ``sel[0]`` low, so the followers
+  drive stage 2 while their gates sit on C1, and the noise is integrated at
+  ``outs[0]`` and at ``outr[0]``.
+
+A held node has no DC path in the extraction, so an operating point would
+put it wherever leakage left it. Every held node is therefore tied to the
+node it last tracked through a 1 GOhm resistor that ngspice treats as
+noiseless (``noisy=0``). The nodes ``h1s``, ``h1r``, ``f1s`` and ``f1r`` are
+inner nets, so the bench writes a copy of the extracted netlist with them
+added to the ports of ``sampler_array`` and changes nothing else. The tie's
+pole lies near 0.5 kHz on C1, well below the span. Without a noiseless tie
+the leakage conductance of a held node, a few pS at the hot corners, walks it
+by kT/C1 below about 1 Hz, and that would be counted as noise.
+
+The stage-1 parts reach the outputs through the followers' gains, 0.996 at
+tt. Stage 2 passes them at unity, since nothing draws DC current from its
+hold node. No two of the four parts share a source, so the output noise of
+the channel is the root of the sum of their variances. The bench runs at the
+ends and the middle of the span, 1.25, 1.65 and 2.05 V on ``vin``, and prints
+the level of the largest output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``output_uvrms``
+     - The differential output noise of channel 0, worst over the three
+       levels, judged against the 300 uVrms stretch row
+   * - ``stage1_signal_uvrms``, ``stage1_reference_uvrms``
+     - The noise of ``h1s[0]`` and ``h1r[0]`` times each follower's gain, at
+       the worst level
+   * - ``stage2_signal_uvrms``, ``stage2_reference_uvrms``
+     - The noise of ``outs[0]`` and ``outr[0]``, at the worst level
+   * - ``span_low_khz``, ``span_high_ghz``
+     - The span integrated, 10 kHz to 10 GHz
+   * - ``widened_percent``
+     - How much ``output_uvrms`` grows when the span is widened to 1 kHz to
+       100 GHz, worst over the levels. The project's row ``noise_span`` holds
+       it below 1 %
+
+The span was chosen so that a span ten times wider at each end moves the
+output noise by less than 1 %. The top is 10 GHz because above it the kit's
+models give every hold node a density that falls more slowly than any pole of
+the circuit, the floor that the design comparison's noise integral also stops
+short of. A single pole at 50 MHz, the stage-1 switch on C1, leaves about
+0.3 % of its variance above 10 GHz. The bottom is 10 kHz because
+the followers' flicker noise rises a little faster than 1/f, so an integral
+that reaches lower never settles. A component below 10 kHz moves a held value
+by the same amount over a dozen codewords or more, and the decoder cannot tell
+it from an offset of the channel, which the datasheet gives apart. In scratch
+runs of the bench's decks at 1.65 V from 0.01 Hz to 1 THz at tt, ss_cold,
+ss_hot and ff_hot, taking the bottom down to 1 Hz added 1.9 to 2.6 % to the
+output noise, and each end widened alone added 0.3 to 0.4 % at the bottom
+and 0.5 to 0.6 % at the top.
+
+The table gives the noise at every corner from the ``signoff run`` of the
+noise issue, in uVrms. Every corner misses the stretch row, and its worst
+level is 2.05 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output
+     - Stage 1, signal
+     - Stage 1, reference
+     - Stage 2, signal
+     - Stage 2, reference
+     - Widening
+   * - tt
+     - 355.6
+     - 115.7
+     - 115.5
+     - 223.0
+     - 223.7
+     - 0.92 %
+   * - ss_cold
+     - 301.3
+     - 97.3
+     - 97.2
+     - 189.1
+     - 190.1
+     - 0.94 %
+   * - ss_hot
+     - 376.2
+     - 120.8
+     - 120.7
+     - 236.3
+     - 237.7
+     - 0.92 %
+   * - ff_cold
+     - 325.1
+     - 107.2
+     - 106.9
+     - 203.4
+     - 203.5
+     - 0.97 %
+   * - ff_hot
+     - 406.1
+     - 133.1
+     - 132.8
+     - 254.4
+     - 254.8
+     - 0.89 %
+   * - sf_cold
+     - 312.4
+     - 101.9
+     - 101.7
+     - 195.9
+     - 196.2
+     - 0.95 %
+   * - fs_hot
+     - 390.4
+     - 126.5
+     - 126.3
+     - 244.9
+     - 246.0
+     - 0.91 %
+
+Stage 2 gives about four fifths of the variance. Its node holds C2 and the
+20 fF load, about 100 fF against the 300 fF of C1, and the follower adds its
+own noise to the switch's. How far the design must move to meet the row is
+the study of ``doc/sizing.rst``.
+
+A run at 40 points a decade and vntol 0.1 uV moved ``output_uvrms`` by
+0.072 uV at tt and 0.083 uV at ff_hot, so the figure is good to about
+0.1 uV. ``tests/python/test_noise.py`` runs the bench on an array of ideal
+switches, resistors and capacitors, ``tests/cases/noise_ideal_array.spice``,
+where every part is kT/C, and finds each within 0.2 %.
 
 Simulator settings
 ------------------

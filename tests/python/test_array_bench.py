@@ -120,13 +120,17 @@ SETTINGS_CASES = {
     "supply": "supply_ideal_array.spice",
     "startup": "startup_ideal_array.spice",
     "droop": "droop_ideal_array.spice",
+    "noise": "noise_ideal_array.spice",
 }
 
 
 def _missing_settings(text, simulation=harness.SIMULATION):
-    """What a deck lacks of the given settings: their options line and the maximum step."""
+    """What a deck lacks of the given settings: their options line, and the maximum step
+    unless it is a deck of .noise runs, which take no time step."""
     lines = text.splitlines()
     missing = [] if simulation.options() in lines else [simulation.options()]
+    if any(line.startswith("noise ") for line in lines) and not any(line.startswith("tran ") for line in lines):
+        return missing
     steps = [line for line in lines if line.startswith("tran ")]
     if not steps or any(not line.endswith(f" 0 {simulation.max_step_ns:g}n") for line in steps):
         missing.append(f"maximum step {simulation.max_step_ns:g} ns")

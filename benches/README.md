@@ -369,6 +369,33 @@ Each channel's hold nodes start at its own level of the first frame, taken from 
 
 `tests/python/test_droop.py` runs the bench on `tests/cases/droop_ideal_array.spice`, ideal switches and followers whose header gives three figures as hand calculations. 50 pA leaves `h1s[2]`, which falls 50 pA × 16 us / 1 pF = 0.800 mV over its window. 10 pA leaves `outr[6]`, which falls 1.600 mV over 100 fF. A 0.5 fF capacitor joins `f1s[5]` to `outs[5]`, which steps by 0.8 V × 0.5 / 100.5 = 3.980 mV when `f1s[5]` rises in the second run. Each is checked within 0.5 %, and the bench prints 3.980 mV on channel 5 as `droop_mv`, 1.600 mV on channel 6 as `leakage_mv` and names both nodes. A window of the wrong length or the runs swapped would miss them, and a read of the end point alone fails the pulse below. The file also tests a ramp over the window, a pulse that returns before the window ends, a move before the window starts, a move within the last step, an excursion just either side of the 0.5 mV row, the worst node and the worse run in both orders, windows outside the run, and a node that is not held. A missing trace (`tests/cases/droop_missing_trace.raw`), a garbled value (`droop_garbled.raw`), a run too short for its windows and a netlist without the label `h1s[2]` each fail, and so does the ideal array's second run read with the preset of `outs[0]` 10 mV away from where the node started, with the preset message.
 
+### Noise bench
+
+```
+signoff sim signoff/sampler.toml noise --samples 0
+```
+
+signoff runs `python -m benches.array.noise` at each corner on the extracted `sampler_array` (`doc/benches.rst`, Noise bench). The bench takes no transient. It writes two copies of the extracted netlist into `$SIGNOFF_DIR`, each with the inner nets that its run ties added to the ports of `sampler_array`, and makes two ngspice runs at each of 1.25, 1.65 and 2.05 V on `vin`, six in all.
+
+| Run | Selects | Ties | Gives |
+| --- | --- | --- | --- |
+| `noise_stage1_L` | `sel[0]` high | `h1s` and `h1r` of channels 1 to 7 to `vin` and `vref`, every `outs` and `outr` to its `f1s` and `f1r` | the DC gain of `f1s[0]` and `f1r[0]` from `tf`, and the noise of `h1s[0]` and `h1r[0]` |
+| `noise_stage2_L` | `sel[7]` high | `h1s` and `h1r` of channels 0 to 6 to `vin` and `vref` | the noise of `outs[0]` and `outr[0]` |
+
+Each tie is a 1 GOhm resistor with `noisy=0`, which sets the operating point of a held node without adding noise. Every noise is printed twice, over 10 kHz to 10 GHz and over 1 kHz to 100 GHz, at 20 points a decade. A run fails when a figure is missing or garbled, when ngspice prints an error or a failed step of its operating point, when a noise is not above zero or falls as the span widens, which a negative density in a device model would give, and when a gain lies outside 0.5 to 1.5.
+
+| Figure | Read as |
+| --- | --- |
+| `output_uvrms` | the root of the summed variances of the four parts below, worst over the three levels |
+| `stage1_signal_uvrms`, `stage1_reference_uvrms` | the noise of `h1s[0]` and `h1r[0]` times the gain of its follower |
+| `stage2_signal_uvrms`, `stage2_reference_uvrms` | the noise of `outs[0]` and `outr[0]` |
+| `span_low_khz`, `span_high_ghz` | the span, 10 kHz to 10 GHz |
+| `widened_percent` | the growth of `output_uvrms` over the wider span, worst over the levels |
+
+The parts are those of the worst level, and each level's figures go to the standard error. `--channel K` runs channel K of 0 to 6, and `--points-per-decade` and `--vntol` serve the convergence check of `doc/benches.rst`. The project's row `noise_span` holds `widened_percent` below 1 %.
+
+`tests/python/test_noise.py` runs the bench on `tests/cases/noise_ideal_array.spice`, switches that are noiseless conductances in series with 100 kOhm resistors, ideal followers with gains of 0.95 and 0.9, and capacitors of 200 and 250 fF at stage 1 and 80 and 60 fF at stage 2. Every part is kT/C, as the file's header works out, and each is checked within 0.2 %, which a part taken at the wrong node, through the wrong gain or with stage 1 still tracking in the stage-2 run would miss. The file also tests the output just past and just inside the 300 uVrms stretch row, `widened_percent` either side of the 1 % row, the worst level and the largest widening in both orders, the copy of the netlist and the ties of each run. A garbled or missing integral, a missing gain, an error line, a wider span with less noise, zero noise, a gain that is no follower's and a netlist without `f1r[5]` each fail.
+
 ### Convergence study
 
 ```
