@@ -79,8 +79,9 @@ Rules
      - the supply row. This is also the objective
 
 The report also prints the paper's 20 Ron·C clock rule for the chosen cell,
-the noise at each corner with the least current of a feasible candidate that
-would meet the noise stretch row there (finding R10), the area of a channel,
+the noise at each corner (see Noise below) with the least current of a
+feasible candidate that would meet the noise stretch row there (finding R10),
+the area of a channel,
 and the supply current with the master mirror's ratio tripled, which must
 exceed the supply row for the planted mirror fault to be caught (finding D1).
 
@@ -112,3 +113,48 @@ where the follower's gm is lowest and the linear tail longest. At the
 starting sizes ``make cases`` left 0.163 mV at the read instant at ss_hot
 with 10 fF of wiring (case S1), which is why the rule takes the whole node
 and its margin.
+
+Noise
+-----
+
+The noise row is a stretch row, so it takes no part in the choice. For each
+corner the sizer gives the differential output noise of one channel. The
+sampled noise of the two stage-1 cells and of the two stage-2 sides are
+independent, so they add in power, and the sum is made worse by
+``margin.noise``. Each stage-1 cell holds kT/C1, with the switch junctions in
+C1.
+
+While stage 2 tracks, its hold node is driven by the stage-1 follower through
+the stage-2 switch. We call the hold node's capacitance C, which is C2 at the
+corner's MIM plus the decoder's load. Seen from the switch, the follower's
+output is a source of resistance 1/gm in series with Ron. The switch's thermal
+noise therefore divides between Ron and 1/gm, and only gm·Ron / (1 + gm·Ron)
+of its kT/C reaches the hold node. That is a small part, since 1/gm is several
+times Ron at the follower currents we use. The channel noise of the follower
+and its load flows into the follower's output and reaches the hold node as
+F / (1 + gm·Ron) of kT/C. In all, each side holds::
+
+   v² = kT/C · (gm·Ron + F) / (1 + gm·Ron),   F = γ (n_f + n_l · gm_l / gm)
+
+with gm and gm_l the follower's and the load's transconductance from the
+follower equations at the follower current of the driven bench, and n_f and
+n_l their slope factors from the device figures. The drain current noise of a
+saturated device is 4kT·γ times its channel conductance at zero drain
+voltage, which is n·gm, so the slope factor belongs in F. γ is ``noise.gamma``
+(2/3). Ron is that of the stage-2 PMOS with its source at the follower's
+output for a mid-span input, 1.65 V plus Vsg. The reference side at n draws
+its follower and load at 1/n of the widths with 1/n of the current, so it has
+the signal side's Vsg and F and 1/n of its gm. Its gm·Ron is smaller, and it
+is a little noisier than the signal side.
+
+The capacitance of the follower output is left out. It shunts a part of the
+follower's noise and adds a part of the switch's, and since F is above 1 the
+first is the larger, so leaving it out errs high.
+
+``make accuracy`` compares each side with ngspice at tt and at ff_hot, where
+kT is largest, on the signal side and on the reference side at n = 2 and 4
+(figure ``noise_stage2``). ``margin.noise`` covers the least margin of that
+figure and of the stage-1 kT/C, and ``slate size`` refuses it below either.
+``slate size --evaluate SIZING --json`` gives each corner's single-ended parts
+without the margin under ``noise_parts``, with their power sum as
+``total_uv``, and the figure after the margin as ``noise_uv``.

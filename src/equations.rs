@@ -12,6 +12,7 @@ use serde::Serialize;
 use crate::devices::{DeviceFigures, Devices};
 use crate::kit::Kit;
 use crate::physics::{thermal_voltage, BOLTZMANN, ZERO_CELSIUS};
+use crate::settings::{self, Settings};
 use crate::sizing::Sizing;
 use crate::split::{SplitFile, REFERENCE_SCALES};
 
@@ -48,6 +49,9 @@ pub struct Options {
     /// Leave out the stage-2 steps that need the split fractions, as their generator does
     #[arg(long)]
     pub no_split: bool,
+    /// Sizer settings, for the channel noise factor of the follower and its load
+    #[arg(long, default_value = settings::DEFAULT_PATH)]
+    pub settings: PathBuf,
 }
 
 /// Inputs at which the transmission gate's Ron·C is taken, the span of the acquisition row.
@@ -93,6 +97,7 @@ pub struct Figures {
     pub droop: Droop,
     pub droop_stage2: Droop,
     pub ktc_uv: Stages,
+    pub noise_stage2: Stage2Noise,
     pub follower: Follower,
     pub stage2_terms: Vec<DrivenTerms>,
     pub stage2_driven: Option<Stage2Driven>,
@@ -103,6 +108,29 @@ pub struct Figures {
 pub struct Stages {
     pub stage1: f64,
     pub stage2: f64,
+}
+
+/// Sampled noise of the stage-2 hold node in track mode, with the stage-1 follower at
+/// mid-span driving the switch. Every side shares the follower's output level, the
+/// switch's Ron and the noise factor, and has its own gm.
+#[derive(Clone, Debug, Serialize)]
+pub struct Stage2Noise {
+    pub gamma: f64,
+    pub follower_v: f64,
+    pub switch_kohm: f64,
+    pub load_gm_us: f64,
+    pub follower_factor: f64,
+    pub sides: Vec<SideNoise>,
+}
+
+/// One side of stage 2: the signal side at n = 1, a reference side at each other n.
+#[derive(Clone, Debug, Serialize)]
+pub struct SideNoise {
+    pub n: u32,
+    pub current_na: f64,
+    pub follower_gm_us: f64,
+    pub gm_ron: f64,
+    pub noise_uv: f64,
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -257,6 +285,7 @@ pub enum Channel {
 pub fn run(kit: &str, options: &Options) -> Result<(), String> {
     let kit = Kit::from_env(kit).map_err(|e| e.to_string())?;
     let sizing = Sizing::read(&options.sizing, &kit).map_err(|e| e.to_string())?;
+    let gamma = Settings::read(&options.settings)?.noise.gamma;
     let devices = read_devices(&options.source.devices, &kit.name)?;
     let split = if options.no_split {
         None
@@ -277,6 +306,7 @@ pub fn run(kit: &str, options: &Options) -> Result<(), String> {
         kit.mim_ff_per_um2,
         overrides,
         split.as_ref(),
+        gamma,
     )?;
     if options.source.json {
         let text = serde_json::to_string(&figures).map_err(|e| format!("cannot write JSON: {e}"))?;
@@ -309,6 +339,7 @@ pub fn read_devices(path: &Path, kit: &str) -> Result<Devices, String> {
 /// The equations at `corner`. The sizing's capacitances are typical values, so the
 /// MIM part of each is scaled by the corner's MIM capacitance per area over
 /// `nominal_mim_ff_per_um2`, the kit's typical figure that the layout is drawn to.
+/// `gamma` is the channel noise factor of the follower and its load.
 pub fn evaluate(
     devices: &Devices,
     corner: &str,
@@ -316,6 +347,7 @@ pub fn evaluate(
     nominal_mim_ff_per_um2: f64,
     overrides: Overrides,
     split: Option<&Fractions>,
+    gamma: f64,
 ) -> Result<Figures, String> {
     let figures = devices.corner(corner)?;
     if !(nominal_mim_ff_per_um2.is_finite() && nominal_mim_ff_per_um2 > 0.0) {
@@ -327,12 +359,10 @@ pub fn evaluate(
 
     let switch_n = figures.device("switch_n", sizing.switch.nmos_w, sizing.switch.nmos_l)?;
     let switch_p = figures.device("switch_p", sizing.switch.pmos_w, sizing.switch.pmos_l)?;
-    let follower = figures.device("follower", sizing.follower.w, sizing.follower.l)?;
+    let follower_device = figures.device("follower", sizing.follower.w, sizing.follower.l)?;
     let stage2_switch = figures.device("stage2_switch", sizing.stage2.switch_w, sizing.stage2.switch_l)?;
     let stage2_dummy = figures.device("stage2_dummy", sizing.stage2.dummy_w, sizing.stage2.dummy_l)?;
-    // The load's figures enter no equation, but figures of another load size mean the
-    // file was measured for another sizing.
-    figures.device("load", sizing.load.w, sizing.load.l)?;
+    let load = figures.device("load", sizing.load.w, sizing.load.l)?;
 
     // Hold capacitances
     let junctions =
@@ -390,7 +420,17 @@ pub fn evaluate(
     let current_na = positive("--follower-current-na", overrides.follower_current_na)?
         .unwrap_or_else(|| sizing.follower_current_na());
     let load_ff = positive("--load-ff", overrides.load_ff)?.unwrap_or(hold_ff.stage2);
-    let follower = follower_figures(follower, vsb, figures.temp, current_na, load_ff)?;
+    let follower = follower_figures(follower_device, vsb, figures.temp, current_na, load_ff)?;
+    let load_gm_us = follower_figures(load, vsb, figures.temp, current_na, load_ff)?.gm_us;
+    let noise_stage2 = stage2_noise(
+        (follower_device, &follower),
+        (load, load_gm_us),
+        stage2_switch,
+        vsb,
+        vdd,
+        gamma,
+        ktc_uv.stage2,
+    )?;
 
     // Stage 2 as the follower drives it
     let mut stage2_terms = Vec::new();
@@ -422,6 +462,7 @@ pub fn evaluate(
         droop,
         droop_stage2,
         ktc_uv,
+        noise_stage2,
         follower,
         stage2_terms,
         stage2_driven,
@@ -516,8 +557,7 @@ pub fn conductance_us(
 ) -> Result<f64, String> {
     let vtn = threshold(switch_n, vsb, vin)?;
     let vtp = threshold(switch_p, vsb, vdd - vin)?;
-    let g_us = switch_n.ucox_ua_per_v2 * switch_n.w / switch_n.l * (vdd - vin - vtn).max(0.0)
-        + switch_p.ucox_ua_per_v2 * switch_p.w / switch_p.l * (vin - vtp).max(0.0);
+    let g_us = triode_us(switch_n, vdd - vin - vtn) + triode_us(switch_p, vin - vtp);
     if g_us <= 0.0 {
         return Err(format!(
             "neither {} nor {} conducts at vin = {vin} V (Vtn {vtn:.3} V, |Vtp| {vtp:.3} V, vdd {vdd} V)",
@@ -525,6 +565,25 @@ pub fn conductance_us(
         ));
     }
     Ok(g_us)
+}
+
+/// Conductance of a lone PMOS switch with its gate at 0, its n-well on vdd and both its
+/// sides at `v`, as the stage-2 switch is while it tracks, uS.
+pub fn pmos_switch_us(device: &DeviceFigures, vsb: &[f64], vdd: f64, v: f64) -> Result<f64, String> {
+    let vt = threshold(device, vsb, vdd - v)?;
+    let g_us = triode_us(device, v - vt);
+    if g_us <= 0.0 {
+        return Err(format!(
+            "{} does not conduct at {v:.3} V (|Vtp| {vt:.3} V)",
+            device.role
+        ));
+    }
+    Ok(g_us)
+}
+
+/// Channel conductance at zero drain-source voltage, uS.
+fn triode_us(device: &DeviceFigures, overdrive_v: f64) -> f64 {
+    device.ucox_ua_per_v2 * device.w / device.l * overdrive_v.max(0.0)
 }
 
 /// What is left after `window_ns` of a step from `from` to `to` on `c_ff` through the
@@ -660,6 +719,69 @@ pub fn droop(
 /// Sampled noise sqrt(kT/C) of `c_ff` at `temp_c`, uV.
 pub fn ktc_uv(c_ff: f64, temp_c: f64) -> f64 {
     (BOLTZMANN * (temp_c + ZERO_CELSIUS) / (c_ff * 1e-15)).sqrt() * 1e6
+}
+
+/// Channel noise of the follower and its load in saturation over that of a resistor of
+/// 1/gm_f. Each device's drain current noise is 4kT gamma n gm, where the slope factor n
+/// makes n gm the channel conductance at zero drain voltage that gamma refers to.
+pub fn follower_noise_factor(
+    gamma: f64,
+    follower: &DeviceFigures,
+    load: &DeviceFigures,
+    follower_gm_us: f64,
+    load_gm_us: f64,
+) -> f64 {
+    gamma * (follower.slope_factor + load.slope_factor * load_gm_us / follower_gm_us)
+}
+
+/// Sampled noise of a stage-2 hold node in track mode, uV, from its kT/C. The follower
+/// output is a source of resistance 1/gm in series with the switch's Ron. The switch's
+/// noise reaches the node as gm Ron / (1 + gm Ron) of kT/C, since the rest drops across
+/// 1/gm, and the follower's and load's as `factor` / (1 + gm Ron). The capacitance of the
+/// follower output is left out. It takes more of the follower's noise than it adds of the
+/// switch's whenever `factor` is above 1, so leaving it out errs high.
+pub fn stage2_noise_uv(ktc_uv: f64, factor: f64, gm_ron: f64) -> f64 {
+    ktc_uv * ((gm_ron + factor) / (1.0 + gm_ron)).sqrt()
+}
+
+/// The stage-2 noise of the signal side and of a reference side at each n of
+/// REFERENCE_SCALES, with the follower at mid-span. A reference side draws its follower
+/// and load at 1/n of the widths and carries 1/n of the current, so its Vsg and noise
+/// factor are the signal side's and its gm is 1/n of it.
+fn stage2_noise(
+    (follower_device, follower): (&DeviceFigures, &Follower),
+    (load, load_gm_us): (&DeviceFigures, f64),
+    switch: &DeviceFigures,
+    vsb: &[f64],
+    vdd: f64,
+    gamma: f64,
+    ktc_uv: f64,
+) -> Result<Stage2Noise, String> {
+    let follower_v = REFERENCE_V + follower.vsg_v;
+    let switch_kohm = 1e3 / pmos_switch_us(switch, vsb, vdd, follower_v)?;
+    let follower_factor = follower_noise_factor(gamma, follower_device, load, follower.gm_us, load_gm_us);
+    let sides = REFERENCE_SCALES
+        .iter()
+        .map(|&n| {
+            let scale = f64::from(n);
+            let gm_ron = follower.gm_us / scale * switch_kohm * 1e-3;
+            SideNoise {
+                n,
+                current_na: follower.current_na / scale,
+                follower_gm_us: follower.gm_us / scale,
+                gm_ron,
+                noise_uv: stage2_noise_uv(ktc_uv, follower_factor, gm_ron),
+            }
+        })
+        .collect();
+    Ok(Stage2Noise {
+        gamma,
+        follower_v,
+        switch_kohm,
+        load_gm_us,
+        follower_factor,
+        sides,
+    })
 }
 
 /// Source-gate voltage and transconductance of the follower at `current_na`, from the
@@ -966,6 +1088,24 @@ fn table(f: &Figures, sizing: &Path) -> String {
         "kT/C noise           stage 1 {:8.1} uV   stage 2 {:8.1} uV",
         f.ktc_uv.stage1, f.ktc_uv.stage2
     );
+    let z = &f.noise_stage2;
+    let _ = writeln!(
+        out,
+        "Stage-2 noise in track mode, follower output at {:.3} V, switch {:.2} kOhm, follower and load {:.3} of kT/C",
+        z.follower_v, z.switch_kohm, z.follower_factor
+    );
+    let _ = writeln!(
+        out,
+        "  {:>3} {:>10} {:>8} {:>8} {:>10}",
+        "n", "current nA", "gm uS", "gm·Ron", "noise uV"
+    );
+    for side in &z.sides {
+        let _ = writeln!(
+            out,
+            "  {:>3} {:10.1} {:8.3} {:8.3} {:10.1}",
+            side.n, side.current_na, side.follower_gm_us, side.gm_ron, side.noise_uv
+        );
+    }
     let _ = writeln!(out);
 
     let w = &f.follower;
@@ -1077,6 +1217,7 @@ mod tests {
 
     /// The fixture's typical MIM figure, so that capacitances at tt are the sizing's.
     const NOMINAL_MIM: f64 = 1.5;
+    const GAMMA: f64 = 0.667;
 
     fn fractions() -> Fractions {
         let path = case("split_fixture.toml");
@@ -1094,6 +1235,7 @@ mod tests {
             NOMINAL_MIM,
             Overrides::default(),
             Some(&fractions()),
+            GAMMA,
         )
     }
 
@@ -1296,6 +1438,7 @@ mod tests {
             NOMINAL_MIM,
             Overrides::default(),
             None,
+            GAMMA,
         )
         .unwrap();
         let c2_ff = 120.0 * 1.35 / 1.5 + 20.0;
@@ -1332,6 +1475,56 @@ mod tests {
         assert_close(
             f.settle_ns,
             (0.8 - linear_v) / (600.0 / 140.0) * 1e3 + f.tau_ns * (linear_v / 0.2e-3).ln(),
+        );
+    }
+
+    #[test]
+    fn stage2_noise_by_hand() {
+        assert!((stage2_noise_uv(200.0, 1.5, 0.25) - 236.643).abs() < 1e-3);
+
+        let figures = at_tt(&fixture()).unwrap();
+        let f = &figures.follower;
+        let noise = &figures.noise_stage2;
+        let ut = 1.380649e-23 * 300.15 / 1.602176634e-19;
+
+        // The 3/4 um load at 40 uA/V2 carries the follower's 600 nA
+        let beta_ua = 40.0 * 3.0 / 4.0;
+        let s = (0.6f64 / (2.0 * 1.4 * beta_ua * ut * ut)).sqrt();
+        let load_gm_us = 2.0 * beta_ua * ut * s * (1.0 - (-s).exp());
+        assert_close(noise.load_gm_us, load_gm_us);
+
+        // The 0.3/0.4 um switch at the follower output, its threshold at vsb = 3.3 V - v
+        let v = 1.65 + f.vsg_v;
+        let switch_kohm = 1e3 / (40.0 * 0.3 / 0.4 * (v - (0.70 + 0.16 * (3.3 - v))));
+        assert_close(noise.follower_v, v);
+        assert_close(noise.switch_kohm, switch_kohm);
+
+        let factor = 0.667 * (1.4 + 1.4 * load_gm_us / f.gm_us);
+        assert_close(noise.follower_factor, factor);
+        let ktc = (1.380649e-23f64 * 300.15 / 140e-15).sqrt() * 1e6;
+        let ns: Vec<u32> = noise.sides.iter().map(|side| side.n).collect();
+        assert_eq!(ns, [1, 2, 4]);
+        for side in &noise.sides {
+            let n = f64::from(side.n);
+            let gm_ron = f.gm_us / n * switch_kohm * 1e-3;
+            assert_close(side.current_na, 600.0 / n);
+            assert_close(side.gm_ron, gm_ron);
+            assert_close(side.noise_uv, ktc * ((gm_ron + factor) / (1.0 + gm_ron)).sqrt());
+        }
+        // A weaker reference follower leaves more of the switch's noise on its node
+        assert!(noise.sides[2].noise_uv > noise.sides[0].noise_uv);
+    }
+
+    #[test]
+    fn a_stage2_switch_that_does_not_conduct_is_an_error() {
+        let devices = fixture();
+        let switch = devices.corner("tt").unwrap().device("stage2_switch", 0.3, 0.4).unwrap();
+        // At 0.8 V the source-bulk voltage is 2.5 V, where |Vtp| is 1.06 V
+        let error = pmos_switch_us(switch, &devices.vsb, 3.3, 0.8).unwrap_err();
+        assert!(error.contains("does not conduct"), "{error}");
+        assert_close(
+            pmos_switch_us(switch, &devices.vsb, 3.3, 2.3).unwrap(),
+            30.0 * (2.3 - 0.86),
         );
     }
 
@@ -1416,7 +1609,16 @@ mod tests {
 
     #[test]
     fn without_split_fractions_only_the_terms_are_given() {
-        let figures = evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, Overrides::default(), None).unwrap();
+        let figures = evaluate(
+            &fixture(),
+            "tt",
+            &sizing(),
+            NOMINAL_MIM,
+            Overrides::default(),
+            None,
+            GAMMA,
+        )
+        .unwrap();
         assert!(figures.stage2_driven.is_none());
         assert_eq!(figures.stage2_terms.len(), 3);
         let with = at_tt(&fixture()).unwrap();
@@ -1473,7 +1675,7 @@ mod tests {
             follower_current_na: Some(300.0),
             load_ff: Some(120.0),
         };
-        let figures = evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, overrides, None).unwrap();
+        let figures = evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, overrides, None, GAMMA).unwrap();
         assert_eq!((figures.follower.current_na, figures.follower.load_ff), (300.0, 120.0));
         assert_close(figures.follower.slew_v_per_us, 2.5);
         assert_close(figures.hold_ff.stage2, 140.0);
@@ -1482,9 +1684,11 @@ mod tests {
             load_ff: Some(-1.0),
             ..Overrides::default()
         };
-        assert!(evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, negative, None)
-            .unwrap_err()
-            .contains("--load-ff"));
+        assert!(
+            evaluate(&fixture(), "tt", &sizing(), NOMINAL_MIM, negative, None, GAMMA)
+                .unwrap_err()
+                .contains("--load-ff")
+        );
     }
 
     #[test]
@@ -1551,7 +1755,16 @@ mod tests {
         assert!(garbled.contains("cannot parse device figures"), "{garbled}");
         let kit = read_devices(&case("devices_fixture.toml"), "nokit").unwrap_err();
         assert!(kit.contains("not 'nokit'"), "{kit}");
-        let corner = evaluate(&fixture(), "ss_hot", &sizing(), NOMINAL_MIM, Overrides::default(), None).unwrap_err();
+        let corner = evaluate(
+            &fixture(),
+            "ss_hot",
+            &sizing(),
+            NOMINAL_MIM,
+            Overrides::default(),
+            None,
+            GAMMA,
+        )
+        .unwrap_err();
         assert!(corner.contains("no device figures for corner 'ss_hot'"), "{corner}");
     }
 
@@ -1561,7 +1774,7 @@ mod tests {
         let keys = |v: &serde_json::Value| v.as_object().unwrap().keys().cloned().collect::<Vec<_>>().join(",");
         assert_eq!(
             keys(&value),
-            "acquisition,corner,droop,droop_stage2,follower,hold_ff,ktc_uv,pedestal,ron_c,stage2_driven,stage2_terms,startup,temp_c,vdd"
+            "acquisition,corner,droop,droop_stage2,follower,hold_ff,ktc_uv,noise_stage2,pedestal,ron_c,stage2_driven,stage2_terms,startup,temp_c,vdd"
         );
         assert_eq!(keys(&value["hold_ff"]), "stage1,stage2");
         assert_eq!(keys(&value["ron_c"]), "points,worst_ns,worst_vin");
@@ -1575,6 +1788,14 @@ mod tests {
         assert_eq!(keys(&value["droop"]), "hold_us,points,worst_mv");
         assert_eq!(keys(&value["droop"]["points"][0]), "droop_mv,far_v,hold_v,leak_fa");
         assert_eq!(keys(&value["ktc_uv"]), "stage1,stage2");
+        assert_eq!(
+            keys(&value["noise_stage2"]),
+            "follower_factor,follower_v,gamma,load_gm_us,sides,switch_kohm"
+        );
+        assert_eq!(
+            keys(&value["noise_stage2"]["sides"][0]),
+            "current_na,follower_gm_us,gm_ron,n,noise_uv"
+        );
         assert_eq!(
             keys(&value["follower"]),
             "current_na,error_mv,gm_us,load_ff,settle_ns,slew_v_per_us,step_v,tau_ns,vsg_v"

@@ -65,6 +65,7 @@ pub struct Margins {
     pub droop: f64,
     pub follower_settle: f64,
     pub startup: f64,
+    pub noise: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -169,6 +170,7 @@ impl Settings {
             ("droop", m.droop),
             ("follower_settle", m.follower_settle),
             ("startup", m.startup),
+            ("noise", m.noise),
         ] {
             if !(value.is_finite() && value >= 1.0) {
                 return Err(format!("margin.{name} = {value} must be a factor of at least 1"));

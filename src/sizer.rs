@@ -15,7 +15,7 @@ use clap::Args;
 use serde::{Deserialize, Serialize};
 
 use crate::corners;
-use crate::devices::{CornerFigures, Devices};
+use crate::devices::{CornerFigures, DeviceFigures, Devices};
 use crate::equations::{self as eq, read_devices};
 use crate::kit::Kit;
 use crate::layout::column;
@@ -224,13 +224,14 @@ impl Accuracy {
 /// Refuses a margin below the least margin that data/accuracy.toml measured for it.
 pub fn check_margins(settings: &Settings, accuracy: &Accuracy) -> Result<(), String> {
     let m = &settings.margin;
-    let pairs: [(&str, f64, &[&str]); 6] = [
+    let pairs: [(&str, f64, &[&str]); 7] = [
         ("ron_c", m.ron_c, &["ron_c"]),
         ("pedestal_stage1", m.pedestal_stage1, &["pedestal_stage1"]),
         ("stage2_step", m.stage2_step, &["stage2_injection", "stage2_absorption"]),
         ("droop", m.droop, &["droop", "leakage"]),
         ("follower_settle", m.follower_settle, &["follower_settle"]),
         ("startup", m.startup, &["startup_rise"]),
+        ("noise", m.noise, &["ktc_stage1", "noise_stage2"]),
     ];
     for (setting, value, figures) in pairs {
         for figure in figures {
@@ -386,6 +387,8 @@ impl Stage1Part {
 struct Stage2Part {
     droop_mv: f64,
     ktc_uv: f64,
+    /// The switch, whose Ron at the follower's output level enters the noise
+    switch: DeviceFigures,
     /// The simulated differential steps with the dummy over the measured C2 and load,
     /// scaled to this C2, for each scale of REFERENCE_SCALES.
     differential: Vec<(u32, (f64, f64))>,
@@ -409,7 +412,10 @@ struct FollowerPart {
     settle_ns: f64,
     residue_mv: f64,
     headroom_v: f64,
-    /// Follower and load noise as a part of kT/C2.
+    /// The signal follower's Vsg and gm, and its and its load's channel noise over that
+    /// of a resistor of 1/gm
+    vsg_v: f64,
+    gm_us: f64,
     noise_factor: f64,
     frames: Vec<(u32, u32)>,
 }
@@ -478,6 +484,7 @@ fn stage2_part(
     Ok(Stage2Part {
         droop_mv: droop.worst_mv.abs(),
         ktc_uv: eq::ktc_uv(c_ff, corner.temp),
+        switch: switch.clone(),
         differential,
         bow_mv: -(minus + plus) / 2.0,
     })
@@ -523,7 +530,9 @@ fn follower_part(
         settle_ns: f.settle_ns,
         residue_mv: residue_v * 1e3,
         headroom_v,
-        noise_factor: settings.noise.gamma * (1.0 + l.gm_us / f.gm_us),
+        vsg_v: f.vsg_v,
+        gm_us: f.gm_us,
+        noise_factor: eq::follower_noise_factor(settings.noise.gamma, follower, load, f.gm_us, l.gm_us),
         frames: startup.scales.iter().map(|s| (s.n, s.frames)).collect(),
     })
 }
@@ -606,7 +615,9 @@ pub struct CornerJudgement {
     pub corner: String,
     pub rules: BTreeMap<Rule, Judged>,
     pub paper_period_ns: f64,
+    /// Differential output noise of one channel after its margin, uV
     pub noise_uv: f64,
+    pub noise_parts: NoiseParts,
     pub follower_current_na: f64,
     pub startup_frames: u32,
     /// Figures without margins, for the comparison with simulation
@@ -615,6 +626,44 @@ pub struct CornerJudgement {
     pub pedestal_plus_mv: f64,
     pub rise_residue_mv: f64,
     pub settle_ns: f64,
+}
+
+/// The sampled noise of one channel without margin, uV: each cell's single-ended part and
+/// the differential total, in which the four add in power.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize)]
+pub struct NoiseParts {
+    pub stage1_signal_uv: f64,
+    pub stage1_reference_uv: f64,
+    pub stage2_signal_uv: f64,
+    pub stage2_reference_uv: f64,
+    pub total_uv: f64,
+}
+
+impl NoiseParts {
+    fn new(
+        stage1_signal_uv: f64,
+        stage1_reference_uv: f64,
+        stage2_signal_uv: f64,
+        stage2_reference_uv: f64,
+    ) -> NoiseParts {
+        let total_uv = [
+            stage1_signal_uv,
+            stage1_reference_uv,
+            stage2_signal_uv,
+            stage2_reference_uv,
+        ]
+        .iter()
+        .map(|part| part * part)
+        .sum::<f64>()
+        .sqrt();
+        NoiseParts {
+            stage1_signal_uv,
+            stage1_reference_uv,
+            stage2_signal_uv,
+            stage2_reference_uv,
+            total_uv,
+        }
+    }
 }
 
 /// Everything the sizer needs at one corner.
@@ -810,7 +859,15 @@ impl<'a> Sizer<'a> {
                 .find(|(scale, _)| *scale == n)
                 .map(|(_, frames)| *frames)
                 .ok_or_else(|| format!("no start-up at n = {n}"))?;
-            let noise = (2.0 * (s1.ktc_uv.powi(2) + s2.ktc_uv.powi(2) * (1.0 + f.noise_factor))).sqrt();
+
+            // Both stage-2 sides see the switch's Ron at the follower's output level
+            let switch_kohm =
+                1e3 / eq::pmos_switch_us(&s2.switch, &self.devices.vsb, c.figures.vdd, eq::REFERENCE_V + f.vsg_v)?;
+            let stage2 = |scale: u32| {
+                let gm_ron = f.gm_us / f64::from(scale) * switch_kohm * 1e-3;
+                eq::stage2_noise_uv(s2.ktc_uv, f.noise_factor, gm_ron)
+            };
+            let noise = NoiseParts::new(s1.ktc_uv, s1.ktc_uv, stage2(1), stage2(n));
 
             let mut rules = BTreeMap::new();
             let mut put = |rule: Rule, figure: f64, limit: f64| {
@@ -833,7 +890,8 @@ impl<'a> Sizer<'a> {
                 corner: c.figures.name.clone(),
                 rules,
                 paper_period_ns: eq::PAPER_CLOCK_FACTOR * s1.ron_c_ns,
-                noise_uv: noise,
+                noise_uv: m.noise * noise.total_uv,
+                noise_parts: noise,
                 follower_current_na: f.current_na,
                 startup_frames: frames,
                 acquisition_error_mv: s1.acquisition_plain_mv,
@@ -1494,6 +1552,14 @@ fn report_rst(found: &Search, sizing: &Sizing, settings: &Settings, limits: &Lim
     );
     let _ = writeln!(
         out,
+        "The noise is the differential output noise of one channel, the kT/C1 of both stage-1\n\
+         cells and the track-mode noise of both stage-2 sides (\"Sizer rules\", Noise), made\n\
+         worse by margin.noise = {}.",
+        settings.margin.noise
+    );
+    let _ = writeln!(out);
+    let _ = writeln!(
+        out,
         ".. list-table::\n   :header-rows: 1\n\n   * - Corner\n     - Noise\n     - Least current meeting {} uVrms",
         limits.noise_uv
     );
@@ -1645,11 +1711,41 @@ mod tests {
         assert!((tt.rules[&Rule::Droop].figure - 1.25 * stage1_mv.max(stage2_mv)).abs() < 1e-12);
         assert!((tt.rules[&Rule::Droop].limit - 0.2).abs() < 1e-12);
 
+        // The follower at 600 nA, its slope factor 1.4 and the load's 1.4
         let ktc = |c: f64| eq::ktc_uv(c, 27.0);
-        let factor = sizer.parts[0].follower[&(0, 0, 0, 0, 1, 1)].noise_factor;
-        assert!(factor > 0.667 && factor < 2.0 * 0.667, "{factor}");
-        let noise = (2.0 * (ktc(c1).powi(2) + ktc(140.0).powi(2) * (1.0 + factor))).sqrt();
-        assert!((tt.noise_uv - noise).abs() < 1e-9, "{} against {noise}", tt.noise_uv);
+        let follower = &sizer.parts[0].follower[&(0, 0, 0, 0, 1, 1)];
+        let load_over_follower = follower.noise_factor / (0.667 * 1.4) - 1.0;
+        assert!(
+            load_over_follower > 0.0 && load_over_follower < 1.0,
+            "{load_over_follower}"
+        );
+        let v = eq::REFERENCE_V + follower.vsg_v;
+        let switch_kohm = 1e3 / (40.0 * 0.3 / 0.4 * (v - (0.70 + 0.16 * (3.3 - v))));
+        let stage2 = |n: f64| {
+            let gm_ron = follower.gm_us / n * switch_kohm * 1e-3;
+            ktc(140.0) * ((gm_ron + follower.noise_factor) / (1.0 + gm_ron)).sqrt()
+        };
+        let parts = &tt.noise_parts;
+        assert_eq!((parts.stage1_signal_uv, parts.stage1_reference_uv), (ktc(c1), ktc(c1)));
+        assert!((parts.stage2_signal_uv - stage2(1.0)).abs() < 1e-9);
+        assert!(
+            (parts.stage2_reference_uv - stage2(1.0)).abs() < 1e-9,
+            "n = 1 at the starting point"
+        );
+        let total = (2.0 * ktc(c1).powi(2) + 2.0 * stage2(1.0).powi(2)).sqrt();
+        assert!((parts.total_uv - total).abs() < 1e-9);
+        assert!(
+            (tt.noise_uv - 1.05 * total).abs() < 1e-9,
+            "{} against {}",
+            tt.noise_uv,
+            1.05 * total
+        );
+
+        // At n = 4 the reference side has a quarter of the gm
+        let judged = sizer.judge(&Candidate { scale: 2, ..STARTING }).unwrap();
+        let parts = &judged[0].noise_parts;
+        assert!((parts.stage2_reference_uv - stage2(4.0)).abs() < 1e-9);
+        assert!(parts.stage2_reference_uv > parts.stage2_signal_uv);
     }
 
     #[test]
@@ -1800,6 +1896,25 @@ mod tests {
             error.contains("margin.stage2_step = 1.1") && error.contains("stage2_injection"),
             "{error}"
         );
+    }
+
+    #[test]
+    fn a_noise_margin_just_below_its_least_margin_is_refused() {
+        // The fixture's stage-2 noise needs 1.02, its stage-1 kT/C 1.0
+        for (margin, taken) in [(1.02 - 1e-9, false), (1.02, true)] {
+            let mut inputs = inputs();
+            inputs.settings.margin.noise = margin;
+            match inputs.sizer() {
+                Ok(_) => assert!(taken, "margin.noise = {margin} was taken"),
+                Err(error) => {
+                    assert!(!taken, "margin.noise = {margin}: {error}");
+                    assert!(
+                        error.contains(&format!("margin.noise = {margin}")) && error.contains("'noise_stage2'"),
+                        "{error}"
+                    );
+                }
+            }
+        }
     }
 
     #[test]

@@ -150,3 +150,48 @@ fn no_split_leaves_out_only_the_split_steps() {
     assert_eq!(value["stage2_terms"].as_array().unwrap().len(), 3);
     assert_eq!(value["startup"]["scales"].as_array().unwrap().len(), 3);
 }
+
+#[test]
+fn bad_sizer_settings_fail_with_a_message() {
+    fn with(settings: &str) -> [&str; 9] {
+        [
+            "equations",
+            "--split",
+            SPLIT,
+            "--devices",
+            FIXTURE,
+            "--sizing",
+            SIZING,
+            "--settings",
+            settings,
+        ]
+    }
+    refused(
+        &with("tests/cases/sizer_settings_missing.toml"),
+        "cannot read sizer settings tests/cases/sizer_settings_missing.toml",
+    );
+    refused(
+        &with("tests/cases/sizer_settings_garbled.toml"),
+        "cannot parse sizer settings tests/cases/sizer_settings_garbled.toml",
+    );
+}
+
+#[test]
+fn stage2_noise_takes_the_settings_noise_factor() {
+    let output = slate(&[
+        "equations",
+        "--split",
+        SPLIT,
+        "--devices",
+        FIXTURE,
+        "--sizing",
+        SIZING,
+        "--settings",
+        "tests/cases/sizer_settings.toml",
+        "--json",
+    ]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let value: serde_json::Value = serde_json::from_slice(&output.stdout).unwrap();
+    assert_eq!(value["noise_stage2"]["gamma"].as_f64(), Some(0.667));
+    assert_eq!(value["noise_stage2"]["sides"].as_array().unwrap().len(), 3);
+}

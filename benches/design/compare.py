@@ -45,6 +45,7 @@ FIGURES = {
         Figure("droop", "droop of the stage-1 hold node over 16 us", "mV", 2.0, "higher"),
         Figure("ktc_stage1", "sampled noise of the stage-1 hold node", "uV", 1.1, "higher"),
         Figure("ktc_stage2", "sampled noise of the stage-2 hold node", "uV", 1.1, "higher"),
+        Figure("noise_stage2", "sampled noise of a stage-2 side driven by its follower", "uV", 1.15, "higher"),
         Figure("follower_vsg", "follower source-gate voltage", "V", 1.2, "higher"),
         Figure("follower_gm", "follower transconductance", "uS", 1.5, "lower"),
         Figure("follower_slew", "follower slew rate", "V/us", 1.25, "lower"),
@@ -112,6 +113,15 @@ def is_fitting_point(point: Point) -> bool:
     )
 
 
+# The stage-2 noise at the typical corner and at the hottest, where kT is largest, on
+# the signal side and on the reference side at each n searched
+NOISE_CORNERS = ("tt", "ff_hot")
+NOISE_POINTS = [
+    Point("noise_stage2", corner, decks.MIDSPAN_V, n=None if n == 1 else n)
+    for corner in NOISE_CORNERS
+    for n in stage2.SCALES
+]
+
 STAGE2_CORNERS = tuple(spice.read_corners())
 STAGE2_POINTS = [point for corner in STAGE2_CORNERS for point in stage2_points(corner)]
 
@@ -125,6 +135,7 @@ POINTS = (
     *(Point(f, "ff_hot", h, p) for f in ("leakage", "droop") for h, p in ((1.25, 2.05), (2.05, 1.25))),
     Point("ktc_stage1", "tt", decks.MIDSPAN_V),
     Point("ktc_stage2", "tt", 2.4),
+    *NOISE_POINTS,
     *(Point(f, c) for f in FOLLOWER_FIGURES for c in ("tt", "ss_cold", "ss_hot")),
     Point("paper_ron_c", PAPER_CORNER),
     *(point for point in STAGE2_POINTS if not is_fitting_point(point)),
@@ -158,6 +169,9 @@ def predicted(point: Point, by_corner: dict[str, dict], paper_figures: dict) -> 
         return number(entry, "leak_fa" if point.figure == "leakage" else "droop_mv")
     if point.figure in ("ktc_stage1", "ktc_stage2"):
         return number(figures, "ktc_uv", point.figure.removeprefix("ktc_"))
+    if point.figure == "noise_stage2":
+        side = entry_at(field(figures, "noise_stage2", "sides"), "stage-2 noise", n=point.n or 1)
+        return number(side, "noise_uv")
     if point.figure in FOLLOWER_FIGURES:
         return number(figures, "follower", FOLLOWER_FIGURES[point.figure])
     if point.figure in STAGE2_FIGURES:
@@ -195,6 +209,8 @@ def deck_for(point: Point, sizing: dict, corners: dict[str, spice.Corner], paper
         return decks.ktc_stage1_deck(sizing, corner, point.vin)
     if point.figure == "ktc_stage2":
         return decks.ktc_stage2_deck(sizing, corner, point.vin)
+    if point.figure == "noise_stage2":
+        return decks.noise_stage2_deck(sizing, corner, point.n or 1, point.vin)
     if point.figure in FOLLOWER_FIGURES:
         return decks.follower_deck(sizing, corner, follower_load_ff(sizing))
     if point.figure == "paper_ron_c":
@@ -214,6 +230,7 @@ def measured_name(point: Point) -> str:
         "droop": "droop_mv",
         "ktc_stage1": "ktc_uv",
         "ktc_stage2": "ktc_uv",
+        "noise_stage2": "noise_uv",
     }[point.figure]
 
 
@@ -330,7 +347,19 @@ def build_rows(points, simulated: dict[str, float], by_corner: dict[str, dict], 
 
 
 def on_static_cell(point: Point) -> bool:
-    return point.figure not in (*STAGE2_FIGURES, "startup_rise")
+    return point.figure not in (*STAGE2_FIGURES, "startup_rise", "noise_stage2")
+
+
+def noise_equations(point: Point, current_na: float) -> dict:
+    """The equations for a stage-2 noise point, at the follower current of its own bench.
+    The side at n carries 1/n of the signal follower's current, so the equations are
+    asked for n times the bench's."""
+    asked = current_na * (point.n or 1)
+    figures = equations(point.corner, asked)
+    given = number(figures, "follower", "current_na")
+    if abs(given - asked) > 1e-3 * asked:
+        raise CompareError(f"slate equations used a follower current of {given} nA, not the bench's {asked:.6g} nA")
+    return figures
 
 
 def stage2_label(point: Point) -> str:
@@ -356,7 +385,7 @@ def collect() -> Comparison:
     paper_ron_c = number(paper_figures, "ron_c_ns")
 
     single = [point for point in (*POINTS, *SHOWN) if on_static_cell(point)]
-    plan = {point.key: deck_for(point, sizing, corners, paper_figures) for point in single}
+    plan = {point.key: deck_for(point, sizing, corners, paper_figures) for point in (*single, *NOISE_POINTS)}
     settling_deck = decks.paper_settling_deck(corners[PAPER_CORNER], paper_ron_c, PAPER_SETTLING_MULTIPLE)
     driven = stage2.plan(sizing, corners)
     unique = {deck.name: deck for deck in (*plan.values(), settling_deck, *driven.values())}
@@ -386,7 +415,8 @@ def collect() -> Comparison:
     steps = {corner: stage2.steps_of(results, corner) for corner in corners}
     driven_by_corner = {corner: equations(corner, steps[corner].current_na) for corner in corners}
 
-    simulated = {p.key: results[plan[p.key].name][measured_name(p)] for p in single}
+    simulated = {p.key: results[plan[p.key].name][measured_name(p)] for p in (*single, *NOISE_POINTS)}
+    noise_by_point = {p.key: noise_equations(p, results[plan[p.key].name]["current_na"]) for p in NOISE_POINTS}
     for point in STAGE2_POINTS:
         label = stage2_label(point)
         measure = steps[point.corner].injection if point.figure == "stage2_injection" else steps[point.corner].absorption
@@ -396,7 +426,11 @@ def collect() -> Comparison:
 
     def rows_of(points):
         rows = build_rows([p for p in points if on_static_cell(p)], simulated, by_corner, paper_figures)
-        rows |= build_rows([p for p in points if not on_static_cell(p)], simulated, driven_by_corner, paper_figures)
+        driven = [p for p in points if not on_static_cell(p) and p.figure != "noise_stage2"]
+        rows |= build_rows(driven, simulated, driven_by_corner, paper_figures)
+        for p in points:
+            if p.figure == "noise_stage2":
+                rows |= build_rows([p], simulated, {p.corner: noise_by_point[p.key]}, paper_figures)
         return {p.key: rows[p.key] for p in points}
 
     settling = dict(results[settling_deck.name])
@@ -503,11 +537,12 @@ def toml_text(comparison: Comparison, figures: dict[str, Figure] = FIGURES) -> s
         f"# Generated by `{COMMAND}` (make accuracy). Do not edit.",
         "# The equations of `slate equations` and `slate paper` against ngspice on the static",
         "# sh_cell of data/sizing.toml, the stage-2 switch drawn in the bench, the stage-2",
-        "# switch and dummy driven by the stage-1 follower, and the paper's cell. A ratio is",
-        "# simulated over predicted. For each figure, worst_ratio is the ratio at which the",
-        "# equation is most optimistic, the highest where `worse` is higher, the lowest where",
-        "# it is lower, and the farthest from 1 either way where it is either. least_margin",
-        "# is the factor that the sizer's margin for the figure must cover.",
+        "# switch and dummy driven by the stage-1 follower, the noise of a stage-2 side so",
+        "# driven, and the paper's cell. A ratio is simulated over predicted. For each",
+        "# figure, worst_ratio is the ratio at which the equation is most optimistic, the",
+        "# highest where `worse` is higher, the lowest where it is lower, and the farthest",
+        "# from 1 either way where it is either. least_margin is the factor that the sizer's",
+        "# margin for the figure must cover.",
         "",
         f'command = "{COMMAND}"',
         f'simulator = "{comparison.simulator}"',

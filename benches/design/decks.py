@@ -37,6 +37,10 @@ DROOP_WINDOW_US = 200.0
 # node a noise density that no longer falls, so an integral without a top would not converge.
 NOISE_BAND_HZ = (1.0, 10e9)
 
+# A held stage-1 node of a noise run is tied to its level through a noiseless resistor, so
+# that the node has a DC level and adds no noise of its own
+HELD_TIE_OHM = 1e9
+
 # Drain current and transconductance of the PSP instance inside the cell's follower
 FOLLOWER_PROBES = ("@n.xdut.xfollower.nsg13_hv_pmos[ids]", "@n.xdut.xfollower.nsg13_hv_pmos[gm]")
 
@@ -388,14 +392,14 @@ print droop_mv
 """
 
 
-def sampled_noise(node: str, source: str) -> str:
-    """ktc_uv, the noise at the node in track mode integrated over NOISE_BAND_HZ."""
+def sampled_noise(node: str, source: str, figure: str = "ktc_uv") -> str:
+    """`figure`, the noise at the node in track mode integrated over NOISE_BAND_HZ, uV."""
     start, stop = NOISE_BAND_HZ
     return f"""
 noise v({node}) {source} dec 20 {start:g} {stop:g}
 setplot noise2
-let ktc_uv = onoise_total * 1e6
-print ktc_uv
+let {figure} = onoise_total * 1e6
+print {figure}
 """
 
 
@@ -533,6 +537,42 @@ def ktc_stage2_deck(sizing: dict, corner: Corner, vin: float) -> Deck:
         control=sampled_noise("hold", "vin"),
         figures=("ktc_uv",),
         title=f"noise at the stage-2 hold node in track mode at {vin:g} V, {corner.name}",
+    )
+
+
+def noise_stage2_deck(sizing: dict, corner: Corner, n: int = 1, vin: float = MIDSPAN_V) -> Deck:
+    """One stage-2 side in track mode: the stage-1 cell at scale n holds `vin`, and its
+    follower drives the stage-2 switch, on, onto C2 and the decoder's load. The held node
+    is tied to `vin` through a noiseless resistor. vbp also carries the gates of the
+    array's fifteen other loads, with their drains on vss, so that the master's noise is
+    filtered as it is in the array. Prints the follower current and noise_uv at the hold
+    node."""
+    vdd = corner.vdd
+    half = Half("side", vin, n)
+    selects = {"sel": selects_off(vdd), "xfer": selects_on(vdd)}
+    load = sizing["load"]
+    reference_w = round(load["w"] / sizing["bias"]["reference_scale"] / GRID_UM) * GRID_UM
+    signal_loads, reference_loads = (CHANNELS - 1, CHANNELS) if n == 1 else (CHANNELS, CHANNELS - 1)
+    extra = [
+        f"Vheld held 0 dc {vin:g} ac 1",
+        f"Rheld {half.hold} held {HELD_TIE_OHM:g} noisy=0",
+        f"Xloads_signal vss vbp vdd vdd sg13_hv_pmos w={um(load['w'])} l={um(load['l'])} ng=1 m={signal_loads}",
+        f"Xloads_reference vss vbp vdd vdd sg13_hv_pmos w={um(reference_w)} l={um(load['l'])} ng=1 "
+        f"m={reference_loads}",
+    ]
+    netlist = driven_bench(sizing, corner, [half], True, selects) + "\n".join(extra) + "\n"
+    control = (
+        f"op\nlet current_na = @n.xcell_{half.label}.xfollower.nsg13_hv_pmos[ids] * 1e9\nprint current_na\n"
+        + sampled_noise(half.out, "vheld", "noise_uv")
+    )
+    side = "signal side" if n == 1 else f"reference side at n = {n}"
+    return Deck(
+        name=f"noise_stage2-{corner.name}-n{n}",
+        corner=corner,
+        netlist=netlist,
+        control=control,
+        figures=("current_na", "noise_uv"),
+        title=f"noise at the stage-2 hold node in track mode, {side}, stage 1 holding {vin:g} V, {corner.name}",
     )
 
 

@@ -34,6 +34,10 @@ name = "ktc_stage2"
 least_margin = 1.0
 
 [[figure]]
+name = "noise_stage2"
+least_margin = 1.02
+
+[[figure]]
 name = "follower_vsg"
 least_margin = 1.0
 

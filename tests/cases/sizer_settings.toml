@@ -30,6 +30,7 @@ stage2_step = 1.3
 droop = 1.25
 follower_settle = 1.2
 startup = 1.0
+noise = 1.05
 
 [droop]
 feedthrough_mv = 0.3

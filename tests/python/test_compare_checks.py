@@ -32,6 +32,11 @@ def test_factor_of_two_either_way(simulated, predicted, inside):
     assert compare.within(compare.ratio(simulated, predicted), 2.0) is inside
 
 
+@pytest.mark.parametrize("ratio, inside", [(1.151, False), (1.149, True), (1 / 1.151, False), (1 / 1.149, True)])
+def test_stage2_noise_within_its_tolerance(ratio, inside):
+    assert compare.within(ratio, compare.FIGURES["noise_stage2"].tolerance) is inside
+
+
 def test_swapped_sign_is_outside():
     assert not compare.within(compare.ratio(-1.0, 1.0), 2.0)
     assert not compare.within(compare.ratio(1.0, -1.0), 1.1)
@@ -105,6 +110,33 @@ def test_figure_printed_twice_raises():
     text = (CASES / "ngspice_follower.out").read_text()
     with pytest.raises(SpiceError, match="twice"):
         spice.read_figures(text + "vsg_v = 1.0\n", "", ("vsg_v",))
+
+
+NOISE_FIGURES = ("current_na", "noise_uv")
+
+
+def read_noise_case(name):
+    err = CASES / name.replace(".out", ".err")
+    return spice.read_figures((CASES / name).read_text(), err.read_text() if err.is_file() else "", NOISE_FIGURES)
+
+
+def test_noise_figures_are_read():
+    assert read_noise_case("ngspice_noise.out") == {"current_na": 476.1813893037, "noise_uv": 234.0815828746}
+
+
+def test_garbled_noise_figure_raises():
+    with pytest.raises(SpiceError, match="cannot read a number in 'noise_uv"):
+        read_noise_case("ngspice_noise_garbled.out")
+
+
+def test_missing_noise_figure_raises():
+    with pytest.raises(SpiceError, match="no figure noise_uv"):
+        read_noise_case("ngspice_noise_missing.out")
+
+
+def test_aborted_noise_analysis_raises():
+    with pytest.raises(SpiceError, match="aborted|Error"):
+        read_noise_case("ngspice_noise_aborted.out")
 
 
 def test_missing_simulator_raises(tmp_path):
@@ -184,6 +216,56 @@ def test_rows_pick_their_point_of_the_equations():
     }
     inside = {row.point.figure for row in rows.values() if row.within}
     assert inside == {"ron_c", "pedestal_stage2", "leakage", "ktc_stage2", "paper_ron_c"}
+
+
+@pytest.mark.parametrize("n, expected", [(None, 198.6), (2, 200.9), (4, 202.1)])
+def test_noise_point_picks_its_side(n, expected):
+    point = Point("noise_stage2", "tt", 1.65, n=n)
+    assert compare.predicted(point, {"tt": case_json("equations_hand.json")}, {}) == expected
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda figures: figures.pop("noise_stage2"), "noise_stage2"),
+    (lambda figures: figures["noise_stage2"]["sides"].pop(1), "0 stage-2 noise entries"),
+    (lambda figures: figures["noise_stage2"]["sides"].append({"n": 2, "noise_uv": 1.0}), "2 stage-2 noise entries"),
+    (lambda figures: figures["noise_stage2"]["sides"][1].update(noise_uv="200.9"), "not a number"),
+    (lambda figures: figures["noise_stage2"]["sides"][1].pop("noise_uv"), "no noise_uv"),
+])
+def test_garbled_noise_of_the_equations_raises(change, message):
+    figures = case_json("equations_hand.json")
+    change(figures)
+    with pytest.raises(CompareError, match=message):
+        compare.predicted(Point("noise_stage2", "tt", 1.65, n=2), {"tt": figures}, {})
+
+
+def test_noise_equations_are_asked_for_the_signal_current_of_the_side(monkeypatch):
+    asked = []
+
+    def answer(corner, current_na):
+        asked.append(current_na)
+        figures = case_json("equations_hand.json")
+        figures["follower"]["current_na"] = 560.0
+        return figures
+
+    monkeypatch.setattr(compare, "equations", answer)
+    compare.noise_equations(Point("noise_stage2", "tt", 1.65, n=4), 140.0)
+    compare.noise_equations(Point("noise_stage2", "tt", 1.65), 560.0)
+    assert asked == [560.0, 560.0]
+    with pytest.raises(CompareError, match="not the bench's 600"):
+        compare.noise_equations(Point("noise_stage2", "tt", 1.65, n=2), 300.0)
+
+
+def test_noise_deck_ties_the_held_node_and_turns_the_switch_on():
+    deck = decks.noise_stage2_deck(decks.read_sizing(CASES / "equations_sizing.toml"), TT, n=2)
+    lines = deck.netlist.splitlines()
+    assert "Vsel sel 0 dc 0" in lines and "Vxferb xferb 0 dc 0" in lines
+    assert "Vheld held 0 dc 1.65 ac 1" in lines
+    assert "Rheld hold_side held 1e+09 noisy=0" in lines
+    assert any(line.startswith("Xcell_side ") and line.endswith(" sh_cell_n2") for line in lines)
+    loads = [line for line in lines if line.startswith("Xloads_")]
+    assert [line.split()[-1] for line in loads] == ["m=8", "m=7"]
+    assert "noise v(out_side) vheld" in deck.control
+    assert deck.figures == NOISE_FIGURES
 
 
 def test_point_missing_from_the_equations_raises():
@@ -295,6 +377,12 @@ print supply_na difference_us
     return Deck("check-follower_gm", TT, netlist, control, ("gm_us", "current_na", "supply_na", "difference_us"))
 
 
+def noise_ladder(source_noise):
+    """A source of 100 kOhm with 10 fF on its output, standing for the follower, and a
+    switch of 25 kOhm onto 100 fF."""
+    return f"Vin in 0 dc 0 ac 1\nRsource in out 100k {source_noise}\nCout out 0 10f\nRswitch out hold 25k\nChold hold 0 100f"
+
+
 def check_decks():
     sel, selb = decks.selects_opening(3.3)
     switch = ".model ideal sw vt=1.65 vh=0.1 ron=1k roff=1e18"
@@ -317,6 +405,10 @@ def check_decks():
              decks.droop("hold", 1.25), ("droop_mv",)),
         Deck("check-noise", TT, "Vin in 0 dc 0 ac 1\nR1 in hold 10k\nC1 hold 0 200f",
              decks.sampled_noise("hold", "vin"), ("ktc_uv",)),
+        Deck("check-noise_ladder", TT, noise_ladder(""), decks.sampled_noise("hold", "vin", "noise_uv"),
+             ("noise_uv",)),
+        Deck("check-noise_shunted", TT, noise_ladder("noisy=0"), decks.sampled_noise("hold", "vin", "noise_uv"),
+             ("noise_uv",)),
         Deck("check-follower", TT, ideal_follower(),
              decks.follower_bias("in", "out", "560e-9", "8e-6") + decks.follower_step("out"),
              ("vsg_v", "gm_us", "current_na", "slew_v_per_us", "tau_ns", "settle_ns")),
@@ -358,6 +450,19 @@ def test_ktc_of_200_ff_at_27_c(checks):
     hand_uv = math.sqrt(BOLTZMANN * 300.15 / 200e-15) * 1e6
     assert round(hand_uv, 1) == 143.9
     assert close(checks["check-noise"]["ktc_uv"], 143.9, 0.01)
+
+
+def test_noise_of_a_resistor_ladder(checks):
+    # In equilibrium the hold node carries kT/C whatever the ladder
+    ktc_uv = math.sqrt(BOLTZMANN * 300.15 / 100e-15) * 1e6
+    assert round(ktc_uv, 1) == 203.6
+    assert close(checks["check-noise_ladder"]["noise_uv"], ktc_uv, 0.01)
+
+
+def test_noise_of_the_switch_alone_on_a_ladder(checks):
+    # With a noiseless source the switch leaves a / (1 + a) of kT/C, a = 25k/100k + 10f/100f
+    share = 0.35 / 1.35
+    assert close(checks["check-noise_shunted"]["noise_uv"], math.sqrt(BOLTZMANN * 300.15 / 100e-15 * share) * 1e6, 0.01)
 
 
 def test_follower_figures_of_an_ideal_follower(checks):

@@ -2,7 +2,7 @@
 
 slate-sampler builds the serial-to-parallel sample-and-hold array that feeds a low-power analog soft-decision decoder. Channel samples arrive one after another on a single line at 1 MS/s, and the decoder core needs all eight samples of a codeword at once, held steady while it converges. Each of the eight channels samples the input and a common 1.65 V reference in a pair of stage-1 cells, so that charge injection cancels in the differential output. On the last select of a frame a stage-2 pair in every channel takes over the whole codeword and holds it for the next 8 us, while stage 1 collects the next one. Everything is drawn for IHP SG13G2 with the 3.3 V devices `sg13_hv_nmos` and `sg13_hv_pmos` and the MIM capacitor `cap_cmim`.
 
-The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and draws every leaf cell of the array at the chosen sizes through DRC, LVS and extraction: the stage-1 cell `sh_cell` and its reference variant `sh_cell_ref`, the stage-2 `hold_cell`, the select straps `sel_strap_0` to `sel_strap_7`, the end cell `strap_end` and the `bias_tap`. It tiles them by abutment into `sampler_array`, the whole eight-channel array inside its guard ring, which passes DRC, LVS and extraction too. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so is the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. Signoff simulates five benches on the extracted array at every corner: acquisition, transfer (pedestal, INL, cross-talk between channels and the stage-2 settling), supply current, start-up and droop, described in `doc/benches.rst` and `benches/README.md`. They run at simulator settings chosen by a convergence study on the extracted array. The noise and application benches follow in later releases.
+The tool `slate` is a Rust program that sizes the cells, writes their netlists and draws their layouts. The netlister and the layout generator read the same sizing on separate code paths, so LVS compares two independent descriptions. This release sizes the cells with `slate size`, the least-current sizer, and draws every leaf cell of the array at the chosen sizes through DRC, LVS and extraction: the stage-1 cell `sh_cell` and its reference variant `sh_cell_ref`, the stage-2 `hold_cell`, the select straps `sel_strap_0` to `sel_strap_7`, the end cell `strap_end` and the `bias_tap`. It tiles them by abutment into `sampler_array`, the whole eight-channel array inside its guard ring, which passes DRC, LVS and extraction too. It also measures the kit's device figures at every corner, evaluates the first-order equations of the S/H cells from them, and compares each equation with ngspice on one static cell. The stage-2 hold step is also compared where the real stage-1 follower drives the stage-2 switch, with and without the compensation dummy and at reference scales n of 1, 2 and 4, and so are the stage-2 noise of each side in track mode and the start-up of a scaled reference follower. The chosen sizes are simulated on two channels at schematic level at every corner. Signoff simulates five benches on the extracted array at every corner: acquisition, transfer (pedestal, INL, cross-talk between channels and the stage-2 settling), supply current, start-up and droop, described in `doc/benches.rst` and `benches/README.md`. They run at simulator settings chosen by a convergence study on the extracted array. The noise and application benches follow in later releases.
 
 ## The stage-1 cell
 
@@ -54,7 +54,7 @@ make test
 | `slate netlist` | `data/sizing.toml` | `build/spice/*.spice`: `sh_cell`, `sh_cell_ref`, `hold_cell`, `bias_tap`, one `sel_strap_k` for each channel, `strap_end`, and `sampler_array` with the subcircuits of its cells (`--channels N`, 8 by default) |
 | `slate layout` | `data/sizing.toml` | `build/gds/*.gds`, every cell of the column floorplan and `sampler_array.gds`, the array with every leaf cell it places (`--channels N`), and with `--report FILE` the floorplan's figures |
 | `slate devices` | `data/sizing.toml`, the grid of `data/sizer.toml`, the corners of the limits file, ngspice runs | `data/devices.toml`, the device figures at every corner and size |
-| `slate equations --corner C` | `data/sizing.toml`, `data/devices.toml`, `data/stage2_split.toml` | Ron·C, acquisition, pedestal, droop, kT/C, follower, follower-driven stage-2 and start-up figures, as a table or with `--json` |
+| `slate equations --corner C` | `data/sizing.toml`, `data/devices.toml`, `data/stage2_split.toml`, the noise factor of `data/sizer.toml` | Ron·C, acquisition, pedestal, droop, kT/C, stage-2 noise, follower, follower-driven stage-2 and start-up figures, as a table or with `--json` |
 | `slate paper --corner C` | `data/devices.toml` | the paper's 20 Ron·C clock rule for its own cell, recomputed on this kit |
 | `slate size` | `data/sizer.toml`, `data/devices.toml`, `data/accuracy.toml`, `data/stage2_split.toml`, the limits file | `data/sizing.toml`, and with `--report` its report; `--evaluate FILE` judges one sizing at every corner instead |
 

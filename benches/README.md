@@ -171,6 +171,8 @@ In the follower-driven bench a stage-1 cell drives each stage-2 switch, as in th
 
 Each corner runs twice, once without the dummy and once with it. The step without the dummy is the switch's injection, and the change the dummy makes is its absorption (finding D2 of "Design review of the architecture").
 
+The stage-2 noise deck has one side of a channel in track mode. A stage-1 cell at scale n holds 1.65 V with its switch off, and the held node is tied to 1.65 V through a noiseless 1 GΩ, so that it has a DC level and adds no noise. Its follower drives the stage-2 switch, on, onto C2, the dummy (off) and 20 fF. `vbp` also carries the gates of the array's fifteen other loads with their drains on `vss`. In a bench with one load the master's noise would pass to the follower at full bandwidth, while in the array the whole `vbp` line filters it.
+
 The start-up deck has channels 0 and 7, each with a signal cell and a reference cell at n = 4, all at 1.65 V, with every hold node discharged by `.ic`. It runs ten frames of 8 us with the array's timing. Channel 0 samples on `sel[0]` and channel 7 on `sel[7]`, which is also `xfer`.
 
 ### Decks
@@ -183,6 +185,7 @@ The start-up deck has channels 0 and 7, each with a signal cell and a reference 
 | Leakage | ff_hot, hold 1.25 V with `in` at 2.05 V, and the reverse | `.op`, switch off, the hold node held by a voltage source | current out of the hold node |
 | Droop | ff_hot, the same two pairs | switch opens at 100 ns with `in` at the hold voltage, then `in` moves to the far one at 150 ns | fall of the hold node from 10 us to 210 us, scaled to a 16 us hold (finding R8) |
 | kT/C | tt, stage 1 at 1.65 V, stage 2 at 2.4 V | `.noise` at the hold node, switch on | output noise integrated from 1 Hz to 10 GHz |
+| Stage-2 noise | tt and ff_hot, signal side and reference side at n = 2 and 4, stage 1 holding 1.65 V | the stage-2 noise deck | follower current from the `.op`, then the output noise at the stage-2 hold node integrated from 1 Hz to 10 GHz |
 | Follower | tt, ss_cold and ss_hot | `.op` with the switch on at 1.65 V, then `in` steps from 1.25 to 2.05 V at 100 ns with C2 plus the load (140 fF, ideal) on `out` | Vsg = V(out) − V(hold), with gm and current from the follower's PSP instance. Slew between 0.2 and 0.6 V of the rise. Time constant from the tail, as the time from 2 mV to 0.2 mV of error over ln 10. Settling from the step to the last time the error is above 0.2 mV, against the output at 1.1 us. |
 | Paper's Ron·C | tt, at the worst input `slate paper` names | as Ron·C on the paper's cell | as Ron·C |
 | Paper's settling | tt | `in` steps from 0.9 to 2.4 V and back on the paper's cell | the part of each step still to go 10 Ron·C after it (half the paper's 20 Ron·C period), with Ron·C from `slate paper`, printed beside e⁻¹⁰ |
@@ -192,7 +195,7 @@ The start-up deck has channels 0 and 7, each with a signal cell and a reference 
 
 After the runs the equations are evaluated with `slate equations --json --corner C`. At tt, ss_cold and ss_hot they get `--follower-current-na` with the follower current of the bench's `.op` and `--load-ff 140`, and the comparison refuses an answer that does not carry both back.
 
-The stage-2 terms are predicted by `slate equations` at the follower current that the driven bench's `.op` gives at that corner. The split fractions of `data/stage2_split.toml` are measured at tt at 1.65 V for each n, so those six points are the fitting points. They are printed with a ratio of 1 and not compared. A test checks that the fractions of this run match the committed file.
+The stage-2 terms are predicted by `slate equations` at the follower current that the driven bench's `.op` gives at that corner. The stage-2 noise of a side at n is predicted with `--follower-current-na` at n times the current of its own deck's `.op`, so that the side at n carries the bench's current, and the comparison refuses an answer that does not carry it back. The split fractions of `data/stage2_split.toml` are measured at tt at 1.65 V for each n, so those six points are the fitting points. They are printed with a ratio of 1 and not compared. A test checks that the fractions of this run match the committed file.
 
 The stage-1 pedestal at 2.05 V is also run and printed, but not compared, because the equation crosses zero near the top of the span (finding R5). The acquisition time of `slate equations` and its Ron·C at 0.9 and 2.4 V are not compared here.
 
@@ -207,6 +210,7 @@ A ratio is simulated over predicted, and it passes when it is positive and withi
 | Figure | Tolerance | Reason |
 | --- | --- | --- |
 | kT/C | 1.1 | The equation takes C1 and the switch junctions. The simulation adds the follower's gate and the MIM's edge, and the follower's channel noise through its gate, a few per cent in all. A factor of 2 in C moves the noise by 1.41. |
+| stage-2 noise | 1.15 | The equation leaves out the capacitance of the follower output and the master's noise on `vbp`, and takes γ·n of strong inversion for both the follower and the load. A factor of 2 in their part of the noise moves the result by about 1.37. |
 | follower Vsg | 1.2 | EKV interpolation on the tabulated threshold |
 | follower gm | 1.5 | EKV in moderate inversion, where it is least exact |
 | follower slew | 1.25 | The equation leaves out the output node's own capacitance, the follower's n-well and the load's drain. |
@@ -233,13 +237,14 @@ A point outside its tolerance stays a test. It is marked as a known miss in `tes
 | leakage | a 100 fA sink on a held node | +100 fA within 1 % |
 | droop | an ideal switch onto 200 fF with a 100 fA sink | +0.008 mV within 2 % |
 | kT/C | 10 kΩ and 200 fF at 27 C | 143.9 uV within 1 % |
+| stage-2 noise | a source of 100 kΩ with 10 fF on its output and a 25 kΩ switch onto 100 fF, once with the source noisy and once noiseless | kT/C of 100 fF, 203.6 uV, and with the noiseless source the switch's share a / (1 + a) of it, a = 25/100 + 10/100, 103.7 uV, each within 1 % |
 | follower | a follower of ideal elements that cuts off beyond I/gm of error, 560 nA, 8 uS, 140 fF | Vsg 0.7 V, 4 V/us, 17.5 ns and 285.0 ns within 2 % |
 | follower bias | the cell with `out` held near its bias point | current within 0.5 % of the `vss` supply current, gm within 2 % of a ±1 mV finite difference |
 | settling | 1 kΩ and 1 pF, 1.5 V steps up and down | e⁻¹⁰ within 3 % |
 | stage-2 steps | 200 fF coupled by 1 fF to `xferb`, and another with 2 fF more to `xfer` | +3.3 V × 1/201 and 3.3 V × (1 − 2)/203 within 1 %, which fails on a swapped edge or sense |
 | start-up frames | an ideal switch closing onto 2.4 V through 100 kΩ and 4 pF for each 400 ns select | 8 frames to 1 mV, as ceil(ln(2.4 V / 1 mV)), and a rise of 2.4 V (e⁻² − e⁻³) from the second frame to the third within 2 % |
 
-The same file tests the ratio limits just past and just inside a factor of 2 in both directions, the worst ratio with its values in both orders, and a missing, garbled, failed or empty ngspice output, each of which must raise. `tests/python/test_stage2_checks.py` does the same for the stage-2 terms at a factor of 1.5 and for a negative ratio. It also covers the frame count just either side of 1 mV and over outputs in both orders, the budget's largest step in both orders, the split fractions against a hand calculation and outside 0 to 1, and a missing or garbled measurement of the driven bench and a garbled split file, each of which must raise.
+The same file tests the ratio limits just past and just inside a factor of 2, and the stage-2 noise's factor of 1.15, in both directions, the worst ratio with its values in both orders, and a missing, garbled, failed or empty ngspice output, each of which must raise. For the stage-2 noise it also reads a run whose noise analysis aborted, a run without its figure and a garbled figure, and equations without the side asked for, with it twice or with a noise that is not a number, each of which must raise. `tests/python/test_stage2_checks.py` does the same for the stage-2 terms at a factor of 1.5 and for a negative ratio. It also covers the frame count just either side of 1 mV and over outputs in both orders, the budget's largest step in both orders, the split fractions against a hand calculation and outside 0 to 1, and a missing or garbled measurement of the driven bench and a garbled split file, each of which must raise.
 
 `tests/python/test_sizing_check.py` runs the sizing check's measurements unchanged on circuits of ideal switches, resistors, capacitors and followers against hand calculations, and tests its tolerances just past and just inside, the floor just either side of 1 %, the worst over channels and directions in both orders, and a missing or garbled figure, JSON or accuracy file, each of which must raise.
 
