@@ -5,7 +5,7 @@ SLATE := target/release/slate
 # The ring check needs klayout.db, from the project's venv or else the machine's Python
 LAYOUT_PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON_EXE))
 
-.PHONY: array floorplan check-ring test devices split accuracy sizing sizing-check cases coupling pieces convergence signoff clean
+.PHONY: array floorplan check-ring test devices split accuracy sizing sizing-check cases coupling pieces convergence noise-check signoff clean
 
 array:
 	$(CARGO) build --release --locked
@@ -72,6 +72,12 @@ STUDY_WORKERS ?= 3
 convergence: array $(VENV)/installed
 	signoff sim signoff/sampler.toml supply --corner tt,ff_hot,ss_cold --samples 0
 	$(VENV)/bin/python -m benches.array.convergence build/signoff/sampler.sim.supply/spec/supply --workers $(STUDY_WORKERS)
+
+# The noise bench at tt against kT/C1 and the sizer's stage-2 noise, written to
+# data/noise_check.toml
+noise-check: array $(VENV)/installed
+	signoff sim signoff/sampler.toml noise --corner tt --samples 0
+	$(VENV)/bin/python -m benches.array.noise_check build/signoff/sampler.sim.noise/spec/noise/tt
 
 signoff: array
 	signoff run signoff/sampler.toml

@@ -344,6 +344,20 @@ Stage 2 gives about four fifths of the variance. Its node holds C2 and the
 own noise to the switch's. How far the design must move to meet the row is
 the study of ``doc/sizing.rst``.
 
+``make noise-check`` sets the bench against hand figures at one point,
+channel 0 at tt and 1.65 V, and records them in ``data/noise_check.toml``.
+C1 is summed from the extraction: the MIM on ``h1s[0]`` gives 300.07 fF of
+area and 2.31 fF of perimeter at the kit's figures, and the wiring on the
+node 9.06 fF, 311.44 fF in all, whose kT/C is 115.35 uV. The bench reads
+116.20 uV at the node, 0.7 % above it, against a tolerance of 10 %. The
+switches' junctions and the follower's gate, which the sum leaves out, add a
+few femtofarads more. The stage-2 parts read 222.13 and 223.66 uV against
+the sizer's 243.64 and 246.98 uV without its margin, ratios of 0.912 and
+0.906. They must lie between 1/1.15 of the prediction, the tolerance of the
+stage-2 noise in ``data/accuracy.toml``, and 1.05 times it, the sizer's noise
+margin. The schematic of that comparison read 0.961 on the signal side at
+tt, and the extraction adds the wiring of ``outs`` to C2.
+
 A run at 40 points a decade and vntol 0.1 uV moved ``output_uvrms`` by
 0.072 uV at tt and 0.083 uV at ff_hot, so the figure is good to about
 0.1 uV. ``tests/python/test_noise.py`` runs the bench on an array of ideal

@@ -401,6 +401,14 @@ The parts are those of the worst level, and each level's figures go to the stand
 
 `tests/python/test_noise.py` runs the bench on `tests/cases/noise_ideal_array.spice`, switches that are noiseless conductances in series with 100 kOhm resistors, ideal followers with gains of 0.95 and 0.9, and capacitors of 200 and 250 fF at stage 1 and 80 and 60 fF at stage 2. Every part is kT/C, as the file's header works out, and each is checked within 0.2 %, which a part taken at the wrong node, through the wrong gain or with stage 1 still tracking in the stage-2 run would miss. The file also tests the output just past and just inside the 300 uVrms stretch row, `widened_percent` either side of the 1 % row, the worst level and the largest widening in both orders, the copy of the netlist and the ties of each run. A garbled or missing integral, a missing gain, an error line, a wider span with less noise, zero noise, a gain that is no follower's and a netlist without `f1r[5]` each fail.
 
+#### Noise check
+
+```
+make noise-check
+```
+
+This runs the noise bench at tt through `signoff sim`, and then `python -m benches.array.noise_check` on the folder it leaves, which runs the bench again on the same header and extraction and writes `data/noise_check.toml`. At 1.65 V it sets the noise of `h1s[0]` against kT/C1 at 27 C, with C1 the sum of every `cap_cmim` on the node, at the kit's `cap_carea` of the typical corner and the `CJSW` of `cmim_core`, and every capacitor of the extraction that touches the node. It must lie within 10 %. The stage-2 parts are set against `noise_parts` of `slate size --evaluate data/sizing.toml --json` at tt, and must lie between 1/tolerance of `noise_stage2` in `data/accuracy.toml` and `margin.noise` of `data/sizer.toml` times the prediction. A point outside is written with `within = false` and is a `miss:noise_check:` row of `signoff/pending`, which `tests/python/test_noise_check.py` keeps in step with the record. The same file tests the capacitance of a known node (`tests/cases/noise_check_hold.spice`), kT/C at 300 fF, each bound just past and just inside, both stage-2 sides in both orders, and a garbled card, model file, prediction or bound, and a folder without the extraction, each of which fails.
+
 ### Convergence study
 
 ```
