@@ -20,6 +20,8 @@ pub struct Settings {
     pub inl: InlSettings,
     pub noise: NoiseSettings,
     pub headroom: HeadroomSettings,
+    #[serde(default)]
+    pub study: Option<StudyGrid>,
 }
 
 /// What the sizer does not choose.
@@ -113,6 +115,17 @@ pub struct HeadroomSettings {
     pub load_v: f64,
 }
 
+/// The knobs that the noise study widens, each a whole list that holds the grid's own
+/// values and larger ones. The search that chooses the design never reads it.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct StudyGrid {
+    pub c1_ff: Vec<f64>,
+    pub c2_ff: Vec<f64>,
+    pub follower_w: Vec<f64>,
+    pub mirror_ratio: Vec<f64>,
+}
+
 impl Settings {
     pub fn read(path: &Path) -> Result<Settings, String> {
         let text =
@@ -201,7 +214,21 @@ impl Settings {
         if self.startup.frame_limit == 0 {
             return Err("startup.frame_limit must be at least one frame".to_string());
         }
+        if let Some(study) = &self.study {
+            study.check(g)?;
+        }
         Ok(())
+    }
+
+    /// The grid with the study's knobs in place of its own, when there is a study.
+    pub fn study_grid(&self) -> Option<Grid> {
+        self.study.as_ref().map(|study| Grid {
+            c1_ff: study.c1_ff.clone(),
+            c2_ff: study.c2_ff.clone(),
+            follower_w: study.follower_w.clone(),
+            mirror_ratio: study.mirror_ratio.clone(),
+            ..self.grid.clone()
+        })
     }
 
     /// Every (w, l) of a device's two knobs.
@@ -210,5 +237,30 @@ impl Settings {
             .iter()
             .flat_map(|&w| lengths.iter().map(move |&l| (w, l)))
             .collect()
+    }
+}
+
+impl StudyGrid {
+    /// Refuses a knob that is not a rising list of positive numbers, and one that leaves
+    /// out a value of the grid, so that the study's grid holds every candidate of the search.
+    fn check(&self, grid: &Grid) -> Result<(), String> {
+        let knobs: [(&str, &Vec<f64>, &Vec<f64>); 4] = [
+            ("c1_ff", &self.c1_ff, &grid.c1_ff),
+            ("c2_ff", &self.c2_ff, &grid.c2_ff),
+            ("follower_w", &self.follower_w, &grid.follower_w),
+            ("mirror_ratio", &self.mirror_ratio, &grid.mirror_ratio),
+        ];
+        for (name, values, own) in knobs {
+            if values.is_empty() || values.iter().any(|v| !(v.is_finite() && *v > 0.0)) {
+                return Err(format!("study.{name} = {values:?} must hold positive numbers"));
+            }
+            if values.windows(2).any(|pair| pair[1] <= pair[0]) {
+                return Err(format!("study.{name} = {values:?} is not in rising order"));
+            }
+            if let Some(missing) = own.iter().find(|v| !values.iter().any(|x| (x - *v).abs() < 1e-9)) {
+                return Err(format!("study.{name} leaves out the grid's value {missing}"));
+            }
+        }
+        Ok(())
     }
 }
