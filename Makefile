@@ -44,9 +44,12 @@ accuracy: array $(VENV)/installed
 devices: array
 	$(SLATE) devices
 
-# The least-current sizing, written to data/sizing.toml with its report doc/sizing.rst
-sizing: array
-	$(SLATE) size --report doc/sizing.rst
+# The least-current sizing, written to data/sizing.toml with its report doc/sizing.rst, and
+# the noise study of the settings' [study], its curve in data/noise_study.toml drawn into
+# doc/noise_study.svg, and its least-current sizing meeting the noise row in data/noise_sizing.toml
+sizing: array $(VENV)/installed
+	$(SLATE) size --report doc/sizing.rst --study-curve data/noise_study.toml --study-sizing data/noise_sizing.toml
+	$(VENV)/bin/python -m benches.design.noise_study
 
 # The chosen sizes on channels 0 and 7 at schematic level, written to data/sizing_check.toml
 sizing-check: array $(VENV)/installed

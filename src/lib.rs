@@ -11,3 +11,4 @@ pub mod settings;
 pub mod sizer;
 pub mod sizing;
 pub mod split;
+pub mod study;

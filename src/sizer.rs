@@ -24,6 +24,7 @@ use crate::physics::thermal_voltage;
 use crate::settings::{self, Settings};
 use crate::sizing::{self, Bias, Device, Hold, Sizing, Stage2, Switch};
 use crate::split::{self, SplitFile, REFERENCE_SCALES};
+use crate::study;
 
 pub const ACCURACY_PATH: &str = "data/accuracy.toml";
 pub const CHANNELS: f64 = 8.0;
@@ -63,6 +64,12 @@ pub struct Options {
     /// Print the figures of the chosen or judged sizing as JSON instead of the report
     #[arg(long)]
     pub json: bool,
+    /// Write the noise study's curve to this file
+    #[arg(long)]
+    pub study_curve: Option<PathBuf>,
+    /// Write the least-current sizing of the noise study that meets the noise row to this file
+    #[arg(long)]
+    pub study_sizing: Option<PathBuf>,
 }
 
 // Limits
@@ -679,9 +686,9 @@ struct Parts {
     follower: HashMap<(usize, usize, usize, usize, usize, usize), FollowerPart>,
 }
 
-struct Sizer<'a> {
-    settings: &'a Settings,
-    limits: &'a Limits,
+pub(crate) struct Sizer<'a> {
+    pub(crate) settings: &'a Settings,
+    pub(crate) limits: &'a Limits,
     devices: &'a Devices,
     accuracy: &'a Accuracy,
     corners: Vec<CornerInputs<'a>>,
@@ -689,7 +696,7 @@ struct Sizer<'a> {
 }
 
 impl<'a> Sizer<'a> {
-    fn new(
+    pub(crate) fn new(
         settings: &'a Settings,
         limits: &'a Limits,
         devices: &'a Devices,
@@ -829,7 +836,7 @@ impl<'a> Sizer<'a> {
         Ok(parts)
     }
 
-    fn judge(&self, candidate: &Candidate) -> Result<Vec<CornerJudgement>, String> {
+    pub(crate) fn judge(&self, candidate: &Candidate) -> Result<Vec<CornerJudgement>, String> {
         let settings = self.settings;
         let m = &settings.margin;
         let limits = self.limits;
@@ -907,7 +914,7 @@ impl<'a> Sizer<'a> {
     /// The column floorplan drawn at the candidate's sizes, and the area of one channel:
     /// its column with the strap row, and its share of the bias tap and the end cell. A
     /// candidate that the floorplan cannot draw is refused with the drawer's reason.
-    fn area_um2(&self, kit: &Kit, sizing: &Sizing) -> Result<f64, String> {
+    pub(crate) fn area_um2(&self, kit: &Kit, sizing: &Sizing) -> Result<f64, String> {
         let channels = CHANNELS as usize;
         let (_, plan) =
             column::build(kit, sizing, channels).map_err(|e| format!("the column at the candidate's sizes: {e}"))?;
@@ -1206,18 +1213,33 @@ pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
     // The split fractions enter the equations' stage-2 terms; read them so that a missing
     // or garbled file stops the sizer as it stops `slate equations`.
     SplitFile::read(&options.split)?;
+    let wide = study::study_settings(&settings);
+    if wide.is_none() && (options.study_curve.is_some() || options.study_sizing.is_some()) {
+        return Err(format!(
+            "{} holds no [study], so there is no noise study to write",
+            options.settings.display()
+        ));
+    }
+    let new_sizer = |settings| {
+        Sizer::new(
+            settings,
+            &limits,
+            &devices,
+            &accuracy,
+            &corner_names,
+            kit.mim_ff_per_um2,
+        )
+    };
 
-    let sizer = Sizer::new(
-        &settings,
-        &limits,
-        &devices,
-        &accuracy,
-        &corner_names,
-        kit.mim_ff_per_um2,
-    )?;
     if let Some(path) = &options.evaluate {
         let sizing = Sizing::read(path, &kit).map_err(|e| e.to_string())?;
-        let judged = sizer.judge(&candidate_of(&settings, &sizing)?)?;
+        // A sizing off the grid but on the noise study's grid is judged on the study's
+        let settings = match (&wide, candidate_of(&settings, &sizing)) {
+            (Some(wide), Err(_)) => wide,
+            _ => &settings,
+        };
+        let sizer = new_sizer(settings)?;
+        let judged = sizer.judge(&candidate_of(settings, &sizing)?)?;
         let area = sizer.area_um2(&kit, &sizing)?;
         if options.json {
             println!("{}", Evaluation::new(path, &sizing, area, &judged).json()?);
@@ -1227,6 +1249,7 @@ pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
         return Ok(());
     }
 
+    let sizer = new_sizer(&settings)?;
     let found = search(&sizer, &kit)?;
     let sizing = found.chosen.candidate.sizing(&settings);
     let sources = format!(
@@ -1237,15 +1260,35 @@ pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
         options.split.display(),
         options.limits.display()
     );
-    let report = report(&found, &sizing, &settings, &limits);
-
-    // Everything is made before the first file is written.
-    let rst = options
+    let mut report = report(&found, &sizing, &settings, &limits);
+    let mut rst = options
         .report
         .as_ref()
         .map(|_| report_rst(&found, &sizing, &settings, &limits));
+
+    let mut study_files = Vec::new();
+    if let Some(wide) = &wide {
+        let found = study::run(&new_sizer(wide)?, &kit)?;
+        report.push('\n');
+        report.push_str(&study::report(&found, &limits));
+        if let Some(text) = rst.as_mut() {
+            text.push('\n');
+            text.push_str(&study::report_rst(&found, &settings, &limits, &sources));
+        }
+        if let Some(path) = &options.study_curve {
+            study_files.push((path.clone(), study::curve_text(&found, &limits, &sources)));
+        }
+        if let (Some(path), Some(text)) = (&options.study_sizing, study::sizing_file(&found, &sources)) {
+            study_files.push((path.clone(), text));
+        }
+    }
+
+    // Everything is made before the first file is written.
     write_atomic(&options.out, sizing_text(&sizing, &sources).as_bytes())?;
     if let (Some(path), Some(text)) = (&options.report, rst) {
+        write_atomic(path, text.as_bytes())?;
+    }
+    for (path, text) in &study_files {
         write_atomic(path, text.as_bytes())?;
     }
     if options.json {
@@ -1256,6 +1299,9 @@ pub fn run(kit_name: &str, options: &Options) -> Result<(), String> {
     } else {
         print!("{report}");
         println!("wrote {}", options.out.display());
+        for (path, _) in &study_files {
+            println!("wrote {}", path.display());
+        }
     }
     Ok(())
 }
