@@ -51,9 +51,12 @@ sizing: array $(VENV)/installed
 	$(SLATE) size --report doc/sizing.rst --study-curve data/noise_study.toml --study-sizing data/noise_sizing.toml
 	$(VENV)/bin/python -m benches.design.noise_study
 
-# The chosen sizes on channels 0 and 7 at schematic level, written to data/sizing_check.toml
+# The chosen sizes on channels 0 and 7 at schematic level, written to data/sizing_check.toml.
+# Another sizing is checked into a file named after it beside it, so that
+# SIZING=data/noise_sizing.toml writes data/noise_sizing_check.toml.
+SIZING ?= data/sizing.toml
 sizing-check: array $(VENV)/installed
-	$(VENV)/bin/python -m benches.design.sizing_check
+	$(VENV)/bin/python -m benches.design.sizing_check $(SIZING)
 
 # The three cases of the plan's second reading, on the smallest circuits that show them
 cases: array $(VENV)/installed

@@ -158,3 +158,80 @@ figure and of the stage-1 kT/C, and ``slate size`` refuses it below either.
 ``slate size --evaluate SIZING --json`` gives each corner's single-ended parts
 without the margin under ``noise_parts``, with their power sum as
 ``total_uv``, and the figure after the margin as ``noise_uv``.
+
+Noise study
+-----------
+
+The noise row is out of reach on the grid that chooses the design, so the
+study of issue 17 asks what it would cost. The ``[study]`` section of
+``data/sizer.toml`` lists wider values of four knobs: C1, C2, the follower's
+width and the mirror ratio. Each list holds the grid's own values, so every
+candidate of the search is also a candidate of the study. The other knobs keep
+the grid's values. ``slate size`` judges every candidate of this widened grid
+with the same parts, rules and margins as the search, and the noise is the
+sizer's own figure after ``margin.noise``. The search itself never reads
+``[study]``, so ``data/sizing.toml`` does not depend on it.
+
+Of the candidates that meet every rule, the supply row included, the study
+keeps two curves: for each supply current, the least noise at tt and the least
+noise at the worst corner of any candidate at that current or below. A column
+that the layout generator cannot draw is passed over. The least current at
+which every corner meets the noise row is then taken as the search takes its
+choice: at equal current a cell within the area stretch row first, then the
+smaller area. The study also gives the least current that meets the noise row
+within the area row. Where no candidate meets the noise row, the report counts
+the rules that the candidates meeting it miss, and writes the candidate that
+misses a single rule by the smallest share in place of the sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Written by
+     - Contents
+   * - ``doc/sizing.rst``, section Noise study
+     - ``make sizing``
+     - the widened grid, the curve as a table, the least current meeting the
+       noise row with its sizes, area, pedestal and figures at every corner
+   * - ``data/noise_study.toml``
+     - ``make sizing``
+     - the curve and the point that meets the row, for the plot
+   * - ``doc/noise_study.svg``
+     - ``make sizing``, through ``python -m benches.design.noise_study``
+     - the curve drawn as least supply current against predicted noise
+   * - ``data/noise_sizing.toml``
+     - ``make sizing``
+     - the least-current sizing that meets the noise row, in the form of
+       ``data/sizing.toml``
+   * - ``data/noise_sizing_check.toml``
+     - ``make sizing-check SIZING=data/noise_sizing.toml``
+     - that sizing on channels 0 and 7 at schematic level
+
+``make devices`` characterises the study's follower widths beside the grid's,
+and leaves the figures of the grid's sizes as they were.
+
+On the study's grid the noise row is met at every corner from 8.2 uA, with
+C1 of 1500 fF, C2 of 170 fF, a 32/0.5 um follower at a mirror ratio of 4 and
+n = 4 ("Sizing", Noise study). It meets the row with almost nothing
+to spare at ff_hot, and its channel area is above the area stretch row. No
+candidate within the area row meets the noise row.
+
+The schematic check of that sizing (``make sizing-check
+SIZING=data/noise_sizing.toml``, in ``data/noise_sizing_check.toml``) held the
+pedestal within the sizer's figure at every corner, and the channel supply was
+0.89 to 0.95 uA against the 1.0 uA predicted. The residue of the 0.8 V rise
+stayed at 0.013 mV or below against the 0.2 mV bound, though above the small
+predicted residue by more than ``follower_settle`` allows at five corners.
+The acquisition error of channel 7 on the rising 1.5 V step was 0.35 to
+1.20 mV, and 1.20 mV at ss_hot is above the 1 mV row. Channel 0 stayed below
+0.0002 mV. Channel 7's stage 2 tracks its follower during its own select, and
+at 800 nA the follower carries its stage-2 node up 1.5 V at about 3.8 V/us by
+the equations, so the node is still rising when the sample is read. The
+equations leave that out, as the pending rows of the chosen sizing already
+say for its much smaller error. The study's sizing therefore does not hold the
+acquisition row at schematic level.
+
+The follower's n-well is tied to its source, so its capacitance to the
+substrate hangs on the follower output. ``node.follower_ff`` keeps 12 fF there
+whatever the follower's width, and the schematic check has no well, so both
+read the rise of a 32 um follower short of what the layout will give.

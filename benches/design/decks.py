@@ -158,14 +158,14 @@ Cload hold 0 {stage2["load_ff"]:g}f
 """
 
 
-def scaled_cell(n: int) -> tuple[str, str]:
+def scaled_cell(n: int, cell: Path = SH_CELL) -> tuple[str, str]:
     """The name and netlist of the stage-1 cell with its follower and load drawn at 1/n of
     their widths and the same lengths, as the reference variant will be. The reference
-    variant is not drawn yet, so the bench takes sh_cell as `slate netlist` wrote it and
-    divides the two widths."""
-    if not SH_CELL.is_file():
-        raise SpiceError(f"{SH_CELL} is missing; make array writes it")
-    text = SH_CELL.read_text()
+    variant is not drawn yet, so the bench takes sh_cell as `slate netlist` wrote it into
+    `cell` and divides the two widths."""
+    if not cell.is_file():
+        raise SpiceError(f"{cell} is missing; make array writes it")
+    text = cell.read_text()
     if n == 1:
         return "sh_cell", text
     if n < 1:
@@ -183,13 +183,13 @@ def scaled_cell(n: int) -> tuple[str, str]:
         elif words and words[0] in scaled:
             width = re.search(r"\bw=([0-9.]+)u\b", line)
             if not width:
-                raise SpiceError(f"{SH_CELL}: no width on '{line}'")
+                raise SpiceError(f"{cell}: no width on '{line}'")
             w = round(float(width.group(1)) / n / GRID_UM) * GRID_UM
             line = line[: width.start()] + f"w={um(w)}" + line[width.end() :]
             scaled[words[0]] += 1
         lines.append(line)
     if any(count != 1 for count in scaled.values()):
-        raise SpiceError(f"{SH_CELL}: expected one follower and one load, found {scaled}")
+        raise SpiceError(f"{cell}: expected one follower and one load, found {scaled}")
     return name, "\n".join(lines) + "\n"
 
 
@@ -250,13 +250,15 @@ def driven_bench(
     dummy: bool,
     selects: dict[str, tuple[str, str]],
     discharged: bool = False,
+    cell: Path = SH_CELL,
 ) -> str:
     """Stage-1 cells driving stage-2 switches onto C2 and the decoder's load, with or
     without the compensation dummy. The hold cell is not built yet, so the bench draws
     it from the sizing: a lone PMOS switch with its gate on xferb and its n-well on vdd,
     and a dummy of the switch's size with drain and source on the hold node and its gate
     on xfer. `selects` maps each select pair, xfer included, to its sel and selb sources.
-    The master mirror feeds every follower load through vbp, as the bias tap does."""
+    The master mirror feeds every follower load through vbp, as the bias tap does. `cell`
+    is the netlist of sh_cell at the sizes of `sizing`."""
     load = sizing["load"]
     bias = sizing["bias"]
     stage2 = sizing["stage2"]
@@ -266,7 +268,7 @@ def driven_bench(
 
     cells = {}
     for half in halves:
-        name, text = scaled_cell(half.n)
+        name, text = scaled_cell(half.n, cell)
         cells[name] = text
     lines = [*cells.values()]
     lines += [

@@ -4,12 +4,16 @@ at every corner and compared with what `slate size --evaluate` predicts for it.
 One deck per corner runs six frames of the array's timing on both channels, each a
 signal and a reference stage-1 cell driving its stage-2 switch and dummy, all on one
 master mirror. The figures are read from those runs, the predictions from the sizer,
-and data/sizing_check.toml gets one point for each corner and figure.
+and data/sizing_check.toml gets one point for each corner and figure. Another sizing,
+such as the noise study's data/noise_sizing.toml, is checked the same way into a file
+named after it beside it.
 """
 
 from __future__ import annotations
 
+import argparse
 import math
+import subprocess
 import sys
 import time
 import tomllib
@@ -21,6 +25,7 @@ from benches.design import decks
 from benches.design.compare import value
 from benches.design.decks import SH_CELL, Half
 from benches.timing import EDGE_NS, FRAME_NS, SELECT_NS, SELECT_START_NS, SETTLED_NS, SLOT_NS
+from benches.design import slate
 from benches.design.slate import CompareError, slate_json
 from benches.spice import LIMITS, ROOT, Corner, Deck, SpiceError
 
@@ -181,7 +186,7 @@ def selects(vdd: float) -> dict[str, tuple[str, str]]:
     }
 
 
-def check_deck(sizing: dict, corner: Corner) -> Deck:
+def check_deck(sizing: dict, corner: Corner, cell: Path = SH_CELL) -> Deck:
     """Channels 0 and 7 at the sizing's reference scale over six frames.
 
     Frame 1 at 0.9 V starts from the operating point and is not read. Frames 2 and 3,
@@ -196,7 +201,7 @@ def check_deck(sizing: dict, corner: Corner) -> Deck:
     return Deck(
         name=f"sizing_check-{corner.name}",
         corner=corner,
-        netlist=decks.driven_bench(sizing, corner, halves, True, selects(corner.vdd)),
+        netlist=decks.driven_bench(sizing, corner, halves, True, selects(corner.vdd), cell=cell),
         control=measurements(planned),
         figures=figure_names(planned),
         options=OPTIONS,
@@ -314,8 +319,13 @@ def predictions_of(data: dict, corners, n: int) -> dict[str, Predicted]:
     return predicted
 
 
+def shown(path: Path) -> Path:
+    """`path` from the project's root where it lies inside it."""
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def evaluate(sizing_path: Path = decks.SIZING) -> dict:
-    return slate_json("size", "--evaluate", str(sizing_path.relative_to(ROOT)))
+    return slate_json("size", "--evaluate", str(shown(sizing_path)))
 
 
 # Tolerances and limits
@@ -423,7 +433,7 @@ def points_of(
 
 # Run
 
-def check_sizes(sizing: dict, netlist: str) -> None:
+def check_sizes(sizing: dict, netlist: str, source: Path = decks.SIZING) -> None:
     """Refuses a sizing that the bench cannot draw as it is, and a cell netlist written
     for other sizes."""
     stage2 = sizing["stage2"]
@@ -449,7 +459,8 @@ def check_sizes(sizing: dict, netlist: str) -> None:
         found = drawn.get(device)
         if found is None or any(not math.isclose(a, b, abs_tol=1e-6) for a, b in zip(found, size)):
             raise CompareError(
-                f"{SH_CELL} draws {device} at {found}, not {size} as data/sizing.toml gives; make array writes it again"
+                f"the cell netlist draws {device} at {found}, not {size} as {source.name} gives; "
+                "make array writes it again"
             )
 
 
@@ -460,28 +471,61 @@ class Check:
     sizing: dict
     simulator: str
     seconds: float
+    sizing_path: Path = decks.SIZING
 
 
-def collect() -> Check:
-    sizing_text = decks.SIZING.read_text()
-    sizing = decks.read_sizing()
-    if not SH_CELL.is_file():
-        raise SpiceError(f"{SH_CELL} is missing; make array writes it")
-    check_sizes(sizing, SH_CELL.read_text())
+def check_path(sizing_path: Path) -> Path:
+    """The file the check of `sizing_path` is written to, beside it and named after it, so
+    that data/sizing.toml gives data/sizing_check.toml."""
+    return sizing_path.with_name(f"{sizing_path.stem}_check.toml")
+
+
+def command(sizing_path: Path) -> str:
+    if sizing_path == decks.SIZING:
+        return COMMAND
+    return f"{COMMAND} {shown(sizing_path)}"
+
+
+def cell_netlist(sizing_path: Path) -> Path:
+    """The netlist of sh_cell at the sizes of `sizing_path`. make array writes the chosen
+    sizing's, and another sizing's is written here into a folder of its own under build/."""
+    if sizing_path == decks.SIZING:
+        return SH_CELL
+    folder = ROOT / "build" / "sizing_check" / sizing_path.stem
+    arguments = [str(slate.SLATE), "netlist", "--sizing", str(sizing_path), "--cell", "sh_cell", "--out", str(folder)]
+    try:
+        finished = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise CompareError(f"{' '.join(arguments)} did not run: {error}") from error
+    if finished.returncode != 0:
+        raise CompareError(f"{' '.join(arguments)} failed: {finished.stderr.strip()}")
+    return folder / "sh_cell.spice"
+
+
+def collect(sizing_path: Path = decks.SIZING) -> Check:
+    try:
+        sizing_text = sizing_path.read_text()
+    except OSError as error:
+        raise CompareError(f"cannot read the sizing {sizing_path}: {error}") from error
+    sizing = decks.read_sizing(sizing_path)
+    cell = cell_netlist(sizing_path)
+    if not cell.is_file():
+        raise SpiceError(f"{cell} is missing; make array writes it")
+    check_sizes(sizing, cell.read_text(), sizing_path)
     corners = spice.read_corners()
     tolerance = tolerances()
     acquisition_limit = acquisition_limit_mv()
-    predicted = predictions_of(evaluate(), corners, sizing["bias"]["reference_scale"])
+    predicted = predictions_of(evaluate(sizing_path), corners, sizing["bias"]["reference_scale"])
 
-    planned = {name: check_deck(sizing, corner) for name, corner in corners.items()}
+    planned = {name: check_deck(sizing, corner, cell) for name, corner in corners.items()}
     start = time.monotonic()
     results = spice.run_all(planned.values())
     seconds = time.monotonic() - start
     failures = results.failures()
     if failures:
         raise SpiceError("; ".join(str(error) for error in failures.values()))
-    if decks.SIZING.read_text() != sizing_text:
-        raise CompareError(f"{decks.SIZING} changed during the run; run {COMMAND} again")
+    if sizing_path.read_text() != sizing_text:
+        raise CompareError(f"{sizing_path} changed during the run; run {command(sizing_path)} again")
 
     ibias_na = sizing["bias"]["ibias_na"]
     points = []
@@ -490,7 +534,7 @@ def collect() -> Check:
         simulated = simulated_of(results[planned[name].name], ibias_na)
         points += points_of(name, simulated, predicted[name], tolerance, acquisition_limit)
         residues[name] = simulated.channel7_residue_mv
-    return Check(points, residues, sizing, spice.simulator(), seconds)
+    return Check(points, residues, sizing, spice.simulator(), seconds, sizing_path)
 
 
 # Report
@@ -539,9 +583,11 @@ def sizing_lines(sizing: dict) -> list[str]:
 
 
 def toml_text(check: Check) -> str:
+    source = shown(check.sizing_path)
+    make = "make sizing-check" if check.sizing_path == decks.SIZING else f"make sizing-check SIZING={source}"
     lines = [
-        f"# Generated by `{COMMAND}` (make sizing-check). Do not edit.",
-        "# The sizing of data/sizing.toml on channels 0 and 7 at schematic level at every",
+        f"# Generated by `{command(check.sizing_path)}` ({make}). Do not edit.",
+        f"# The sizing of {source} on channels 0 and 7 at schematic level at every",
         "# corner, against `slate size --evaluate`. A ratio is simulated over predicted and",
         "# is within when it is positive and inside its tolerance either way. Where the",
         "# simulated and predicted acquisition error or rise residue both lie below 1 % of",
@@ -549,7 +595,7 @@ def toml_text(check: Check) -> str:
         "# in mV, and is within when its magnitude is at most the tolerance, the sizer's",
         "# pedestal figure with its margins at that corner.",
         "",
-        f'command = "{COMMAND}"',
+        f'command = "{command(check.sizing_path)}"',
         f'simulator = "{check.simulator}"',
         "",
         "# The sizing the check ran on",
@@ -582,17 +628,22 @@ def toml_text(check: Check) -> str:
     return "\n".join(lines)
 
 
-def main() -> int:
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m benches.design.sizing_check")
+    parser.add_argument("sizing", nargs="?", type=Path, default=decks.SIZING, help="sizing to check")
+    sizing_path = parser.parse_args(argv).sizing
+    sizing_path = (sizing_path if sizing_path.is_absolute() else Path.cwd() / sizing_path).resolve()
+    out = check_path(sizing_path)
     try:
-        check = collect()
+        check = collect(sizing_path)
     except (SpiceError, CompareError) as error:
         print(f"benches.design.sizing_check: {error}", file=sys.stderr)
         return 1
-    CHECK.write_text(toml_text(check))
+    out.write_text(toml_text(check))
     print(table(check), end="")
     misses = [point for point in check.points if not point.within]
     print(f"\n{len(misses)} of {len(check.points)} points outside their tolerance")
-    print(f"ngspice runs took {check.seconds:.1f} s on {spice.WORKERS} processes; wrote {CHECK.relative_to(ROOT)}")
+    print(f"ngspice runs took {check.seconds:.1f} s on {spice.WORKERS} processes; wrote {shown(out)}")
     return 0
 
 

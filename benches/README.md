@@ -1,6 +1,6 @@
 # Benches
 
-The benches run ngspice on the kit's models, and they come in two packages. `benches/design/` holds the simulations behind the sizing, which `make` runs: the comparison of the equations of `slate equations` and `slate paper` with simulation (`compare`, `decks`, `stage2`), the case studies of the plan's second reading (`cases`), the sizing check (`sizing_check`), the coupling report (`coupling`) and the reader of `slate`'s JSON (`slate`). The comparison runs on one static stage-1 cell, a stage-2 switch drawn in the bench, stage-1 cells driving stage-2 switches as the array does, and the paper's own cell ("An Analog Decoder for (8,4) Hamming Code with Serial Input Interface", Section 4). `benches/array/` holds the benches that signoff runs on the extracted array, their shared `harness` and the convergence study of their simulator settings. Both packages run ngspice through `benches/spice.py` and take the array's slot and select timing from `benches/timing.py`.
+The benches run ngspice on the kit's models, and they come in two packages. `benches/design/` holds the simulations behind the sizing, which `make` runs: the comparison of the equations of `slate equations` and `slate paper` with simulation (`compare`, `decks`, `stage2`), the case studies of the plan's second reading (`cases`), the sizing check (`sizing_check`), the plot of the noise study (`noise_study`), the coupling report (`coupling`) and the reader of `slate`'s JSON (`slate`). The comparison runs on one static stage-1 cell, a stage-2 switch drawn in the bench, stage-1 cells driving stage-2 switches as the array does, and the paper's own cell ("An Analog Decoder for (8,4) Hamming Code with Serial Input Interface", Section 4). `benches/array/` holds the benches that signoff runs on the extracted array, their shared `harness` and the convergence study of their simulator settings. Both packages run ngspice through `benches/spice.py` and take the array's slot and select timing from `benches/timing.py`.
 
 ## Runner
 
@@ -46,6 +46,8 @@ make sizing-check
 
 This runs `python -m benches.design.sizing_check`, which simulates the sizes of `data/sizing.toml` on channels 0 and 7 at schematic level at every corner and compares them with `slate size --evaluate`. Each channel has a signal and a reference stage-1 cell driving its stage-2 switch and dummy onto C2 and 20 fF, all on one master mirror fed 200 nA, with the array's timing. The selects start high and open at 100 ns, so that the operating point has every node tracking. One deck of six frames per corner gives every figure.
 
+`make sizing-check SIZING=FILE` checks another sizing, such as the noise study's `data/noise_sizing.toml`, the same way. The netlist of its `sh_cell` is written by `slate netlist` into `build/sizing_check/` under the sizing's name, the predictions come from `slate size --evaluate FILE`, and the points go into a file beside it named after it, `data/noise_sizing_check.toml` for that one. Only the points of `data/sizing_check.toml` are kept in step with `signoff/pending`, since only the chosen sizing is built.
+
 | Frame | Signal input | Figure |
 | --- | --- | --- |
 | 1 | 0.9 V | none, the start from the operating point |
@@ -55,6 +57,10 @@ This runs `python -m benches.design.sizing_check`, which simulates the sizes of 
 | 6 | 1.25 V | pedestal at -400 mV after a full-span fall, and the supply current of a channel over the frame |
 
 The pedestal is the held `outs - outr` less `f1s - f1r` at the sample's read instant (review V1). It is compared as a difference in millivolts and must stay within the sizer's pedestal figure after its margins. The acquisition error, the rise residue and the supply current are compared as ratios, within the tolerances of `ron_c`, `follower_settle` and `follower_slew` in `data/accuracy.toml`. Where both the simulated and the predicted acquisition error or residue lie below 1 % of their limit, no ratio is formed and the point says so. A point outside its tolerance is written with `within = false` and is a `miss:` row of `signoff/pending`, which a test keeps in step with the file. The decks run at `reltol=1e-8`, because at ngspice's default the 10 ns maximum step did not resolve the pedestal against a 1 ns step.
+
+### Noise study plot
+
+`make sizing` ends with `python -m benches.design.noise_study`, which draws the curve that `slate size` writes to `data/noise_study.toml` into `doc/noise_study.svg`: the least supply current against the predicted noise, at tt and at the worst corner, with the noise and supply rows and the least current meeting the noise row. The file carries no date, and its ids are fixed, so the same curve gives the same file. A curve that is missing or garbled, or has a step without a positive figure, stops it without drawing.
 
 ### Coupling
 
@@ -246,7 +252,9 @@ A point outside its tolerance stays a test. It is marked as a known miss in `tes
 
 The same file tests the ratio limits just past and just inside a factor of 2, and the stage-2 noise's factor of 1.15, in both directions, the worst ratio with its values in both orders, and a missing, garbled, failed or empty ngspice output, each of which must raise. For the stage-2 noise it also reads a run whose noise analysis aborted, a run without its figure and a garbled figure, and equations without the side asked for, with it twice or with a noise that is not a number, each of which must raise. `tests/python/test_stage2_checks.py` does the same for the stage-2 terms at a factor of 1.5 and for a negative ratio. It also covers the frame count just either side of 1 mV and over outputs in both orders, the budget's largest step in both orders, the split fractions against a hand calculation and outside 0 to 1, and a missing or garbled measurement of the driven bench and a garbled split file, each of which must raise.
 
-`tests/python/test_sizing_check.py` runs the sizing check's measurements unchanged on circuits of ideal switches, resistors, capacitors and followers against hand calculations, and tests its tolerances just past and just inside, the floor just either side of 1 %, the worst over channels and directions in both orders, and a missing or garbled figure, JSON or accuracy file, each of which must raise.
+`tests/python/test_sizing_check.py` runs the sizing check's measurements unchanged on circuits of ideal switches, resistors, capacitors and followers against hand calculations, and tests its tolerances just past and just inside, the floor just either side of 1 %, the worst over channels and directions in both orders, and a missing or garbled figure, JSON or accuracy file, each of which must raise. It also checks that another sizing is netlisted from its own file and checked into a file named after it, and that a sizing `slate` cannot read stops the check.
+
+`tests/python/test_noise_study.py` reads a curve of three steps, keeps the least noise at one current in either order, drops a higher current that is no quieter, refuses a missing, garbled or incomplete curve and a supply that is not a positive number, draws the same file twice, and fails when `doc/noise_study.svg` is not what the committed curve draws.
 
 ## Array benches
 
