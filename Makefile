@@ -44,13 +44,19 @@ accuracy: array $(VENV)/installed
 devices: array
 	$(SLATE) devices
 
-# The least-current sizing, written to data/sizing.toml with its report doc/sizing.rst
-sizing: array
-	$(SLATE) size --report doc/sizing.rst
+# The least-current sizing, written to data/sizing.toml with its report doc/sizing.rst, and
+# the noise study of the settings' [study], its curve in data/noise_study.toml drawn into
+# doc/noise_study.svg, and its least-current sizing meeting the noise row in data/noise_sizing.toml
+sizing: array $(VENV)/installed
+	$(SLATE) size --report doc/sizing.rst --study-curve data/noise_study.toml --study-sizing data/noise_sizing.toml
+	$(VENV)/bin/python -m benches.design.noise_study
 
-# The chosen sizes on channels 0 and 7 at schematic level, written to data/sizing_check.toml
+# The chosen sizes on channels 0 and 7 at schematic level, written to data/sizing_check.toml.
+# Another sizing is checked into a file named after it beside it, so that
+# SIZING=data/noise_sizing.toml writes data/noise_sizing_check.toml.
+SIZING ?= data/sizing.toml
 sizing-check: array $(VENV)/installed
-	$(VENV)/bin/python -m benches.design.sizing_check
+	$(VENV)/bin/python -m benches.design.sizing_check $(SIZING)
 
 # The three cases of the plan's second reading, on the smallest circuits that show them
 cases: array $(VENV)/installed
