@@ -163,7 +163,7 @@ Noise study
 -----------
 
 The noise row is out of reach on the grid that chooses the design, so the
-study of issue 17 asks what it would cost. The ``[study]`` section of
+noise study asks what it would cost. The ``[study]`` section of
 ``data/sizer.toml`` lists wider values of four knobs: C1, C2, the follower's
 width and the mirror ratio. Each list holds the grid's own values, so every
 candidate of the search is also a candidate of the study. The other knobs keep

@@ -1,4 +1,4 @@
-//! The noise study of `slate size` (issue 17). Every candidate of the widened grid in
+//! The noise study of `slate size`. Every candidate of the widened grid in
 //! the settings' [study] is judged with the sizer's own rules, margins and figures. For
 //! each supply current the study keeps the least noise that a candidate meeting every rule
 //! reaches at that current or below, at tt and at the worst corner, and it finds the least
@@ -517,7 +517,7 @@ pub fn report_rst(study: &Study, settings: &Settings, limits: &Limits, sources: 
     let _ = writeln!(out, "Noise study\n-----------\n");
     let _ = writeln!(
         out,
-        "The study of issue 17 looks for the least supply current at which every corner meets\n\
+        "The noise study looks for the least supply current at which every corner meets\n\
          the noise stretch row of {} uVrms. It widens four knobs in the ``[study]`` section of\n\
          ``data/sizer.toml``: C1 and C2, which set the kT/C noise, the follower's width, which\n\
          keeps its source-gate voltage and the load's headroom in hand at a higher current, and\n\

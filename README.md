@@ -58,7 +58,7 @@ make test
 | `slate paper --corner C` | `data/devices.toml` | the paper's 20 Ron·C clock rule for its own cell, recomputed on this kit |
 | `slate size` | `data/sizer.toml`, `data/devices.toml`, `data/accuracy.toml`, `data/stage2_split.toml`, the limits file | `data/sizing.toml`, and with `--report` its report with the noise study of the settings' `[study]`; `--study-curve FILE` and `--study-sizing FILE` write the study's curve and its least-current sizing meeting the noise row; `--evaluate FILE` judges one sizing at every corner instead, on the study's grid when it lies off the grid |
 
-`data/devices.toml`, `data/stage2_split.toml`, `data/accuracy.toml`, `data/sizing.toml`, `data/sizing_check.toml`, `data/coupling.toml` and `data/convergence.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make sizing` runs `slate size` and writes the sizing with its report `doc/sizing.rst`, and `make sizing-check` simulates the chosen sizes on channels 0 and 7 and writes `data/sizing_check.toml`. `make sizing` also writes the noise study of issue 17 ("Sizer rules", Noise study): its curve `data/noise_study.toml`, drawn into `doc/noise_study.svg` by `python -m benches.design.noise_study`, and its least-current sizing meeting the noise row `data/noise_sizing.toml`, which `make sizing-check SIZING=data/noise_sizing.toml` checks into `data/noise_sizing_check.toml`. The sizer's grid, margins and held-back shares are set, each with its reason, in `data/sizer.toml`.
+`data/devices.toml`, `data/stage2_split.toml`, `data/accuracy.toml`, `data/sizing.toml`, `data/sizing_check.toml`, `data/coupling.toml` and `data/convergence.toml` are generated files, committed with their generators. `make devices` writes the first. `make split` writes the second, the split fractions of the follower-driven stage-2 step measured at tt. `make accuracy` runs the comparison of the equations with ngspice and writes the third, which holds the ratio of simulated to predicted for every figure and the differential stage-2 steps in millivolts. `make sizing` runs `slate size` and writes the sizing with its report `doc/sizing.rst`, and `make sizing-check` simulates the chosen sizes on channels 0 and 7 and writes `data/sizing_check.toml`. `make sizing` also writes the noise study ("Sizer rules", Noise study): its curve `data/noise_study.toml`, drawn into `doc/noise_study.svg` by `python -m benches.design.noise_study`, and its least-current sizing meeting the noise row `data/noise_sizing.toml`, which `make sizing-check SIZING=data/noise_sizing.toml` checks into `data/noise_sizing_check.toml`. The sizer's grid, margins and held-back shares are set, each with its reason, in `data/sizer.toml`.
 
 The data depend on one another. After a change of the grid, `make devices` comes first. `make split` and `make accuracy` measure at the sizes of `data/sizing.toml`, and `make sizing` reads what they measured, so after a new sizing the three run again until `slate size` keeps its choice. Then `make sizing-check` runs on that choice. `make cases` runs the three short case studies of `doc/design_review.rst`. `make check-ring` checks the guard ring of the built array, which the kit's DRC and LVS do not require. `make floorplan` writes the column's heights, rails and lanes to `doc/floorplan_figures.rst`, and `make coupling` extracts `sh_cell`, `hold_cell` and the array with `signoff extract` and writes the coupling onto the held nodes to `data/coupling.toml`, each kind of pair judged at the bcs MIM against its budget from the share of the droop row that `data/sizer.toml` holds back for coupling, and the differential step that each stage's own selects leave against 0.05 mV. The file also keeps the record of the layouts tried for `sh_cell` and `hold_cell`, and `make pieces` splits the coupling of each cell's input to its hold node, `f1s` to `outs` in the hold cell and `vin` to `h1s` in `sh_cell`, between the pieces of the two nets. `make convergence` runs every array bench on the extracted array at the chosen simulator settings and with each of them tightened, and writes `data/convergence.toml` and the table `doc/convergence_table.rst`. It runs three ngspice processes at once, or `STUDY_WORKERS`, and took about fifteen minutes with `STUDY_WORKERS=7`. `benches/README.md` describes the decks.
 
