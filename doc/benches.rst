@@ -415,14 +415,20 @@ lacks the settings, or when ``SIMULATION`` differs from the settings that
 Run time
 --------
 
-The droop bench adds two runs of 23.8 us at every corner, and each of the two
-entries of its fault simulates the seven corners again. A whole ``signoff run`` is timed on two cores
-(``taskset -c 0,1``) when a bench lands, as finding R9 asks (V8). With the
-droop bench and both entries of its fault it took 37 min 40 s, against the
-45 minutes that the plan allows. The spec check took 21 min 46 s, the faults
-15 min 52 s and DRC, LVS and extraction 69 s. That run went on the sources of
-the droop issue while a CI run of the same commit used the other six cores
-of the machine.
+A whole ``signoff run`` is timed on two cores (``taskset -c 0,1``) when a
+bench lands, as finding R9 asks (V8). With the noise bench it took
+42 min 53 s on 9640ca1, against the 45 minutes that the plan allows. The
+spec check took 30 min 34 s, the faults 11 min 55 s and DRC, LVS and
+extraction 53 s. That run went on a clean clone while other jobs used up to six of the
+other cores. It ended in FAIL on the lock
+check alone, for a pending row under a key that the locked list does not
+allow, which was renamed before the issue closed. The transfer bench took
+2634 s of the spec check's simulation time, 47 runs of five frames at about
+56 s each, and the noise bench 53 s for its 42 runs. The droop bench's two
+runs of 23.8 us at every corner took 402 s, and each of the two entries of
+its fault simulates the seven corners again. In the timed run of the droop
+issue, before the transfer bench had five frames, the whole run took
+37 min 40 s, the spec check 21 min 46 s and the faults 15 min 52 s.
 
 As built
 --------

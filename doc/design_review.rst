@@ -110,12 +110,12 @@ The figures quoted from ``make accuracy`` are those of the sizes in
      - could time out CI
      - A fixed maximum step, three frames at most, and a whole run timed on
        two cores when the bench set lands.
-     - CI prints the seconds of each stage. A whole ``signoff run`` with the
-       acquisition, transfer, supply, start-up and droop benches, at the
-       settings of the convergence study, took 37 min 40 s on two cores
-       (``taskset -c 0,1``), the spec check 22 min of it and the faults
-       16 min. The noise and application benches are not in it yet,
-       so it is timed again when they land (``unbuilt:run:timed_signoff``).
+     - CI prints the seconds of each stage. A whole ``signoff run`` with
+       every bench but the application bench, at the settings of the
+       convergence study, took 42 min 53 s on two cores
+       (``taskset -c 0,1``), the spec check 31 min of it and the faults
+       12 min. The application bench is not in it yet, so it is timed again
+       when it lands (``unbuilt:run:timed_signoff``).
    * - R10
      - The noise stretch row is out of reach, and a least-current sizer moves
        away from it.
@@ -125,7 +125,10 @@ The figures quoted from ``make accuracy`` are those of the sizes in
      - ``slate size`` prints the noise at each corner and the least current
        of a feasible candidate that would meet the row there
        (``doc/sizing.rst``). No candidate of the grid meets it at any corner.
-       The ``noise`` row is open, issue of the plan's step 5.
+       The noise bench of the plan's step 5 reads 301.3 to 406.1 uVrms on the
+       extracted array. The noise study puts the row within reach at about
+       10.2 uA and 4860 um2 a channel, above the area row
+       (``miss:stretch:noise``).
    * - R11
      - The first issue bundled far more than three hours of work.
      - wastes effort

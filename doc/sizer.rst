@@ -231,6 +231,30 @@ equations leave that out, as the pending rows of the chosen sizing already
 say for its much smaller error. The study's sizing therefore does not hold the
 acquisition row at schematic level.
 
+Raising that sizing's mirror ratio from 4 to 5, so that each follower carries
+1 uA, gives ``data/noise_sizing_1ua.toml`` at 10.2 uA by the sizer's count.
+Its schematic check (``make sizing-check SIZING=data/noise_sizing_1ua.toml``,
+in ``data/noise_sizing_1ua_check.toml``) put channel 7's acquisition error at
+0.01 to 0.76 mV, worst at ss_cold and within the 1 mV row at every corner.
+The pedestal stayed within the sizer's figure, -1.02 mV at worst, and the
+channel supply was 1.07 to 1.16 uA against the 1.25 uA predicted.
+
+The noise bench also ran on the schematic array of each sizing, written by
+``slate netlist --sizing`` into ``build/`` and run with the ``SIGNOFF_*``
+variables and corner headers of the timed ``signoff run`` of the noise issue.
+The 8.2 uA sizing read 193.7 to 267.1 uVrms and the 1 uA one 192.9 to
+265.2 uVrms, both worst at ff_hot, against 300.0 and 296.7 uVrms that the
+sizer predicts after its margin. The noise row can therefore be met within
+the 12 uA supply row, at about 10.2 uA with the 1 uA followers, and the
+channel then takes 4860 um2 against the 3000 um2 of the area stretch row.
+The chosen design stays the least-current one.
+
+The study's curve starts at 5.2 uA, below the chosen design's 6.2 uA,
+because with C1 above the grid's 300 fF every rule is also met at n = 4 and
+a mirror ratio of 2.5. The sizer says the same of C1 at 400 fF with the
+chosen 4/0.5 um follower, at 1765 um2 a channel. The grid, and with it the
+chosen design, are left as they are here.
+
 The follower's n-well is tied to its source, so its capacitance to the
 substrate hangs on the follower output. ``node.follower_ff`` keeps 12 fF there
 whatever the follower's width, and the schematic check has no well, so both
