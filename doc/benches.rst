@@ -235,8 +235,13 @@ by kT/C1 below about 1 Hz, and that would be counted as noise.
 
 The stage-1 parts reach the outputs through the followers' gains, 0.996 at
 tt. Stage 2 passes them at unity, since nothing draws DC current from its
-hold node. No two of the four parts share a source, so the output noise of
-the channel is the root of the sum of their variances. The bench runs at the
+hold node. The output noise of the channel is the root of the sum of the four
+variances. That sum takes the two stage-2 sides as independent, but the
+master mirror's noise reaches both loads through ``vbp`` and cancels in part
+between them. In a scratch run of the stage-2 deck at tt and 1.65 V on the
+extraction of the cross-talk issue, ``.noise`` at ``v(outs[0], outr[0])``
+read 310.9 uV against 315.2 uV for the sum of the two sides, so the figure
+reads about 1 % high. The bench runs at the
 ends and the middle of the span, 1.25, 1.65 and 2.05 V on ``vin``, and prints
 the level of the largest output.
 
@@ -358,11 +363,12 @@ stage-2 noise in ``data/accuracy.toml``, and 1.05 times it, the sizer's noise
 margin. The schematic of that comparison read 0.961 on the signal side at
 tt, and the extraction adds the wiring of ``outs`` to C2.
 
-A run at 40 points a decade and vntol 0.1 uV moved ``output_uvrms`` by
-0.072 uV at tt and 0.083 uV at ff_hot, so the figure is good to about
-0.1 uV. ``tests/python/test_noise.py`` runs the bench on an array of ideal
-switches, resistors and capacitors, ``tests/cases/noise_ideal_array.spice``,
-where every part is kT/C, and finds each within 0.2 %.
+On the same extraction, a run at 40 points a decade and vntol 0.1 uV moved
+``output_uvrms`` by 0.072 uV at tt and 0.083 uV at ff_hot, so the figure is
+good to about 0.1 uV. ``tests/python/test_noise.py`` runs the bench on an
+array of ideal switches, resistors and capacitors,
+``tests/cases/noise_ideal_array.spice``, where every part is kT/C, and finds
+each within 0.2 %.
 
 Simulator settings
 ------------------

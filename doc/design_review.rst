@@ -126,7 +126,7 @@ The figures quoted from ``make accuracy`` are those of the sizes in
        of a feasible candidate that would meet the row there
        (``doc/sizing.rst``). No candidate of the grid meets it at any corner.
        The noise bench of the plan's step 5 reads 301.3 to 406.1 uVrms on the
-       extracted array. The noise study puts the row within reach at about
+       extracted array in the ``signoff run`` of the noise issue. The noise study puts the row within reach at about
        10.2 uA and 4860 um2 a channel, above the area row
        (``miss:stretch:noise``).
    * - R11

@@ -924,7 +924,7 @@ impl<'a> Sizer<'a> {
 }
 
 /// The first candidate of the grid, which the parts fill in with their own knobs.
-const BASE: Candidate = Candidate {
+pub(crate) const BASE: Candidate = Candidate {
     nmos: (0, 0),
     pmos: (0, 0),
     c1: 0,

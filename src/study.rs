@@ -837,29 +837,16 @@ mod tests {
     use super::*;
     use crate::devices::Devices;
     use crate::kit::KIT_NAME;
-    use crate::sizer::Accuracy;
+    use crate::sizer::{Accuracy, BASE};
 
     fn case(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
     }
 
-    const CANDIDATE: Candidate = Candidate {
-        nmos: (0, 0),
-        pmos: (0, 0),
-        c1: 0,
-        stage2_switch: (0, 0),
-        dummy: (0, 0),
-        c2: 0,
-        follower: (0, 0),
-        load: (0, 0),
-        ratio: 0,
-        scale: 0,
-    };
-
     fn entry(index: usize, supply_ua: f64, worst_uv: f64) -> Entry {
         Entry {
             index,
-            candidate: Candidate { c1: index, ..CANDIDATE },
+            candidate: Candidate { c1: index, ..BASE },
             supply_ua,
             typical_uv: worst_uv * 0.8,
             worst_uv,
@@ -973,7 +960,7 @@ mod tests {
     fn miss(index: usize, supply_ua: f64, used: f64) -> Miss {
         Miss {
             index,
-            candidate: CANDIDATE,
+            candidate: BASE,
             supply_ua,
             rule: Rule::Rise,
             used,
@@ -1033,7 +1020,7 @@ mod tests {
             1.5,
         )
         .unwrap();
-        let mut judged = sizer.judge(&CANDIDATE).unwrap();
+        let mut judged = sizer.judge(&BASE).unwrap();
         judged[0].noise_uv = 410.0;
         judged[1].noise_uv = 380.0;
         assert_eq!(worst_noise(&judged).unwrap().corner, "tt");

@@ -1,7 +1,6 @@
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,17 +10,11 @@ from benches.array import droop, harness
 from benches.array.harness import CHANNELS, BenchError
 
 import ideal_run
+import rows
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 IDEAL_ARRAY = CASES / "droop_ideal_array.spice"
-
-
-def _limit():
-    rows = tomllib.loads((ROOT / "signoff" / "sampler.limits.toml").read_text())["spec"]
-    limits = [row["max"] for row in rows if row["figure"] == "droop.droop_mv"]
-    assert len(limits) == 1
-    return limits[0]
 
 
 def _environment(folder, netlist=IDEAL_ARRAY):
@@ -164,7 +157,7 @@ def test_droop_is_the_worse_of_the_two_runs(leakage, feedthrough, droop_mv):
 
 @pytest.mark.parametrize(("offset_mv", "passes"), [(-0.001, True), (0.001, False)])
 def test_an_excursion_just_either_side_of_the_limit(offset_mv, passes):
-    limit = _limit()
+    limit = rows.limit("droop.droop_mv")
     time, trace = _ramp(7805.0, 23805.0, lambda t: -(limit + offset_mv) * 1e-3 * np.clip((t - 7805.0) / 16000.0, 0, 1))
     held = droop.excursion_mv(time, trace, *droop.window_ns("outs[0]"))
     found = droop.figures({"outs[0]": held}, {"outs[0]": 0.0})

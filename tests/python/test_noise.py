@@ -2,7 +2,6 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,6 +11,7 @@ from benches.array.harness import BenchError
 from benches.array.noise import Parts, Reading
 
 import ideal_run
+import rows
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -32,20 +32,6 @@ HAND = {
     "stage2_reference_uvrms": _ktc_uv(80e-15),
 }
 HAND["output_uvrms"] = math.sqrt(sum(value**2 for value in HAND.values()))
-
-
-def _limit(figure):
-    """The max of a figure, from the specification's rows or the project's own."""
-    rows = tomllib.loads((ROOT / "signoff" / "sampler.limits.toml").read_text()).get("spec", [])
-    rows += tomllib.loads((ROOT / "signoff" / "sampler.toml").read_text()).get("spec", [])
-    limits = {row["max"] for row in rows if row["figure"] == f"noise.{figure}"}
-    assert len(limits) == 1, figure
-    return limits.pop()
-
-
-def _printed(figures, capsys):
-    harness.report(figures)
-    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 def _parts(level_v=1.65, parts=(100.0, 100.0, 200.0, 200.0), widened=None):
@@ -215,24 +201,24 @@ def test_no_level_fails():
 
 @pytest.mark.parametrize("past", [True, False])
 def test_output_near_the_stretch_row(past, capsys):
-    limit = _limit("output_uvrms")
+    limit = rows.limit("noise.output_uvrms")
     target = limit + (0.001 if past else -0.001)
     side = math.sqrt(target**2 / 4)
-    printed = _printed(noise.figures([_parts(parts=(side, side, side, side))]), capsys)
+    printed = rows.printed(noise.figures([_parts(parts=(side, side, side, side))]), capsys)
     assert (printed["output_uvrms"] > limit) is past
 
 
 @pytest.mark.parametrize("past", [True, False])
 def test_widening_near_the_span_row(past, capsys):
-    limit = _limit("widened_percent")
+    limit = rows.limit("noise.widened_percent")
     scale = 1.0 + (limit + (0.001 if past else -0.001)) / 100.0
     narrow = (100.0, 100.0, 200.0, 200.0)
-    printed = _printed(noise.figures([_parts(parts=narrow, widened=tuple(scale * x for x in narrow))]), capsys)
+    printed = rows.printed(noise.figures([_parts(parts=narrow, widened=tuple(scale * x for x in narrow))]), capsys)
     assert (printed["widened_percent"] > limit) is past
 
 
 def test_the_span_is_printed_in_its_units(capsys):
-    printed = _printed(noise.figures([_parts()]), capsys)
+    printed = rows.printed(noise.figures([_parts()]), capsys)
     assert printed["span_low_khz"] == 10.0 and printed["span_high_ghz"] == 10.0
 
 

@@ -1,7 +1,6 @@
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +10,7 @@ from benches.array import harness, supply, transfer
 from benches.array.harness import BenchError
 
 import ideal_run
+import rows
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -19,13 +19,6 @@ IDEAL_ARRAY = CASES / "supply_ideal_array.spice"
 # Hand calculation of tests/cases/supply_ideal_array.spice: 3.3 V / 1 MOhm, the bench's
 # 200 nA, and 100 uA for 400 ns of the 8 us frame
 IDEAL_UA = 3.3 + 0.2 + 100.0 * 400.0 / 8000.0
-
-
-def _limit():
-    rows = tomllib.loads((ROOT / "signoff" / "sampler.limits.toml").read_text())["spec"]
-    limits = {row["max"] for row in rows if row["figure"] == "supply.current_ua"}
-    assert len(limits) == 1
-    return limits.pop()
 
 
 def _environment(folder, netlist=IDEAL_ARRAY):
@@ -82,7 +75,7 @@ def test_a_current_that_is_no_number_fails():
 
 @pytest.mark.parametrize("past", [True, False])
 def test_current_near_its_limit(past, capsys):
-    limit = _limit()
+    limit = rows.limit("supply.current_ua")
     time = np.linspace(0.0, 8.02e-6, 5)
     drawn = limit + (0.001 if past else -0.001)
     harness.report({"current_ua": supply.drawn_ua(time, np.full_like(time, -drawn * 1e-6))})

@@ -1,7 +1,6 @@
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +11,7 @@ from benches.array.harness import CHANNELS, TRANSFER_SLOT, BenchError
 from benches.array.transfer import FRAMES, HIGH, HIGH_MIXED, INTERIOR, LOW, LOW_MIXED, Samples
 
 import ideal_run
+import rows
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -24,15 +24,6 @@ COUPLING_LINE = "Ccross vin h1s[4] 2f\n"
 HAND_CROSSTALK_MV = 0.8 * 2.0 / 1002.0 * 1e3
 
 
-def _limit(figure):
-    """The max of a figure, from the specification's rows or the project's own."""
-    rows = tomllib.loads((ROOT / "signoff" / "sampler.limits.toml").read_text()).get("spec", [])
-    rows += tomllib.loads((ROOT / "signoff" / "sampler.toml").read_text()).get("spec", [])
-    limits = {row["max"] for row in rows if row["figure"] == f"transfer.{figure}"}
-    assert len(limits) == 1, figure
-    return limits.pop()
-
-
 def _samples(held_mv=None, read_mv=None, settle_mv=None):
     """Samples of a transfer that is ideal except where given, in mV as [frame, channel]."""
     levels = transfer.levels_mv()
@@ -41,11 +32,6 @@ def _samples(held_mv=None, read_mv=None, settle_mv=None):
     settled = np.full((FRAMES, TRANSFER_SLOT), 1.9)
     transferred = settled if settle_mv is None else settled + np.asarray(settle_mv) / 1e3
     return Samples(held, read, transferred, settled)
-
-
-def _printed(figures, capsys):
-    harness.report(figures)
-    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 def _environment(folder, netlist=IDEAL_ARRAY):
@@ -294,38 +280,38 @@ def test_a_value_that_is_no_number_fails():
 
 @pytest.mark.parametrize("past", [True, False])
 def test_pedestal_near_its_limit(past, capsys):
-    limit = _limit("pedestal_mv")
+    limit = rows.limit("transfer.pedestal_mv")
     step = limit + (0.001 if past else -0.001)
     held = transfer.levels_mv().copy()
     held[1, 3] += step
-    printed = _printed(transfer.figures(transfer.levels_mv(), _samples(held_mv=held)), capsys)
+    printed = rows.printed(transfer.figures(transfer.levels_mv(), _samples(held_mv=held)), capsys)
     assert (printed["pedestal_mv"] > limit) is past
 
 
 @pytest.mark.parametrize("past", [True, False])
 def test_inl_near_its_limit(past, capsys):
-    limit = _limit("inl_mv")
+    limit = rows.limit("transfer.inl_mv")
     held = transfer.levels_mv().copy()
     held[INTERIOR, 7] -= limit + (0.001 if past else -0.001)
-    printed = _printed(transfer.figures(transfer.levels_mv(), _samples(held_mv=held)), capsys)
+    printed = rows.printed(transfer.figures(transfer.levels_mv(), _samples(held_mv=held)), capsys)
     assert (printed["inl_mv"] > limit) is past
 
 
 @pytest.mark.parametrize("past", [True, False])
 def test_settling_near_its_row(past, capsys):
-    limit = _limit("transfer_settle_mv")
+    limit = rows.limit("transfer.transfer_settle_mv")
     residue = np.zeros((FRAMES, 7))
     residue[2, 4] = -(limit + (0.0001 if past else -0.0001))
-    printed = _printed(transfer.figures(transfer.levels_mv(), _samples(settle_mv=residue)), capsys)
+    printed = rows.printed(transfer.figures(transfer.levels_mv(), _samples(settle_mv=residue)), capsys)
     assert (printed["transfer_settle_mv"] > limit) is past
 
 
 @pytest.mark.parametrize("past", [True, False])
 def test_crosstalk_near_its_row(past, capsys):
-    limit = _limit("crosstalk_mv")
+    limit = rows.limit("transfer.crosstalk_mv")
     held = transfer.levels_mv().copy()
     held[HIGH_MIXED, 3] -= limit + (0.001 if past else -0.001)
-    printed = _printed(transfer.figures(transfer.levels_mv(), _samples(held_mv=held)), capsys)
+    printed = rows.printed(transfer.figures(transfer.levels_mv(), _samples(held_mv=held)), capsys)
     assert (printed["crosstalk_mv"] > limit) is past
 
 
