@@ -457,10 +457,17 @@ more than 1 mV from its preset fails the bench, because ngspice drops every
        nets which a layout fault leaves open have a path to ground.
    * - acquisition
      - Two frames of 1.5 V steps between 0.9 V and 2.4 V, every channel
-       stepping up once and down once within its own select. Stage 2 starts
-       where a transfer of the stage-1 presets would leave it, taken from a
-       first run of 10 ns, so that channel 7 carries stage 2 across the span
-       as in use. Each channel's worst is printed as ``error_mv_chK``.
+       stepping up once and down once within its own select, and every
+       ``outs`` with it on each transfer. Stage 2 starts where a transfer of
+       the stage-1 presets would leave it, taken from a first run of 10 ns,
+       so that channel 7 carries stage 2 across the span as in use. Each
+       ``h1s`` is read against ``vin``, and each ``outs`` and ``outr``
+       against its value at the end of a run in which that ``sel[7]``
+       stays high for 2 us, which must have moved by at most 0.01 mV over
+       its last 100 ns. ``error_mv`` is the worst of both stages, and each
+       stage's worst is printed as ``stage1_error_mv`` and
+       ``stage2_error_mv``, and each channel's as ``stage1_error_mv_chK``
+       and ``stage2_error_mv_chK``.
    * - transfer, supply
      - The stage-1 hold nodes are preset with stage 2, from the same
        operating point, because with every select low ngspice found no

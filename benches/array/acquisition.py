@@ -1,10 +1,12 @@
-"""Acquisition bench: how far each stage-1 signal hold node is from the input at the end of
-its select, after a 1.5 V step.
+"""Acquisition bench: how far each hold node of both stages is from its settled value at
+the end of its select, after a 1.5 V step.
 
 Each h1s[k] starts at one end of the span, preset by .ic. In the first frame vin takes the
 other end during slot k, and in the second frame the first end again, so that every channel
-makes one rising and one falling step of the whole 1.5 V during its own 400 ns select. The
-error is read where the select starts to fall (finding R3).
+makes one rising and one falling step of the whole 1.5 V during its own 400 ns select. Each
+transfer on sel[7] then moves every outs[k] by the same 1.5 V. A stage-1 node is read
+against the input, and a stage-2 node against where it ends when sel[7] stays high for
+2 us. Every node is read where its select starts to fall (finding R3).
 """
 
 from __future__ import annotations
@@ -17,17 +19,31 @@ from pathlib import Path
 import numpy as np
 
 from benches.array import harness
-from benches.array.harness import CHANNELS, REFERENCE_V, SIMULATION, BenchError, Setting, Simulation
+from benches.array.harness import CHANNELS, REFERENCE_V, SIMULATION, TRANSFER_SLOT, BenchError, Setting, Simulation
+from benches.timing import EDGE_NS, SELECT_NS, SELECT_START_NS
 
 LOW_V = 0.9
 HIGH_V = 2.4
 FRAMES = 2
+
+STAGE2_BUSES = ("outs", "outr")
+TRANSFER_NAMES = ("first", "second")
 
 # How close a preset hold node must start to its .ic
 PRESET_TOLERANCE_MV = 1.0
 
 # The first run only needs its operating point
 PRESET_RUN_NS = 10.0
+
+# The settled value of a stage-2 node is its value at the end of a select of this length
+SETTLING_SELECT_NS = 2000.0
+
+# A settled value that still moves by more than 0.01 mV over the last 100 ns of its long
+# select is refused. That is 1 % of the row, and three times what a held value at the droop
+# row's limit, 0.5 mV in 16 us, moves in 100 ns. A 1.5 V step settling as one exponential
+# that passes has at most 0.012 mV left to go.
+STILL_MV = 0.01
+STILL_NS = 100.0
 
 
 @dataclass(frozen=True)
@@ -38,6 +54,16 @@ class Samples:
     start: np.ndarray
     held: np.ndarray
     inputs: np.ndarray
+
+
+@dataclass(frozen=True)
+class Transfer:
+    """Every stage-2 node of one transfer where sel[7] starts to fall, at the end of its
+    long select and 100 ns before that end, as [bus, channel], in volts."""
+
+    read: np.ndarray
+    settled: np.ndarray
+    earlier: np.ndarray
 
 
 # Stimulus
@@ -57,7 +83,8 @@ def levels() -> np.ndarray:
 
 
 def rising() -> np.ndarray:
-    """Whether each sample's step rises, as [frame, channel]."""
+    """Whether each sample's step rises, as [frame, channel]. A transfer moves stage 2 in
+    the direction of its frame's samples."""
     targets = levels()
     return targets > np.vstack([presets(), targets[:-1]])
 
@@ -67,17 +94,62 @@ def stage1_presets() -> dict[str, float]:
     return ics | {f"h1r[{k}]": REFERENCE_V for k in range(CHANNELS)}
 
 
-def stop_ns() -> float:
-    """The run ends once the last select has fallen."""
-    return harness.read_ns(FRAMES - 1, CHANNELS - 1) + harness.EDGE_NS
+def transfer_rise_ns(frame: int) -> float:
+    return harness.slot_start_ns(frame, TRANSFER_SLOT) + SELECT_START_NS
 
 
-def deck_text(place: Setting, title: str, stop: float, saves: list[str], ics: dict[str, float], simulation: Simulation) -> str:
+def settled_ns(frame: int) -> float:
+    """The end of the long select of `frame`, where its stage-2 values count as settled."""
+    return transfer_rise_ns(frame) + SETTLING_SELECT_NS
+
+
+def stop_ns(frames: int = FRAMES) -> float:
+    """A run of `frames` frames ends once its long select has fallen."""
+    return settled_ns(frames - 1) + EDGE_NS
+
+
+def long_select(vdd: float, frames: int) -> tuple[str, str]:
+    """sel[7] of `frames` frames, its last select high for 2 us from its rise, and its
+    complement. The wave keeps a point where that select would have fallen, so that up to
+    there ngspice takes the same steps as with a 400 ns select."""
+    high = [(0.0, 0.0)]
+    for frame in range(frames):
+        rise = transfer_rise_ns(frame)
+        high += [(rise, 0.0), (rise + EDGE_NS, vdd), (rise + SELECT_NS, vdd)]
+        if frame == frames - 1:
+            high.append((settled_ns(frame), vdd))
+            high.append((settled_ns(frame) + EDGE_NS, 0.0))
+        else:
+            high.append((rise + SELECT_NS + EDGE_NS, 0.0))
+    return harness.pwl(high), harness.pwl([(t, vdd - v) for t, v in high])
+
+
+def selects(vdd: float, frames: int) -> dict[str, str]:
+    waves = harness.select_waves(vdd, frames)
+    waves[f"sel[{TRANSFER_SLOT}]"], waves[f"selb[{TRANSFER_SLOT}]"] = long_select(vdd, frames)
+    return waves
+
+
+def nodes() -> list[str]:
+    hold_nodes = [f"h1s[{k}]" for k in range(CHANNELS)]
+    return ["vin"] + hold_nodes + [f"{bus}[{k}]" for bus in STAGE2_BUSES for k in range(CHANNELS)]
+
+
+def deck_text(
+    place: Setting,
+    title: str,
+    frames: int,
+    waves: dict[str, str],
+    stop: float,
+    saves: list[str],
+    ics: dict[str, float],
+    simulation: Simulation,
+) -> str:
     return harness.deck(
         title,
         place,
-        harness.input_wave(levels().tolist()),
-        harness.select_waves(place.vdd, FRAMES),
+        harness.input_wave(levels()[:frames].tolist()),
+        waves,
         stop,
         [harness.probe(net) for net in saves],
         ics=ics,
@@ -95,12 +167,14 @@ def held_presets(place: Setting, simulation: Simulation = SIMULATION) -> dict[st
     Left floating, the stage-2 nodes keep the operating point from converging, and the
     transient op that ngspice falls back on drops every .ic, so this run holds them at
     mid-span."""
-    mid_span = {f"{bus}[{k}]": REFERENCE_V for bus in ("outs", "outr") for k in range(CHANNELS)}
+    mid_span = {f"{bus}[{k}]": REFERENCE_V for bus in STAGE2_BUSES for k in range(CHANNELS)}
     followers = [f"{bus}[{k}]" for bus in ("f1s", "f1r") for k in range(CHANNELS)]
     hold_nodes = [f"h1s[{k}]" for k in range(CHANNELS)]
     text = deck_text(
         place,
         "Acquisition, the follower outputs at the presets",
+        FRAMES,
+        harness.select_waves(place.vdd, FRAMES),
         PRESET_RUN_NS,
         hold_nodes + followers,
         stage1_presets() | mid_span,
@@ -119,11 +193,29 @@ def held_presets(place: Setting, simulation: Simulation = SIMULATION) -> dict[st
 
 
 def acquisition_text(place: Setting, held: dict[str, float], simulation: Simulation = SIMULATION) -> str:
+    """Both frames, the second transfer in a 2 us select. Up to where that select would
+    have fallen, this is the run with every select at 400 ns."""
     return deck_text(
         place,
-        "Acquisition: 1.5 V steps onto every stage-1 hold node, rising and falling",
-        stop_ns(),
-        ["vin"] + [f"h1s[{k}]" for k in range(CHANNELS)],
+        "Acquisition: 1.5 V steps onto every hold node, rising and falling, the last transfer in a 2 us select",
+        FRAMES,
+        selects(place.vdd, FRAMES),
+        stop_ns(FRAMES),
+        nodes(),
+        stage1_presets() | held,
+        simulation,
+    )
+
+
+def first_transfer_text(place: Setting, held: dict[str, float], simulation: Simulation = SIMULATION) -> str:
+    """The first frame alone, its transfer in a 2 us select."""
+    return deck_text(
+        place,
+        "Acquisition: the first frame, its transfer in a 2 us select",
+        1,
+        selects(place.vdd, 1),
+        stop_ns(1),
+        nodes(),
         stage1_presets() | held,
         simulation,
     )
@@ -131,22 +223,36 @@ def acquisition_text(place: Setting, held: dict[str, float], simulation: Simulat
 
 # Reading
 
-def samples(raw: Path) -> Samples:
-    """Reads every hold node and the input at each read instant. A missing trace, an
-    unreadable file or a read instant outside the run raises."""
+def samples(raw: Path, frames: int = FRAMES) -> Samples:
+    """Reads every stage-1 hold node and the input at each read instant of `frames`
+    frames. A missing trace, an unreadable file or a read instant outside the run raises."""
     probes = [harness.probe(f"h1s[{k}]") for k in range(CHANNELS)]
     time, traces = harness.waves(raw, [harness.probe("vin")] + probes)
     vin = traces[harness.probe("vin")]
 
     start = np.array([harness.at(time, traces[probe], 0.0) for probe in probes])
-    held = np.empty((FRAMES, CHANNELS))
-    inputs = np.empty((FRAMES, CHANNELS))
-    for frame in range(FRAMES):
+    held = np.empty((frames, CHANNELS))
+    inputs = np.empty((frames, CHANNELS))
+    for frame in range(frames):
         for k, probe in enumerate(probes):
             instant = harness.read_ns(frame, k)
             held[frame, k] = harness.at(time, traces[probe], instant)
             inputs[frame, k] = harness.at(time, vin, instant)
     return Samples(start, held, inputs)
+
+
+def transfer_samples(raw: Path, frame: int) -> Transfer:
+    """Reads every stage-2 node of the transfer of `frame` where sel[7] starts to fall, at
+    the end of its long select and 100 ns before. A missing trace, an unreadable file or an
+    instant outside the run raises."""
+    names = [[f"{bus}[{k}]" for k in range(CHANNELS)] for bus in STAGE2_BUSES]
+    time, traces = harness.waves(raw, [harness.probe(net) for row in names for net in row])
+
+    def values(instant: float) -> np.ndarray:
+        return np.array([[harness.at(time, traces[harness.probe(net)], instant) for net in row] for row in names])
+
+    end = settled_ns(frame)
+    return Transfer(values(harness.read_ns(frame, TRANSFER_SLOT)), values(end), values(end - STILL_NS))
 
 
 def check_presets(start: np.ndarray, expected: np.ndarray) -> None:
@@ -158,6 +264,22 @@ def check_presets(start: np.ndarray, expected: np.ndarray) -> None:
         raise BenchError(f"the preset did not take: {', '.join(wrong)}")
 
 
+def check_settled(transfer: Transfer, name: str) -> None:
+    """A settled value that still moves would put the error off by what it has left."""
+    moved_mv = np.abs(transfer.settled - transfer.earlier) * 1e3
+    if not np.all(np.isfinite(moved_mv)):
+        raise BenchError(f"a stage-2 value of the {name} transfer is not a number")
+    wrong = [
+        f"{STAGE2_BUSES[bus]}[{k}] by {moved_mv[bus, k]:.4f} mV"
+        for bus, k in zip(*np.nonzero(moved_mv > STILL_MV))
+    ]
+    if wrong:
+        raise BenchError(
+            f"the {name} transfer has not settled in its {SETTLING_SELECT_NS:g} ns select, "
+            f"over the last {STILL_NS:g} ns: {', '.join(wrong)}"
+        )
+
+
 # Figures
 
 def tracking_mv(held: np.ndarray, inputs: np.ndarray) -> np.ndarray:
@@ -167,32 +289,59 @@ def tracking_mv(held: np.ndarray, inputs: np.ndarray) -> np.ndarray:
     return (held - inputs) * 1e3
 
 
-def figures(tracking: np.ndarray) -> dict[str, float]:
-    """error_mv, the worst magnitude over channels and directions, and error_mv_chK, the
-    worst of channel K, from the tracking errors as [frame, channel]."""
+def settling_mv(transfers: list[Transfer]) -> np.ndarray:
+    """Each stage-2 node less its settled value, mV, signed, as [transfer, bus, channel]: a
+    rise that has not settled reads negative. A settled value that still moves raises."""
+    if len(transfers) != FRAMES:
+        raise BenchError(f"{len(transfers)} transfers, not {FRAMES}")
+    for transfer, name in zip(transfers, TRANSFER_NAMES):
+        shapes = {transfer.read.shape, transfer.settled.shape, transfer.earlier.shape}
+        if len(shapes) != 1 or transfer.read.ndim != 2 or transfer.read.size == 0:
+            raise BenchError(f"stage-2 values of the {name} transfer of shapes {sorted(shapes)}")
+        check_settled(transfer, name)
+    return np.array([(transfer.read - transfer.settled) * 1e3 for transfer in transfers])
+
+
+def figures(tracking: np.ndarray, settling: np.ndarray) -> dict[str, float]:
+    """error_mv, the worst magnitude over both stages, channels and directions, the worst
+    of each stage, and the worst of each channel K of each stage, from the stage-1 tracking
+    errors as [frame, channel] and the stage-2 settling errors as [transfer, bus, channel]."""
     if tracking.ndim != 2 or tracking.size == 0:
         raise BenchError(f"tracking errors of shape {tracking.shape}, not [frame, channel]")
-    if not np.all(np.isfinite(tracking)):
-        raise BenchError("a tracking error is not a number")
-    worst = np.abs(tracking).max(axis=0)
-    found = {"error_mv": float(worst.max())}
-    return found | {f"error_mv_ch{k}": float(value) for k, value in enumerate(worst)}
+    if settling.ndim != 3 or settling.size == 0 or settling.shape[2] != tracking.shape[1]:
+        raise BenchError(f"settling errors of shape {settling.shape}, not [transfer, bus, channel]")
+    if not (np.all(np.isfinite(tracking)) and np.all(np.isfinite(settling))):
+        raise BenchError("an error is not a number")
+
+    stage1 = np.abs(tracking).max(axis=0)
+    stage2 = np.abs(settling).max(axis=(0, 1))
+    found = {
+        "error_mv": float(max(stage1.max(), stage2.max())),
+        "stage1_error_mv": float(stage1.max()),
+        "stage2_error_mv": float(stage2.max()),
+    }
+    found |= {f"stage1_error_mv_ch{k}": float(value) for k, value in enumerate(stage1)}
+    return found | {f"stage2_error_mv_ch{k}": float(value) for k, value in enumerate(stage2)}
 
 
 # Bench
 
 def measure(place: Setting, simulation: Simulation = SIMULATION) -> dict[str, float]:
     held = held_presets(place, simulation)
-    raw, _ = harness.run(acquisition_text(place, held, simulation), place, "acquisition")
-    found = samples(raw)
+    first, _ = harness.run(first_transfer_text(place, held, simulation), place, "acquisition_first_frame")
+    both, _ = harness.run(acquisition_text(place, held, simulation), place, "acquisition")
+
+    check_presets(samples(first, 1).start, presets())
+    found = samples(both)
     check_presets(found.start, presets())
-    return figures(tracking_mv(found.held, found.inputs))
+    transfers = [transfer_samples(first, 0), transfer_samples(both, 1)]
+    return figures(tracking_mv(found.held, found.inputs), settling_mv(transfers))
 
 
 def main(arguments: list[str] | None = None) -> int:
     simulation = harness.simulation_option(
         "python -m benches.array.acquisition",
-        "Tracking error of every stage-1 hold node after 1.5 V steps.",
+        "Acquisition error of every hold node of both stages after 1.5 V steps.",
         arguments,
     )
     return harness.main(partial(measure, simulation=simulation))

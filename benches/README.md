@@ -342,19 +342,30 @@ When the bench was written, at ngspice's default tolerances, the outputs settled
 signoff sim signoff/sampler.toml acquisition --corner tt
 ```
 
-signoff runs `python -m benches.array.acquisition` at each corner on the extracted `sampler_array`. `h1s[k]` starts at 2.4 V on even channels and 0.9 V on odd ones. In the first frame `vin` takes the other end of the span in slot k, and in the second frame the first end again, so every channel makes one rising and one falling 1.5 V step within its own select. `vin` also steps at the start of every slot but the first of the second frame, so a hold node that tracks outside its select still meets a step in it. `error_mv` is the largest `abs(v(h1s[k]) - v(vin))` where `sel[k]` starts to fall, over channels and frames, and `error_mv_chK` is the larger of channel K's two.
+signoff runs `python -m benches.array.acquisition` at each corner on the extracted `sampler_array`. `h1s[k]` starts at 2.4 V on even channels and 0.9 V on odd ones. In the first frame `vin` takes the other end of the span in slot k, and in the second frame the first end again, so every channel makes one rising and one falling 1.5 V step within its own select, and each transfer on `sel[7]` moves every `outs[k]` by 1.5 V the same way. `vin` also steps at the start of every slot but the first of the second frame, so a hold node that tracks outside its select still meets a step in it. Every node is read where its select starts to fall. A stage-1 node is read against `vin`. A stage-2 node, `outs[k]` or `outr[k]`, is read against its settled value, which is its value at the end of an otherwise equal run in which that `sel[7]` stays high for 2 us.
+
+| Figure | Worst magnitude over |
+| --- | --- |
+| `error_mv` | both stages, every channel, both directions and both stage-2 nodes |
+| `stage1_error_mv`, `stage2_error_mv` | the same within one stage |
+| `stage1_error_mv_chK`, `stage2_error_mv_chK` | channel K of that stage |
 
 | Run | Deck | Gives |
 | --- | --- | --- |
 | `acquisition_preset` | `h1s[k]` at its preset and `h1r[k]` at `vref` by `.ic`, `outs` and `outr` at 1.65 V, 10 ns | `f1s[k]` and `f1r[k]` at the operating point |
-| `acquisition` | the same stage-1 presets, `outs[k]` and `outr[k]` at those outputs, two frames | the figures |
+| `acquisition_first_frame` | the same stage-1 presets, `outs[k]` and `outr[k]` at those outputs, the first frame alone with its `sel[7]` high for 2 us | stage 2 in the first transfer, and its settled value |
+| `acquisition` | the same presets, both frames, the second `sel[7]` high for 2 us | every stage-1 sample, stage 2 in the second transfer, and its settled value |
 
-Stage 2 starts where a transfer of the presets would have left it, because channel 7 samples while stage 2 transfers, and its follower has to carry stage 2 across the span as in use. Channel 7's rising step is the worst sample at every corner. At tt its follower output rises from 1.51 V at about 4 V/us and still moves at 0.3 V/us when `sel[7]` starts to fall, and `h1s[7]` stays above `vin` while it does. The other channels read below 0.1 uV.
+Up to the instant where a select starts to fall, a run whose select stays high is the run with the 400 ns select, because nothing after the read instant enters the value. The long select keeps a point of its wave at that instant, so ngspice takes the same steps up to it. At ss_cold, a run with every select at 400 ns gave the same stage-2 values at both read instants within 1e-11 mV (scratch run on 74e79c7). The bench fails when a settled value moved by more than 0.01 mV over the last 100 ns of its long select. That is 1 % of the row, and three times what a held value at the droop row's limit moves in 100 ns.
+
+Stage 2 starts where a transfer of the presets would have left it, because channel 7 samples while stage 2 transfers, and its follower has to carry stage 2 across the span as in use. Channel 7's rising step is the worst stage-1 sample at every corner. At tt its follower output rises from 1.51 V at about 4 V/us and still moves at 0.3 V/us when `sel[7]` starts to fall, and `h1s[7]` stays above `vin` while it does. The other channels read below 0.1 uV in stage 1.
+
+In the `signoff sim` of the bench on the extraction of 74e79c7, stage 2 read 0.89 mV at ff_cold to 31.8 mV at ss_cold, worst on channel 7's rise at every corner, and 0.56 to 7.3 mV on the rises of channels 0 to 6. Stage 1 read at most 0.152 mV. In the first transfer every stage-2 node, `outr` included, also creeps up by about 0.5 mV towards its settled value with a time constant near 300 ns, so there a fall reads up to 0.58 mV and `outr` up to 0.57 mV. Halving the maximum step moved the stage-2 figures by up to 0.046 mV at tt and ss_cold, and reltol 1e-6 by up to 0.016 mV (scratch runs).
 
 Stage 2 is preset because, floating, it kept ngspice from finding an operating point, and the transient op it falls back on drops every `.ic`. The bench fails when a hold node starts more than 1 mV from its preset. The spice options of `signoff/sampler.toml` add `rshunt=1e15` to every run, as little as gmin gives a junction, because the select nets of a column whose strap is open have no DC path and leave the matrix singular. With `tests/faults/strap_open.patch` built into a copy of the project, channel 3 read 331 mV at tt and 461 mV at ss_cold, and the other channels at most 0.14 mV.
 
 
-`tests/python/test_acquisition.py` runs the bench as signoff does on `tests/cases/acquisition_ideal_array.spice`, in which an ideal 250 kΩ switch onto 200 fF + k × 20 fF tracks for 400 ns, so that channel k reads 1.5 V × exp(−400 ns / (50 + 5k) ns) after its first step, 0.503 mV on channel 0 and 13.56 mV on channel 7. The second step starts from what the first left. Every sample is checked within 0.5 % with the sign of its step, and the stage-2 presets against the ideal followers' shifts of 0.8 V and 0.9 V. The file also tests an error just past and just inside the limit of `signoff/sampler.limits.toml`, the worst channel and direction first and last, and the stimulus. A missing trace (`tests/cases/acquisition_missing_trace.raw`), a garbled or truncated raw file, a run that stops short, a preset that did not take and samples that do not pair each fail.
+`tests/python/test_acquisition.py` runs the bench as signoff does on `tests/cases/acquisition_ideal_array.spice`. There an ideal 250 kΩ switch onto 200 fF + k × 20 fF tracks for 400 ns, so that channel k reads 1.5 V × exp(−400 ns / (50 + 5k) ns) after its first step, 0.503 mV on channel 0 and 13.56 mV on channel 7. The second step starts from what the first left. Stage 2 is an ideal switch on `sel[7]` and 100 kΩ from each follower onto 720 fF − k × 30 fF with the bench's load, 72 ns − k × 3 ns. Channels 0 to 6 follow a held follower output as one exponential, 5.797 mV on channel 0's first transfer. Channel 7's follower settles with its stage 1 meanwhile, which gives 1.5 V × (85 exp(−400/85) − 51 exp(−400/51)) / 34 = 33.02 mV on its first transfer. Every stage-1 and stage-2 sample is checked within 0.5 % with the sign of its step, every `outr` within 1 nV of its settled value, and the stage-2 presets against the ideal followers' shifts of 0.8 V and 0.9 V. The same netlist with 10 pF on `outs[3]` fails as a transfer that has not settled. The file also tests an error of each stage just past and just inside the limit of `signoff/sampler.limits.toml`, the worst stage, channel, direction and stage-2 node first and last, a settled value moving just over and just under 0.01 mV, the long select's wave, and the stimulus. A missing trace of either stage (`tests/cases/acquisition_missing_trace.raw`, `acquisition_missing_stage2_trace.raw`), a garbled or truncated raw file, a run that stops short, a preset that did not take and samples that do not pair each fail.
 
 ### Droop bench
 
