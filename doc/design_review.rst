@@ -140,7 +140,8 @@ The figures quoted from ``make accuracy`` are those of the sizes in
 Second reading of the plan
 --------------------------
 
-A second reading of the plan against the specification raised three cases.
+A second reading of the plan against the specification raised the first three
+cases.
 Each was run on the smallest circuit that shows it (``make cases``, which runs
 ``benches/design/cases.py``, at the plan's starting sizes in
 ``data/starting_sizing.toml``). All three held. The benches they concern are
@@ -166,11 +167,11 @@ is a row of ``signoff/pending``. The sizer's rule for S1 is in
        0.163 mV at ss_hot, with 10 fF of wiring.
      - a slow follower passes ``inl``
      - Stage 2 is preset to -400 mV and the frames run interior, -400 mV,
-       +400 mV. The sizer requires the 0.8 V rise to settle.
+       +400 mV. The sizer requires the rise to settle.
      - ``make cases``, which runs at the starting sizes. The sizer's
        full-span rise rule (``doc/sizer.rst``) binds at ss_hot at the chosen
-       sizes, and ``make sizing-check`` measures the residue of the 0.8 V
-       rise there. The transfer bench runs the frames in that order on the
+       sizes, and ``make sizing-check`` measures the residue of the rise
+       there. The transfer bench runs the frames in that order on the
        extracted array at every corner (``benches/array/transfer.py``).
    * - S2
      - The droop bench froze stage 1, so the 0.8 V moves of ``f1s[k]`` that
@@ -199,6 +200,12 @@ is a row of ``signoff/pending``. The sizer's rule for S1 is in
      - ``make cases``. The transfer bench reads ``inl_mv`` from the held
        outputs at that instant (``benches/array/transfer.py``, ``held_ns`` of
        ``benches/array/harness.py``), on the extracted array at every corner.
+   * - S4
+     - The acquisition bench read stage 1 alone, and the rise rule took
+       0.8 V, though 1.5 V steps reach stage 2.
+     - a slow stage 2 passes ``acquisition``
+     - Both stages are read, and the rule takes 1.5 V.
+     - ``signoff run``
 
 Review of the bench changes
 ---------------------------

@@ -60,10 +60,10 @@ Rules
        and ``inl.follower_mv`` for the follower
      - as the pedestal, against the INL row
    * - full-span rise
-     - settling of a 0.8 V rising step to 0.2 mV on C2 at the corner's MIM,
-       the load, ``node.wiring_ff`` and ``node.follower_ff``, at the follower
-       current that the driven bench simulated at that corner (cases S1 and
-       V2)
+     - settling of a 1.5 V rising step to 0.2 mV on C2 at the corner's MIM,
+       the load, ``node.wiring_ff``, ``node.follower_ff`` and
+       ``node.well_ff``, at the follower current that the driven bench
+       simulated at that corner (cases S1 and V2)
      - ``margin.follower_settle``, against the 400 ns of ``sel[7]``
    * - load headroom
      - the load's source-drain voltage above its saturation voltage with the
@@ -105,14 +105,28 @@ until it keeps its choice.
 Full-span transfer
 ------------------
 
-A channel can go from -400 mV to +400 mV between two codewords, so the
-stage-1 follower must carry its stage-2 node up by 0.8 V within the 400 ns of
-``sel[7]``. The rising edge is slew-limited, because the follower turns off
-and only its load current charges the node. The worst corner is ss at 85 C,
-where the follower's gm is lowest and the linear tail longest. At the
-starting sizes ``make cases`` left 0.163 mV at the read instant at ss_hot
-with 10 fF of wiring (case S1), which is why the rule takes the whole node
-and its margin.
+The acquisition row's 1.5 V step reaches stage 2 on ``sel[7]``. A channel
+that goes from 0.9 V to 2.4 V between two codewords needs its stage-1
+follower to carry the stage-2 node up by 1.5 V within the 400 ns of the
+select, and channel 7 does this during its own sample. The rising edge is
+slew-limited, because the follower turns off and only its load current
+charges the node. The rule therefore takes the 1.5 V rise, not the 0.8 V of
+the ±400 mV span, and settles it to 0.2 mV, which also covers the transfer's
+own settling row. The worst corner is ss at 85 C, where the follower's gm is
+lowest and the linear tail longest.
+
+The node is C2 at the corner's MIM, the 20 fF load, 10 fF of wiring (case
+S1), 12 fF on the follower output and the follower's n-well. That well sits
+on the follower output, and its junction to the substrate is not in the
+kit's extraction, so the benches on the extracted array do not see it.
+``node.well_ff`` keeps 14 fF for it. That is the drawn well of the grid's
+widest follower, 8 um, at zero bias, by the area and edge figures of the
+kit's ``ddnwpsub`` diode model, and a reverse-biased well holds less.
+
+This rule sets the follower current. At 1 uA the chosen follower slews the
+node at about 6 V/us, and the rule uses almost all of the select at ss_hot.
+At that current the starting 3/4 um load has too little headroom, so the
+load is 6/4 um.
 
 Noise
 -----
@@ -210,52 +224,31 @@ misses a single rule by the smallest share in place of the sizing.
 ``make devices`` characterises the study's follower widths beside the grid's,
 and leaves the figures of the grid's sizes as they were.
 
-On the study's grid the noise row is met at every corner from 8.2 uA, with
-C1 of 1500 fF, C2 of 170 fF, a 32/0.5 um follower at a mirror ratio of 4 and
-n = 4 ("Sizing", Noise study). It meets the row with almost nothing
-to spare at ff_hot, and its channel area is above the area stretch row. No
-candidate within the area row meets the noise row.
+On the study's grid no candidate meets the noise row and every rule within
+the 12 uA supply row ("Sizing", Noise study). Every candidate that meets the
+noise row misses the full-span rise rule, because the larger C2 that the
+noise needs cannot be carried up 1.5 V within the select at the currents the
+supply row allows. The nearest miss draws 10.2 uA, with C1 of 1500 fF, C2 of
+180 fF, a 32/0.5 um follower at 1 uA and n = 4, and its rise takes 575 ns at
+ss_hot against the 400 ns of the select. It is written to
+``data/noise_sizing.toml``.
 
 The schematic check of that sizing (``make sizing-check
-SIZING=data/noise_sizing.toml``, in ``data/noise_sizing_check.toml``) held the
-pedestal within the sizer's figure at every corner, and the channel supply was
-0.89 to 0.95 uA against the 1.0 uA predicted. The residue of the 0.8 V rise
-stayed at 0.013 mV or below against the 0.2 mV bound, though above the small
-predicted residue by more than ``follower_settle`` allows at five corners.
-The acquisition error of channel 7 on the rising 1.5 V step was 0.35 to
-1.20 mV, and 1.20 mV at ss_hot is above the 1 mV row. Channel 0 stayed below
-0.0002 mV. Channel 7's stage 2 tracks its follower during its own select, and
-at 800 nA the follower carries its stage-2 node up 1.5 V at about 3.8 V/us by
-the equations, so the node is still rising when the sample is read. The
-equations leave that out, as the pending rows of the chosen sizing already
-say for its much smaller error. The study's sizing therefore does not hold the
-acquisition row at schematic level.
+SIZING=data/noise_sizing.toml``, in ``data/noise_sizing_check.toml``) shows
+the missed rule as an acquisition error of channel 7's stage-1 node of up to
+0.57 mV at ss_cold, from its follower slewing during its own select, and as
+an outs node still up to 0.94 mV behind its follower where ``sel[7]`` starts
+to fall. The check reads that lag as the drop across the stage-2 switch, so
+it does not tell how far the follower itself still has to go. The pedestal
+stayed within the sizer's figure and the channel supply was 1.16 to 1.21 uA.
+No extraction or signoff bench was run on it, since it is not laid out.
 
-Raising that sizing's mirror ratio from 4 to 5, so that each follower carries
-1 uA, gives ``data/noise_sizing_1ua.toml`` at 10.2 uA by the sizer's count.
-Its schematic check (``make sizing-check SIZING=data/noise_sizing_1ua.toml``,
-in ``data/noise_sizing_1ua_check.toml``) put channel 7's acquisition error at
-0.01 to 0.76 mV, worst at ss_cold and within the 1 mV row at every corner.
-The pedestal stayed within the sizer's figure, -1.02 mV at worst, and the
-channel supply was 1.07 to 1.16 uA against the 1.25 uA predicted.
+The study's curve starts at 8.3 uA, below the chosen design's 10.2 uA. With C1
+of 1500 fF and a 32/0.5 um follower every rule is also met at a mirror ratio
+of 4.05 and n = 4, at 4599 um2 a channel, above the area stretch row. Those
+values lie outside the grid, and the grid, with it the chosen design, is
+left as it is here.
 
-The noise bench also ran on the schematic array of each sizing, written by
-``slate netlist --sizing`` into ``build/`` and run with the ``SIGNOFF_*``
-variables and corner headers of the timed ``signoff run`` of the noise issue.
-The 8.2 uA sizing read 193.7 to 267.1 uVrms and the 1 uA one 192.9 to
-265.2 uVrms, both worst at ff_hot, against 300.0 and 296.7 uVrms that the
-sizer predicts after its margin. The noise row can therefore be met within
-the 12 uA supply row, at about 10.2 uA with the 1 uA followers, and the
-channel then takes 4860 um2 against the 3000 um2 of the area stretch row.
-The chosen design stays the least-current one.
-
-The study's curve starts at 5.2 uA, below the chosen design's 6.2 uA,
-because with C1 above the grid's 300 fF every rule is also met at n = 4 and
-a mirror ratio of 2.5. The sizer says the same of C1 at 400 fF with the
-chosen 4/0.5 um follower, at 1765 um2 a channel. The grid, and with it the
-chosen design, are left as they are here.
-
-The follower's n-well is tied to its source, so its capacitance to the
-substrate hangs on the follower output. ``node.follower_ff`` keeps 12 fF there
-whatever the follower's width, and the schematic check has no well, so both
-read the rise of a 32 um follower short of what the layout will give.
+``node.follower_ff`` keeps 12 fF on the follower output whatever the
+follower's width, and ``node.well_ff`` holds the well of an 8 um follower, so
+both read the rise of a 32 um follower short of what its layout would give.

@@ -74,7 +74,7 @@ const ACQUISITION_ERROR_MV: f64 = 1.0;
 /// with Serial Input Interface", Section 4).
 pub const PAPER_CLOCK_FACTOR: f64 = 20.0;
 const HOLD_US: f64 = 16.0;
-pub const FOLLOWER_STEP_V: f64 = 0.8;
+pub const FOLLOWER_STEP_V: f64 = 1.5;
 pub const FOLLOWER_ERROR_MV: f64 = 0.2;
 pub const TRANSFER_NS: f64 = 400.0;
 const STARTUP_ERROR_MV: f64 = 1.0;
@@ -1474,7 +1474,7 @@ mod tests {
         let linear_v = 0.6 / f.gm_us;
         assert_close(
             f.settle_ns,
-            (0.8 - linear_v) / (600.0 / 140.0) * 1e3 + f.tau_ns * (linear_v / 0.2e-3).ln(),
+            (1.5 - linear_v) / (600.0 / 140.0) * 1e3 + f.tau_ns * (linear_v / 0.2e-3).ln(),
         );
     }
 
@@ -1835,7 +1835,7 @@ mod tests {
                 value["follower"]["step_v"].as_f64(),
                 value["follower"]["error_mv"].as_f64()
             ),
-            (Some(0.8), Some(0.2))
+            (Some(1.5), Some(0.2))
         );
     }
 }

@@ -91,6 +91,8 @@ pub struct NodeSettings {
     pub wiring_ff: f64,
     /// Capacitance of the follower output itself, fF.
     pub follower_ff: f64,
+    /// Junction of the follower's n-well to the substrate, on the follower output, fF.
+    pub well_ff: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -201,6 +203,7 @@ impl Settings {
             ("droop.feedthrough_mv", self.droop.feedthrough_mv),
             ("node.wiring_ff", self.node.wiring_ff),
             ("node.follower_ff", self.node.follower_ff),
+            ("node.well_ff", self.node.well_ff),
             ("inl.follower_mv", self.inl.follower_mv),
             ("headroom.load_v", self.headroom.load_v),
         ] {

@@ -509,7 +509,7 @@ fn follower_part(
     let load = corner.device("load", sizing.load.w, sizing.load.l)?;
     let current_na = sizing.follower_current_na() * current_factor;
     let hold_ff = sizing.stage2.c2_ff * mim_scale + sizing.stage2.load_ff;
-    let node_ff = hold_ff + settings.node.wiring_ff + settings.node.follower_ff;
+    let node_ff = hold_ff + settings.node.wiring_ff + settings.node.follower_ff + settings.node.well_ff;
 
     let f = eq::follower_figures(follower, vsb, corner.temp, current_na, node_ff)?;
     let linear_v = current_na * 1e-3 / f.gm_us;
@@ -1686,7 +1686,7 @@ mod tests {
         judged[worst_corners(judged)[&rule]].rules[&rule]
     }
 
-    /// C1 200 fF, C2 120 fF, ratio 3 and n = 1 on the test grid.
+    /// C1 200 fF, C2 60 fF, ratio 3 and n = 1 on the test grid.
     const STARTING: Candidate = Candidate {
         c1: 1,
         c2: 1,
@@ -1717,7 +1717,7 @@ mod tests {
     fn stage2_steps_by_hand() {
         let inputs = inputs();
         let sizer = inputs.sizer().unwrap();
-        // C2 100 fF at tt against the 120 fF simulated: 140/120 of the step, n = 2
+        // C2 40 fF at tt against the 120 fF simulated: 140/60 of the step, n = 2
         let judged = sizer
             .judge(&Candidate {
                 c2: 0,
@@ -1726,7 +1726,7 @@ mod tests {
             })
             .unwrap();
         let tt = &judged[0];
-        let scale = 140.0 / 120.0;
+        let scale = 140.0 / 60.0;
         let parts = &sizer.parts[0];
         let stage1 = &parts.stage1[&(0, 0, 0, 0, 1)];
         let (d1_minus, d1_plus) = stage1.differential();
@@ -1749,8 +1749,8 @@ mod tests {
         // Stage 1: 5 (2.05 - 0.9) + 0.3 fA on C1 and the junctions at 1.65 V
         let c1 = 200.0 + 0.425 + 0.52;
         let stage1_mv = 6.05 * 16.0 / c1 * 1e-3;
-        // Stage 2: 3 (2.8 - 2.0) + 0.2 fA and the dummy's 0.2 fA on 140 fF
-        let stage2_mv = 2.8 * 16.0 / 140.0 * 1e-3;
+        // Stage 2: 3 (2.8 - 2.0) + 0.2 fA and the dummy's 0.2 fA on 80 fF
+        let stage2_mv = 2.8 * 16.0 / 80.0 * 1e-3;
         let parts = &sizer.parts[0];
         assert!((parts.stage1[&(0, 0, 0, 0, 1)].droop_mv - stage1_mv).abs() < 1e-12);
         assert!((parts.stage2[&(0, 0, 0, 0, 1)].droop_mv - stage2_mv).abs() < 1e-12);
@@ -1769,7 +1769,7 @@ mod tests {
         let switch_kohm = 1e3 / (40.0 * 0.3 / 0.4 * (v - (0.70 + 0.16 * (3.3 - v))));
         let stage2 = |n: f64| {
             let gm_ron = follower.gm_us / n * switch_kohm * 1e-3;
-            ktc(140.0) * ((gm_ron + follower.noise_factor) / (1.0 + gm_ron)).sqrt()
+            ktc(80.0) * ((gm_ron + follower.noise_factor) / (1.0 + gm_ron)).sqrt()
         };
         let parts = &tt.noise_parts;
         assert_eq!((parts.stage1_signal_uv, parts.stage1_reference_uv), (ktc(c1), ktc(c1)));

@@ -1117,7 +1117,7 @@ mod tests {
     #[test]
     fn a_study_that_leaves_out_a_grid_value_is_refused() {
         let error = Settings::read(&case("sizer_settings_study_narrow.toml")).unwrap_err();
-        assert!(error.contains("study.c2_ff leaves out the grid's value 100"), "{error}");
+        assert!(error.contains("study.c2_ff leaves out the grid's value 40"), "{error}");
         let mut settings = Settings::read(&case("sizer_settings_study.toml")).unwrap();
         settings.study.as_mut().unwrap().mirror_ratio = vec![3.0, 2.0];
         assert!(settings.check().unwrap_err().contains("not in rising order"));

@@ -40,7 +40,7 @@ FRAMES = (0.9, 2.4, 0.9, 1.25, 2.05, 1.25)
 ACQUISITION_FRAMES = (2, 3)
 MINUS_FRAMES = (4, 6)
 PLUS_FRAMES = (5,)
-RISE_FRAME = 5
+RISE_FRAME = 2
 
 # Slot and select pair of each channel; channel 7 samples on sel[7], which is also xfer
 CHANNEL_SELECTS = {0: "sel0", 7: "xfer"}
@@ -191,10 +191,10 @@ def check_deck(sizing: dict, corner: Corner, cell: Path = SH_CELL) -> Deck:
 
     Frame 1 at 0.9 V starts from the operating point and is not read. Frames 2 and 3,
     at 2.4 V and back at 0.9 V, give the acquisition error of a rising and a falling
-    1.5 V step. Frames 4 and 6 at 1.25 V give the pedestal at -400 mV, after a small
-    rise and after a full-span fall. Frame 5 at 2.05 V gives the pedestal at +400 mV,
-    and its transfer, a 0.8 V rise of stage 2, gives the rise residue. The channel
-    supply is averaged over frame 6.
+    1.5 V step, and the transfer of frame 2, a 1.5 V rise of stage 2, gives the rise
+    residue. Frames 4 and 6 at 1.25 V give the pedestal at -400 mV, after a small rise
+    and after a full-span fall. Frame 5 at 2.05 V gives the pedestal at +400 mV. The
+    channel supply is averaged over frame 6.
     """
     planned = channels(sizing["bias"]["reference_scale"])
     halves = [half for channel in planned for half in (channel.signal, channel.reference)]

@@ -23,7 +23,7 @@ switch_w = 0.3
 switch_l = 0.4
 dummy_w = 0.3
 dummy_l = 0.4
-c2_ff = 120.0
+c2_ff = 60.0
 load_ff = 20.0
 
 [bias]

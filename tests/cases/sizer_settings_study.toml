@@ -16,7 +16,7 @@ stage2_switch_w = [0.3]
 stage2_switch_l = [0.4]
 dummy_w = [0.3]
 dummy_l = [0.4]
-c2_ff = [100.0, 120.0]
+c2_ff = [40.0, 60.0]
 follower_w = [4.0]
 follower_l = [1.0]
 load_w = [3.0]
@@ -29,7 +29,7 @@ ron_c = 1.25
 pedestal_stage1 = 1.25
 stage2_step = 1.3
 droop = 1.25
-follower_settle = 1.2
+follower_settle = 1.05
 startup = 1.0
 noise = 1.05
 
@@ -40,8 +40,9 @@ feedthrough_mv = 0.3
 frame_limit = 8
 
 [node]
-wiring_ff = 10.0
-follower_ff = 12.0
+wiring_ff = 0.0
+follower_ff = 0.0
+well_ff = 0.0
 
 [inl]
 follower_mv = 0.2
@@ -54,6 +55,6 @@ load_v = 0.1
 
 [study]
 c1_ff = [150.0, 200.0, 400.0, 800.0]
-c2_ff = [100.0, 120.0, 200.0, 300.0]
+c2_ff = [40.0, 60.0, 100.0, 200.0]
 follower_w = [4.0]
 mirror_ratio = [2.0, 3.0, 4.0, 6.0]

@@ -130,7 +130,7 @@ def test_rise_residue_is_follower_less_output_where_sel7_starts_to_fall(ideal):
     step = (check.FRAMES[check.RISE_FRAME - 1] - check.FRAMES[check.RISE_FRAME - 2]) * 1e3
     remaining = math.exp(-(READ_NS - CLOSES_NS) / transfer_tau_ns("ch0_signal"))
     assert ideal["residue_ch0"] == pytest.approx((step + gaps[check.RISE_FRAME - 2]) * remaining, rel=0.01)
-    assert abs(ideal["residue_ch7"]) < 0.2
+    assert 0.0 < ideal["residue_ch7"] < 1.0
 
 
 def test_channel_supply_averages_the_last_frame_less_the_mirror(ideal):
