@@ -463,8 +463,11 @@ more than 1 mV from its preset fails the bench, because ngspice drops every
        so that channel 7 carries stage 2 across the span as in use. Each
        ``h1s`` is read against ``vin``, and each ``outs`` and ``outr``
        against its value at the end of a run in which that ``sel[7]``
-       stays high for 2 us, which must have moved by at most 0.01 mV over
-       its last 100 ns. ``error_mv`` is the worst of both stages, and each
+       stays high for 2 us. A node whose value there still moves by more
+       than 0.01 mV over the last 100 ns is counted in
+       ``stage2_unsettled``, which the project's row
+       ``acquisition_settled`` holds at zero, since its error is then only
+       a lower bound. ``error_mv`` is the worst of both stages, and each
        stage's worst is printed as ``stage1_error_mv`` and
        ``stage2_error_mv``, and each channel's as ``stage1_error_mv_chK``
        and ``stage2_error_mv_chK``.

@@ -39,9 +39,10 @@ PRESET_RUN_NS = 10.0
 SETTLING_SELECT_NS = 2000.0
 
 # A settled value that still moves by more than 0.01 mV over the last 100 ns of its long
-# select is refused. That is 1 % of the row, and three times what a held value at the droop
-# row's limit, 0.5 mV in 16 us, moves in 100 ns. A 1.5 V step settling as one exponential
-# that passes has at most 0.012 mV left to go.
+# select is counted in stage2_unsettled, which the project's row holds at zero. That is 1 %
+# of the row, and three times what a held value at the droop row's limit, 0.5 mV in 16 us,
+# moves in 100 ns. A 1.5 V step settling as one exponential that passes has at most
+# 0.012 mV left to go.
 STILL_MV = 0.01
 STILL_NS = 100.0
 
@@ -264,20 +265,16 @@ def check_presets(start: np.ndarray, expected: np.ndarray) -> None:
         raise BenchError(f"the preset did not take: {', '.join(wrong)}")
 
 
-def check_settled(transfer: Transfer, name: str) -> None:
-    """A settled value that still moves would put the error off by what it has left."""
+def unsettled(transfer: Transfer, name: str) -> list[str]:
+    """The stage-2 nodes of a transfer whose settled value still moves by more than
+    STILL_MV over the last 100 ns of the long select, with how far."""
     moved_mv = np.abs(transfer.settled - transfer.earlier) * 1e3
     if not np.all(np.isfinite(moved_mv)):
         raise BenchError(f"a stage-2 value of the {name} transfer is not a number")
-    wrong = [
-        f"{STAGE2_BUSES[bus]}[{k}] by {moved_mv[bus, k]:.4f} mV"
+    return [
+        f"{STAGE2_BUSES[bus]}[{k}] of the {name} transfer by {moved_mv[bus, k]:.4f} mV"
         for bus, k in zip(*np.nonzero(moved_mv > STILL_MV))
     ]
-    if wrong:
-        raise BenchError(
-            f"the {name} transfer has not settled in its {SETTLING_SELECT_NS:g} ns select, "
-            f"over the last {STILL_NS:g} ns: {', '.join(wrong)}"
-        )
 
 
 # Figures
@@ -289,23 +286,26 @@ def tracking_mv(held: np.ndarray, inputs: np.ndarray) -> np.ndarray:
     return (held - inputs) * 1e3
 
 
-def settling_mv(transfers: list[Transfer]) -> np.ndarray:
+def settling_mv(transfers: list[Transfer]) -> tuple[np.ndarray, list[str]]:
     """Each stage-2 node less its settled value, mV, signed, as [transfer, bus, channel]: a
-    rise that has not settled reads negative. A settled value that still moves raises."""
+    rise that has not settled reads negative. Beside it, the nodes whose settled value
+    still moves, for which the error is only a lower bound."""
     if len(transfers) != FRAMES:
         raise BenchError(f"{len(transfers)} transfers, not {FRAMES}")
+    moving = []
     for transfer, name in zip(transfers, TRANSFER_NAMES):
         shapes = {transfer.read.shape, transfer.settled.shape, transfer.earlier.shape}
         if len(shapes) != 1 or transfer.read.ndim != 2 or transfer.read.size == 0:
             raise BenchError(f"stage-2 values of the {name} transfer of shapes {sorted(shapes)}")
-        check_settled(transfer, name)
-    return np.array([(transfer.read - transfer.settled) * 1e3 for transfer in transfers])
+        moving += unsettled(transfer, name)
+    return np.array([(transfer.read - transfer.settled) * 1e3 for transfer in transfers]), moving
 
 
-def figures(tracking: np.ndarray, settling: np.ndarray) -> dict[str, float]:
+def figures(tracking: np.ndarray, settling: np.ndarray, moving: int = 0) -> dict[str, float]:
     """error_mv, the worst magnitude over both stages, channels and directions, the worst
-    of each stage, and the worst of each channel K of each stage, from the stage-1 tracking
-    errors as [frame, channel] and the stage-2 settling errors as [transfer, bus, channel]."""
+    of each stage, the count of stage-2 nodes whose settled value still moved, and the
+    worst of each channel K of each stage, from the stage-1 tracking errors as
+    [frame, channel] and the stage-2 settling errors as [transfer, bus, channel]."""
     if tracking.ndim != 2 or tracking.size == 0:
         raise BenchError(f"tracking errors of shape {tracking.shape}, not [frame, channel]")
     if settling.ndim != 3 or settling.size == 0 or settling.shape[2] != tracking.shape[1]:
@@ -319,6 +319,7 @@ def figures(tracking: np.ndarray, settling: np.ndarray) -> dict[str, float]:
         "error_mv": float(max(stage1.max(), stage2.max())),
         "stage1_error_mv": float(stage1.max()),
         "stage2_error_mv": float(stage2.max()),
+        "stage2_unsettled": float(moving),
     }
     found |= {f"stage1_error_mv_ch{k}": float(value) for k, value in enumerate(stage1)}
     return found | {f"stage2_error_mv_ch{k}": float(value) for k, value in enumerate(stage2)}
@@ -335,7 +336,12 @@ def measure(place: Setting, simulation: Simulation = SIMULATION) -> dict[str, fl
     found = samples(both)
     check_presets(found.start, presets())
     transfers = [transfer_samples(first, 0), transfer_samples(both, 1)]
-    return figures(tracking_mv(found.held, found.inputs), settling_mv(transfers))
+    settling, moving = settling_mv(transfers)
+
+    # An unsettled reference is reported, not refused, so that a row fails with a value
+    if moving:
+        print(f"acquisition: not settled in the {SETTLING_SELECT_NS:g} ns select: {', '.join(moving)}", file=sys.stderr)
+    return figures(tracking_mv(found.held, found.inputs), settling, len(moving))
 
 
 def main(arguments: list[str] | None = None) -> int:

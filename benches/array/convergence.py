@@ -86,6 +86,10 @@ def allowed(figure: str, value: float) -> float | None:
         return MOVE_SHARE * abs(value)
     if figure == "frames":
         return MOVE_FRAMES
+
+    # A count of unsettled nodes must not change at all
+    if figure.endswith("_unsettled"):
+        return 0.0
     raise StudyError(f"no tolerance is set for the figure {figure}")
 
 
@@ -135,7 +139,12 @@ def largest(found: list[Move]) -> Move:
     """The move that uses most of what it is allowed."""
     if not found:
         raise StudyError("no move to judge")
-    return max(found, key=lambda move: move.size / move.allowed if move.allowed > 0 else np.inf)
+    def share(move: Move) -> float:
+        if move.allowed > 0:
+            return move.size / move.allowed
+        return np.inf if move.size > 0 else 0.0
+
+    return max(found, key=share)
 
 
 # Runs

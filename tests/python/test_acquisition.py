@@ -112,7 +112,7 @@ def test_an_error_either_side_of_the_limit(error_mv, within):
 @pytest.mark.parametrize("error_mv, within", [(LIMIT_MV * 1.001, False), (LIMIT_MV * 0.999, True)])
 def test_a_stage_2_error_either_side_of_the_limit(error_mv, within):
     transfers = [_transfer(), _transfer({("outs", 5): -error_mv}, settled_v=1.7)]
-    settling = acquisition.settling_mv(transfers)
+    settling, _ = acquisition.settling_mv(transfers)
     assert settling[1, 0, 5] == pytest.approx(-error_mv, rel=1e-9)
 
     found = acquisition.figures(_tracking({}), settling)
@@ -173,14 +173,14 @@ def test_figures_name_the_row_both_stages_and_every_channel():
     found = acquisition.figures(_tracking({}), _quiet())
     channels = range(harness.CHANNELS)
     assert list(found) == (
-        ["error_mv", "stage1_error_mv", "stage2_error_mv"]
+        ["error_mv", "stage1_error_mv", "stage2_error_mv", "stage2_unsettled"]
         + [f"stage1_error_mv_ch{k}" for k in channels]
         + [f"stage2_error_mv_ch{k}" for k in channels]
     )
 
 
 def test_a_stage_2_node_reads_against_its_settled_value_with_its_sign():
-    settling = acquisition.settling_mv([_transfer({("outr", 0): 0.25}), _transfer({("outs", 7): -0.5})])
+    settling, _ = acquisition.settling_mv([_transfer({("outr", 0): 0.25}), _transfer({("outs", 7): -0.5})])
     assert settling.shape == (acquisition.FRAMES, 2, harness.CHANNELS)
     assert settling[0, 1, 0] == pytest.approx(0.25, rel=1e-6)
     assert settling[1, 0, 7] == pytest.approx(-0.5, rel=1e-6)
@@ -219,15 +219,24 @@ def test_an_unreadable_transfer_fails(name, message):
 
 @pytest.mark.parametrize("moved_mv, settled", [(acquisition.STILL_MV * 1.01, False), (acquisition.STILL_MV * 0.99, True)])
 @pytest.mark.parametrize("transfer", [0, 1])
-def test_a_settled_value_still_moving_fails(moved_mv, settled, transfer):
+def test_a_settled_value_still_moving_is_counted(moved_mv, settled, transfer):
     transfers = [_transfer(), _transfer()]
     transfers[transfer] = _transfer(moved_mv={("outr", 4): -moved_mv})
+    settling, moving = acquisition.settling_mv(transfers)
+    assert settling == pytest.approx(np.zeros((2, 2, harness.CHANNELS)), abs=1e-9)
     if settled:
-        assert acquisition.settling_mv(transfers) == pytest.approx(np.zeros((2, 2, harness.CHANNELS)), abs=1e-9)
+        assert moving == []
     else:
         name = acquisition.TRANSFER_NAMES[transfer]
-        with pytest.raises(BenchError, match=rf"the {name} transfer has not settled .* outr\[4\] by 0.0101 mV"):
-            acquisition.settling_mv(transfers)
+        assert moving == [f"outr[4] of the {name} transfer by 0.0101 mV"]
+    found = acquisition.figures(_tracking({}), settling, len(moving))
+    assert found["stage2_unsettled"] == (0.0 if settled else 1.0)
+
+
+def test_every_node_still_moving_is_counted_in_both_transfers():
+    transfers = [_transfer(moved_mv={("outs", 0): 0.5, ("outr", 7): -0.5}), _transfer(moved_mv={("outs", 3): 0.02})]
+    _, moving = acquisition.settling_mv(transfers)
+    assert len(moving) == 3
 
 
 @pytest.mark.parametrize(
@@ -404,7 +413,7 @@ def test_ideal_array_prints_the_hand_calculation(ideal_run):
     stage2 = np.abs(HAND_SETTLING_MV).max(axis=0)
     channels = range(harness.CHANNELS)
     assert list(figures) == (
-        ["error_mv", "stage1_error_mv", "stage2_error_mv"]
+        ["error_mv", "stage1_error_mv", "stage2_error_mv", "stage2_unsettled"]
         + [f"stage1_error_mv_ch{k}" for k in channels]
         + [f"stage2_error_mv_ch{k}" for k in channels]
     )
@@ -429,7 +438,7 @@ def test_ideal_array_stage_2_carries_the_sign_of_its_step(ideal_run):
         acquisition.transfer_samples(folder / "acquisition_first_frame" / "run.raw", 0),
         acquisition.transfer_samples(folder / "acquisition" / "run.raw", 1),
     ]
-    settling = acquisition.settling_mv(transfers)
+    settling, _ = acquisition.settling_mv(transfers)
     assert settling[:, 0, :] == pytest.approx(HAND_SETTLING_MV, rel=5e-3)
     # The reference followers hold still, so outr starts settled
     assert settling[:, 1, :] == pytest.approx(np.zeros((2, harness.CHANNELS)), abs=1e-6)
@@ -442,16 +451,17 @@ def test_ideal_array_first_frame_alone_matches_both_frames_up_to_its_read(ideal_
     assert acquisition.transfer_samples(first, 0).read == pytest.approx(acquisition.transfer_samples(both, 0).read, abs=1e-9)
 
 
-def test_a_stage_2_that_has_not_settled_in_2_us_fails(tmp_path):
+def test_a_stage_2_that_has_not_settled_in_2_us_is_counted(tmp_path):
     # 10 pF on outs[3], a time constant of 1 us, still moves by 21 mV in the last 100 ns
     slow = tmp_path / "slow_stage2.spice"
     text = IDEAL_ARRAY.read_text()
     assert "Chold_s3 outs[3] vss 610f\n" in text
     slow.write_text(text.replace("Chold_s3 outs[3] vss 610f\n", "Chold_s3 outs[3] vss 10p\n"))
     finished = _run_bench(tmp_path, slow)
-    assert finished.returncode == 1
-    assert re.search(r"the first transfer has not settled .*: outs\[3\] by 2\d\.\d+ mV$", finished.stderr.strip())
-    assert finished.stdout == ""
+    assert finished.returncode == 0, finished.stderr
+    assert re.search(r"not settled in the 2000 ns select: outs\[3\] of the first transfer by 2\d\.\d+ mV", finished.stderr)
+    printed = dict(line.split(" = ") for line in finished.stdout.splitlines())
+    assert float(printed["stage2_unsettled"]) >= 1.0
 
 
 def test_ideal_array_starts_stage_2_at_the_follower_outputs(ideal_run):

@@ -40,6 +40,19 @@ def test_each_kind_of_figure_has_its_tolerance(figure, value, limit):
     assert convergence.allowed(figure, value) == pytest.approx(limit)
 
 
+@pytest.mark.parametrize(("move", "held"), [(0.0, True), (1.0, False)])
+def test_a_count_of_unsettled_nodes_may_not_move(move, held):
+    assert convergence.allowed("stage2_unsettled", 0.0) == 0.0
+    assert convergence.Move("acquisition", "tt", "reltol", "stage2_unsettled", 0.0, move, 0.0).held == held
+
+
+def test_an_unmoved_count_is_not_the_largest_move():
+    count = convergence.Move("acquisition", "tt", "reltol", "stage2_unsettled", 0.0, 0.0, 0.0)
+    error = convergence.Move("acquisition", "tt", "reltol", "error_mv", 0.5, 0.501, 0.02)
+    assert convergence.largest([count, error]) == error
+    assert convergence.largest([error, count]) == error
+
+
 def test_a_channel_is_not_judged_and_an_unknown_figure_fails():
     assert convergence.allowed("leakage_channel", 3.0) is None
     with pytest.raises(StudyError, match="no tolerance"):

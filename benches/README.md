@@ -51,9 +51,9 @@ This runs `python -m benches.design.sizing_check`, which simulates the sizes of 
 | Frame | Signal input | Figure |
 | --- | --- | --- |
 | 1 | 0.9 V | none, the start from the operating point |
-| 2, 3 | 2.4 V, then 0.9 V | acquisition error, rising and falling, at the read instant |
+| 2, 3 | 2.4 V, then 0.9 V | acquisition error, rising and falling, at the read instant, and in frame 2 the residue of channel 0's 1.5 V stage-2 rise at the instant `sel[7]` starts to fall |
 | 4 | 1.25 V | pedestal at -400 mV |
-| 5 | 2.05 V | pedestal at +400 mV, and the residue of channel 0's 0.8 V stage-2 rise at the instant `sel[7]` starts to fall |
+| 5 | 2.05 V | pedestal at +400 mV |
 | 6 | 1.25 V | pedestal at -400 mV after a full-span fall, and the supply current of a channel over the frame |
 
 The pedestal is the held `outs - outr` less `f1s - f1r` at the sample's read instant (review V1). It is compared as a difference in millivolts and must stay within the sizer's pedestal figure after its margins. The acquisition error, the rise residue and the supply current are compared as ratios, within the tolerances of `ron_c`, `follower_settle` and `follower_slew` in `data/accuracy.toml`. Where both the simulated and the predicted acquisition error or residue lie below 1 % of their limit, no ratio is formed and the point says so. A point outside its tolerance is written with `within = false` and is a `miss:` row of `signoff/pending`, which a test keeps in step with the file. The decks run at `reltol=1e-8`, because at ngspice's default the 10 ns maximum step did not resolve the pedestal against a 1 ns step.
@@ -356,16 +356,16 @@ signoff runs `python -m benches.array.acquisition` at each corner on the extract
 | `acquisition_first_frame` | the same stage-1 presets, `outs[k]` and `outr[k]` at those outputs, the first frame alone with its `sel[7]` high for 2 us | stage 2 in the first transfer, and its settled value |
 | `acquisition` | the same presets, both frames, the second `sel[7]` high for 2 us | every stage-1 sample, stage 2 in the second transfer, and its settled value |
 
-Up to the instant where a select starts to fall, a run whose select stays high is the run with the 400 ns select, because nothing after the read instant enters the value. The long select keeps a point of its wave at that instant, so ngspice takes the same steps up to it. At ss_cold, a run with every select at 400 ns gave the same stage-2 values at both read instants within 1e-11 mV (scratch run on 74e79c7). The bench fails when a settled value moved by more than 0.01 mV over the last 100 ns of its long select. That is 1 % of the row, and three times what a held value at the droop row's limit moves in 100 ns.
+Up to the instant where a select starts to fall, a run whose select stays high is the run with the 400 ns select, because nothing after the read instant enters the value. The long select keeps a point of its wave at that instant, so ngspice takes the same steps up to it. At ss_cold, a run with every select at 400 ns gave the same stage-2 values at both read instants within 1e-11 mV (scratch run on 74e79c7). A settled value that moved by more than 0.01 mV over the last 100 ns of its long select is counted in `stage2_unsettled` and named on the bench's error output, and the project's row `acquisition_settled` holds that count at zero. 0.01 mV is 1 % of the row, and three times what a held value at the droop row's limit moves in 100 ns. The bench reports such a node rather than refusing the run, so that a layout fault which leaves a channel floating, such as `strap_open`, still fails the acquisition row with a figure.
 
-Stage 2 starts where a transfer of the presets would have left it, because channel 7 samples while stage 2 transfers, and its follower has to carry stage 2 across the span as in use. Channel 7's rising step is the worst stage-1 sample at every corner. At tt its follower output rises from 1.51 V at about 4 V/us and still moves at 0.3 V/us when `sel[7]` starts to fall, and `h1s[7]` stays above `vin` while it does. The other channels read below 0.1 uV in stage 1.
+Stage 2 starts where a transfer of the presets would have left it, because channel 7 samples while stage 2 transfers, and its follower has to carry stage 2 across the span as in use.
 
-In the `signoff sim` of the bench on the extraction of 74e79c7, stage 2 read 0.89 mV at ff_cold to 31.8 mV at ss_cold, worst on channel 7's rise at every corner, and 0.56 to 7.3 mV on the rises of channels 0 to 6. Stage 1 read at most 0.152 mV. In the first transfer every stage-2 node, `outr` included, also creeps up by about 0.5 mV towards its settled value with a time constant near 300 ns, so there a fall reads up to 0.58 mV and `outr` up to 0.57 mV. Halving the maximum step moved the stage-2 figures by up to 0.046 mV at tt and ss_cold, and reltol 1e-6 by up to 0.016 mV (scratch runs).
+In the signoff run of the stage-2 acquisition issue the row read 0.447 mV at ff_cold to 0.549 mV at ss_cold, all of it in stage 2 and in the first transfer. Stage 1 read at most 0.0004 mV, on channel 7. Every stage-2 node of a transfer, `outr` included and rising or falling, reads within about 0.03 mV of the same error, so it is common to all sixteen followers and cancels in `outs - outr`. In a scratch run at tt the bias line, read on `ibias`, stood 1.5 mV above its resting level at the read instant of the first transfer and came back over a few microseconds, and each follower's output moves with its load's current. The 1.5 V rises themselves settle well inside the select at 1 uA.
 
-Stage 2 is preset because, floating, it kept ngspice from finding an operating point, and the transient op it falls back on drops every `.ic`. The bench fails when a hold node starts more than 1 mV from its preset. The spice options of `signoff/sampler.toml` add `rshunt=1e15` to every run, as little as gmin gives a junction, because the select nets of a column whose strap is open have no DC path and leave the matrix singular. With `tests/faults/strap_open.patch` built into a copy of the project, channel 3 read 331 mV at tt and 461 mV at ss_cold, and the other channels at most 0.14 mV.
+Stage 2 is preset because, floating, it kept ngspice from finding an operating point, and the transient op it falls back on drops every `.ic`. The bench fails when a hold node starts more than 1 mV from its preset. The spice options of `signoff/sampler.toml` add `rshunt=1e15` to every run, as little as gmin gives a junction, because the select nets of a column whose strap is open have no DC path and leave the matrix singular. With `tests/faults/strap_open.patch` built into a copy of the project, `h1s[3]` read 367 mV at tt and 491 mV at ss_cold, `outs[3]` was counted as unsettled, and the other channels' stage-1 nodes read at most 0.0002 mV (`signoff sim` of the copy at those corners).
 
 
-`tests/python/test_acquisition.py` runs the bench as signoff does on `tests/cases/acquisition_ideal_array.spice`. There an ideal 250 kΩ switch onto 200 fF + k × 20 fF tracks for 400 ns, so that channel k reads 1.5 V × exp(−400 ns / (50 + 5k) ns) after its first step, 0.503 mV on channel 0 and 13.56 mV on channel 7. The second step starts from what the first left. Stage 2 is an ideal switch on `sel[7]` and 100 kΩ from each follower onto 720 fF − k × 30 fF with the bench's load, 72 ns − k × 3 ns. Channels 0 to 6 follow a held follower output as one exponential, 5.797 mV on channel 0's first transfer. Channel 7's follower settles with its stage 1 meanwhile, which gives 1.5 V × (85 exp(−400/85) − 51 exp(−400/51)) / 34 = 33.02 mV on its first transfer. Every stage-1 and stage-2 sample is checked within 0.5 % with the sign of its step, every `outr` within 1 nV of its settled value, and the stage-2 presets against the ideal followers' shifts of 0.8 V and 0.9 V. The same netlist with 10 pF on `outs[3]` fails as a transfer that has not settled. The file also tests an error of each stage just past and just inside the limit of `signoff/sampler.limits.toml`, the worst stage, channel, direction and stage-2 node first and last, a settled value moving just over and just under 0.01 mV, the long select's wave, and the stimulus. A missing trace of either stage (`tests/cases/acquisition_missing_trace.raw`, `acquisition_missing_stage2_trace.raw`), a garbled or truncated raw file, a run that stops short, a preset that did not take and samples that do not pair each fail.
+`tests/python/test_acquisition.py` runs the bench as signoff does on `tests/cases/acquisition_ideal_array.spice`. There an ideal 250 kΩ switch onto 200 fF + k × 20 fF tracks for 400 ns, so that channel k reads 1.5 V × exp(−400 ns / (50 + 5k) ns) after its first step, 0.503 mV on channel 0 and 13.56 mV on channel 7. The second step starts from what the first left. Stage 2 is an ideal switch on `sel[7]` and 100 kΩ from each follower onto 720 fF − k × 30 fF with the bench's load, 72 ns − k × 3 ns. Channels 0 to 6 follow a held follower output as one exponential, 5.797 mV on channel 0's first transfer. Channel 7's follower settles with its stage 1 meanwhile, which gives 1.5 V × (85 exp(−400/85) − 51 exp(−400/51)) / 34 = 33.02 mV on its first transfer. Every stage-1 and stage-2 sample is checked within 0.5 % with the sign of its step, every `outr` within 1 nV of its settled value, and the stage-2 presets against the ideal followers' shifts of 0.8 V and 0.9 V. The same netlist with 10 pF on `outs[3]` is counted as a transfer that has not settled. The file also tests an error of each stage just past and just inside the limit of `signoff/sampler.limits.toml`, the worst stage, channel, direction and stage-2 node first and last, a settled value moving just over and just under 0.01 mV, the long select's wave, and the stimulus. A missing trace of either stage (`tests/cases/acquisition_missing_trace.raw`, `acquisition_missing_stage2_trace.raw`), a garbled or truncated raw file, a run that stops short, a preset that did not take and samples that do not pair each fail.
 
 ### Droop bench
 
