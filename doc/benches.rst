@@ -392,26 +392,26 @@ about 1.6 mV per step, and the last step halving moved ``pedestal_mv`` from
 The table gives each figure at the chosen settings, how far each tightening
 moved it, and its value at the old settings. It is the run of
 ``make convergence`` recorded in ``data/convergence.toml``, on the array as
-``signoff sim`` extracted it from the layout of the cross-talk issue, with
-seven runs at once. The largest move was 0.0106 mV, of ``crosstalk_mv`` at
-ff_hot with trapezoidal integration, and the other tightenings moved it by at
-most 0.0059 mV, so the figure is good to about 0.01 mV. The second droop run
-moved by at most 0.0002 mV at tt, and by 0.0022 mV at ff_hot with
-trapezoidal integration and 0.0018 mV with half the step, so its figure at
-ff_hot is good to about 0.002 mV. The old settings read ``inl_mv`` 0.152 mV
-high at tt and 0.151 mV high at ff_hot.
+``signoff sim`` extracted it from the layout of the stage-2 acquisition
+issue, with five runs at once. The largest move was 0.0078 mV, of
+``crosstalk_mv`` at ff_hot with trapezoidal integration, and the other
+tightenings moved it by at most 0.0045 mV, so the figure is good to about
+0.01 mV. The second droop run moved by at most 0.0008 mV at tt and 0.0011 mV
+at ff_hot. The old settings read ``inl_mv`` 0.187 mV high at tt and 0.205 mV
+high at ff_hot.
 
 .. include:: convergence_table.rst
 
-The acquisition bench's figure of each channel moved by at most 0.0001 mV,
-and the start-up's ``last_move_mv`` by at most 0.0052 mV, which the record
-holds with the rest.
+Every figure of the acquisition bench moved by at most 0.0001 mV, its count of
+unsettled stage-2 nodes stayed at zero, and the start-up's ``last_move_mv``
+moved by at most 0.0047 mV, which the record holds with the rest.
 
 A transfer run at tt with nothing else running took 23.0 s at the old
-settings and 28.4 s at the chosen ones, with three frames. In the study of
-the cross-talk issue, with seven runs at once, the chosen settings took 17 to
-170 s a run against 16 to 119 s at the old ones, and halving the step made
-each run 1.5 to 1.8 times as long.
+settings and 28.4 s at the chosen ones, with three frames (before the
+transfer bench had five). In the study of the stage-2 acquisition issue, with
+five runs at once, the chosen settings took 11 to 90 s a run against 9 to
+75 s at the old ones, and halving the step made each run 1.6 to 2.2 times as
+long.
 
 ``tests/python/test_array_bench.py`` runs every bench of
 ``signoff/sampler.toml`` on its ideal array and fails when a deck it writes

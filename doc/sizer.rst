@@ -21,7 +21,7 @@ figures of the stage-1 cell depend only on its switches and C1, those of the
 stage-2 node only on its devices and C2, and those of the follower only on
 the follower, the load, the mirror ratio and C2. Each is worked out once per
 corner for every combination of its own knobs, and each candidate then
-combines them, so the whole grid takes about a second.
+combines them, so the whole grid takes about five seconds.
 
 Among the candidates that meet every rule, the least supply current wins.
 At equal current a cell within the area stretch row comes first, then the

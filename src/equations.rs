@@ -74,7 +74,8 @@ const ACQUISITION_ERROR_MV: f64 = 1.0;
 /// with Serial Input Interface", Section 4).
 pub const PAPER_CLOCK_FACTOR: f64 = 20.0;
 const HOLD_US: f64 = 16.0;
-pub const FOLLOWER_STEP_V: f64 = 1.5;
+/// The largest rise of a stage-2 node, the acquisition row's step, which reaches stage 2 on sel[7]
+pub const FOLLOWER_STEP_V: f64 = ACQUISITION_STEP_V;
 pub const FOLLOWER_ERROR_MV: f64 = 0.2;
 pub const TRANSFER_NS: f64 = 400.0;
 const STARTUP_ERROR_MV: f64 = 1.0;
