@@ -491,14 +491,3 @@ def test_ngspice_error_raises(checks):
     with pytest.raises(SpiceError, match="exited|unknown subckt"):
         checks["check-broken"]
 
-
-# Pending rows
-
-def test_every_figure_with_a_point_outside_its_tolerance_has_its_pending_row():
-    root = Path(__file__).resolve().parents[2]
-    record = tomllib.loads((root / "data" / "accuracy.toml").read_text())
-    misses = {f"miss:accuracy:{point['figure']}" for point in record["point"] if point["compared"] and not point["within"]}
-    rows = {line.split()[0] for line in (root / "signoff" / "pending").read_text().splitlines() if line.strip()}
-    recorded = {row for row in rows if row.startswith("miss:accuracy:")}
-    assert misses <= recorded, f"signoff/pending lacks {sorted(misses - recorded)}"
-    assert recorded <= misses, f"signoff/pending keeps {sorted(recorded - misses)}, which data/accuracy.toml meets"

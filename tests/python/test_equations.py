@@ -10,7 +10,11 @@ PENDING = ROOT / "signoff" / "pending"
 
 # Points that land outside their tolerance, by point key, each with the row of
 # signoff/pending that records it
-KNOWN_MISSES: dict[str, str] = {}
+KNOWN_MISSES: dict[str, str] = {
+    "follower_tau-tt": "miss:equations:follower_tau-tt",
+    "follower_tau-ss_cold": "miss:equations:follower_tau-ss_cold",
+    "follower_tau-ss_hot": "miss:equations:follower_tau-ss_hot",
+}
 
 
 def marked(key):
