@@ -92,30 +92,33 @@ differ in channel 7's sample alone.
 ``f1s`` is read for ``transfer_settle_mv`` 5 ns before ``vin`` leaves the
 frame's last level. It used to be read 300 ns after ``sel[7]`` had fallen,
 5 ns after ``vin`` had stepped to the next frame's first level. That step
-reached every held ``h1s`` through the input's coupling (review F4), and the
-figure read 0.570 to 0.701 mV over the corners in the ``signoff run`` of the
-hold-cell feedthrough issue. In a run of the droop issue at tt, ``outs`` lay
-within 3 uV of ``f1s`` at the read instant itself.
+reached every held ``h1s`` through the input's coupling (review F4), and on
+the layout of that time, before the stage-1 walls, the figure read 0.570 to
+0.701 mV over the corners in the ``signoff run`` of the hold-cell feedthrough
+issue. In the ``signoff run`` of the stage-2 acquisition issue it read 0.117
+to 0.128 mV. At tt in that run ``outs`` lay within 2 uV of ``f1s`` at the
+read instant itself (a scratch reading of the run's waveforms), so the figure
+is almost wholly the move of ``f1s`` in the 290 ns after the transfer.
 
 The offset spread comes almost entirely from channel 7. In the ``signoff
-run`` of the cross-talk issue it read 0.258 to 0.329 mV over the corners. At
-tt, ``python -m benches.array.offset parts`` on that run gives offsets of
-1.922 to 1.960 mV in channels 0 to 6 and 1.673 mV in channel 7, with a
-stage-1 part of 1.724 mV in every channel, as on the schematic. The spread is
-therefore made where stage 2 holds, at the fall of ``sel[7]``. On the
-schematic the offsets are 1.244 and 1.194 mV, a spread of 0.050 mV (the
-offset study's run at tt on a137494). There channels 0 to 6 carry their whole
-stage-1 hold step into stage 2, while channel 7, whose two stages open on one
-edge, catches only part of its own. On the extraction, column 7 is also the
-only column whose nets couple to wiring that moves on that edge besides the
-``xfer`` rails. Its own select pair passes ``f1r[7]``, and the end cell's
+run`` of the stage-2 acquisition issue it read 0.249 to 0.311 mV over the
+corners. At tt, ``python -m benches.array.offset parts`` on that run gives
+offsets of 4.259 to 4.293 mV in channels 0 to 6 and 4.015 mV in channel 7,
+with a stage-1 part of 4.231 to 4.233 mV in every channel, as on the
+schematic. The spread is therefore made where stage 2 holds, at the fall of
+``sel[7]``. On the schematic the offsets are 3.303 and 3.290 mV, a spread of
+0.013 mV (``signoff sim`` of the transfer bench with ``--schematic`` at tt on
+28528e5). There channels 0 to 6 carry their whole stage-1 hold step into
+stage 2, while channel 7, whose two stages open on one edge, catches only
+part of its own. On the extraction, column 7 is also the only column whose
+nets couple to wiring that moves on that edge besides the ``xfer`` rails. Its own select pair passes ``f1r[7]``, and the end cell's
 tracks run beside ``f1s[7]`` and ``outs[7]``. With the part of these
 capacitors above channel 0's moved to ``vss`` by ``python -m
-benches.array.offset run``, channel 7's offset rose by 0.079 mV for the
-select pair and by 0.110 mV for the end cell. With every capacitor of a
-select net moved to ``vss`` the spread fell to 0.047 mV. In the offset
-study's runs on a137494, none of these figures moved by more than 0.005 mV at
-reltol 1e-6 or at a 0.95 ns maximum step.
+benches.array.offset run`` on the tt folder of that signoff run, channel 7's
+offset rose by 0.077 mV for the select pair and by 0.103 mV for the end cell.
+With every capacitor of a select net moved to ``vss`` the spread fell to
+0.014 mV. Run again at reltol 1e-6 or at a 0.95 ns maximum step, none of
+these figures moved by more than 0.004 mV.
 
 Droop bench
 -----------
@@ -143,16 +146,16 @@ The bench prints the leakage part (first run) and the feedthrough part
 wire beside an ``outs`` wire must fail ``spec:droop`` (V5).
 
 The table gives the droop at every corner from the ``signoff run`` of the
-cross-talk issue, on the stage-1 cells with their ``vss`` walls
+stage-2 acquisition issue, on the stage-1 cells with their ``vss`` walls
 (``doc/floorplan.rst``, Shields). The first run's worst lies on ``h1s[6]`` at
-five corners, on ``h1s[5]`` at ss_cold and on ``h1s[3]`` at ff_cold. At
-ff_hot it is a spike at the fall of ``sel[7]``, gone within 10 ns. There
-``h1s[6]`` peaked at 0.104 mV, 2.7 ns into the fall, and sat at -0.025 mV
-before and after it, the step that ``vin``'s 0.8 V move in slot 7 leaves
-through the 9 aF of coupling that the walls leave. The second run's worst
-lies on ``outs`` of channel 0, 1, 2, 3 or 6. The hold cell's shields leave
-2.2 aF from ``f1s`` to ``outs``, about 0.018 mV for a 0.8 V move, and the hot
-corners add the hold node's leakage.
+every corner, in a spike at the fall of ``sel[7]`` that is gone within
+10 ns. At ff_hot ``h1s[6]`` peaked at 0.057 mV, 2.7 ns into the fall, and
+sat at -0.010 mV before ``sel[7]`` rose and after it fell, the step that
+``vin``'s 0.8 V move at the start of slot 7 leaves through the 7.3 aF of
+coupling that the walls leave (a scratch reading of the run's waveforms). The
+second run's worst lies on ``outs`` of channel 0, 1, 5 or 6. The hold cell's
+shields leave 2.15 aF from ``f1s`` to ``outs``, about 0.014 mV for a 0.8 V
+move, and the hot corners add the hold node's leakage.
 
 .. list-table::
    :header-rows: 1
@@ -162,33 +165,33 @@ corners add the hold node's leakage.
      - ``leakage_mv``
      - ``feedthrough_mv``
    * - tt
-     - 0.084
-     - 0.084
-     - 0.016
+     - 0.045
+     - 0.045
+     - 0.013
    * - ss_cold
-     - 0.068
-     - 0.068
-     - 0.015
+     - 0.037
+     - 0.037
+     - 0.012
    * - ss_hot
-     - 0.075
-     - 0.075
-     - 0.042
+     - 0.041
+     - 0.041
+     - 0.034
    * - ff_cold
-     - 0.093
-     - 0.093
-     - 0.018
+     - 0.051
+     - 0.051
+     - 0.015
    * - ff_hot
-     - 0.104
-     - 0.104
      - 0.057
-   * - sf_cold
-     - 0.081
-     - 0.081
-     - 0.017
-   * - fs_hot
-     - 0.087
-     - 0.087
+     - 0.057
      - 0.046
+   * - sf_cold
+     - 0.044
+     - 0.044
+     - 0.013
+   * - fs_hot
+     - 0.047
+     - 0.047
+     - 0.038
 
 Before the walls, in the ``signoff run`` of the hold-cell feedthrough issue,
 the first run read 0.416 to 0.513 mV, over the row at ff_cold and ff_hot.
@@ -211,8 +214,8 @@ stage 2 on ``sel[7]``, so its output carries the whole sampled noise of both
 stages. Channel 7 opens both of its stages on one edge, and stage 2 then
 keeps only the part of the stage-1 noise that the follower has passed at that
 instant, so it is quieter. With ``--channel`` the bench runs any of channels
-0 to 6. At tt on the extraction of the cross-talk issue channel 0 read
-355.639 uVrms and channels 1 to 6 read 355.595 uVrms each.
+0 to 6. In scratch runs at tt on the extraction of 28528e5, channel 0 read
+314.336 uVrms and channels 1 to 6 read 314.316 uVrms each.
 
 Each input level takes two runs with the selects held at DC.
 
@@ -229,7 +232,7 @@ node it last tracked through a 1 GOhm resistor that ngspice treats as
 noiseless (``noisy=0``). The nodes ``h1s``, ``h1r``, ``f1s`` and ``f1r`` are
 inner nets, so the bench writes a copy of the extracted netlist with them
 added to the ports of ``sampler_array`` and changes nothing else. The tie's
-pole lies near 0.5 kHz on C1, well below the span. Without a noiseless tie
+pole lies near 0.26 kHz on C1, well below the span. Without a noiseless tie
 the leakage conductance of a held node, a few pS at the hot corners, walks it
 by kT/C1 below about 1 Hz, and that would be counted as noise.
 
@@ -239,11 +242,10 @@ hold node. The output noise of the channel is the root of the sum of the four
 variances. That sum takes the two stage-2 sides as independent, but the
 master mirror's noise reaches both loads through ``vbp`` and cancels in part
 between them. In a scratch run of the stage-2 deck at tt and 1.65 V on the
-extraction of the cross-talk issue, ``.noise`` at ``v(outs[0], outr[0])``
-read 310.9 uV against 315.2 uV for the sum of the two sides, so the figure
-reads about 1 % high. The bench runs at the
-ends and the middle of the span, 1.25, 1.65 and 2.05 V on ``vin``, and prints
-the level of the largest output.
+extraction of 28528e5, ``.noise`` at ``v(outs[0], outr[0])`` read 287.8 uV
+against 291.0 uV for the sum of the two sides, so the figure reads about 1 %
+high. The bench runs at the ends and the middle of the span, 1.25, 1.65 and
+2.05 V on ``vin``, and prints the level of the largest output.
 
 .. list-table::
    :header-rows: 1
@@ -269,20 +271,31 @@ The span was chosen so that a span ten times wider at each end moves the
 output noise by less than 1 %. The top is 10 GHz because above it the kit's
 models give every hold node a density that falls more slowly than any pole of
 the circuit, the floor that the design comparison's noise integral also stops
-short of. A single pole at 50 MHz, the stage-1 switch on C1, leaves about
-0.3 % of its variance above 10 GHz. The bottom is 10 kHz because
-the followers' flicker noise rises a little faster than 1/f, so an integral
-that reaches lower never settles. A component below 10 kHz moves a held value
+short of. A single pole at 26 MHz, the stage-1 switch on C1 (the corner of
+``h1s[0]``'s density in a scratch run at tt and 1.65 V), leaves about 0.16 %
+of its variance above 10 GHz. The bottom is 10 kHz because the followers'
+flicker noise rises a little faster than 1/f, so an integral that reaches
+lower never settles. A component below 10 kHz moves a held value
 by the same amount over a dozen codewords or more, and the decoder cannot tell
 it from an offset of the channel, which the datasheet gives apart. In scratch
-runs of the bench's decks at 1.65 V from 0.01 Hz to 1 THz at tt, ss_cold,
-ss_hot and ff_hot, taking the bottom down to 1 Hz added 1.9 to 2.6 % to the
-output noise, and each end widened alone added 0.3 to 0.4 % at the bottom
-and 0.5 to 0.6 % at the top.
+runs of the bench's decks at 2.05 V on the extraction of 28528e5, taking the
+bottom down to 1 Hz added 3.2 % to the output noise at tt and 3.6 % at
+ss_cold.
+
+At today's sizes the span no longer meets its row everywhere. In the
+``signoff run`` of the stage-2 acquisition issue ``widened_percent`` read
+0.94 to 1.06 %, over 1 % at ss_cold, ss_hot, ff_cold and sf_cold, and the
+row ``noise_span`` is open. Scratch runs of the bench on the same extraction
+widened one end at a time. At ss_cold the output read 266.382 uVrms at the
+chosen span, 267.852 uVrms with the bottom at 1 kHz and 267.733 uVrms with
+the top at 100 GHz, 0.55 % and 0.51 % more. At tt it read 314.336, 315.868
+and 315.948 uVrms, 0.49 % and 0.51 % more. Each end adds about half a per
+cent, so ``output_uvrms`` is good to about 1 %.
 
 The table gives the noise at every corner from the ``signoff run`` of the
-noise issue, in uVrms. Every corner misses the stretch row, and its worst
-level is 2.05 V at every corner.
+stage-2 acquisition issue, in uVrms. The stretch row is met at ss_cold,
+ff_cold and sf_cold and missed at the other four corners. The worst level is
+2.05 V at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -295,78 +308,79 @@ level is 2.05 V at every corner.
      - Stage 2, reference
      - Widening
    * - tt
-     - 355.6
-     - 115.7
-     - 115.5
-     - 223.0
-     - 223.7
-     - 0.92 %
+     - 314.3
+     - 82.4
+     - 82.3
+     - 205.1
+     - 207.8
+     - 0.9976 %
    * - ss_cold
-     - 301.3
-     - 97.3
-     - 97.2
-     - 189.1
-     - 190.1
-     - 0.94 %
+     - 266.4
+     - 69.3
+     - 69.1
+     - 173.6
+     - 176.7
+     - 1.0562 %
    * - ss_hot
-     - 376.2
-     - 120.8
-     - 120.7
-     - 236.3
-     - 237.7
-     - 0.92 %
+     - 331.6
+     - 85.9
+     - 85.9
+     - 215.9
+     - 220.5
+     - 1.0416 %
    * - ff_cold
-     - 325.1
-     - 107.2
-     - 106.9
-     - 203.4
-     - 203.5
-     - 0.97 %
+     - 288.3
+     - 76.5
+     - 76.2
+     - 188.4
+     - 189.5
+     - 1.0001 %
    * - ff_hot
-     - 406.1
-     - 133.1
-     - 132.8
-     - 254.4
-     - 254.8
-     - 0.89 %
+     - 359.0
+     - 94.9
+     - 94.6
+     - 234.3
+     - 236.7
+     - 0.9415 %
    * - sf_cold
-     - 312.4
-     - 101.9
-     - 101.7
-     - 195.9
-     - 196.2
-     - 0.95 %
+     - 276.6
+     - 72.6
+     - 72.4
+     - 180.9
+     - 182.5
+     - 1.0131 %
    * - fs_hot
-     - 390.4
-     - 126.5
-     - 126.3
-     - 244.9
-     - 246.0
-     - 0.91 %
+     - 344.6
+     - 90.1
+     - 89.9
+     - 224.4
+     - 228.4
+     - 0.9999 %
 
-Stage 2 gives about four fifths of the variance. Its node holds C2 and the
-20 fF load, about 100 fF against the 300 fF of C1, and the follower adds its
-own noise to the switch's. How far the design must move to meet the row is
-the study of ``doc/sizing.rst``.
+Stage 2 gives about 86 % of the variance at every corner. Its node holds C2
+and the 20 fF load, about 120 fF against the 600 fF of C1, and the follower
+adds its own noise to the switch's. How far the design must move to meet the
+row is the study of ``doc/sizing.rst``.
 
 ``make noise-check`` sets the bench against hand figures at one point,
 channel 0 at tt and 1.65 V, and records them in ``data/noise_check.toml``.
-C1 is summed from the extraction: the MIM on ``h1s[0]`` gives 300.07 fF of
-area and 2.31 fF of perimeter at the kit's figures, and the wiring on the
-node 9.06 fF, 311.44 fF in all, whose kT/C is 115.35 uV. The bench reads
-116.20 uV at the node, 0.7 % above it, against a tolerance of 10 %. The
-switches' junctions and the follower's gate, which the sum leaves out, add a
-few femtofarads more. The stage-2 parts read 222.13 and 223.66 uV against
-the sizer's 243.64 and 246.98 uV without its margin, ratios of 0.912 and
-0.906. They must lie between 1/1.15 of the prediction, the tolerance of the
-stage-2 noise in ``data/accuracy.toml``, and 1.05 times it, the sizer's noise
-margin. The schematic of that comparison read 0.961 on the signal side at
-tt, and the extraction adds the wiring of ``outs`` to C2.
+The figures here are those of its run on 28528e5. C1 is summed from the
+extraction: the MIM on ``h1s[0]`` gives 600.01 fF of area and 3.27 fF of
+perimeter at the kit's figures, and the wiring on the node 11.89 fF,
+615.16 fF in all, whose kT/C is 82.08 uV. The bench reads 82.82 uV at the
+node, 0.9 % above it, against a tolerance of 10 %. The switches' junctions
+and the follower's gate, which the sum leaves out, add a few femtofarads
+more. The stage-2 parts read 203.71 and 207.80 uV against the sizer's 220.01
+and 227.83 uV without its margin, ratios of 0.926 and 0.912. They must lie
+between 1/1.15 of the prediction, the tolerance of the stage-2 noise in
+``data/accuracy.toml``, and 1.05 times it, the sizer's noise margin. The
+schematic of that comparison read 0.969 on the signal side at tt, and the
+extraction adds the wiring of ``outs`` to C2.
 
-On the same extraction, a run at 40 points a decade and vntol 0.1 uV moved
-``output_uvrms`` by 0.072 uV at tt and 0.083 uV at ff_hot, so the figure is
-good to about 0.1 uV. ``tests/python/test_noise.py`` runs the bench on an
-array of ideal switches, resistors and capacitors,
+On the extraction of the signoff run, a scratch run at 40 points a decade and
+vntol 0.1 uV moved ``output_uvrms`` by 0.064 uV at tt and 0.073 uV at
+ff_hot, so the figure is good to about 0.1 uV. ``tests/python/test_noise.py``
+runs the bench on an array of ideal switches, resistors and capacitors,
 ``tests/cases/noise_ideal_array.spice``, where every part is kT/C, and finds
 each within 0.2 %.
 

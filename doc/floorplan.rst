@@ -72,8 +72,10 @@ The input rail lies at the bottom of a stage-1 row, under ``vss``, so that the w
 over the whole span while the other channels are sampled, and the reference cell does
 not cancel what it couples onto the hold node, because ``vref`` stays put. With the two
 rails the other way up, ``signoff extract`` of ``sh_cell`` at commit 7abe5aa gave
-0.28 fF between ``in`` and ``hold``. As drawn, ``make coupling`` gives 0.16 fF, which is
-in ``data/coupling.toml`` with the step it leaves on the hold node.
+0.28 fF between ``in`` and ``hold``, and with them as drawn it gave 0.16 fF before the
+walls of the stage-1 cells (see Shields). With the walls, at the sizes of 28528e5,
+``make coupling`` gives 7.3 aF, which is in ``data/coupling.toml`` with the step it leaves
+on the hold node.
 
 ``vss`` and the device row above it are at the same heights in every row, and the
 ThickGateOx of each row is a band across the full width. The stage-2 rows use the input
@@ -120,7 +122,10 @@ Each shield was added in turn and extracted with ``signoff extract``, and
 ``python -m benches.design.coupling --attempt`` recorded each layout in
 ``data/coupling.toml``. The table gives the coupling from ``f1s`` to ``outs`` in the
 hold cell and in the array, in aF, and the step that the nets moving while ``outs[k]``
-holds leave on it together.
+holds leave on it together. Every layout of the table was drawn and extracted at the
+earlier sizes, with C1 of 300 fF and C2 of 80 fF. Redrawn at the sizes of 28528e5, the
+layout of the last row gives 1.5 aF in the cell, 2.15 aF in the array and 0.014 mV on
+the stage-2 node (``make coupling``).
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +156,9 @@ holds leave on it together.
      - 0.018
 
 The mirrored stage-2 reference row carries the same shields, and ``f1r[k]`` to
-``outr[k]`` fell with them from 49.6 to 2.1 aF in the array. No ``f1s`` couples to the
-``outs`` or ``outr`` of another column, or to its own ``outr``, in any of these layouts.
+``outr[k]`` fell with them from 49.6 to 2.1 aF in the array, and it is 3.65 aF at the
+sizes of 28528e5. No ``f1s`` couples to the ``outs`` or ``outr`` of another column, or to
+its own ``outr``, in any of these layouts.
 
 The pieces of the two nets tell where the coupling lay. ``python -m
 benches.design.pieces`` cuts the vias between the pieces, labels each piece and extracts
@@ -190,9 +196,11 @@ recorded with the first attempt).
 
 With 0.18 um of the input's Metal1 also cleared under the switch's contact (plan
 ``hold_cell_f2_contact.toml``), the first row parts into 17.5 aF from the contact itself
-and 14.1 aF from the run down, of 44.1 aF in all pieces. In the layout as drawn now the
-pieces hold 1.1 aF, all of it between the input's Metal1 and C2 with its exit
-(``make pieces``), of the 1.6 aF of the whole cell.
+and 14.1 aF from the run down, of 44.1 aF in all pieces. In the layout of the last row,
+at the earlier sizes, the pieces held 1.1 aF, all of it between the input's Metal1 and C2
+with its exit (``make pieces``), of the 1.6 aF of the whole cell. The plans of both
+cells were drawn at those sizes, and on the cells of 28528e5 ``make pieces`` stops,
+because the vias that it cuts have moved.
 
 The stage-1 cells shield their input in the same way. While channel k holds, ``vin``
 carries the samples of every later channel, so coupling from the input onto ``h1s[k]``
@@ -208,9 +216,10 @@ refused. The reference cell is drawn alike, so that the two halves of a pair sta
 same. ``src/layout/sh_cell.rs`` tests the walls.
 
 The pieces of plan ``benches/design/splits/sh_cell.toml`` show where the input's
-coupling lay and what the walls left. Both layouts were extracted with ``signoff
-extract`` and recorded with ``python -m benches.design.coupling --attempt --cell
-sh_cell``.
+coupling lay and what the walls left. Both layouts were extracted at the earlier sizes
+with ``signoff extract`` and recorded with ``python -m benches.design.coupling --attempt
+--cell sh_cell``. Redrawn at the sizes of 28528e5, with C1 of 600 fF, the cell with its
+walls gives 7.3 aF (``make coupling``).
 
 .. list-table::
    :header-rows: 1
@@ -249,8 +258,8 @@ sh_cell``.
      - 9.0
 
 The step that every net moving while ``h1s[0]`` holds leaves on it fell from 0.433 to
-0.024 mV at the typical MIM. ``vin`` couples to no ``h1r``, ``outs`` or ``outr`` in
-either layout.
+0.024 mV at the typical MIM, and it is 0.010 mV at the sizes of 28528e5. ``vin`` couples
+to no ``h1r``, ``outs`` or ``outr`` in either layout, nor at those sizes.
 
 Coupling budgets
 ----------------
@@ -273,20 +282,20 @@ figures, and no other moving pair of the array has a wiring capacitor.
      - Budget, mV
      - Budget, aF
    * - ``vin`` to every ``h1s[k]``
-     - 9.0
-     - 0.027
+     - 7.3
+     - 0.011
      - 0.15
-     - 50.6
+     - 101.3
    * - ``f1s[k]`` to ``outs[k]``
-     - 2.2
-     - 0.019
+     - 2.15
+     - 0.016
      - 0.12
-     - 13.8
+     - 16.5
 
 The selects are judged at the edge that ends a node's own tracking, where the signal and
 the reference node see the same swing through different couplings. By the capacitive
-divider, that edge leaves at most 0.090 mV of differential step in stage 1 (``h1s[0]``
-against ``h1r[0]``) and 0.170 mV in stage 2 (``outs[0]`` against ``outr[0]``) at the bcs
+divider, that edge leaves at most 0.109 mV of differential step in stage 1 (``h1s[0]``
+against ``h1r[0]``) and 0.238 mV in stage 2 (``outs[0]`` against ``outr[0]``) at the bcs
 MIM, against the 0.05 mV of review finding F5. The divider is an upper bound of what
 stays once the switch has opened, and the transfer bench on the extracted array measures
 the real step.
@@ -298,7 +307,7 @@ Routes between rows run upright on Metal4 in two lanes, which lie under the MIM 
 plates and are shielded from the top plates by them. The signal lane lies as far right as
 the hold cell's devices allow, and the stage-1 cells reach it from their output straps on
 Metal4. The reference lane is its mirror image, at the column's width less the signal
-lane's x, so the two lanes lie about 11 um apart and ``f1r`` passes ``outs`` at a
+lane's x, so the two lanes lie about 18 um apart and ``f1r`` passes ``outs`` at a
 distance. Nearer, the review's second run found 101 aF between them inside the hold cell.
 
 .. list-table::

@@ -51,9 +51,10 @@ This runs `python -m benches.design.sizing_check`, which simulates the sizes of 
 | Frame | Signal input | Figure |
 | --- | --- | --- |
 | 1 | 0.9 V | none, the start from the operating point |
-| 2, 3 | 2.4 V, then 0.9 V | acquisition error, rising and falling, at the read instant |
+| 2 | 2.4 V | acquisition error of a rising step at the read instant, and the residue of channel 0's 1.5 V stage-2 rise at the instant `sel[7]` starts to fall |
+| 3 | 0.9 V | acquisition error of a falling step at the read instant |
 | 4 | 1.25 V | pedestal at -400 mV |
-| 5 | 2.05 V | pedestal at +400 mV, and the residue of channel 0's 0.8 V stage-2 rise at the instant `sel[7]` starts to fall |
+| 5 | 2.05 V | pedestal at +400 mV |
 | 6 | 1.25 V | pedestal at -400 mV after a full-span fall, and the supply current of a channel over the frame |
 
 The pedestal is the held `outs - outr` less `f1s - f1r` at the sample's read instant (review V1). It is compared as a difference in millivolts and must stay within the sizer's pedestal figure after its margins. The acquisition error, the rise residue and the supply current are compared as ratios, within the tolerances of `ron_c`, `follower_settle` and `follower_slew` in `data/accuracy.toml`. Where both the simulated and the predicted acquisition error or residue lie below 1 % of their limit, no ratio is formed and the point says so. A point outside its tolerance is written with `within = false` and is a `miss:` row of `signoff/pending`, which a test keeps in step with the file. The decks run at `reltol=1e-8`, because at ngspice's default the 10 ns maximum step did not resolve the pedestal against a 1 ns step.
@@ -113,14 +114,14 @@ A kind's share is split equally between its pairs at the node that has the most 
 
 | Pair, eight channels | Budget, mV | Budget, fF |
 | --- | --- | --- |
-| `vin` to `h1s` or `h1r` | 0.15 | 0.0506 |
-| `outs[k]` to `h1s[k]` or `h1r[k]` | 0.03 | 0.0101 |
-| a neighbour's `f1s`, `h1s` or `outs` to `h1s` or `h1r` | 0.0125 | 0.0042 |
-| a further channel's `f1s`, `h1s` or `outs` to `h1s` or `h1r` | 0.0025 | 0.00084 |
-| `f1s[k]` to `outs[k]` or `outr[k]` | 0.12 | 0.0138 |
-| `h1s[k]` or `vin` to `outs[k]` or `outr[k]` | 0.03 | 0.00345 |
-| a neighbour's `f1s` or `h1s` to `outs` or `outr` | 0.01875 | 0.00216 |
-| a further channel's `f1s` or `h1s` to `outs` or `outr` | 0.00375 | 0.00043 |
+| `vin` to `h1s` or `h1r` | 0.15 | 0.101 |
+| `outs[k]` to `h1s[k]` or `h1r[k]` | 0.03 | 0.0203 |
+| a neighbour's `f1s`, `h1s` or `outs` to `h1s` or `h1r` | 0.0125 | 0.0084 |
+| a further channel's `f1s`, `h1s` or `outs` to `h1s` or `h1r` | 0.0025 | 0.0017 |
+| `f1s[k]` to `outs[k]` or `outr[k]` | 0.12 | 0.0165 |
+| `h1s[k]` or `vin` to `outs[k]` or `outr[k]` | 0.03 | 0.00413 |
+| a neighbour's `f1s` or `h1s` to `outs` or `outr` | 0.01875 | 0.00258 |
+| a further channel's `f1s` or `h1s` to `outs` or `outr` | 0.00375 | 0.00052 |
 
 The hold cell's step is judged against the budget of `f1s` to `outs` of its own channel (`hold_cell_feedthrough`), the input rail's against that of `vin` to `h1s` (`sh_cell_input`), the largest of each moving kind in the array against its own (`array_vin_h1s`, `array_f1s_outs_own` and so on), and the worst node of each stage against the whole reserve (`array_stage1_node`, `array_stage2_node`). A step at the budget is within it. Each judged entry of `data/coupling.toml` carries its `key` and `within_budget`, and a step over the budget is the row `miss:coupling:KEY` of `signoff/pending`, which a test keeps in step with the file. The run still writes the file and ends with status 0 when a step is over, and prints each verdict with its budget.
 
@@ -138,7 +139,7 @@ A select of another channel pulses and returns while a node holds, so it leaves 
 make pieces
 ```
 
-`--pieces PLAN` also splits the attempt's coupling piece by piece, into `[[attempt.piece]]`, and `make pieces` prints the split of the hold cell and of `sh_cell` as built now. `benches.design.pieces` copies the cell, cuts the vias that join the pieces of `in` and of `hold`, labels every piece, and runs `signoff extract` on the copy against the plan's own schematic, whose ports are the labels. Every pair of pieces then has its own wiring capacitor. A plan is drawn for one layout: `benches/design/splits/hold_cell.toml` for the hold cell as drawn now, `sh_cell.toml` for the stage-1 signal cell with and without its walls, and `hold_cell_f2.toml` and `hold_cell_f2_contact.toml` for the layout of finding F2, which the second also parts at the switch's contact by clearing 0.18 um of the input's Metal1. A cut or label that finds no shape, a label to remove that the layout lacks, an unknown layer, a plan without a cut and an extraction that does not match each fail. Cutting a via takes a little coupling away, about 0.4 aF of the 49 aF of the F2 layout and 0.5 aF of the 1.6 aF of today's hold cell, and 1.2 aF of the 9.0 aF of today's `sh_cell`.
+`--pieces PLAN` also splits the attempt's coupling piece by piece, into `[[attempt.piece]]`, and `make pieces` prints the split of the hold cell and of `sh_cell`. `benches.design.pieces` copies the cell, cuts the vias that join the pieces of `in` and of `hold`, labels every piece, and runs `signoff extract` on the copy against the plan's own schematic, whose ports are the labels. Every pair of pieces then has its own wiring capacitor. A plan is drawn for one layout: `benches/design/splits/hold_cell.toml` for the hold cell with its shields and `sh_cell.toml` for the stage-1 signal cell with and without its walls, both at the sizes before 28528e5 (C1 300 fF, C2 80 fF), and `hold_cell_f2.toml` and `hold_cell_f2_contact.toml` for the layout of finding F2, which the second also parts at the switch's contact by clearing 0.18 um of the input's Metal1. A cut or label that finds no shape, a label to remove that the layout lacks, an unknown layer, a plan without a cut and an extraction that does not match each fail. Cutting a via takes a little coupling away, about 0.4 aF of the 49 aF of the F2 layout and, at those sizes, 0.5 aF of the 1.6 aF of the hold cell and 1.2 aF of the 9.0 aF of `sh_cell` with its walls. On the cells drawn at the sizes of 28528e5 the two plans find no via where they cut, and `make pieces` stops.
 
 #### Tests
 
@@ -159,7 +160,7 @@ The static cell is `build/spice/sh_cell.spice` as `slate netlist` writes it (`ma
 | `vdd`, `vss` | 3.3 V and 0 |
 | `in` | a voltage source, DC, step or PWL as the deck needs |
 | `sel`, `selb` | complementary sources, on, off, or opening with 5 ns edges from 100 ns |
-| `vbp` | a diode-connected `sg13_hv_pmos` master, the load's W over the sizing's mirror ratio at the load's L (1/4 um), fed by an ideal 200 nA sink |
+| `vbp` | a diode-connected `sg13_hv_pmos` master, the load's W over the sizing's mirror ratio at the load's L (1.2/4 um), fed by an ideal 200 nA sink |
 
 The hold cell is not built yet, so the stage-2 benches draw its circuit from `data/sizing.toml`. It is a lone `sg13_hv_pmos` switch at the stage-2 size with its n-well on `vdd` and its gate on `selb`, onto a `cap_cmim` of C2 drawn as the netlister draws C1, plus an ideal 20 fF for the decoder's load. The paper's cell is a transmission gate of two 1.8/0.6 um switches onto a 200 fF `cap_cmim`, switched on.
 
@@ -192,7 +193,7 @@ The start-up deck has channels 0 and 7, each with a signal cell and a reference 
 | Droop | ff_hot, the same two pairs | switch opens at 100 ns with `in` at the hold voltage, then `in` moves to the far one at 150 ns | fall of the hold node from 10 us to 210 us, scaled to a 16 us hold (finding R8) |
 | kT/C | tt, stage 1 at 1.65 V, stage 2 at 2.4 V | `.noise` at the hold node, switch on | output noise integrated from 1 Hz to 10 GHz |
 | Stage-2 noise | tt and ff_hot, signal side and reference side at n = 2 and 4, stage 1 holding 1.65 V | the stage-2 noise deck | follower current from the `.op`, then the output noise at the stage-2 hold node integrated from 1 Hz to 10 GHz |
-| Follower | tt, ss_cold and ss_hot | `.op` with the switch on at 1.65 V, then `in` steps from 1.25 to 2.05 V at 100 ns with C2 plus the load (140 fF, ideal) on `out` | Vsg = V(out) − V(hold), with gm and current from the follower's PSP instance. Slew between 0.2 and 0.6 V of the rise. Time constant from the tail, as the time from 2 mV to 0.2 mV of error over ln 10. Settling from the step to the last time the error is above 0.2 mV, against the output at 1.1 us. |
+| Follower | tt, ss_cold and ss_hot | `.op` with the switch on at 1.65 V, then `in` steps from 1.25 to 2.05 V at 100 ns with C2 plus the load (120 fF, ideal) on `out` | Vsg = V(out) − V(hold), with gm and current from the follower's PSP instance. Slew between 0.2 and 0.6 V of the rise. Time constant from the tail, as the time from 2 mV to 0.2 mV of error over ln 10. Settling from the step to the last time the error is above 0.2 mV, against the output at 1.1 us. |
 | Paper's Ron·C | tt, at the worst input `slate paper` names | as Ron·C on the paper's cell | as Ron·C |
 | Paper's settling | tt | `in` steps from 0.9 to 2.4 V and back on the paper's cell | the part of each step still to go 10 Ron·C after it (half the paper's 20 Ron·C period), with Ron·C from `slate paper`, printed beside e⁻¹⁰ |
 | Stage-2 injection and absorption | every corner, signal at 1.25, 1.65 and 2.05 V, reference at n = 2 and 4 | the follower-driven bench without and with the dummy | the step as for the stage-2 pedestal, on each hold node at once. Each node is read less its value at the operating point |
@@ -389,7 +390,7 @@ Each channel's hold nodes start at its own level of the first frame, taken from 
 | `leakage_mv`, `leakage_channel` | the largest excursion of the first run, and its channel |
 | `feedthrough_mv`, `feedthrough_channel` | the largest excursion of the second run, and its channel |
 
-`droop_mv` is held to the 0.5 mV of the specification's droop row, and `feedthrough_mv` to the same limit by the project's row `droop_feedthrough`, which judges the `feedthrough_wire` fault while the droop row fails without it. The node of each worst goes to the standard error, for example `droop: leakage worst on h1s[0], 0.4695 mV; feedthrough worst on outs[0], 0.3711 mV` at tt.
+`droop_mv` is held to the 0.5 mV of the specification's droop row, and `feedthrough_mv` to the same limit by the project's row `droop_feedthrough`, which judges the `feedthrough_wire` fault while the droop row fails without it. The node of each worst goes to the standard error, for example `droop: leakage worst on h1s[6], 0.0452 mV; feedthrough worst on outs[6], 0.0134 mV` at tt in the signoff run of the stage-2 acquisition issue.
 
 `tests/python/test_droop.py` runs the bench on `tests/cases/droop_ideal_array.spice`, ideal switches and followers whose header gives three figures as hand calculations. 50 pA leaves `h1s[2]`, which falls 50 pA × 16 us / 1 pF = 0.800 mV over its window. 10 pA leaves `outr[6]`, which falls 1.600 mV over 100 fF. A 0.5 fF capacitor joins `f1s[5]` to `outs[5]`, which steps by 0.8 V × 0.5 / 100.5 = 3.980 mV when `f1s[5]` rises in the second run. Each is checked within 0.5 %, and the bench prints 3.980 mV on channel 5 as `droop_mv`, 1.600 mV on channel 6 as `leakage_mv` and names both nodes. A window of the wrong length or the runs swapped would miss them, and a read of the end point alone fails the pulse below. The file also tests a ramp over the window, a pulse that returns before the window ends, a move before the window starts, a move within the last step, an excursion just either side of the 0.5 mV row, the worst node and the worse run in both orders, windows outside the run, and a node that is not held. A missing trace (`tests/cases/droop_missing_trace.raw`), a garbled value (`droop_garbled.raw`), a run too short for its windows and a netlist without the label `h1s[2]` each fail, and so does the ideal array's second run read with the preset of `outs[0]` 10 mV away from where the node started, with the preset message.
 
