@@ -111,8 +111,9 @@ schematic. The spread is therefore made where stage 2 holds, at the fall of
 28528e5). There channels 0 to 6 carry their whole stage-1 hold step into
 stage 2, while channel 7, whose two stages open on one edge, catches only
 part of its own. On the extraction, column 7 is also the only column whose
-nets couple to wiring that moves on that edge besides the ``xfer`` rails. Its own select pair passes ``f1r[7]``, and the end cell's
-tracks run beside ``f1s[7]`` and ``outs[7]``. With the part of these
+nets couple to wiring that moves on that edge besides the ``xfer`` rails.
+Its own select pair passes ``f1r[7]``, and the end cell's tracks run beside
+``f1s[7]`` and ``outs[7]``. With the part of these
 capacitors above channel 0's moved to ``vss`` by ``python -m
 benches.array.offset run`` on the tt folder of that signoff run, channel 7's
 offset rose by 0.077 mV for the select pair and by 0.103 mV for the end cell.
