@@ -196,11 +196,13 @@ recorded with the first attempt).
 
 With 0.18 um of the input's Metal1 also cleared under the switch's contact (plan
 ``hold_cell_f2_contact.toml``), the first row parts into 17.5 aF from the contact itself
-and 14.1 aF from the run down, of 44.1 aF in all pieces. In the layout of the last row,
-at the earlier sizes, the pieces held 1.1 aF, all of it between the input's Metal1 and C2
-with its exit (``make pieces``), of the 1.6 aF of the whole cell. The plans of both
-cells were drawn at those sizes, and on the cells of 28528e5 ``make pieces`` stops,
-because the vias that it cuts have moved.
+and 14.1 aF from the run down, of 44.1 aF in all pieces. In the layout of the last row
+all of the pieces' coupling lies between the input's Metal1 and C2 with its exit. At the
+earlier sizes they held 1.1 aF of the 1.6 aF of the whole cell. Redrawn at the sizes of
+28528e5 the cell is 7.18 um wider, and its switch, row and lane sit that much further to
+the right. With the plan moved along, the pieces hold 1.0 aF of 1.5 aF (``make pieces``
+and ``make coupling`` on the layout of the stage-2 acquisition issue). The two F2 plans
+no longer fit the cell.
 
 The stage-1 cells shield their input in the same way. While channel k holds, ``vin``
 carries the samples of every later channel, so coupling from the input onto ``h1s[k]``
@@ -218,8 +220,10 @@ same. ``src/layout/sh_cell.rs`` tests the walls.
 The pieces of plan ``benches/design/splits/sh_cell.toml`` show where the input's
 coupling lay and what the walls left. Both layouts were extracted at the earlier sizes
 with ``signoff extract`` and recorded with ``python -m benches.design.coupling --attempt
---cell sh_cell``. Redrawn at the sizes of 28528e5, with C1 of 600 fF, the cell with its
-walls gives 7.3 aF (``make coupling``).
+--cell sh_cell``. The last column is the cell with its walls redrawn at the sizes of
+28528e5, with C1 of 600 fF, split by ``make pieces`` and extracted whole by ``make
+coupling`` on the layout of the stage-2 acquisition issue. There the input rail no
+longer couples to C1, and the plate's TopMetal1 begins 0.5 um further from the rail.
 
 .. list-table::
    :header-rows: 1
@@ -228,34 +232,42 @@ walls gives 7.3 aF (``make coupling``).
      - Piece of the hold node
      - As drawn for F4, aF
      - With the walls, aF
+     - With the walls, sizes of 28528e5, aF
    * - NMOS terminal and its drop
      - the inner terminals and the hold strap
      - 71.5
+     - 0
      - 0
    * - PMOS terminal and its drop
      - the inner terminals and the hold strap
      - 79.1
      - 0
+     - 0
    * - NMOS terminal and its drop
      - Metal2 riser
      - 3.3
+     - 3.2
      - 3.2
    * - PMOS terminal and its drop
      - Metal2 riser
      - 3.5
      - 3.4
+     - 3.4
    * - input rail
      - the inner terminals and the hold strap
      - 1.8
+     - 0
      - 0
    * - input rail
      - C1 with its TopMetal1
      - 1.2
      - 1.2
+     - 0
    * - whole cell, uncut
      -
      - 162.4
      - 9.0
+     - 7.3
 
 The step that every net moving while ``h1s[0]`` holds leaves on it fell from 0.433 to
 0.024 mV at the typical MIM, and it is 0.010 mV at the sizes of 28528e5. ``vin`` couples

@@ -131,7 +131,7 @@ def test_a_missing_layout_fails(tmp_path):
 def test_the_plans_of_the_f2_layout_refuse_the_layout_built_now():
     for name in ("hold_cell_f2.toml", "hold_cell_f2_contact.toml"):
         plan = pieces.read_plan(SPLITS / name)
-        with pytest.raises(CouplingError, match=r"no Via1 at \(19.97, 3.2\)"):
+        with pytest.raises(CouplingError, match=r"no Via1 at \(21.35, 0.5\)"):
             pieces.parted(plan, Path("/dev/null"))
 
 
@@ -172,7 +172,7 @@ def test_the_pieces_of_the_built_hold_cell_add_up_to_its_whole(tmp_path):
     whole_path = coupling.extract(["hold_cell"], folder=tmp_path)["hold_cell"]
     whole = coupling.coupling_ff(coupling.read_extracted(whole_path, "hold_cell"), "in", "hold")
 
-    # Cutting a via takes a little of the coupling away, about 0.5 aF of 1.6 aF here
+    # Cutting a via takes a little of the coupling away, about 0.5 aF of 1.5 aF here
     assert sum(piece.coupling_ff for piece in found) == pytest.approx(whole, abs=0.001)
 
 
@@ -184,5 +184,5 @@ def test_the_pieces_of_the_built_signal_cell_add_up_to_its_whole(tmp_path):
     whole_path = coupling.extract(["sh_cell"], folder=tmp_path)["sh_cell"]
     whole = coupling.coupling_ff(coupling.read_extracted(whole_path, "sh_cell"), "in", "hold")
 
-    # The cuts take about 1.2 aF of the 9 aF away
+    # The cuts take about 0.75 aF of the 7.3 aF away
     assert sum(piece.coupling_ff for piece in found) == pytest.approx(whole, abs=0.002)

@@ -139,7 +139,7 @@ A select of another channel pulses and returns while a node holds, so it leaves 
 make pieces
 ```
 
-`--pieces PLAN` also splits the attempt's coupling piece by piece, into `[[attempt.piece]]`, and `make pieces` prints the split of the hold cell and of `sh_cell`. `benches.design.pieces` copies the cell, cuts the vias that join the pieces of `in` and of `hold`, labels every piece, and runs `signoff extract` on the copy against the plan's own schematic, whose ports are the labels. Every pair of pieces then has its own wiring capacitor. A plan is drawn for one layout: `benches/design/splits/hold_cell.toml` for the hold cell with its shields and `sh_cell.toml` for the stage-1 signal cell with and without its walls, both at the sizes before 28528e5 (C1 300 fF, C2 80 fF), and `hold_cell_f2.toml` and `hold_cell_f2_contact.toml` for the layout of finding F2, which the second also parts at the switch's contact by clearing 0.18 um of the input's Metal1. A cut or label that finds no shape, a label to remove that the layout lacks, an unknown layer, a plan without a cut and an extraction that does not match each fail. Cutting a via takes a little coupling away, about 0.4 aF of the 49 aF of the F2 layout and, at those sizes, 0.5 aF of the 1.6 aF of the hold cell and 1.2 aF of the 9.0 aF of `sh_cell` with its walls. On the cells drawn at the sizes of 28528e5 the two plans find no via where they cut, and `make pieces` stops.
+`--pieces PLAN` also splits the attempt's coupling piece by piece, into `[[attempt.piece]]`, and `make pieces` prints the split of the hold cell and of `sh_cell`. `benches.design.pieces` copies the cell, cuts the vias that join the pieces of `in` and of `hold`, labels every piece, and runs `signoff extract` on the copy against the plan's own schematic, whose ports are the labels. Every pair of pieces then has its own wiring capacitor. A plan is drawn for one layout: `benches/design/splits/hold_cell.toml` for the hold cell with its shields and `sh_cell.toml` for the stage-1 signal cell with and without its walls, both as drawn at the sizes of 28528e5 (C1 600 fF, C2 100 fF), and `hold_cell_f2.toml` and `hold_cell_f2_contact.toml` for the layout of finding F2, which the second also parts at the switch's contact by clearing 0.18 um of the input's Metal1. A cut or label that finds no shape, a label to remove that the layout lacks, an unknown layer, a plan without a cut and an extraction that does not match each fail. Cutting a via takes a little coupling away, about 0.4 aF of the 49 aF of the F2 layout. In `make pieces` on the layout of the stage-2 acquisition issue it takes 0.5 aF of the 1.5 aF of the hold cell and 0.75 aF of the 7.3 aF of `sh_cell` with its walls. The F2 plans refuse the hold cell built now at their first cut, the input's Via1.
 
 #### Tests
 
@@ -149,7 +149,7 @@ The budgets are tested for their shares and for fitting in the reserve at every 
 
 The array is tested on `tests/cases/extracted_array_two_channels.spice`, two channels with chosen couplings, and on `tests/cases/extracted_array_three_channels.spice`, whose middle channel has a neighbour on either side. The largest of each kind and the worst node of each stage are checked as written and with the channels swapped or reversed, so that the larger comes first in one run and last in the other, and both are also tested on unequal values in both orders, as is the worst select step, of either sign. The steps are checked against 0.8 V × 0.05 fF / 100.05 fF = 0.3998 mV on `outs`, 0.8 V × 0.08 fF / 300.08 fF = 0.2133 mV on `h1r` and 0.8 V × 0.007 fF / 100.007 fF = 0.0560 mV from `f1r` on `outr`, each also at the bcs MIM, and the node totals against the sums of such steps, 0.9595 mV on `outs[0]` and 0.8264 mV on `h1s[0]`. The select steps are checked against the divider written out, 3.3 V × (0.19 − 0.018) fF / 270.208 fF − 3.3 V × (0.183 − 0.018) fF / 270.201 fF = 0.0854 mV in stage 1 and 0.1804 mV in stage 2. A held node, moving net or select renamed to an extractor's name, every `f1s` label missing at once, the hold cell without its `in`, and a channel count beyond the netlist each fail. Records of both cells are written and read back, and a record without its change, with a verdict that is not true or false, with a figure that is no number, with another pair or stage than its cell's, of a cell the report does not extract or with a piece without its nets fails, as do `--cell` without `--attempt`, a cell the report does not extract on the command line, and a plan of `--pieces` for another cell.
 
-`tests/python/test_pieces.py` parts a two-wire layout drawn in the test and checks the cut and the labels, reads every committed plan, and fails on each garbled plan and on each plan for another layout, the plans of the F2 layout among them against the hold cell built now. Pieces of one pair are summed in either order and listed largest first. The plan of the hold cell runs on the built cell, and its pieces add up to the cell's whole coupling within 1 aF.
+`tests/python/test_pieces.py` parts a two-wire layout drawn in the test and checks the cut and the labels, reads every committed plan, and fails on each garbled plan and on each plan for another layout, the plans of the F2 layout among them against the hold cell built now. Pieces of one pair are summed in either order and listed largest first. The plans of the hold cell and of `sh_cell` run on the built cells, and their pieces add up to each cell's whole coupling within 1 aF and 2 aF.
 
 ### Bench circuits
 
