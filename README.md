@@ -34,7 +34,7 @@ The array is tiled by abutment, so every cell is drawn to one column floorplan, 
 | `vref` | left | the common 1.65 V reference |
 | `ibias` | left | the 200 nA reference current, drawn out of the master mirror's diode |
 | `sel[0:7]`, `selb[0:7]` | left | the selects of the channels and their complements; `sel[7]` and `selb[7]` also transfer the frame to stage 2 |
-| `outs[0:7]`, `outr[0:7]` | top | the held signal and reference outputs of each channel |
+| `outs[0:7]`, `outr[0:7]` | top | the held signal and reference outputs of each channel, each loaded with at most 20 fF |
 
 ## Set-up
 
