@@ -437,19 +437,22 @@ Run time
 --------
 
 A whole ``signoff run`` is timed on two cores (``taskset -c 0,1``) when a
-bench lands, as finding R9 asks (V8). With the noise bench it took
-42 min 53 s on 9640ca1, against the 45 minutes that the plan allows. The
-spec check took 30 min 34 s, the faults 11 min 55 s and DRC, LVS and
-extraction 53 s. That run went on a clean clone while other jobs used up to six of the
-other cores. It ended in FAIL on the lock
-check alone, for a pending row under a key that the locked list does not
-allow, which was renamed before the issue closed. The transfer bench took
-2634 s of the spec check's simulation time, 47 runs of five frames at about
-56 s each, and the noise bench 53 s for its 42 runs. The droop bench's two
-runs of 23.8 us at every corner took 402 s, and each of the two entries of
-its fault simulates the seven corners again. In the timed run of the droop
-issue, before the transfer bench had five frames, the whole run took
-37 min 40 s, the spec check 21 min 46 s and the faults 15 min 52 s.
+bench lands, as finding R9 asks (V8). With the acquisition bench reading
+both stages, on the re-sized array, it took 37 min 4 s on 561e2ad, against
+the 45 minutes that the plan allows. The spec check took 24 min 33 s, the
+faults 12 min 30 s and DRC, LVS and extraction 59 s. The run went on a clean
+clone while CI ran on the other six cores for its first 17 minutes. Of the
+spec check's simulation time, as the benches print it, the transfer bench
+took 1954 s for 47 runs of five frames, about 42 s each, the droop bench
+391 s, the start-up bench 176 s, the supply bench 76 s and the noise bench
+43 s. The acquisition bench prints no time. Each of the two entries of the
+droop bench's fault simulates the seven corners again.
+
+In the timed run of the noise issue, on 9640ca1, the whole run took
+42 min 53 s, the spec check 30 min 34 s and the faults 11 min 55 s, with
+the transfer bench at about 56 s a run. In the timed run of the droop issue,
+before the transfer bench had five frames, the whole run took 37 min 40 s,
+the spec check 21 min 46 s and the faults 15 min 52 s.
 
 As built
 --------

@@ -162,11 +162,11 @@ The static cell is `build/spice/sh_cell.spice` as `slate netlist` writes it (`ma
 | `sel`, `selb` | complementary sources, on, off, or opening with 5 ns edges from 100 ns |
 | `vbp` | a diode-connected `sg13_hv_pmos` master, the load's W over the sizing's mirror ratio at the load's L (1.2/4 um), fed by an ideal 200 nA sink |
 
-The hold cell is not built yet, so the stage-2 benches draw its circuit from `data/sizing.toml`. It is a lone `sg13_hv_pmos` switch at the stage-2 size with its n-well on `vdd` and its gate on `selb`, onto a `cap_cmim` of C2 drawn as the netlister draws C1, plus an ideal 20 fF for the decoder's load. The paper's cell is a transmission gate of two 1.8/0.6 um switches onto a 200 fF `cap_cmim`, switched on.
+The stage-2 benches draw the hold cell's circuit from `data/sizing.toml` themselves, not from `build/spice/hold_cell.spice`. It is a lone `sg13_hv_pmos` switch at the stage-2 size with its n-well on `vdd` and its gate on `selb`, onto a `cap_cmim` of C2 drawn as the netlister draws C1, plus an ideal 20 fF for the decoder's load. The paper's cell is a transmission gate of two 1.8/0.6 um switches onto a 200 fF `cap_cmim`, switched on.
 
 #### Stage 2 as the array drives it
 
-In the follower-driven bench a stage-1 cell drives each stage-2 switch, as in the array, instead of an ideal source. Five such half-channels share one master mirror fed 200 nA through `vbp`: signal cells at 1.25, 1.65 and 2.05 V, and reference cells at 1.65 V scaled by n = 2 and 4. At n = 1 the reference cell is the signal cell at mid-span. A reference cell at n is `sh_cell` with its follower and load drawn at 1/n of their widths and the same lengths. The reference variant is not drawn yet, so the bench divides the two widths of the netlist that `slate netlist` wrote.
+In the follower-driven bench a stage-1 cell drives each stage-2 switch, as in the array, instead of an ideal source. Five such half-channels share one master mirror fed 200 nA through `vbp`: signal cells at 1.25, 1.65 and 2.05 V, and reference cells at 1.65 V scaled by n = 2 and 4. At n = 1 the reference cell is the signal cell at mid-span. A reference cell at n is `sh_cell` with its follower and load drawn at 1/n of their widths and the same lengths. `slate netlist` writes `sh_cell_ref` at the chosen n alone, so the bench divides the two widths of the `sh_cell` that `slate netlist` wrote, for each n it runs.
 
 | Node | Bench element |
 | --- | --- |
