@@ -1984,6 +1984,25 @@ mod tests {
     }
 
     #[test]
+    fn a_well_allowance_below_zero_or_missing_is_refused() {
+        let mut settings = Settings::read(&case("sizer_settings.toml")).unwrap();
+        settings.node.well_ff = 0.0;
+        assert!(settings.check().is_ok());
+        settings.node.well_ff = -0.001;
+        let error = settings.check().unwrap_err();
+        assert!(
+            error.contains("node.well_ff = -0.001 must be a number from 0 up"),
+            "{error}"
+        );
+
+        let text = std::fs::read_to_string(case("sizer_settings.toml")).unwrap();
+        let missing = std::env::temp_dir().join("slate_sizer_settings_without_well.toml");
+        std::fs::write(&missing, text.replace("well_ff = 0.0\n", "")).unwrap();
+        let error = Settings::read(&missing).unwrap_err();
+        assert!(error.contains("well_ff"), "{error}");
+    }
+
+    #[test]
     fn the_written_sizing_reads_back() {
         let inputs = inputs();
         let sizing = STARTING.sizing(&inputs.settings);

@@ -4,9 +4,11 @@ the end of its select, after a 1.5 V step.
 Each h1s[k] starts at one end of the span, preset by .ic. In the first frame vin takes the
 other end during slot k, and in the second frame the first end again, so that every channel
 makes one rising and one falling step of the whole 1.5 V during its own 400 ns select. Each
-transfer on sel[7] then moves every outs[k] by the same 1.5 V. A stage-1 node is read
-against the input, and a stage-2 node against where it ends when sel[7] stays high for
-2 us. Every node is read where its select starts to fall (finding R3).
+transfer on sel[7] then moves every outs[k] by the same 1.5 V. The same two frames run
+again with every channel starting at the bottom, so that every stage-2 node also moves
+the same way at once. A stage-1 node is read against the input, and a stage-2 node
+against where it ends when sel[7] stays high for 4 us. Every node is read where its select
+starts to fall (finding R3).
 """
 
 from __future__ import annotations
@@ -29,14 +31,20 @@ FRAMES = 2
 STAGE2_BUSES = ("outs", "outr")
 TRANSFER_NAMES = ("first", "second")
 
+# Neighbouring channels at opposite ends, so that vin steps at almost every slot, and every
+# channel at the same end, so that the sixteen followers disturb their shared bias at once
+PATTERNS = ("alternating", "together")
+
 # How close a preset hold node must start to its .ic
 PRESET_TOLERANCE_MV = 1.0
 
 # The first run only needs its operating point
 PRESET_RUN_NS = 10.0
 
-# The settled value of a stage-2 node is its value at the end of a select of this length
-SETTLING_SELECT_NS = 2000.0
+# The settled value of a stage-2 node is its value at the end of a select of this length.
+# With every channel moving together the bias line vbp takes more than 2 us to recover at
+# ss_hot, and 4 us and 8 us gave the same error within 0.003 mV there and at ss_cold.
+SETTLING_SELECT_NS = 4000.0
 
 # A settled value that still moves by more than 0.01 mV over the last 100 ns of its long
 # select is counted in stage2_unsettled, which the project's row holds at zero. That is 1 %
@@ -69,30 +77,41 @@ class Transfer:
 
 # Stimulus
 
-def presets() -> np.ndarray:
-    """The starting level of h1s[k]: the top of the span on even channels, the bottom on odd ones."""
-    return np.where(np.arange(CHANNELS) % 2 == 0, HIGH_V, LOW_V)
+def presets(pattern: str = "alternating") -> np.ndarray:
+    """The starting level of h1s[k]: alternating, the top of the span on even channels and
+    the bottom on odd ones; together, the bottom on every channel."""
+    if pattern == "alternating":
+        return np.where(np.arange(CHANNELS) % 2 == 0, HIGH_V, LOW_V)
+    if pattern == "together":
+        return np.full(CHANNELS, LOW_V)
+    raise BenchError(f"no stimulus pattern {pattern!r}, only {', '.join(PATTERNS)}")
 
 
-def levels() -> np.ndarray:
+def levels(pattern: str = "alternating") -> np.ndarray:
     """vin in slot k of each frame, as [frame, channel]: away from the preset in the first
-    frame and back in the second. Neighbouring slots take opposite ends, so vin also steps
-    at the start of almost every slot, and a hold node that tracks outside its own select
-    still has to follow a 1.5 V step within it."""
-    start = presets()
+    frame and back in the second. In the alternating pattern neighbouring slots take
+    opposite ends, so vin also steps at the start of almost every slot, and a hold node
+    that tracks outside its own select still has to follow a 1.5 V step within it."""
+    start = presets(pattern)
     return np.array([LOW_V + HIGH_V - start, start])
 
 
-def rising() -> np.ndarray:
+def rising(pattern: str = "alternating") -> np.ndarray:
     """Whether each sample's step rises, as [frame, channel]. A transfer moves stage 2 in
     the direction of its frame's samples."""
-    targets = levels()
-    return targets > np.vstack([presets(), targets[:-1]])
+    targets = levels(pattern)
+    return targets > np.vstack([presets(pattern), targets[:-1]])
 
 
-def stage1_presets() -> dict[str, float]:
-    ics = {f"h1s[{k}]": float(level) for k, level in enumerate(presets())}
+def stage1_presets(pattern: str = "alternating") -> dict[str, float]:
+    ics = {f"h1s[{k}]": float(level) for k, level in enumerate(presets(pattern))}
     return ics | {f"h1r[{k}]": REFERENCE_V for k in range(CHANNELS)}
+
+
+def run_name(pattern: str, run: str) -> str:
+    """The run folder: acquisition, acquisition_first_frame and acquisition_preset for the
+    alternating pattern, with the pattern's name after acquisition for the other."""
+    return run if pattern == "alternating" else run.replace("acquisition", f"acquisition_{pattern}", 1)
 
 
 def transfer_rise_ns(frame: int) -> float:
@@ -110,7 +129,7 @@ def stop_ns(frames: int = FRAMES) -> float:
 
 
 def long_select(vdd: float, frames: int) -> tuple[str, str]:
-    """sel[7] of `frames` frames, its last select high for 2 us from its rise, and its
+    """sel[7] of `frames` frames, its last select high for 4 us from its rise, and its
     complement. The wave keeps a point where that select would have fallen, so that up to
     there ngspice takes the same steps as with a 400 ns select."""
     high = [(0.0, 0.0)]
@@ -145,11 +164,12 @@ def deck_text(
     saves: list[str],
     ics: dict[str, float],
     simulation: Simulation,
+    pattern: str = "alternating",
 ) -> str:
     return harness.deck(
         title,
         place,
-        harness.input_wave(levels()[:frames].tolist()),
+        harness.input_wave(levels(pattern)[:frames].tolist()),
         waves,
         stop,
         [harness.probe(net) for net in saves],
@@ -160,7 +180,7 @@ def deck_text(
 
 # Runs
 
-def held_presets(place: Setting, simulation: Simulation = SIMULATION) -> dict[str, float]:
+def held_presets(place: Setting, simulation: Simulation = SIMULATION, pattern: str = "alternating") -> dict[str, float]:
     """Stage 2 starts where a transfer of the presets would have left it, at each follower's
     output at the operating point. Channel 7 samples while stage 2 transfers, so its
     follower then carries stage 2 across the span in its own selects, as in use.
@@ -178,47 +198,54 @@ def held_presets(place: Setting, simulation: Simulation = SIMULATION) -> dict[st
         harness.select_waves(place.vdd, FRAMES),
         PRESET_RUN_NS,
         hold_nodes + followers,
-        stage1_presets() | mid_span,
+        stage1_presets(pattern) | mid_span,
         simulation,
+        pattern,
     )
-    raw, _ = harness.run(text, place, "acquisition_preset")
+    raw, _ = harness.run(text, place, run_name(pattern, "acquisition_preset"))
 
     time, traces = harness.waves(raw, [harness.probe(net) for net in hold_nodes + followers])
 
     def start(net: str) -> float:
         return harness.at(time, traces[harness.probe(net)], 0.0)
 
-    check_presets(np.array([start(net) for net in hold_nodes]), presets())
+    check_presets(np.array([start(net) for net in hold_nodes]), presets(pattern))
     pairs = (("outs", "f1s"), ("outr", "f1r"))
     return {f"{held}[{k}]": start(f"{follower}[{k}]") for held, follower in pairs for k in range(CHANNELS)}
 
 
-def acquisition_text(place: Setting, held: dict[str, float], simulation: Simulation = SIMULATION) -> str:
-    """Both frames, the second transfer in a 2 us select. Up to where that select would
+def acquisition_text(
+    place: Setting, held: dict[str, float], simulation: Simulation = SIMULATION, pattern: str = "alternating"
+) -> str:
+    """Both frames, the second transfer in a 4 us select. Up to where that select would
     have fallen, this is the run with every select at 400 ns."""
     return deck_text(
         place,
-        "Acquisition: 1.5 V steps onto every hold node, rising and falling, the last transfer in a 2 us select",
+        f"Acquisition, {pattern}: 1.5 V steps onto every hold node, rising and falling, the last transfer in a 4 us select",
         FRAMES,
         selects(place.vdd, FRAMES),
         stop_ns(FRAMES),
         nodes(),
-        stage1_presets() | held,
+        stage1_presets(pattern) | held,
         simulation,
+        pattern,
     )
 
 
-def first_transfer_text(place: Setting, held: dict[str, float], simulation: Simulation = SIMULATION) -> str:
-    """The first frame alone, its transfer in a 2 us select."""
+def first_transfer_text(
+    place: Setting, held: dict[str, float], simulation: Simulation = SIMULATION, pattern: str = "alternating"
+) -> str:
+    """The first frame alone, its transfer in a 4 us select."""
     return deck_text(
         place,
-        "Acquisition: the first frame, its transfer in a 2 us select",
+        f"Acquisition, {pattern}: the first frame, its transfer in a 4 us select",
         1,
         selects(place.vdd, 1),
         stop_ns(1),
         nodes(),
-        stage1_presets() | held,
+        stage1_presets(pattern) | held,
         simulation,
+        pattern,
     )
 
 
@@ -286,7 +313,7 @@ def tracking_mv(held: np.ndarray, inputs: np.ndarray) -> np.ndarray:
     return (held - inputs) * 1e3
 
 
-def settling_mv(transfers: list[Transfer]) -> tuple[np.ndarray, list[str]]:
+def settling_mv(transfers: list[Transfer], pattern: str = "alternating") -> tuple[np.ndarray, list[str]]:
     """Each stage-2 node less its settled value, mV, signed, as [transfer, bus, channel]: a
     rise that has not settled reads negative. Beside it, the nodes whose settled value
     still moves, for which the error is only a lower bound."""
@@ -297,11 +324,12 @@ def settling_mv(transfers: list[Transfer]) -> tuple[np.ndarray, list[str]]:
         shapes = {transfer.read.shape, transfer.settled.shape, transfer.earlier.shape}
         if len(shapes) != 1 or transfer.read.ndim != 2 or transfer.read.size == 0:
             raise BenchError(f"stage-2 values of the {name} transfer of shapes {sorted(shapes)}")
-        moving += unsettled(transfer, name)
+        found = unsettled(transfer, name)
+        moving += found if pattern == "alternating" else [f"{node}, every channel {pattern}" for node in found]
     return np.array([(transfer.read - transfer.settled) * 1e3 for transfer in transfers]), moving
 
 
-def figures(tracking: np.ndarray, settling: np.ndarray, moving: int = 0) -> dict[str, float]:
+def figures(tracking: np.ndarray, settling: np.ndarray, moving: int) -> dict[str, float]:
     """error_mv, the worst magnitude over both stages, channels and directions, the worst
     of each stage, the count of stage-2 nodes whose settled value still moved, and the
     worst of each channel K of each stage, from the stage-1 tracking errors as
@@ -327,21 +355,32 @@ def figures(tracking: np.ndarray, settling: np.ndarray, moving: int = 0) -> dict
 
 # Bench
 
-def measure(place: Setting, simulation: Simulation = SIMULATION) -> dict[str, float]:
-    held = held_presets(place, simulation)
-    first, _ = harness.run(first_transfer_text(place, held, simulation), place, "acquisition_first_frame")
-    both, _ = harness.run(acquisition_text(place, held, simulation), place, "acquisition")
+def measure_pattern(place: Setting, pattern: str, simulation: Simulation = SIMULATION):
+    """The stage-1 tracking errors, the stage-2 settling errors and the unsettled nodes of
+    one stimulus pattern."""
+    held = held_presets(place, simulation, pattern)
+    first_text = first_transfer_text(place, held, simulation, pattern)
+    first, _ = harness.run(first_text, place, run_name(pattern, "acquisition_first_frame"))
+    both, _ = harness.run(acquisition_text(place, held, simulation, pattern), place, run_name(pattern, "acquisition"))
 
-    check_presets(samples(first, 1).start, presets())
+    check_presets(samples(first, 1).start, presets(pattern))
     found = samples(both)
-    check_presets(found.start, presets())
+    check_presets(found.start, presets(pattern))
     transfers = [transfer_samples(first, 0), transfer_samples(both, 1)]
-    settling, moving = settling_mv(transfers)
+    settling, moving = settling_mv(transfers, pattern)
+    return tracking_mv(found.held, found.inputs), settling, moving
+
+
+def measure(place: Setting, simulation: Simulation = SIMULATION) -> dict[str, float]:
+    found = [measure_pattern(place, pattern, simulation) for pattern in PATTERNS]
+    tracking = np.vstack([tracking for tracking, _, _ in found])
+    settling = np.concatenate([settling for _, settling, _ in found])
+    moving = [node for _, _, nodes in found for node in nodes]
 
     # An unsettled reference is reported, not refused, so that a row fails with a value
     if moving:
         print(f"acquisition: not settled in the {SETTLING_SELECT_NS:g} ns select: {', '.join(moving)}", file=sys.stderr)
-    return figures(tracking_mv(found.held, found.inputs), settling, len(moving))
+    return figures(tracking, settling, len(moving))
 
 
 def main(arguments: list[str] | None = None) -> int:

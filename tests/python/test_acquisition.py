@@ -70,13 +70,30 @@ def test_every_sample_is_a_full_step_and_each_channel_rises_once_and_falls_once(
     assert rising[0].tolist() == [False, True] * (harness.CHANNELS // 2)
 
 
+def test_together_every_channel_takes_the_same_full_step_in_both_frames():
+    levels = acquisition.levels("together")
+    before = np.vstack([acquisition.presets("together"), levels[:-1]])
+    assert np.abs(levels - before) == pytest.approx(np.full(levels.shape, 1.5))
+    assert acquisition.rising("together").tolist() == [[True] * harness.CHANNELS, [False] * harness.CHANNELS]
+
+
+def test_an_unknown_pattern_is_refused():
+    with pytest.raises(BenchError, match="no stimulus pattern 'mixed'"):
+        acquisition.presets("mixed")
+
+
+def test_each_pattern_runs_in_folders_of_its_own():
+    names = {acquisition.run_name(pattern, run) for pattern in acquisition.PATTERNS for run in ("acquisition", "acquisition_first_frame", "acquisition_preset")}
+    assert len(names) == 6 and "acquisition_together_first_frame" in names and "acquisition" in names
+
+
 def test_vin_steps_at_every_slot_but_where_the_second_frame_starts():
     serial = acquisition.levels().ravel()
     steps = np.flatnonzero(np.diff(serial)) + 1
     assert steps.tolist() == [slot for slot in range(1, serial.size) if slot != harness.CHANNELS]
 
 
-def test_the_last_transfer_keeps_its_select_high_for_2_us_and_the_instant_it_would_have_fallen():
+def test_the_last_transfer_keeps_its_select_high_for_4_us_and_the_instant_it_would_have_fallen():
     normal = harness.select_waves(3.3, acquisition.FRAMES)
     found = acquisition.selects(3.3, acquisition.FRAMES)
     assert {net: wave for net, wave in found.items() if not net.endswith("[7]")} == {
@@ -85,13 +102,13 @@ def test_the_last_transfer_keeps_its_select_high_for_2_us_and_the_instant_it_wou
     for net, level in (("sel[7]", "3.3"), ("selb[7]", "0")):
         up_to_read = f"15700n {level} "
         assert found[net].split(up_to_read)[0] == normal[net].split(up_to_read)[0]
-        assert found[net].endswith(f"15700n {level} 17300n {level} 17305n {3.3 - float(level):g})")
-    assert acquisition.selects(3.3, 1)["sel[7]"] == "pwl(0n 0 7300n 0 7305n 3.3 7700n 3.3 9300n 3.3 9305n 0)"
+        assert found[net].endswith(f"15700n {level} 19300n {level} 19305n {3.3 - float(level):g})")
+    assert acquisition.selects(3.3, 1)["sel[7]"] == "pwl(0n 0 7300n 0 7305n 3.3 7700n 3.3 11300n 3.3 11305n 0)"
 
 
 def test_each_run_ends_once_its_long_select_has_fallen():
-    assert acquisition.settled_ns(0) == 9300.0 and acquisition.settled_ns(1) == 17300.0
-    assert acquisition.stop_ns(1) == 9305.0 and acquisition.stop_ns() == 17305.0
+    assert acquisition.settled_ns(0) == 11300.0 and acquisition.settled_ns(1) == 19300.0
+    assert acquisition.stop_ns(1) == 11305.0 and acquisition.stop_ns() == 19305.0
 
 
 # Limit
@@ -102,7 +119,7 @@ def test_an_error_either_side_of_the_limit(error_mv, within):
     held = inputs.copy()
     held[1, 3] -= error_mv * 1e-3
 
-    found = acquisition.figures(acquisition.tracking_mv(held, inputs), _quiet())
+    found = acquisition.figures(acquisition.tracking_mv(held, inputs), _quiet(), 0)
     assert found["error_mv"] == pytest.approx(error_mv, rel=1e-9)
     assert (found["error_mv"] <= LIMIT_MV) == within
     assert (found["stage1_error_mv_ch3"] <= LIMIT_MV) == within
@@ -115,7 +132,7 @@ def test_a_stage_2_error_either_side_of_the_limit(error_mv, within):
     settling, _ = acquisition.settling_mv(transfers)
     assert settling[1, 0, 5] == pytest.approx(-error_mv, rel=1e-9)
 
-    found = acquisition.figures(_tracking({}), settling)
+    found = acquisition.figures(_tracking({}), settling, 0)
     assert found["error_mv"] == pytest.approx(error_mv, rel=1e-9)
     assert found["stage2_error_mv"] == found["stage2_error_mv_ch5"] == found["error_mv"]
     assert (found["error_mv"] <= LIMIT_MV) == within
@@ -126,7 +143,7 @@ def test_a_stage_2_error_either_side_of_the_limit(error_mv, within):
 
 @pytest.mark.parametrize("larger, smaller", [(0, 7), (7, 0)])
 def test_the_worst_channel_is_picked_first_or_last(larger, smaller):
-    found = acquisition.figures(_tracking({(0, larger): -0.6, (1, smaller): 0.4}), _quiet())
+    found = acquisition.figures(_tracking({(0, larger): -0.6, (1, smaller): 0.4}), _quiet(), 0)
     assert found["error_mv"] == pytest.approx(0.6)
     assert found[f"stage1_error_mv_ch{larger}"] == pytest.approx(0.6)
     assert found[f"stage1_error_mv_ch{smaller}"] == pytest.approx(0.4)
@@ -134,14 +151,14 @@ def test_the_worst_channel_is_picked_first_or_last(larger, smaller):
 
 @pytest.mark.parametrize("first, second", [(-0.7, 0.2), (0.2, -0.7)])
 def test_the_worst_direction_is_picked_first_or_last(first, second):
-    found = acquisition.figures(_tracking({(0, 3): first, (1, 3): second}), _quiet())
+    found = acquisition.figures(_tracking({(0, 3): first, (1, 3): second}), _quiet(), 0)
     assert found["stage1_error_mv_ch3"] == pytest.approx(0.7)
     assert found["error_mv"] == pytest.approx(0.7)
 
 
 @pytest.mark.parametrize("stage1, stage2", [(0.9, 0.3), (0.3, 0.9)])
 def test_the_worse_stage_is_picked_either_way(stage1, stage2):
-    found = acquisition.figures(_tracking({(1, 4): stage1}), _settling({(0, "outs", 4): -stage2}))
+    found = acquisition.figures(_tracking({(1, 4): stage1}), _settling({(0, "outs", 4): -stage2}), 0)
     assert found["error_mv"] == pytest.approx(max(stage1, stage2))
     assert found["stage1_error_mv"] == found["stage1_error_mv_ch4"] == pytest.approx(stage1)
     assert found["stage2_error_mv"] == found["stage2_error_mv_ch4"] == pytest.approx(stage2)
@@ -149,7 +166,7 @@ def test_the_worse_stage_is_picked_either_way(stage1, stage2):
 
 @pytest.mark.parametrize("larger, smaller", [(0, 7), (7, 0)])
 def test_the_worst_stage_2_channel_is_picked_first_or_last(larger, smaller):
-    found = acquisition.figures(_tracking({}), _settling({(1, "outs", larger): 0.6, (0, "outs", smaller): -0.4}))
+    found = acquisition.figures(_tracking({}), _settling({(1, "outs", larger): 0.6, (0, "outs", smaller): -0.4}), 0)
     assert found["stage2_error_mv"] == pytest.approx(0.6)
     assert found[f"stage2_error_mv_ch{larger}"] == pytest.approx(0.6)
     assert found[f"stage2_error_mv_ch{smaller}"] == pytest.approx(0.4)
@@ -157,20 +174,20 @@ def test_the_worst_stage_2_channel_is_picked_first_or_last(larger, smaller):
 
 @pytest.mark.parametrize("first, second", [(-0.7, 0.2), (0.2, -0.7)])
 def test_the_worst_stage_2_direction_is_picked_first_or_last(first, second):
-    found = acquisition.figures(_tracking({}), _settling({(0, "outs", 2): first, (1, "outs", 2): second}))
+    found = acquisition.figures(_tracking({}), _settling({(0, "outs", 2): first, (1, "outs", 2): second}), 0)
     assert found["stage2_error_mv_ch2"] == pytest.approx(0.7)
     assert found["error_mv"] == pytest.approx(0.7)
 
 
 @pytest.mark.parametrize("signal, reference", [(0.8, -0.5), (-0.5, 0.8)])
 def test_the_worse_of_outs_and_outr_is_picked_either_way(signal, reference):
-    found = acquisition.figures(_tracking({}), _settling({(1, "outs", 6): signal, (1, "outr", 6): reference}))
+    found = acquisition.figures(_tracking({}), _settling({(1, "outs", 6): signal, (1, "outr", 6): reference}), 0)
     assert found["stage2_error_mv_ch6"] == pytest.approx(0.8)
     assert found["stage2_error_mv"] == pytest.approx(0.8)
 
 
 def test_figures_name_the_row_both_stages_and_every_channel():
-    found = acquisition.figures(_tracking({}), _quiet())
+    found = acquisition.figures(_tracking({}), _quiet(), 0)
     channels = range(harness.CHANNELS)
     assert list(found) == (
         ["error_mv", "stage1_error_mv", "stage2_error_mv", "stage2_unsettled"]
@@ -274,7 +291,7 @@ def test_samples_that_do_not_pair_fail(held, inputs):
 @pytest.mark.parametrize("tracking", [np.zeros(8), np.zeros((2, 0)), _tracking({(1, 2): float("nan")})])
 def test_tracking_errors_that_are_no_table_of_numbers_fail(tracking):
     with pytest.raises(BenchError):
-        acquisition.figures(tracking, _quiet())
+        acquisition.figures(tracking, _quiet(), 0)
 
 
 @pytest.mark.parametrize(
@@ -282,7 +299,7 @@ def test_tracking_errors_that_are_no_table_of_numbers_fail(tracking):
 )
 def test_settling_errors_that_are_no_table_of_numbers_fail(settling):
     with pytest.raises(BenchError):
-        acquisition.figures(_tracking({}), settling)
+        acquisition.figures(_tracking({}), settling, 0)
 
 
 # Deck
@@ -444,6 +461,20 @@ def test_ideal_array_stage_2_carries_the_sign_of_its_step(ideal_run):
     assert settling[:, 1, :] == pytest.approx(np.zeros((2, harness.CHANNELS)), abs=1e-6)
 
 
+def test_ideal_array_moves_stage_2_together_by_the_same_hand_calculation(ideal_run):
+    # The ideal array is linear, so every channel starting at the bottom leaves each
+    # error of the same size, with the sign of its own step
+    _, folder = ideal_run
+    transfers = [
+        acquisition.transfer_samples(folder / "acquisition_together_first_frame" / "run.raw", 0),
+        acquisition.transfer_samples(folder / "acquisition_together" / "run.raw", 1),
+    ]
+    settling, moving = acquisition.settling_mv(transfers, "together")
+    expected = np.abs(HAND_SETTLING_MV) * np.where(acquisition.rising("together"), -1.0, 1.0)
+    assert settling[:, 0, :] == pytest.approx(expected, rel=5e-3)
+    assert moving == []
+
+
 def test_ideal_array_first_frame_alone_matches_both_frames_up_to_its_read(ideal_run):
     _, folder = ideal_run
     first, both = folder / "acquisition_first_frame" / "run.raw", folder / "acquisition" / "run.raw"
@@ -451,15 +482,15 @@ def test_ideal_array_first_frame_alone_matches_both_frames_up_to_its_read(ideal_
     assert acquisition.transfer_samples(first, 0).read == pytest.approx(acquisition.transfer_samples(both, 0).read, abs=1e-9)
 
 
-def test_a_stage_2_that_has_not_settled_in_2_us_is_counted(tmp_path):
-    # 10 pF on outs[3], a time constant of 1 us, still moves by 21 mV in the last 100 ns
+def test_a_stage_2_that_has_not_settled_in_4_us_is_counted(tmp_path):
+    # 10 pF on outs[3], a time constant of 1 us, still moves by 2.9 mV in the last 100 ns
     slow = tmp_path / "slow_stage2.spice"
     text = IDEAL_ARRAY.read_text()
     assert "Chold_s3 outs[3] vss 610f\n" in text
     slow.write_text(text.replace("Chold_s3 outs[3] vss 610f\n", "Chold_s3 outs[3] vss 10p\n"))
     finished = _run_bench(tmp_path, slow)
     assert finished.returncode == 0, finished.stderr
-    assert re.search(r"not settled in the 2000 ns select: outs\[3\] of the first transfer by 2\d\.\d+ mV", finished.stderr)
+    assert re.search(r"not settled in the 4000 ns select: outs\[3\] of the first transfer by \d\.\d+ mV.*, every channel together", finished.stderr)
     printed = dict(line.split(" = ") for line in finished.stdout.splitlines())
     assert float(printed["stage2_unsettled"]) >= 1.0
 

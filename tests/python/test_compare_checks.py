@@ -490,4 +490,3 @@ def test_settling_after_ten_time_constants(checks):
 def test_ngspice_error_raises(checks):
     with pytest.raises(SpiceError, match="exited|unknown subckt"):
         checks["check-broken"]
-
