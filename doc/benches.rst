@@ -408,7 +408,7 @@ The table gives each figure at the chosen settings, how far each tightening
 moved it, and its value at the old settings. It is the run of
 ``make convergence`` recorded in ``data/convergence.toml``, on the array as
 ``signoff sim`` extracted it from the layout of the stage-2 acquisition
-issue, with five runs at once. The largest move was 0.0078 mV, of
+issue, with seven runs at once. The largest move was 0.0078 mV, of
 ``crosstalk_mv`` at ff_hot with trapezoidal integration, and the other
 tightenings moved it by at most 0.0045 mV, so the figure is good to about
 0.01 mV. The second droop run moved by at most 0.0008 mV at tt and 0.0011 mV
@@ -424,8 +424,8 @@ moved by at most 0.0047 mV, which the record holds with the rest.
 A transfer run at tt with nothing else running took 23.0 s at the old
 settings and 28.4 s at the chosen ones, with three frames (before the
 transfer bench had five). In the study of the stage-2 acquisition issue, with
-five runs at once, the chosen settings took 11 to 90 s a run against 9 to
-75 s at the old ones, and halving the step made each run 1.6 to 2.2 times as
+seven runs at once, the chosen settings took 10 to 91 s a run against 8 to
+63 s at the old ones, and halving the step made each run 1.6 to 2.1 times as
 long.
 
 ``tests/python/test_array_bench.py`` runs every bench of
@@ -476,12 +476,15 @@ more than 1 mV from its preset fails the bench, because ngspice drops every
    * - acquisition
      - Two frames of 1.5 V steps between 0.9 V and 2.4 V, every channel
        stepping up once and down once within its own select, and every
-       ``outs`` with it on each transfer. Stage 2 starts where a transfer of
-       the stage-1 presets would leave it, taken from a first run of 10 ns,
-       so that channel 7 carries stage 2 across the span as in use. Each
-       ``h1s`` is read against ``vin``, and each ``outs`` and ``outr``
-       against its value at the end of a run in which that ``sel[7]``
-       stays high for 2 us. A node whose value there still moves by more
+       ``outs`` with it on each transfer. The two frames run once with
+       neighbouring channels at opposite ends, so that ``vin`` steps at
+       almost every slot, and once with every channel at the same end, so
+       that all sixteen followers disturb their shared bias together. Stage
+       2 starts where a transfer of the stage-1 presets would leave it,
+       taken from a first run of 10 ns, so that channel 7 carries stage 2
+       across the span as in use. Each ``h1s`` is read against ``vin``, and
+       each ``outs`` and ``outr`` against its value at the end of a run in
+       which that ``sel[7]`` stays high for 4 us. A node whose value there still moves by more
        than 0.01 mV over the last 100 ns is counted in
        ``stage2_unsettled``, which the project's row
        ``acquisition_settled`` holds at zero, since its error is then only

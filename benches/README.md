@@ -343,30 +343,31 @@ When the bench was written, at ngspice's default tolerances, the outputs settled
 signoff sim signoff/sampler.toml acquisition --corner tt
 ```
 
-signoff runs `python -m benches.array.acquisition` at each corner on the extracted `sampler_array`. `h1s[k]` starts at 2.4 V on even channels and 0.9 V on odd ones. In the first frame `vin` takes the other end of the span in slot k, and in the second frame the first end again, so every channel makes one rising and one falling 1.5 V step within its own select, and each transfer on `sel[7]` moves every `outs[k]` by 1.5 V the same way. `vin` also steps at the start of every slot but the first of the second frame, so a hold node that tracks outside its select still meets a step in it. Every node is read where its select starts to fall. A stage-1 node is read against `vin`. A stage-2 node, `outs[k]` or `outr[k]`, is read against its settled value, which is its value at the end of an otherwise equal run in which that `sel[7]` stays high for 2 us.
+signoff runs `python -m benches.array.acquisition` at each corner on the extracted `sampler_array`. `h1s[k]` starts at 2.4 V on even channels and 0.9 V on odd ones. In the first frame `vin` takes the other end of the span in slot k, and in the second frame the first end again, so every channel makes one rising and one falling 1.5 V step within its own select, and each transfer on `sel[7]` moves every `outs[k]` by 1.5 V the same way. `vin` also steps at the start of every slot but the first of the second frame, so a hold node that tracks outside its select still meets a step in it. The same two frames then run again with every `h1s[k]` starting at 0.9 V, so that every channel steps the same way at once and all sixteen stage-2 nodes move together on each transfer. That pattern, `together`, runs in folders named `acquisition_together` and so on. Every node is read where its select starts to fall. A stage-1 node is read against `vin`. A stage-2 node, `outs[k]` or `outr[k]`, is read against its settled value, which is its value at the end of an otherwise equal run in which that `sel[7]` stays high for 4 us.
 
 | Figure | Worst magnitude over |
 | --- | --- |
 | `error_mv` | both stages, every channel, both directions and both stage-2 nodes |
 | `stage1_error_mv`, `stage2_error_mv` | the same within one stage |
 | `stage1_error_mv_chK`, `stage2_error_mv_chK` | channel K of that stage |
+| `stage2_unsettled` | a count, not a worst: the stage-2 nodes whose settled value still moved, below |
 
 | Run | Deck | Gives |
 | --- | --- | --- |
 | `acquisition_preset` | `h1s[k]` at its preset and `h1r[k]` at `vref` by `.ic`, `outs` and `outr` at 1.65 V, 10 ns | `f1s[k]` and `f1r[k]` at the operating point |
-| `acquisition_first_frame` | the same stage-1 presets, `outs[k]` and `outr[k]` at those outputs, the first frame alone with its `sel[7]` high for 2 us | stage 2 in the first transfer, and its settled value |
-| `acquisition` | the same presets, both frames, the second `sel[7]` high for 2 us | every stage-1 sample, stage 2 in the second transfer, and its settled value |
+| `acquisition_first_frame` | the same stage-1 presets, `outs[k]` and `outr[k]` at those outputs, the first frame alone with its `sel[7]` high for 4 us | stage 2 in the first transfer, and its settled value |
+| `acquisition` | the same presets, both frames, the second `sel[7]` high for 4 us | every stage-1 sample, stage 2 in the second transfer, and its settled value |
 
 Up to the instant where a select starts to fall, a run whose select stays high is the run with the 400 ns select, because nothing after the read instant enters the value. The long select keeps a point of its wave at that instant, so ngspice takes the same steps up to it. At ss_cold, a run with every select at 400 ns gave the same stage-2 values at both read instants within 1e-11 mV (scratch run on 74e79c7). A settled value that moved by more than 0.01 mV over the last 100 ns of its long select is counted in `stage2_unsettled` and named on the bench's error output, and the project's row `acquisition_settled` holds that count at zero. 0.01 mV is 1 % of the row, and three times what a held value at the droop row's limit moves in 100 ns. The bench reports such a node rather than refusing the run, so that a layout fault which leaves a channel floating, such as `strap_open`, still fails the acquisition row with a figure.
 
 Stage 2 starts where a transfer of the presets would have left it, because channel 7 samples while stage 2 transfers, and its follower has to carry stage 2 across the span as in use.
 
-In the signoff run of the stage-2 acquisition issue the row read 0.447 mV at ff_cold to 0.549 mV at ss_cold, all of it in stage 2 and in the first transfer. Stage 1 read at most 0.0004 mV, on channel 7. Every stage-2 node of a transfer, `outr` included and rising or falling, reads within about 0.03 mV of the same error, so it is common to all sixteen followers and cancels in `outs - outr`. In a scratch run at tt the bias line, read on `ibias`, stood 1.5 mV above its resting level at the read instant of the first transfer and came back over a few microseconds, and each follower's output moves with its load's current. The 1.5 V rises themselves settle well inside the select at 1 uA.
+Every stage-2 node of a transfer, `outr` included and rising or falling, reads within about 0.03 mV of the same error, so it is common to all sixteen followers and cancels in `outs - outr`. When `sel[7]` closes, each follower output jumps towards its held stage-2 value. The likely path onto the shared bias line `vbp` is each load's gate-drain capacitance, though no run has separated it from others. In a scratch run at tt with the alternating pattern, the bias line, read on `ibias`, stood 1.5 mV above its resting level at the read instant of the first transfer and came back over a few microseconds, and each follower's output moves with its load's current. With neighbours at opposite ends half of those jumps cancel, so the `together` pattern is the worse. In `signoff sim` of the bench of d72340c at every corner, the row read 0.705 mV at ff_cold to 0.893 mV at ss_cold, from the `together` pattern, against 0.447 to 0.549 mV from the alternating one alone in the signoff run of the stage-2 acquisition issue. Stage 1 read at most 0.0005 mV. The 1.5 V rises themselves settle well inside the select at 1 uA. With every channel together the bias line had not come back within 2 us at ss_hot, which is why the reference select is 4 us long. In scratch runs at ss_cold and ss_hot, 4 us and 8 us gave the same error within 0.003 mV.
 
 Stage 2 is preset because, floating, it kept ngspice from finding an operating point, and the transient op it falls back on drops every `.ic`. The bench fails when a hold node starts more than 1 mV from its preset. The spice options of `signoff/sampler.toml` add `rshunt=1e15` to every run, as little as gmin gives a junction, because the select nets of a column whose strap is open have no DC path and leave the matrix singular. With `tests/faults/strap_open.patch` built into a copy of the project, `h1s[3]` read 367 mV at tt and 491 mV at ss_cold, `outs[3]` was counted as unsettled, and the other channels' stage-1 nodes read at most 0.0002 mV (`signoff sim` of the copy at those corners).
 
 
-`tests/python/test_acquisition.py` runs the bench as signoff does on `tests/cases/acquisition_ideal_array.spice`. There an ideal 250 kΩ switch onto 200 fF + k × 20 fF tracks for 400 ns, so that channel k reads 1.5 V × exp(−400 ns / (50 + 5k) ns) after its first step, 0.503 mV on channel 0 and 13.56 mV on channel 7. The second step starts from what the first left. Stage 2 is an ideal switch on `sel[7]` and 100 kΩ from each follower onto 720 fF − k × 30 fF with the bench's load, 72 ns − k × 3 ns. Channels 0 to 6 follow a held follower output as one exponential, 5.797 mV on channel 0's first transfer. Channel 7's follower settles with its stage 1 meanwhile, which gives 1.5 V × (85 exp(−400/85) − 51 exp(−400/51)) / 34 = 33.02 mV on its first transfer. Every stage-1 and stage-2 sample is checked within 0.5 % with the sign of its step, every `outr` within 1 nV of its settled value, and the stage-2 presets against the ideal followers' shifts of 0.8 V and 0.9 V. The same netlist with 10 pF on `outs[3]` is counted as a transfer that has not settled. The file also tests an error of each stage just past and just inside the limit of `signoff/sampler.limits.toml`, the worst stage, channel, direction and stage-2 node first and last, a settled value moving just over and just under 0.01 mV, the long select's wave, and the stimulus. A missing trace of either stage (`tests/cases/acquisition_missing_trace.raw`, `acquisition_missing_stage2_trace.raw`), a garbled or truncated raw file, a run that stops short, a preset that did not take and samples that do not pair each fail.
+`tests/python/test_acquisition.py` runs the bench as signoff does on `tests/cases/acquisition_ideal_array.spice`. There an ideal 250 kΩ switch onto 200 fF + k × 20 fF tracks for 400 ns, so that channel k reads 1.5 V × exp(−400 ns / (50 + 5k) ns) after its first step, 0.503 mV on channel 0 and 13.56 mV on channel 7. The second step starts from what the first left. Stage 2 is an ideal switch on `sel[7]` and 100 kΩ from each follower onto 720 fF − k × 30 fF with the bench's load, 72 ns − k × 3 ns. Channels 0 to 6 follow a held follower output as one exponential, 5.797 mV on channel 0's first transfer. Channel 7's follower settles with its stage 1 meanwhile, which gives 1.5 V × (85 exp(−400/85) − 51 exp(−400/51)) / 34 = 33.02 mV on its first transfer. Every stage-1 and stage-2 sample is checked within 0.5 % with the sign of its step, every `outr` within 1 nV of its settled value, and the stage-2 presets against the ideal followers' shifts of 0.8 V and 0.9 V. The same netlist with 10 pF on `outs[3]` is counted as a transfer that has not settled. The `together` runs of the same netlist are checked against the same hand calculation with the sign of each channel's own step. The file also tests an error of each stage just past and just inside the limit of `signoff/sampler.limits.toml`, the worst stage, channel, direction and stage-2 node first and last, a settled value moving just over and just under 0.01 mV, the long select's wave, and the stimulus. A missing trace of either stage (`tests/cases/acquisition_missing_trace.raw`, `acquisition_missing_stage2_trace.raw`), a garbled or truncated raw file, a run that stops short, a preset that did not take and samples that do not pair each fail.
 
 ### Droop bench
 
