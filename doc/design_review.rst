@@ -206,6 +206,12 @@ is a row of ``signoff/pending``. The sizer's rule for S1 is in
      - a slow stage 2 passes ``acquisition``
      - Both stages are read, and the rule takes 1.5 V.
      - ``signoff run``
+   * - S5
+     - The README named no source for ``vin``. Its resistance slows the
+       settling of C1, which channel 7 passes to stage 2 in the same select.
+     - a weak driver misses ``acquisition``
+     - The README asks for a low-impedance source.
+     - No bench.
 
 Review of the bench changes
 ---------------------------

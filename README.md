@@ -30,7 +30,7 @@ The array is tiled by abutment, so every cell is drawn to one column floorplan, 
 | Port | Edge | Description |
 | --- | --- | --- |
 | `vdd`, `vss` | left | 3.3 V supply and ground |
-| `vin` | left | the serial input |
+| `vin` | left | the serial input, from a low-impedance source (every bench drives it from an ideal one) |
 | `vref` | left | the common 1.65 V reference |
 | `ibias` | left | the 200 nA reference current, drawn out of the master mirror's diode |
 | `sel[0:7]`, `selb[0:7]` | left | the selects of the channels and their complements; `sel[7]` and `selb[7]` also transfer the frame to stage 2 |
