@@ -21,7 +21,7 @@ figures of the stage-1 cell depend only on its switches and C1, those of the
 stage-2 node only on its devices and C2, and those of the follower only on
 the follower, the load, the mirror ratio and C2. Each is worked out once per
 corner for every combination of its own knobs, and each candidate then
-combines them, so the whole grid takes about five seconds.
+combines them, so the whole grid takes about five seconds in ``make sizing``.
 
 Among the candidates that meet every rule, the least supply current wins.
 At equal current a cell within the area stretch row comes first, then the
@@ -127,6 +127,14 @@ This rule sets the follower current. At 1 uA the chosen follower slews the
 node at about 6 V/us, and the rule uses almost all of the select at ss_hot.
 At that current the starting 3/4 um load has too little headroom, so the
 load is 6/4 um.
+
+The rule's margin, ``margin.follower_settle``, rests on a comparison that
+still steps the follower by 0.8 V, while the rule takes 1.5 V. With a 1.5 V
+step the simulated settling runs well past the equations, mostly while the
+bias line recovers from the load's kick, and the chosen sizing would then
+miss this rule. ``signoff/pending`` holds it as
+``miss:equations:follower_step``. The acquisition bench sees the same
+recovery on the extracted array, and its row is met.
 
 Noise
 -----

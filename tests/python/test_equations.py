@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from benches.design import compare, stage2
+from benches.design import compare, decks, stage2
+from benches.design.slate import equations, number
 
 ROOT = Path(__file__).resolve().parents[2]
 PENDING = ROOT / "signoff" / "pending"
@@ -15,6 +16,10 @@ KNOWN_MISSES: dict[str, str] = {
     "follower_tau-ss_cold": "miss:equations:follower_tau-ss_cold",
     "follower_tau-ss_hot": "miss:equations:follower_tau-ss_hot",
 }
+
+# The follower deck's step against the step of the equations, whose settling sets the
+# margin of the sizer's rise rule
+STEP_MISS = "miss:equations:follower_step"
 
 
 def marked(key):
@@ -36,9 +41,17 @@ def test_every_known_miss_has_its_pending_row():
         assert reason.startswith("miss:equations:"), f"{key}: {reason}"
         assert reason in rows, f"{key} is marked as a known miss, but signoff/pending has no row {reason}"
 
+    assert STEP_MISS in rows, f"the follower step is marked as a known miss, but signoff/pending has no row {STEP_MISS}"
+
     recorded = {row for row in rows if row.startswith("miss:equations:")}
-    stale = recorded - set(KNOWN_MISSES.values())
+    stale = recorded - set(KNOWN_MISSES.values()) - {STEP_MISS}
     assert not stale, f"signoff/pending keeps {sorted(stale)}, which no test marks as a known miss"
+
+
+@pytest.mark.xfail(reason=STEP_MISS, strict=True, raises=AssertionError)
+def test_the_follower_deck_steps_as_far_as_the_equations():
+    low, high = decks.FOLLOWER_STEP
+    assert high - low == pytest.approx(number(equations("tt"), "follower", "step_v"), abs=1e-9)
 
 
 def test_accuracy_file_is_from_this_run(comparison):
